@@ -1,0 +1,131 @@
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure
+
+LOCK_CYCLES = 16
+
+
+def environment(name):
+    try:
+        return os.environ[name]
+    except KeyError:
+        raise measure.MeasureError(f"{name} is not set") from None
+
+
+def analysis_seconds(run_folder):
+    path = os.path.join(run_folder, "run.log")
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from None
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not found:
+        raise measure.MeasureError(f"{path} gives no analysis time")
+    return float(found[-1])
+
+
+def detector_delays(t0_edges, t4_edges, c0_edges, c4_edges, period):
+    """Delay from c0 to c4 for each paired t0 and t4 edge, through each edge's own receiver."""
+    early0, gap0 = measure.following_edges(t0_edges, c0_edges, period / 2)
+    early4, gap4 = measure.following_edges(t4_edges, c4_edges, period / 2)
+    if early0.size != len(t0_edges) or early4.size != len(t4_edges):
+        raise measure.MeasureError("a tap edge has no receiver edge within half a period")
+    return np.asarray(t4_edges) - np.asarray(t0_edges) + gap4 - gap0
+
+
+def main():
+    run_folder = environment("SIGNOFF_DIR")
+    vdd = float(environment("SIGNOFF_VDD"))
+    period = 1e-6 / float(environment("SIGNOFF_FIN_MHZ"))
+    wave = measure.read_wrdata(os.path.join(run_folder, "loop.txt"))
+    time = wave["time"]
+
+    # release and reference edges
+    releases = measure.crossings(time, wave["v(preset)"], vdd / 2, "fall")
+    if releases.size != 1:
+        raise measure.MeasureError(f"expected one release, found {releases.size}")
+    release = releases[0]
+    taps = [measure.crossings(time, wave[f"t{k}"], 0.0, "rise") for k in range(5)]
+    c0 = measure.crossings(time, wave["c0"], vdd / 2, "rise")
+    c4 = measure.crossings(time, wave["c4"], vdd / 2, "rise")
+
+    # phase error at the taps and at the detector inputs
+    check_from = release - 4 * period
+    starts, delays = measure.indexed_delays(taps[0], taps[4], period, check_from)
+    keep = starts >= release
+    starts, delays = starts[keep], delays[keep]
+    tap_errors = (delays - period) * 1e12
+    pfd_errors = (detector_delays(starts, starts + delays, c0, c4, period) - period) * 1e12
+    if tap_errors.size < LOCK_CYCLES + 1 or pfd_errors.size < LOCK_CYCLES:
+        raise measure.MeasureError("too few reference cycles after release")
+
+    measure.emit("start_error_ps", -tap_errors[0])
+    measure.emit("spe_ps", tap_errors[-LOCK_CYCLES:].mean())
+    measure.emit("tap_error_ps", tap_errors[-LOCK_CYCLES:].mean())
+    measure.emit("pfd_error_ps", pfd_errors[-LOCK_CYCLES:].mean())
+    measure.emit("reference_cycles", tap_errors.size)
+
+    # lock window
+    window_start = starts[-LOCK_CYCLES - 1]
+    window_stop = starts[-1]
+
+    # in-loop spacings
+    for k in range(1, 5):
+        spacing_starts, spacing = measure.following_edges(taps[k - 1], taps[k], period / 2)
+        inside = (spacing_starts >= window_start) & (spacing_starts < window_stop)
+        if not inside.any():
+            raise measure.MeasureError(f"no spacing {k} in the lock window")
+        measure.emit(f"spacing{k}_ps", spacing[inside].mean() * 1e12)
+        measure.emit(f"spacing{k}_error_ps", (spacing[inside].mean() - period / 4) * 1e12)
+
+    # lanes
+    duties = [measure.duty_cycle_pct(time, wave[f"v(lane{k})"], vdd / 2, window_start, time[-1])
+              for k in range(4)]
+    for k, duty in enumerate(duties):
+        measure.emit(f"duty_lane{k}_pct", duty)
+    measure.emit("duty_min_pct", measure.most_negative(duties))
+    measure.emit("duty_max_pct", measure.most_positive(duties))
+
+    # supply power in lock
+    measure.emit("power_mw", measure.mean_power_mw(
+        time, wave["supply"], vdd, window_start, window_stop))
+
+    # logic clock
+    logic_edges = measure.crossings(time, wave["v(clk_logic)"], vdd / 2, "rise")
+    logic_edges = logic_edges[logic_edges >= release]
+    if logic_edges.size < 3:
+        raise measure.MeasureError("fewer than three logic clock edges after release")
+    measure.emit("div_ratio", np.diff(logic_edges).mean() / period)
+
+    # samplers, read just before each reference edge of the lock window
+    reference = c0[(c0 > window_start) & (c0 <= window_stop + period / 2)]
+    reading_times = reference - 0.05 * period
+    harm = measure.logic_level(time, wave["v(s_harm)"], reading_times, vdd)
+    sign = measure.logic_level(time, wave["v(s_sign)"], reading_times, vdd)
+    measure.emit("samplers_in_lock", 1.0 - harm.mean())
+    measure.emit("s_harm_high_share", harm.mean())
+    measure.emit("s_sign_high_share", sign.mean())
+
+    # rail flags and control voltage in lock
+    final = time >= window_start
+    measure.emit("vctrl_lock_v", wave["v(vctrl)"][final].mean())
+    measure.emit("vlo_in_lock", float(wave["v(vlo)"][final].max() > vdd / 2))
+    measure.emit("vhi_in_lock", float(wave["v(vhi)"][final].max() > vdd / 2))
+
+    measure.emit("cpu_s", analysis_seconds(run_folder))
+
+    # last, because a loop that has not settled voids the run after its other figures
+    measure.emit("settle_cycles", measure.settle_cycles(tap_errors, hold=32, tail=LOCK_CYCLES))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

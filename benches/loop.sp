@@ -1,0 +1,107 @@
+amaryl-taps closed loop on transistors
+.include ip/dll_stage.sp
+.include ip/dll_bandec.sp
+.include ip/dll_rbias.sp
+.include ip/dll_d2s.sp
+.include ip/dll_pfd.sp
+.include ip/dll_cp.sp
+.include ip/dll_lf.sp
+.include ip/dll_ladder.sp
+.include ip/dll_railmon.sp
+.include ip/dll_tdelay.sp
+.include ip/dll_sampler.sp
+.include ip/dll_interp.sp
+.include ip/dll_lanebuf.sp
+.include ip/dll_div8.sp
+.include ip/dll_line.sp
+.include ip/dll_core.sp
+.include ip/dll_top.sp
+
+.param fin_mhz = 800
+.param period = {1u/fin_mhz}
+.param band = {fin_mhz > 600 ? 4 : 1}
+.param t_clock = 10n
+.param t_release = 40n
+.param t_stop = {t_release + 176*period}
+
+* supplies: the lane and logic loads draw from their own supply so that power_mw is the IP's
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+
+* input clock through 100 ohm a side, 50 ps edges
+* The clock starts once the bias has settled, so that the n-th edge into the line is the
+* n-th edge out of it.
+vckp ckp_source 0 pulse(0.4 0.8 {t_clock} 50p 50p {period/2-50p} {period})
+vckn ckn_source 0 pulse(0.8 0.4 {t_clock} 50p 50p {period/2-50p} {period})
+rckp ckp_source ckp 100
+rckn ckn_source ckn 100
+
+* controls that the logic drives later
+vcode2 code2 0 pwl(0 0 1n 0 1.05n {vdd*floor(band/4)})
+vcode1 code1 0 pwl(0 0 1n 0 1.05n {vdd*floor(band/2 - 2*floor(band/4))})
+vcode0 code0 0 pwl(0 0 1n 0 1.05n {vdd*(band - 2*floor(band/2))})
+vpreset preset 0 pwl(0 {vdd} {t_release} {vdd} {t_release+50p} 0)
+vpump_en pump_en 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
+vrstb rstb 0 pwl(0 0 5n 0 5.05n {vdd})
+vbyp byp 0 0
+
+* lane codes 8, 24, 40 and 56: eight w bits set in every lane, sela and selb by quadrant
+vlanes_hi lanes_hi 0 pwl(0 0 1n 0 1.05n {vdd})
+vlanes_lo lanes_lo 0 0
+
+xdut ckp ckn rstb code2 code1 code0 preset pump_en byp
++ lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi
++ lanes_hi lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi
++ lanes_hi lanes_hi lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi
++ lanes_lo lanes_hi lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi
++ lane0 lane1 lane2 lane3 clk_logic vctrl s_sign s_harm vlo vhi vdd 0 dll_top
+
+* each lane clocks four flip-flops through 30 fF of wire, and the logic clock four more
+xff0a lane0 0 0 0 vload vload q0a sky130_fd_sc_hd__dfxtp_2
+xff0b lane0 0 0 0 vload vload q0b sky130_fd_sc_hd__dfxtp_2
+xff0c lane0 0 0 0 vload vload q0c sky130_fd_sc_hd__dfxtp_2
+xff0d lane0 0 0 0 vload vload q0d sky130_fd_sc_hd__dfxtp_2
+xff1a lane1 0 0 0 vload vload q1a sky130_fd_sc_hd__dfxtp_2
+xff1b lane1 0 0 0 vload vload q1b sky130_fd_sc_hd__dfxtp_2
+xff1c lane1 0 0 0 vload vload q1c sky130_fd_sc_hd__dfxtp_2
+xff1d lane1 0 0 0 vload vload q1d sky130_fd_sc_hd__dfxtp_2
+xff2a lane2 0 0 0 vload vload q2a sky130_fd_sc_hd__dfxtp_2
+xff2b lane2 0 0 0 vload vload q2b sky130_fd_sc_hd__dfxtp_2
+xff2c lane2 0 0 0 vload vload q2c sky130_fd_sc_hd__dfxtp_2
+xff2d lane2 0 0 0 vload vload q2d sky130_fd_sc_hd__dfxtp_2
+xff3a lane3 0 0 0 vload vload q3a sky130_fd_sc_hd__dfxtp_2
+xff3b lane3 0 0 0 vload vload q3b sky130_fd_sc_hd__dfxtp_2
+xff3c lane3 0 0 0 vload vload q3c sky130_fd_sc_hd__dfxtp_2
+xff3d lane3 0 0 0 vload vload q3d sky130_fd_sc_hd__dfxtp_2
+xfflog_a clk_logic 0 0 0 vload vload ql_a sky130_fd_sc_hd__dfxtp_2
+xfflog_b clk_logic 0 0 0 vload vload ql_b sky130_fd_sc_hd__dfxtp_2
+xfflog_c clk_logic 0 0 0 vload vload ql_c sky130_fd_sc_hd__dfxtp_2
+xfflog_d clk_logic 0 0 0 vload vload ql_d sky130_fd_sc_hd__dfxtp_2
+cwire_lane0 lane0 0 30f
+cwire_lane1 lane1 0 30f
+cwire_lane2 lane2 0 30f
+cwire_lane3 lane3 0 30f
+cwire_clk_logic clk_logic 0 30f
+
+.save v(xdut.t0p) v(xdut.t0n) v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n)
+.save v(xdut.t3p) v(xdut.t3n) v(xdut.t4p) v(xdut.t4n) v(xdut.xcore.c0) v(xdut.xcore.c4)
+.save v(lane0) v(lane1) v(lane2) v(lane3) v(clk_logic) v(vctrl) v(preset)
+.save v(s_sign) v(s_harm) v(vlo) v(vhi) i(vdd)
+.tran {period/50} {t_stop}
+
+.control
+set wr_vecnames
+set wr_singlescale
+run
+let t0 = v(xdut.t0p) - v(xdut.t0n)
+let t1 = v(xdut.t1p) - v(xdut.t1n)
+let t2 = v(xdut.t2p) - v(xdut.t2n)
+let t3 = v(xdut.t3p) - v(xdut.t3n)
+let t4 = v(xdut.t4p) - v(xdut.t4n)
+let c0 = v(xdut.xcore.c0)
+let c4 = v(xdut.xcore.c4)
+let supply = i(vdd)
+wrdata loop.txt t0 t1 t2 t3 t4 c0 c4 v(lane0) v(lane1) v(lane2) v(lane3) v(clk_logic) v(vctrl) v(preset) v(s_sign) v(s_harm) v(vlo) v(vhi) supply
+rusage all
+.endc
+.end

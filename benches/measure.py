@@ -1,0 +1,375 @@
+import math
+import os
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+class NotSettled(MeasureError):
+    pass
+
+
+def _array(name, values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _waveform(time, value):
+    time = _array("time", time)
+    value = _array("value", value)
+    if time.size != value.size:
+        raise MeasureError(f"time has {time.size} points but the value has {value.size}")
+    if time.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not in order")
+    return time, value
+
+
+def _finite(name, number):
+    try:
+        number = float(number)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {number!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite: {number!r}")
+    return number
+
+
+# reading ngspice wrdata
+
+def read_wrdata(path, scale="time"):
+    """Read a file that ngspice `wrdata` wrote under `set wr_vecnames` and
+    `set wr_singlescale`, and return its columns by vector name in file order.
+
+    The first column must be named `scale` (pass scale=None to accept any name).
+    """
+    path = os.fspath(path)
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path}: file is empty")
+
+    header_line, names = rows[0]
+    if scale is not None and names[0] != scale:
+        raise MeasureError(
+            f"{path}: first column is {names[0]!r}, expected {scale!r} "
+            "(was the file written with wr_vecnames?)")
+    if len(set(names)) != len(names):
+        raise MeasureError(
+            f"{path}: repeated column names {names} (was the file written with wr_singlescale?)")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: header without data rows")
+
+    data = np.empty((len(rows) - 1, len(names)))
+    for index, (number, fields) in enumerate(rows[1:]):
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}:{number}: {len(fields)} fields where the header names {len(names)}")
+        try:
+            data[index] = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+    if not np.all(np.isfinite(data)):
+        row = int(np.nonzero(~np.all(np.isfinite(data), axis=1))[0][0])
+        raise MeasureError(f"{path}:{rows[row + 1][0]}: value that is not finite")
+    if scale == "time" and np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time is not in order")
+
+    return {name: data[:, column].copy() for column, name in enumerate(names)}
+
+
+# edges
+
+def crossings(time, value, level, direction):
+    """Times at which value crosses level, by linear interpolation between samples.
+
+    direction is 'rise', 'fall' or 'both'. A sample exactly at the level counts as above it.
+    """
+    if direction not in ("rise", "fall", "both"):
+        raise MeasureError(f"direction must be 'rise', 'fall' or 'both', not {direction!r}")
+    time, value = _waveform(time, value)
+    offset = value - _finite("level", level)
+
+    above = offset >= 0
+    rising = ~above[:-1] & above[1:]
+    falling = above[:-1] & ~above[1:]
+    if direction == "rise":
+        selected = rising
+    elif direction == "fall":
+        selected = falling
+    else:
+        selected = rising | falling
+
+    index = np.nonzero(selected)[0]
+    before = offset[index]
+    after = offset[index + 1]
+    fraction = before / (before - after)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def differential_crossings(time, vp, vn, direction):
+    """Zero crossings of vp - vn. 'rise' is vp going above vn."""
+    vp = _array("vp", vp)
+    vn = _array("vn", vn)
+    if vp.size != vn.size:
+        raise MeasureError(f"vp has {vp.size} points but vn has {vn.size}")
+    return crossings(time, vp - vn, 0.0, direction)
+
+
+def phase_errors_ps(start_edges, end_edges, period_s):
+    """e[n] = end[n] - start[n] - period in ps, edges paired by index and times in seconds."""
+    start = _array("start_edges", start_edges)
+    end = _array("end_edges", end_edges)
+    period = _finite("period_s", period_s)
+    if period <= 0:
+        raise MeasureError(f"period must be positive, got {period!r}")
+    count = min(start.size, end.size)
+    return (end[:count] - start[:count] - period) * 1e12
+
+
+def line_delays(start_edges, end_edges, period_s):
+    """Pair each start edge with the one end edge that follows it by T/2 to 3T/2.
+
+    Index pairing is wrong once the line has run past a whole period, so each start edge
+    takes the end edge inside its own window. Returns (start times, delays) in seconds for
+    the start edges that have such an end edge.
+    """
+    start = _array("start_edges", start_edges)
+    end = _array("end_edges", end_edges)
+    period = _finite("period_s", period_s)
+    if period <= 0:
+        raise MeasureError(f"period must be positive, got {period!r}")
+    if np.any(np.diff(end) <= 0):
+        raise MeasureError("end edges are not in order")
+    low = np.searchsorted(end, start + period / 2, side="right")
+    high = np.searchsorted(end, start + 1.5 * period, side="right")
+    single = high - low == 1
+    if np.any(high - low > 1):
+        raise MeasureError("more than one end edge in a start edge's window")
+    return start[single], end[low[single]] - start[single]
+
+
+def following_edges(early_edges, late_edges, limit_s):
+    """Each early edge with the first late edge after it, kept where the gap is below limit_s.
+
+    Returns (early times, gaps) in seconds.
+    """
+    early = _array("early_edges", early_edges)
+    late = _array("late_edges", late_edges)
+    limit = _finite("limit_s", limit_s)
+    if np.any(np.diff(late) <= 0):
+        raise MeasureError("late edges are not in order")
+    index = np.searchsorted(late, early, side="right")
+    valid = index < late.size
+    early, index = early[valid], index[valid]
+    gap = late[index] - early
+    near = gap < limit
+    return early[near], gap[near]
+
+
+def indexed_delays(start_edges, end_edges, period_s, check_from=-math.inf):
+    """Delays of the n-th end edge after the n-th start edge, counted from the first edges.
+
+    This holds only while no edge is lost or added inside the line, so from the start edge at
+    check_from on, a delay that is not positive, or that jumps by a quarter period or more from
+    one edge to the next, raises. Edges before check_from still count, so the line must start
+    clean (the first input edge reaches the end). Returns (start times, delays) in seconds.
+    """
+    start = _array("start_edges", start_edges)
+    end = _array("end_edges", end_edges)
+    period = _finite("period_s", period_s)
+    if period <= 0:
+        raise MeasureError(f"period must be positive, got {period!r}")
+    count = min(start.size, end.size)
+    if count == 0:
+        raise MeasureError("no edges to pair")
+    delays = end[:count] - start[:count]
+    checked = delays[start[:count] >= check_from]
+    if checked.size == 0:
+        raise MeasureError("no edges after the checked time")
+    if np.any(checked <= 0):
+        raise MeasureError("an end edge comes before its start edge: an edge was lost or added")
+    jumps = np.abs(np.diff(checked))
+    if np.any(jumps >= period / 4):
+        first = int(np.argmax(jumps >= period / 4))
+        raise MeasureError(f"the delay jumps by {jumps[first] * 1e12:.0f} ps after edge {first}: "
+                           "an edge was lost or added")
+    return start[:count], delays
+
+
+def settle_cycles(errors_ps, band_ps=5.0, hold=32, tail=16):
+    """First index n from which every error stays within band_ps of the mean of the
+    last `tail` errors, with at least `hold` errors after index n."""
+    errors = _array("errors_ps", errors_ps)
+    if band_ps <= 0 or hold < 0 or tail < 1:
+        raise MeasureError(f"bad settling limits band_ps={band_ps} hold={hold} tail={tail}")
+    if errors.size < tail:
+        raise NotSettled(f"{errors.size} errors, fewer than the tail of {tail}")
+
+    final = errors[-tail:].mean()
+    outside = np.nonzero(np.abs(errors - final) > band_ps)[0]
+    first = int(outside[-1]) + 1 if outside.size else 0
+    after = errors.size - 1 - first
+    if after < hold:
+        raise NotSettled(
+            f"within {band_ps} ps of {final:.3f} ps only from index {first}, "
+            f"{after} errors after it where {hold} are needed")
+    return first
+
+
+# waveform figures
+
+def duty_cycle_pct(time, value, level, start, stop):
+    """High time over period, in percent, for the whole periods (rising edge to
+    rising edge) that lie between start and stop."""
+    start = _finite("start", start)
+    stop = _finite("stop", stop)
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise MeasureError(
+            f"fewer than two rising edges between {start:g} and {stop:g}, so no whole period")
+
+    high = 0.0
+    for rise, next_rise in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > rise) & (falls < next_rise)]
+        if fall.size != 1:
+            raise MeasureError(f"{fall.size} falling edges in the period from {rise:g}")
+        high += fall[0] - rise
+    return 100.0 * high / (rises[-1] - rises[0])
+
+
+def _window_mean(time, value, start, stop):
+    time, value = _waveform(time, value)
+    start = _finite("start", start)
+    stop = _finite("stop", stop)
+    if not start < stop:
+        raise MeasureError(f"window start {start:g} is not before stop {stop:g}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(
+            f"window {start:g} to {stop:g} is outside the waveform, {time[0]:g} to {time[-1]:g}")
+
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, value)], value[inside],
+                              [np.interp(stop, time, value)]))
+    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points))
+    return area / (stop - start)
+
+
+def mean_power_mw(time, supply_current, vdd, start, stop):
+    """Mean power in mW that a supply delivers over start to stop.
+
+    supply_current is the source's branch current as ngspice writes it, i(vdd), which
+    is negative while the source delivers power. The result is -vdd times its time
+    average, so a supply that feeds the circuit reads positive. A negative result means
+    the current was passed already negated, and raises MeasureError.
+    """
+    vdd = _finite("vdd", vdd)
+    current = _window_mean(time, supply_current, start, stop)
+    power = -vdd * current * 1e3
+    if power < 0:
+        raise MeasureError(
+            f"mean power {power:.6g} mW is negative: pass i(vdd) as ngspice writes it, not -i(vdd)")
+    return power
+
+
+# interpolator steps
+
+def _steps_ps(edge_times_ps, period_ps):
+    edges = _array("edge_times_ps", edge_times_ps)
+    period = _finite("period_ps", period_ps)
+    if period <= 0:
+        raise MeasureError(f"period must be positive, got {period!r}")
+    if edges.size < 2:
+        raise MeasureError("need the edges of at least two codes")
+    steps = np.mod(np.roll(edges, -1) - edges, period)
+    return np.where(steps > period / 2, steps - period, steps), period
+
+
+def dnl_lsb(edge_times_ps, period_ps):
+    """DNL of each step from code k to code k+1, the last step being the wrap from
+    code N-1 back to code 0. Each step is taken modulo the period into
+    (-period/2, period/2], and LSB = period / N with N = len(edge_times_ps)."""
+    steps, period = _steps_ps(edge_times_ps, period_ps)
+    lsb = period / steps.size
+    return steps / lsb - 1.0
+
+
+def monotonic(edge_times_ps, period_ps):
+    """1 when every step, the wrap included, is positive, else 0."""
+    steps, _ = _steps_ps(edge_times_ps, period_ps)
+    return int(np.all(steps > 0))
+
+
+# logic readings
+
+def logic_level(time, value, at_times, vdd):
+    """0 or 1 for each of at_times, reading value against vdd/2."""
+    time, value = _waveform(time, value)
+    at_times = _array("at_times", np.atleast_1d(at_times))
+    threshold = _finite("vdd", vdd) / 2
+    if np.any(at_times < time[0]) or np.any(at_times > time[-1]):
+        raise MeasureError("a reading time lies outside the waveform")
+    return (np.interp(at_times, time, value) > threshold).astype(int)
+
+
+# picking a figure
+
+def _values(values):
+    try:
+        flat = np.ravel(np.asarray(values, dtype=float))
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"values are not numeric: {error}") from None
+    array = _array("values", flat)
+    if array.size == 0:
+        raise MeasureError("no values to pick from")
+    return array
+
+
+def worst(values):
+    """The value of largest magnitude with its sign kept."""
+    array = _values(values)
+    return float(array[np.argmax(np.abs(array))])
+
+
+def most_negative(values):
+    return float(_values(values).min())
+
+
+def most_positive(values):
+    return float(_values(values).max())
+
+
+# output
+
+def emit(name, value):
+    """Print `name = value` for the sign-off tool."""
+    if not name or any(character.isspace() or character == "=" for character in name):
+        raise MeasureError(f"bad figure name {name!r}")
+    if isinstance(value, (bool, np.bool_)):
+        text = str(int(value))
+    elif isinstance(value, (int, np.integer)):
+        text = str(int(value))
+    else:
+        text = repr(_finite(name, value))
+    print(f"{name} = {text}", flush=True)
