@@ -1,144 +1,160 @@
 import csv
 import os
+import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, emit, read_wrdata  # noqa: E402
+import measure
 
 FRACTION_LOW = 0.44
 FRACTION_PRESET = 0.66
 FRACTION_HIGH = 0.70
+WINDOW = 0.006
 BANDS = range(5)
 INVALID_CODES = (5, 6, 7)
-PERIOD_800_NS = 1.25
 
 
-def load_table(path):
-    columns = read_wrdata(path, scale="point")
-    names = ("band_code", "control", "line_delay", "input_period", "line_power", "tap_swing")
-    for name in names:
-        if name not in columns:
-            raise MeasureError(f"{path}: no column {name}")
-    code = np.rint(columns["band_code"]).astype(int)
-    if sorted(set(code)) != list(range(8)):
-        raise MeasureError(f"{path}: codes {sorted(set(code))} are not 0 to 7")
-    counts = {c: int(np.sum(code == c)) for c in range(8)}
-    if len(set(counts.values())) != 1 or counts[0] < 3:
-        raise MeasureError(f"{path}: uneven or short sweep {counts}")
-    return {
-        "code": code,
-        "vctrl": columns["control"],
-        "delay_ns": columns["line_delay"] * 1e9,
-        "power_mw": np.abs(columns["line_power"]) * 1e3,
-        "swing": columns["tap_swing"],
-    }
+def input_period(code):
+    return 1 / ((400 + 100 * min(code, 4)) * 1e6)
 
 
-def band_curve(table, code, vdd):
-    # a failed measurement leaves the delay at zero or on a level far outside one period
-    select = table["code"] == code
-    vctrl = table["vctrl"][select]
-    delay = table["delay_ns"][select]
-    order = np.argsort(vctrl)
-    vctrl, delay = vctrl[order], delay[order]
-    if np.any(delay <= 0) or np.any(np.diff(delay) >= 0):
-        raise MeasureError(f"code {code}: delay is not positive and falling with vctrl: "
-                           f"{np.round(delay, 3).tolist()}")
-    for fraction in (FRACTION_LOW, FRACTION_PRESET, FRACTION_HIGH):
-        if not np.any(np.isclose(vctrl, fraction * vdd, atol=2e-3)):
-            raise MeasureError(f"code {code}: no point at {fraction} of vdd")
-    return vctrl, delay, table["power_mw"][select][order]
+def tuning_curve(wave, period, vdd):
+    """Line delay against vctrl over vdd, one point for each edge that crosses all four stages.
+
+    Each stage's edge is the first one after the stage before it, within half a period, so
+    the curve needs no edge count from the start of the run.
+    """
+    time = wave["time"]
+    taps = [measure.crossings(time, wave[f"t{k}"], 0.0, "rise") for k in range(5)]
+    starts, delays = measure.chained_delays(taps, period / 2)
+    if delays.size == 0:
+        raise measure.MeasureError("no edge crossed the whole line")
+    return np.interp(starts, time, wave["v(vctrl)"]) / vdd, delays
 
 
-def at(vctrl, values, level):
-    return float(np.interp(level, vctrl, values))
+def value_at(curve, fraction):
+    """Mean delay of the points within WINDOW of a vctrl fraction, or None where there are none."""
+    fractions, delays = curve
+    near = np.abs(fractions - fraction) <= WINDOW
+    return float(delays[near].mean()) if near.any() else None
+
+
+def delay_range(curve):
+    """Shortest and longest delay inside the matched range."""
+    fractions, delays = curve
+    inside = (fractions >= FRACTION_LOW - WINDOW) & (fractions <= FRACTION_HIGH + WINDOW)
+    if not inside.any():
+        raise measure.MeasureError("no point inside the matched range")
+    return float(delays[inside].min()), float(delays[inside].max())
 
 
 def overlap_pct(range_a, range_b):
+    """Overlap of two delay ranges as a share of the narrower one; negative for a gap."""
     low = max(range_a[0], range_b[0])
     high = min(range_a[1], range_b[1])
     narrower = min(range_a[1] - range_a[0], range_b[1] - range_b[0])
-    return 100.0 * (high - low) / narrower
+    if narrower <= 0:
+        raise measure.MeasureError(f"empty delay range in {range_a} or {range_b}")
+    return 100 * (high - low) / narrower
 
 
-def end_slopes(vctrl, delay):
-    low = abs((delay[1] - delay[0]) / (vctrl[1] - vctrl[0]))
-    high = abs((delay[-1] - delay[-2]) / (vctrl[-1] - vctrl[-2]))
-    return low, high
+def gain_ns_per_v(curve, low, high, vdd):
+    """Magnitude of the slope of delay against vctrl between two fractions, in ns/V."""
+    fractions, delays = curve
+    inside = (fractions >= low) & (fractions <= high)
+    if inside.sum() < 3:
+        raise measure.MeasureError(f"fewer than three points between {low} and {high} of vdd")
+    slope = np.polyfit(fractions[inside] * vdd, delays[inside], 1)[0]
+    return abs(slope) * 1e9
 
 
-def figures(table, vdd):
-    curves = {code: band_curve(table, code, vdd) for code in range(8)}
-    vc_low, vc_preset, vc_high = (f * vdd for f in (FRACTION_LOW, FRACTION_PRESET, FRACTION_HIGH))
-
-    ranges = {}
-    for band in BANDS:
-        vctrl, delay, _ = curves[band]
-        ranges[band] = (at(vctrl, delay, vc_high), at(vctrl, delay, vc_low))
-
-    result = {
-        "f_min_mhz": 1e3 / ranges[0][1],
-        "f_max_mhz": 1e3 / ranges[4][0],
-        "overlap_min_pct": min(overlap_pct(ranges[b], ranges[b + 1]) for b in range(4)),
-    }
-
-    vctrl4, delay4, power4 = curves[4]
-    clamp = 0.0
-    for code in INVALID_CODES:
-        vctrl, delay, _ = curves[code]
-        if not np.allclose(vctrl, vctrl4):
-            raise MeasureError(f"code {code} was swept at other control voltages than code 4")
-        clamp = max(clamp, float(np.max(np.abs(delay - delay4))) * 1e3)
-    result["clamp_error_ps"] = clamp
-
-    for band in BANDS:
-        vctrl, delay, _ = curves[band]
-        low, high = end_slopes(vctrl, delay)
-        result[f"kdl_b{band}_lo"] = low
-        result[f"kdl_b{band}_hi"] = high
-
-    result["d_b4_pre_ps"] = at(vctrl4, delay4, vc_preset) * 1e3
-
-    # band 4 falls with vctrl, so interpolate vctrl against the reversed curve
-    if delay4[-1] <= PERIOD_800_NS <= delay4[0]:
-        v_lock = float(np.interp(PERIOD_800_NS, delay4[::-1], vctrl4[::-1]))
-        result["v_lock_800"] = v_lock
-        result["line_power_mw"] = at(vctrl4, power4, v_lock)
-        slopes = np.abs(np.diff(delay4) / np.diff(vctrl4))
-        centres = (vctrl4[1:] + vctrl4[:-1]) / 2
-        result["kdl_lock_800"] = float(np.interp(v_lock, centres, slopes))
-    else:
-        print(f"band 4 does not reach {PERIOD_800_NS} ns inside the range", file=sys.stderr)
-    return result
+def crossing_fraction(curve, delay):
+    """Lowest-delay vctrl fraction at which the curve passes a delay, or None."""
+    fractions, delays = curve
+    order = np.argsort(fractions)[::-1]
+    fractions, delays = fractions[order], delays[order]
+    above = np.nonzero(delays >= delay)[0]
+    if above.size == 0 or above[0] == 0:
+        return None
+    k = above[0]
+    return float(np.interp(delay, [delays[k - 1], delays[k]], [fractions[k - 1], fractions[k]]))
 
 
-def write_csv(table, path):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["code", "vctrl", "delay_ps"])
-        for code, vctrl, delay in zip(table["code"], table["vctrl"], table["delay_ns"]):
-            writer.writerow([int(code), f"{vctrl:.4f}", f"{delay * 1e3:.2f}"])
+def analysis_seconds(run_folder):
+    text = open(os.path.join(run_folder, "run.log"), errors="replace").read()
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not found:
+        raise measure.MeasureError("run.log gives no analysis time")
+    return float(found[-1])
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        table = load_table(os.path.join(folder, "dline_raw"))
-        result = figures(table, vdd)
-    except (KeyError, ValueError) as error:
-        print(f"dline: bad environment: {error}", file=sys.stderr)
-        return 1
-    except MeasureError as error:
-        print(f"dline: {error}", file=sys.stderr)
-        return 1
-    write_csv(table, os.path.join(folder, "dline.csv"))
-    for name, value in result.items():
-        emit(name, value)
-    return 0
+    run_folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    curves, powers = {}, {}
+    for code in range(8):
+        wave = measure.read_wrdata(os.path.join(run_folder, f"dline_{code}"))
+        curves[code] = tuning_curve(wave, input_period(code), vdd)
+        if code == 4:
+            late = wave["time"] > wave["time"][-1] / 2
+            powers[code] = measure.mean_power_mw(
+                wave["time"], wave["line_current"], vdd, wave["time"][late][0], wave["time"][-1])
+
+    ranges = {code: delay_range(curves[code]) for code in BANDS}
+    longest = ranges[0][1]
+    shortest = value_at(curves[4], FRACTION_HIGH)
+    if shortest is None:
+        raise measure.MeasureError("band 4 has no point at VC_HI")
+    measure.emit("f_min_mhz", 1e-6 / longest)
+    measure.emit("f_max_mhz", 1e-6 / shortest)
+    overlaps = [overlap_pct(ranges[code], ranges[code + 1]) for code in range(4)]
+    for code, overlap in enumerate(overlaps):
+        measure.emit(f"overlap_b{code}_b{code + 1}_pct", overlap)
+    measure.emit("overlap_min_pct", measure.most_negative(overlaps))
+
+    # invalid codes against code 4 at the same control voltages
+    errors = []
+    for code in INVALID_CODES:
+        for fraction in (FRACTION_HIGH, FRACTION_PRESET, 0.55, FRACTION_LOW + 0.02):
+            a, b = value_at(curves[code], fraction), value_at(curves[4], fraction)
+            if a is None or b is None:
+                raise measure.MeasureError(f"code {code} or 4 has no point at {fraction} of vdd")
+            errors.append(abs(a - b) * 1e12)
+    measure.emit("clamp_error_ps", max(errors))
+
+    for code in BANDS:
+        fractions = curves[code][0]
+        bottom = max(FRACTION_LOW, float(fractions.min()))
+        measure.emit(f"kdl_b{code}_hi", gain_ns_per_v(curves[code], FRACTION_PRESET, FRACTION_HIGH + WINDOW, vdd))
+        measure.emit(f"kdl_b{code}_lo", gain_ns_per_v(curves[code], bottom - WINDOW, bottom + 0.04, vdd))
+        measure.emit(f"d_b{code}_hi_ps", ranges[code][0] * 1e12)
+        measure.emit(f"d_b{code}_longest_ps", ranges[code][1] * 1e12)
+        measure.emit(f"lowest_working_b{code}", float(fractions.min()))
+
+    preset = value_at(curves[4], FRACTION_PRESET)
+    if preset is None:
+        raise measure.MeasureError("band 4 has no point at VC_PRE")
+    measure.emit("d_b4_pre_ps", preset * 1e12)
+    lock = crossing_fraction(curves[4], 1.25e-9)
+    if lock is not None:
+        measure.emit("v_lock_800", lock * vdd)
+    measure.emit("line_power_mw", powers[4])
+
+    with open(os.path.join(run_folder, "dline.csv"), "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["code", "vctrl_v", "delay_ps"])
+        for code in range(8):
+            for fraction, delay in zip(*curves[code]):
+                writer.writerow([code, f"{fraction * vdd:.4f}", f"{delay * 1e12:.1f}"])
+
+    measure.emit("cpu_s", analysis_seconds(run_folder))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        main()
+    except (measure.MeasureError, KeyError, OSError) as error:
+        print(f"dline: {error}", file=sys.stderr)
+        sys.exit(1)

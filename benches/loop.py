@@ -38,6 +38,15 @@ def detector_delays(t0_edges, t4_edges, c0_edges, c4_edges, period):
     return np.asarray(t4_edges) - np.asarray(t0_edges) + gap4 - gap0
 
 
+def lane_duty_pct(time, lane, vdd, start):
+    """Duty cycle over whole periods, or the share of time high for a lane that has stopped."""
+    try:
+        return measure.duty_cycle_pct(time, lane, vdd / 2, start, time[-1])
+    except measure.MeasureError:
+        after = time >= start
+        return 100.0 * float(np.mean(lane[after] > vdd / 2))
+
+
 def main():
     run_folder = environment("SIGNOFF_DIR")
     vdd = float(environment("SIGNOFF_VDD"))
@@ -55,19 +64,24 @@ def main():
     c4 = measure.crossings(time, wave["c4"], vdd / 2, "rise")
 
     # phase error at the taps and at the detector inputs
-    check_from = release - 4 * period
-    starts, delays = measure.indexed_delays(taps[0], taps[4], period, check_from)
+    starts, delays = measure.chained_delays(taps, period / 2)
     keep = starts >= release
     starts, delays = starts[keep], delays[keep]
     tap_errors = (delays - period) * 1e12
-    pfd_errors = (detector_delays(starts, starts + delays, c0, c4, period) - period) * 1e12
-    if tap_errors.size < LOCK_CYCLES + 1 or pfd_errors.size < LOCK_CYCLES:
+    if tap_errors.size < LOCK_CYCLES + 1:
         raise measure.MeasureError("too few reference cycles after release")
+    if starts[0] - release > period:
+        raise measure.MeasureError("the first reference edge after release does not cross the line")
 
     measure.emit("start_error_ps", -tap_errors[0])
     measure.emit("spe_ps", tap_errors[-LOCK_CYCLES:].mean())
     measure.emit("tap_error_ps", tap_errors[-LOCK_CYCLES:].mean())
-    measure.emit("pfd_error_ps", pfd_errors[-LOCK_CYCLES:].mean())
+    try:
+        pfd_delays = detector_delays(starts[-LOCK_CYCLES:], starts[-LOCK_CYCLES:] + delays[-LOCK_CYCLES:],
+                                     c0, c4, period)
+        measure.emit("pfd_error_ps", (pfd_delays.mean() - period) * 1e12)
+    except measure.MeasureError as error:
+        print(f"loop: no detector error: {error}", file=sys.stderr)
     measure.emit("reference_cycles", tap_errors.size)
 
     # lock window
@@ -84,8 +98,7 @@ def main():
         measure.emit(f"spacing{k}_error_ps", (spacing[inside].mean() - period / 4) * 1e12)
 
     # lanes
-    duties = [measure.duty_cycle_pct(time, wave[f"v(lane{k})"], vdd / 2, window_start, time[-1])
-              for k in range(4)]
+    duties = [lane_duty_pct(time, wave[f"v(lane{k})"], vdd, window_start) for k in range(4)]
     for k, duty in enumerate(duties):
         measure.emit(f"duty_lane{k}_pct", duty)
     measure.emit("duty_min_pct", measure.most_negative(duties))

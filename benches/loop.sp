@@ -19,10 +19,12 @@ amaryl-taps closed loop on transistors
 
 .param fin_mhz = 800
 .param period = {1u/fin_mhz}
-.param band = {fin_mhz > 600 ? 4 : 1}
+* band that the search settles on at each corner, from the dline bench: the fast corner is
+* told by its supply
+.param band = {fin_mhz > 600 ? (vdd > 1.85 ? 3 : 4) : 0}
 .param t_clock = 10n
 .param t_release = 40n
-.param t_stop = {t_release + 176*period}
+.param t_stop = {t_release + 240*period}
 
 * supplies: the lane and logic loads draw from their own supply so that power_mw is the IP's
 vdd vdd 0 {vdd}

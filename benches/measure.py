@@ -215,6 +215,34 @@ def indexed_delays(start_edges, end_edges, period_s, check_from=-math.inf):
     return start[:count], delays
 
 
+def chained_delays(edge_lists, limit_s):
+    """Delay through a chain of stages, one stage at a time.
+
+    For each edge of the first list, each next list gives its first edge after the one
+    before, and that step must be shorter than limit_s. Only chains complete to the last
+    list are kept, so no edge count from the start of the run is needed. Returns (start
+    times, total delays) in seconds.
+    """
+    lists = [_array(f"edge list {k}", edges) for k, edges in enumerate(edge_lists)]
+    if len(lists) < 2:
+        raise MeasureError("a chain needs at least two edge lists")
+    limit = _finite("limit_s", limit_s)
+    start = lists[0]
+    edge = start.copy()
+    complete = np.ones(start.size, dtype=bool)
+    for later in lists[1:]:
+        if np.any(np.diff(later) <= 0):
+            raise MeasureError("edges are not in order")
+        if later.size == 0:
+            return start[:0], start[:0]
+        index = np.searchsorted(later, edge, side="right")
+        found = index < later.size
+        following = np.where(found, later[np.minimum(index, later.size - 1)], np.inf)
+        complete &= found & (following - edge < limit)
+        edge = np.where(complete, following, edge)
+    return start[complete], edge[complete] - start[complete]
+
+
 def settle_cycles(errors_ps, band_ps=5.0, hold=32, tail=16):
     """First index n from which every error stays within band_ps of the mean of the
     last `tail` errors, with at least `hold` errors after index n."""

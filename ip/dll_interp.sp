@@ -1,16 +1,16 @@
 .subckt dll_interp a0p a0n a180p a180n b90p b90n b270p b270n sela selb w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 outp outn vctrl vdd vss
 
 * replica bias
-* The replica carries eight units into a quarter of a side's load, so a fully steered output
-* sits below vctrl. The lower current leaves headroom for the unit sources above the pair,
-* and the fast outputs still follow the slow tap edges.
+* The replica carries eight units into a load of half the width of one output side, so a fully
+* steered output reaches about vctrl. The replica's low current leaves headroom for the unit
+* sources above the pair.
 * eight unit sources in one device for a half-scale replica
 xreplica_source replica_tail vbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 * half a pair device so the drop matches a fully steered pair
 xreplica_pair replica_out vss replica_tail replica_tail sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* a quarter of a side's diode load
+* half the width of a side's diode load
 xreplica_diode replica_out replica_out vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* a quarter of a side's controlled load
+* half the width of a side's controlled load
 xreplica_control replica_out vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * bias amplifier
@@ -242,14 +242,14 @@ xpair_b270p outn b270p tail_b270 tail_b270 sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0
 xpair_b270n outp b270n tail_b270 tail_b270 sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * symmetric loads
-* fast output that follows the slow tap edges
-xload_outp_diode outp outp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* half the replica's load ratio, so the output swings far enough for the lane buffer at ss_hot
+xload_outp_diode outp outp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
 * matches the diode, gate on vctrl like the line
-xload_outp_control outp vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-* fast output that follows the slow tap edges
-xload_outn_diode outn outn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xload_outp_control outp vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
+* half the replica's load ratio, so the output swings far enough for the lane buffer at ss_hot
+xload_outn_diode outn outn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
 * matches the diode, gate on vctrl like the line
-xload_outn_control outn vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xload_outn_control outn vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
 
 * wire loads
 cwire_vbias vbias vss 10f

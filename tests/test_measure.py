@@ -408,3 +408,26 @@ def test_indexed_delays_checks_only_after_check_from():
         measure.indexed_delays(start, end, period)
     times, delays = measure.indexed_delays(start, end, period, check_from=start[1])
     assert np.allclose(delays[1:], 1.1e-9)
+
+
+def test_chained_delays_four_stages():
+    period = 1.25e-9
+    taps = [np.arange(6) * period + k * 0.32e-9 for k in range(5)]
+    starts, delays = measure.chained_delays(taps, period / 2)
+    assert starts.size == 6
+    assert np.allclose(delays, 1.28e-9)
+
+
+def test_chained_delays_drops_a_broken_chain():
+    period = 1.25e-9
+    taps = [np.arange(6) * period + k * 0.32e-9 for k in range(5)]
+    taps[2] = np.delete(taps[2], 3)
+    starts, delays = measure.chained_delays(taps, period / 2)
+    assert list(np.round(starts / period)) == [0, 1, 2, 4, 5]
+    assert np.allclose(delays, 1.28e-9)
+
+
+def test_chained_delays_step_beyond_limit():
+    starts, delays = measure.chained_delays([[0.0, 1e-9], [0.9e-9, 1.2e-9]], 0.5e-9)
+    assert list(starts) == [1e-9]
+    assert np.allclose(delays, [0.2e-9])

@@ -1,0 +1,101 @@
+amaryl-taps reference manual
+============================
+
+Design
+------
+
+amaryl-taps is a quadrature delay-locked loop for the receive macro of a serial link. A
+four-stage differential delay line (S1 to S4, behind the input stage S0) is locked so that the
+delay from tap t0 to tap t4 equals one period of the forwarded clock, 400 to 800 MHz. Taps t1
+to t4 then lie 90 degrees apart, and each of four lanes blends two adjacent taps in a
+current-mode interpolator, in 16 steps a quadrant and 64 steps a period.
+
+The delay stage ``dll_stage`` is a PMOS lvt differential pair with symmetric NMOS loads. Each
+side's load is six equal cells of a diode-connected device in parallel with a device whose gate
+is vctrl, so the outputs swing between 0 V and vctrl. The replica bias ``dll_rbias`` sets the
+tail bias vbp so that a half-stage replica's high level equals vctrl. Cells 1 and 2 are always
+on, and the band code enables cells 3 to 6, so band c has 2 + c cells and codes 5 to 7 act as 4.
+A kit resistor in series with each pair gate forms a second pole with the gate capacitance. A
+single-pole stage of this kind reaches only about 0.9 of a period over four stages before its
+swing collapses, and the second pole lets the line reach one period at both ends of the
+frequency range. Bands 0 to 2 use 6 kohm and bands 3 and 4 about 2.7 kohm, switched by b5.
+
+The loop is first order. The detector ``dll_pfd`` compares c0 with c4, the receiver outputs of
+t0 and t4, and the pump ``dll_cp`` mirrors a quarter of a stage's tail current onto the MIM
+filter ``dll_lf``, so the loop gain follows the stage's overdrive and not the band. Delay falls
+as vctrl rises, and UP raises vctrl.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Function
+   * - dll_stage
+     - inp inn outp outn vctrl vbp b3 b4 b5 b6 vdd vss
+     - delay stage, outp follows inp
+   * - dll_bandec
+     - code2 code1 code0 b3 b4 b5 b6 vdd vss
+     - band decoder of kit gates
+   * - dll_rbias
+     - vctrl b3 b4 b5 b6 vbp vdd vss
+     - replica bias with start-up
+   * - dll_d2s
+     - inp inn out vdd vss
+     - line swing to CMOS, also the input receiver RX
+   * - dll_pfd
+     - ref fb en up upb dn dnb vdd vss
+     - tristate detector, enable retimed on ref
+   * - dll_cp
+     - up upb dn dnb en vbp b3 b4 b5 b6 vctrl vdd vss
+     - current-steering pump mirrored from vbp
+   * - dll_lf
+     - vctrl preset vpre vdd vss
+     - MIM filter of about 2 pF and the buffered preset
+   * - dll_ladder
+     - vpre vlo_ref vhi_ref vdd vss
+     - kit-resistor ladder for VC_PRE and the rail thresholds
+   * - dll_railmon
+     - vctrl vlo_ref vhi_ref vlo vhi vdd vss
+     - two comparators, 50 mV outside the range
+   * - dll_tdelay
+     - in out vdd vss
+     - fixed delay of kit cells for the harmonic sampler
+   * - dll_sampler
+     - d clk q vdd vss
+     - sampling latch with an SR output
+   * - dll_interp
+     - a0p a0n a180p a180n b90p b90n b270p b270n sela selb w15 to w0 outp outn vctrl vdd vss
+     - current-mode interpolator
+   * - dll_lanebuf
+     - inp inn refp refn byp out vdd vss
+     - lane receiver with the bypass select
+   * - dll_div8
+     - in rstb out vdd vss
+     - TSPC divide-by-8 for the logic clock
+
+The levels ``dll_line`` (S0 to S4, a dummy S5 on t4, the replica bias and the decoder),
+``dll_core`` (the loop) and ``dll_top`` (receiver, divider, loop and lanes) are netlists of
+these blocks.
+
+Control range
+-------------
+
+The matched range of vctrl is 0.44 vdd to 0.70 vdd, and VC_PRE is 0.66 vdd. The rail monitor
+trips 50 mV outside the range at 1.8 V. All of these are taps of ``dll_ladder`` on vdd, so they
+move with the supply.
+
+Operation
+---------
+
+While preset is high, ``dll_lf`` holds vctrl at VC_PRE and the pump is disabled. The band is
+chosen so that the line is short of one period at VC_PRE. Releasing preset and raising the pump
+enable starts the loop. The detector's enable is retimed on ref, so the first feedback edge it
+sees is paired with the following reference edge, and DN pulses lower vctrl until t4 meets the
+next t0 edge. Lane k's code c sets sela for quadrants 1 and 2, selb for quadrants 2 and 3, and
+k or 16 - k of the w bits.
+
+The results of the benches are in the README, each with the run that made it.

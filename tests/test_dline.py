@@ -1,0 +1,63 @@
+import numpy as np
+import pytest
+
+import dline
+import measure
+
+VDD = 1.8
+
+
+def line_wave(stage_delay, period, vctrl_fraction, cycles=12):
+    time = np.arange(0, cycles * period, period / 400)
+    wave = {"time": time, "v(vctrl)": np.full(time.size, vctrl_fraction * VDD)}
+    for k in range(5):
+        wave[f"t{k}"] = np.sin(2 * np.pi * (time - k * stage_delay) / period)
+    return wave
+
+
+def test_input_period_follows_code():
+    assert dline.input_period(4) == pytest.approx(1.25e-9)
+    assert dline.input_period(0) == pytest.approx(2.5e-9)
+    assert dline.input_period(2) == pytest.approx(1 / 600e6)
+    assert dline.input_period(7) == pytest.approx(1.25e-9)
+
+
+def test_tuning_curve_sums_four_stages():
+    fractions, delays = dline.tuning_curve(line_wave(300e-12, 1.25e-9, 0.6), 1.25e-9, VDD)
+    assert np.allclose(delays, 1.2e-9, atol=1e-12)
+    assert np.allclose(fractions, 0.6)
+
+
+def test_tuning_curve_needs_a_whole_line():
+    wave = line_wave(300e-12, 1.25e-9, 0.6)
+    wave["t4"] = np.full(wave["time"].size, -1.0)
+    with pytest.raises(measure.MeasureError):
+        dline.tuning_curve(wave, 1.25e-9, VDD)
+
+
+def test_overlap_pct_both_orders_and_gap():
+    assert dline.overlap_pct((1.0, 2.0), (1.5, 3.0)) == pytest.approx(50.0)
+    assert dline.overlap_pct((1.5, 3.0), (1.0, 2.0)) == pytest.approx(50.0)
+    assert dline.overlap_pct((1.0, 2.0), (2.5, 3.0)) == pytest.approx(-100.0)
+
+
+def test_gain_is_a_magnitude_in_ns_per_volt():
+    fractions = np.linspace(0.44, 0.70, 40)
+    delays = (2.0 - 3.0 * fractions * VDD) * 1e-9
+    assert dline.gain_ns_per_v((fractions, delays), 0.5, 0.6, VDD) == pytest.approx(3.0)
+
+
+def test_value_at_and_delay_range():
+    fractions = np.array([0.40, 0.45, 0.55, 0.69, 0.75])
+    delays = np.array([5.0, 4.0, 3.0, 2.0, 1.0])
+    curve = (fractions, delays)
+    assert dline.value_at(curve, 0.55) == 3.0
+    assert dline.value_at(curve, 0.60) is None
+    assert dline.delay_range(curve) == (2.0, 4.0)
+
+
+def test_crossing_fraction():
+    fractions = np.linspace(0.70, 0.44, 27)
+    delays = np.linspace(1.0e-9, 1.5e-9, 27)
+    assert dline.crossing_fraction((fractions, delays), 1.25e-9) == pytest.approx(0.57)
+    assert dline.crossing_fraction((fractions, delays), 2e-9) is None
