@@ -22,19 +22,20 @@ def lane_edges_ps(data, vdd):
     references = measure.differential_crossings(time, data["v(t0p)"], data["v(t0n)"], "rise")
     lanes = measure.crossings(time, data["v(lane)"], vdd / 2, "rise")
 
-    # code 0 is read in the slot after the wrap, so the step from 63 is the real one
+    # code 0 is read in the slot after the wrap, so the step from 63 is the real one. The lane
+    # edge moves through a whole period as the codes go round, so it is read as a phase against
+    # the t0 edge before it, from the last lane edge of the slot.
     edges = []
     for code in range(CODES):
         slot_index = CODES if code == 0 else code
         slot_end = start + (slot_index + 1) * slot
-        inside = lanes[(lanes > slot_end - period) & (lanes <= slot_end)]
-        if inside.size != 1:
-            raise measure.MeasureError(
-                f"code {code}: {inside.size} lane edges in the last period of its slot")
-        before = references[references <= inside[0]]
+        inside = lanes[(lanes > slot_end - 2 * period) & (lanes <= slot_end)]
+        if inside.size == 0:
+            raise measure.MeasureError(f"code {code}: no lane edge in the last two periods of its slot")
+        before = references[references <= inside[-1]]
         if before.size == 0:
             raise measure.MeasureError(f"code {code}: no t0 edge before the lane edge")
-        edges.append((inside[0] - before[-1]) * 1e12)
+        edges.append(((inside[-1] - before[-1]) % period) * 1e12)
     return np.array(edges), period, slot, start
 
 

@@ -14,7 +14,12 @@ interp bench: line trimmed to one period, one lane interpolator and buffer stepp
 .param period={1e-6/fin_mhz}
 .param slot_cycles={fin_mhz > 600 ? 4 : 3}
 .param slot={slot_cycles*period}
-.param start={32.5*period}
+* The line approaches its trimmed control voltage from VC_HI, as it does after a release,
+* because started cold near one period it can come up with its swing collapsed.
+.param approach_start=10n
+.param approach_end=30n
+.param start={approach_end + 32.5*period}
+.param vtrim={0.6*vdd}
 .param edge=50p
 vperiod period_probe 0 {period}
 vslot slot_probe 0 {slot}
@@ -31,7 +36,7 @@ vcode0 code0 0 {band_low}
 vdd vdd 0 {vdd}
 vdd_interp vdd_interp 0 {vdd}
 vdd_lane vdd_lane 0 {vdd}
-vctrl vctrl 0 {0.6*vdd}
+vctrl vctrl 0 pwl(0 {0.70*vdd} {approach_start} {0.70*vdd} {approach_end} {vtrim})
 
 * input clock through 100 ohm a side
 vclkp clkp 0 pulse(0.4 0.8 0 {edge} {edge} {period/2-edge} {period})
@@ -120,7 +125,9 @@ setplot const
 let period = $period_value
 let total = $start_value + 65*$slot_value
 let step = period/100
-let trim_stop = 32*period
+let approach_cycles = ceil(30e-9/period)
+let trim_stop = 30e-9 + 32*period
+let measured_edge = approach_cycles + 26
 let vlow = 0.44*$vdd_value
 let vhigh = 0.70*$vdd_value
 let line_delay = 0
@@ -136,14 +143,15 @@ let iteration = 0
 while iteration < 11
   setplot const
   let vmid = (vlow + vhigh)/2
-  alter vctrl dc = $&vmid
+  alterparam vtrim = $&vmid
+  reset
   tran $&step $&trim_stop 0 $&step
   let points = length(time)
   let t0_late = v(t0p)[floor(points/2), points - 1] - v(t0n)[floor(points/2), points - 1]
   let t4_late = v(t4p)[floor(points/2), points - 1] - v(t4n)[floor(points/2), points - 1]
   let delay_now = 2*$period_value
   if vecmax(t0_late) > 0.05 & vecmin(t0_late) < -0.05 & vecmax(t4_late) > 0.05 & vecmin(t4_late) < -0.05
-    meas tran t0_edge when v(t0p)=v(t0n) rise=26
+    meas tran t0_edge when v(t0p)=v(t0n) rise=$&measured_edge
     meas tran t1_edge when v(t1p)=v(t1n) rise=1 td=$&t0_edge
     meas tran t2_edge when v(t2p)=v(t2n) rise=1 td=$&t1_edge
     meas tran t3_edge when v(t3p)=v(t3n) rise=1 td=$&t2_edge
@@ -166,7 +174,8 @@ print vctrl_trim
 print trim_error_ps
 
 * all codes at the trimmed control voltage
-alter vctrl dc = $&vctrl_trim
+alterparam vtrim = $&vctrl_trim
+reset
 tran $&step $&total 0 $&step
 wrdata interp.dat v(t0p) v(t0n) v(mixp) v(mixn) v(lane) i(vdd_interp) i(vdd_lane) v(period_probe) v(slot_probe) v(start_probe) v(vdd)
 .endc

@@ -8,6 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure
 
 LOCK_CYCLES = 16
+HOLD_CYCLES = 32
+SETTLE_LIMIT = 200
 
 
 def environment(name):
@@ -132,8 +134,11 @@ def main():
 
     measure.emit("cpu_s", analysis_seconds(run_folder))
 
-    # last, because a loop that has not settled voids the run after its other figures
-    measure.emit("settle_cycles", measure.settle_cycles(tap_errors, hold=32, tail=LOCK_CYCLES))
+    # an unsettled run prints the first cycle it cannot confirm, a lower bound over the limit
+    settled, converged = measure.settle_or_bound(tap_errors, SETTLE_LIMIT, hold=HOLD_CYCLES, tail=LOCK_CYCLES)
+    if not converged:
+        print("loop: not settled within the run, settle_cycles is a lower bound", file=sys.stderr)
+    measure.emit("settle_cycles", settled)
 
 
 if __name__ == "__main__":

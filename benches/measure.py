@@ -263,6 +263,21 @@ def settle_cycles(errors_ps, band_ps=5.0, hold=32, tail=16):
     return first
 
 
+def settle_or_bound(errors_ps, limit, band_ps=5.0, hold=32, tail=16):
+    """settle_cycles, or for a run that ends unsettled the first cycle it cannot confirm.
+
+    That bound is returned only where it already exceeds limit, so that a run too short to
+    decide raises instead of passing. Returns (cycles, settled).
+    """
+    try:
+        return settle_cycles(errors_ps, band_ps, hold, tail), True
+    except NotSettled as error:
+        bound = len(errors_ps) - hold
+        if bound <= limit:
+            raise NotSettled(f"{error}, and the run is too short to show more than {limit} cycles") from None
+        return bound, False
+
+
 # waveform figures
 
 def duty_cycle_pct(time, value, level, start, stop):

@@ -431,3 +431,21 @@ def test_chained_delays_step_beyond_limit():
     starts, delays = measure.chained_delays([[0.0, 1e-9], [0.9e-9, 1.2e-9]], 0.5e-9)
     assert list(starts) == [1e-9]
     assert np.allclose(delays, [0.2e-9])
+
+
+def test_settle_or_bound_settled_run():
+    errors = np.concatenate([np.linspace(-100, 0, 21), np.zeros(60)])
+    assert measure.settle_or_bound(errors, 200) == (19, True)
+
+
+def test_settle_or_bound_gives_a_bound_above_the_limit():
+    errors = np.linspace(-300, 0, 260)
+    cycles, converged = measure.settle_or_bound(errors, 200)
+    assert not converged
+    assert cycles == 228
+
+
+def test_settle_or_bound_short_run_cannot_decide():
+    errors = np.linspace(-300, 0, 150)
+    with pytest.raises(measure.NotSettled):
+        measure.settle_or_bound(errors, 200)
