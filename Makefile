@@ -14,9 +14,10 @@ pytest:
 signoff:
 	@echo "signoff/pending:"
 	@grep -v '^\s*$$' signoff/pending | sed 's/^/  /'
+	@mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@$(PYTHON) benches/bench_times.py build/signoff/dll
 	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
 plots:
-	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON) doc/plots/make_plots.py build/signoff/dll/spec

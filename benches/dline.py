@@ -82,14 +82,6 @@ def crossing_fraction(curve, delay):
     return float(np.interp(delay, [delays[k - 1], delays[k]], [fractions[k - 1], fractions[k]]))
 
 
-def analysis_seconds(run_folder):
-    text = open(os.path.join(run_folder, "run.log"), errors="replace").read()
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
-    if not found:
-        raise measure.MeasureError("run.log gives no analysis time")
-    return float(found[-1])
-
-
 def main():
     run_folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -149,7 +141,7 @@ def main():
             for fraction, delay in zip(*curves[code]):
                 writer.writerow([code, f"{fraction * vdd:.4f}", f"{delay * 1e12:.1f}"])
 
-    measure.emit("cpu_s", analysis_seconds(run_folder))
+    measure.emit("cpu_s", measure.analysis_seconds(run_folder))
 
 
 if __name__ == "__main__":

@@ -178,5 +178,6 @@ alterparam vtrim = $&vctrl_trim
 reset
 tran $&step $&total 0 $&step
 wrdata interp.dat v(t0p) v(t0n) v(mixp) v(mixn) v(lane) i(vdd_interp) i(vdd_lane) v(period_probe) v(slot_probe) v(start_probe) v(vdd)
+rusage all
 .endc
 .end

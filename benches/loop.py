@@ -19,18 +19,6 @@ def environment(name):
         raise measure.MeasureError(f"{name} is not set") from None
 
 
-def analysis_seconds(run_folder):
-    path = os.path.join(run_folder, "run.log")
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from None
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
-    if not found:
-        raise measure.MeasureError(f"{path} gives no analysis time")
-    return float(found[-1])
-
-
 def detector_delays(t0_edges, t4_edges, c0_edges, c4_edges, period):
     """Delay from c0 to c4 for each paired t0 and t4 edge, through each edge's own receiver."""
     early0, gap0 = measure.following_edges(t0_edges, c0_edges, period / 2)
@@ -132,7 +120,7 @@ def main():
     measure.emit("vlo_in_lock", float(wave["v(vlo)"][final].max() > vdd / 2))
     measure.emit("vhi_in_lock", float(wave["v(vhi)"][final].max() > vdd / 2))
 
-    measure.emit("cpu_s", analysis_seconds(run_folder))
+    measure.emit("cpu_s", measure.analysis_seconds(run_folder))
 
     # an unsettled run prints the first cycle it cannot confirm, a lower bound over the limit
     settled, converged = measure.settle_or_bound(tap_errors, SETTLE_LIMIT, hold=HOLD_CYCLES, tail=LOCK_CYCLES)

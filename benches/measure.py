@@ -1,5 +1,6 @@
 import math
 import os
+import re
 
 import numpy as np
 
@@ -134,39 +135,6 @@ def differential_crossings(time, vp, vn, direction):
     return crossings(time, vp - vn, 0.0, direction)
 
 
-def phase_errors_ps(start_edges, end_edges, period_s):
-    """e[n] = end[n] - start[n] - period in ps, edges paired by index and times in seconds."""
-    start = _array("start_edges", start_edges)
-    end = _array("end_edges", end_edges)
-    period = _finite("period_s", period_s)
-    if period <= 0:
-        raise MeasureError(f"period must be positive, got {period!r}")
-    count = min(start.size, end.size)
-    return (end[:count] - start[:count] - period) * 1e12
-
-
-def line_delays(start_edges, end_edges, period_s):
-    """Pair each start edge with the one end edge that follows it by T/2 to 3T/2.
-
-    Index pairing is wrong once the line has run past a whole period, so each start edge
-    takes the end edge inside its own window. Returns (start times, delays) in seconds for
-    the start edges that have such an end edge.
-    """
-    start = _array("start_edges", start_edges)
-    end = _array("end_edges", end_edges)
-    period = _finite("period_s", period_s)
-    if period <= 0:
-        raise MeasureError(f"period must be positive, got {period!r}")
-    if np.any(np.diff(end) <= 0):
-        raise MeasureError("end edges are not in order")
-    low = np.searchsorted(end, start + period / 2, side="right")
-    high = np.searchsorted(end, start + 1.5 * period, side="right")
-    single = high - low == 1
-    if np.any(high - low > 1):
-        raise MeasureError("more than one end edge in a start edge's window")
-    return start[single], end[low[single]] - start[single]
-
-
 def following_edges(early_edges, late_edges, limit_s):
     """Each early edge with the first late edge after it, kept where the gap is below limit_s.
 
@@ -183,36 +151,6 @@ def following_edges(early_edges, late_edges, limit_s):
     gap = late[index] - early
     near = gap < limit
     return early[near], gap[near]
-
-
-def indexed_delays(start_edges, end_edges, period_s, check_from=-math.inf):
-    """Delays of the n-th end edge after the n-th start edge, counted from the first edges.
-
-    This holds only while no edge is lost or added inside the line, so from the start edge at
-    check_from on, a delay that is not positive, or that jumps by a quarter period or more from
-    one edge to the next, raises. Edges before check_from still count, so the line must start
-    clean (the first input edge reaches the end). Returns (start times, delays) in seconds.
-    """
-    start = _array("start_edges", start_edges)
-    end = _array("end_edges", end_edges)
-    period = _finite("period_s", period_s)
-    if period <= 0:
-        raise MeasureError(f"period must be positive, got {period!r}")
-    count = min(start.size, end.size)
-    if count == 0:
-        raise MeasureError("no edges to pair")
-    delays = end[:count] - start[:count]
-    checked = delays[start[:count] >= check_from]
-    if checked.size == 0:
-        raise MeasureError("no edges after the checked time")
-    if np.any(checked <= 0):
-        raise MeasureError("an end edge comes before its start edge: an edge was lost or added")
-    jumps = np.abs(np.diff(checked))
-    if np.any(jumps >= period / 4):
-        first = int(np.argmax(jumps >= period / 4))
-        raise MeasureError(f"the delay jumps by {jumps[first] * 1e12:.0f} ps after edge {first}: "
-                           "an edge was lost or added")
-    return start[:count], delays
 
 
 def chained_delays(edge_lists, limit_s):
@@ -276,6 +214,19 @@ def settle_or_bound(errors_ps, limit, band_ps=5.0, hold=32, tail=16):
         if bound <= limit:
             raise NotSettled(f"{error}, and the run is too short to show more than {limit} cycles") from None
         return bound, False
+
+
+def analysis_seconds(run_folder):
+    """CPU seconds of the ngspice analysis, from the run's log."""
+    path = os.path.join(run_folder, "run.log")
+    try:
+        text = open(path, errors="replace").read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not found:
+        raise MeasureError(f"{path} gives no analysis time")
+    return float(found[-1])
 
 
 # waveform figures
@@ -387,12 +338,6 @@ def _values(values):
     if array.size == 0:
         raise MeasureError("no values to pick from")
     return array
-
-
-def worst(values):
-    """The value of largest magnitude with its sign kept."""
-    array = _values(values)
-    return float(array[np.argmax(np.abs(array))])
 
 
 def most_negative(values):

@@ -44,5 +44,6 @@ set wr_vecnames
 set wr_singlescale
 let pump_current = -i(vsense)
 wrdata pump.txt v(vctrl) v(up) v(dn) pump_current
+rusage all
 .endc
 .end

@@ -124,22 +124,6 @@ def test_differential_crossings():
 
 # phase errors and settling
 
-def test_phase_errors_ps_long_line():
-    period = 1.25e-9
-    start = np.arange(10) * period
-    end = start + period + 40e-12
-    errors = measure.phase_errors_ps(start, end[:7], period)
-    assert errors.size == 7
-    np.testing.assert_allclose(errors, 40.0, atol=1e-6)
-
-
-def test_phase_errors_ps_short_line():
-    period = 2.5e-9
-    start = np.arange(5) * period
-    errors = measure.phase_errors_ps(start, start + period - 15e-12, period)
-    np.testing.assert_allclose(errors, -15.0, atol=1e-6)
-
-
 def test_settle_cycles_decay():
     errors = 100 * 0.5 ** np.arange(100) + 3.0
     assert measure.settle_cycles(errors) == 5
@@ -287,14 +271,6 @@ def test_logic_level_outside_waveform():
 
 # picking
 
-@pytest.mark.parametrize("values, expected", [
-    ([-3.0, 2.0], -3.0), ([2.0, -3.0], -3.0),
-    ([3.0, -2.0], 3.0), ([-2.0, 3.0], 3.0),
-])
-def test_worst_keeps_sign(values, expected):
-    assert measure.worst(values) == expected
-
-
 @pytest.mark.parametrize("values", [[1.0, -2.0], [-2.0, 1.0]])
 def test_most_negative(values):
     assert measure.most_negative(values) == -2.0
@@ -305,7 +281,7 @@ def test_most_positive(values):
     assert measure.most_positive(values) == 1.0
 
 
-@pytest.mark.parametrize("pick", [measure.worst, measure.most_negative, measure.most_positive])
+@pytest.mark.parametrize("pick", [measure.most_negative, measure.most_positive])
 def test_pick_rejects_empty_and_nan(pick):
     with pytest.raises(MeasureError):
         pick([])
@@ -332,29 +308,6 @@ def test_emit_rejects_bad_figure():
         measure.emit("power mw", 1.0)
 
 
-def test_line_delays_window_pairing():
-    period = 1.25e-9
-    start = np.arange(10) * period
-    end = start + period + 40e-12
-    times, delays = measure.line_delays(start, end, period)
-    assert times.size == 10
-    assert np.allclose(delays, period + 40e-12)
-
-
-def test_line_delays_short_line_skips_first_end_edge():
-    period = 1.25e-9
-    start = np.arange(10) * period
-    end = np.concatenate(([0.3e-9], start[1:] + period - 150e-12))
-    times, delays = measure.line_delays(start, end, period)
-    assert np.allclose(delays, period - 150e-12)
-    assert times[0] == start[1]
-
-
-def test_line_delays_rejects_unordered_edges():
-    with pytest.raises(measure.MeasureError):
-        measure.line_delays([0.0], [2e-9, 1e-9], 1.25e-9)
-
-
 def test_following_edges_quarter_period():
     period = 1.25e-9
     early = np.arange(8) * period
@@ -368,46 +321,6 @@ def test_following_edges_drops_far_and_missing():
     times, gaps = measure.following_edges([0.0, 1.0e-9, 3.0e-9], [0.2e-9, 2.5e-9], 0.5e-9)
     assert list(times) == [0.0]
     assert np.allclose(gaps, [0.2e-9])
-
-
-def test_indexed_delays_line_longer_than_a_period():
-    period = 1.25e-9
-    start = np.arange(10) * period
-    end = start + period + 100e-12
-    times, delays = measure.indexed_delays(start, end, period)
-    assert np.allclose(delays, period + 100e-12)
-    assert times.size == 10
-
-
-def test_indexed_delays_short_line_below_half_period():
-    period = 1.25e-9
-    start = np.arange(10) * period
-    times, delays = measure.indexed_delays(start, start + 0.5e-9, period)
-    assert np.allclose(delays, 0.5e-9)
-
-
-def test_indexed_delays_lost_edge_raises():
-    period = 1.25e-9
-    start = np.arange(10) * period
-    end = np.delete(start + 1.1e-9, 4)
-    with pytest.raises(measure.MeasureError, match="jumps"):
-        measure.indexed_delays(start, end, period)
-
-
-def test_indexed_delays_end_before_start_raises():
-    with pytest.raises(measure.MeasureError):
-        measure.indexed_delays([1e-9, 2e-9], [0.5e-9, 2.5e-9], 1e-9)
-
-
-def test_indexed_delays_checks_only_after_check_from():
-    period = 1.25e-9
-    start = np.arange(10) * period
-    end = start + 1.1e-9
-    end[0] = start[0] + 0.5e-9
-    with pytest.raises(measure.MeasureError):
-        measure.indexed_delays(start, end, period)
-    times, delays = measure.indexed_delays(start, end, period, check_from=start[1])
-    assert np.allclose(delays[1:], 1.1e-9)
 
 
 def test_chained_delays_four_stages():
@@ -449,3 +362,14 @@ def test_settle_or_bound_short_run_cannot_decide():
     errors = np.linspace(-300, 0, 150)
     with pytest.raises(measure.NotSettled):
         measure.settle_or_bound(errors, 200)
+
+
+def test_analysis_seconds_takes_the_last_report():
+    folder = CASES / "bench_times" / "loop" / "tt"
+    assert measure.analysis_seconds(folder) == 12.5
+
+
+def test_analysis_seconds_missing_report_fails():
+    folder = CASES / "bench_times" / "dline" / "ss_hot"
+    with pytest.raises(measure.MeasureError):
+        measure.analysis_seconds(folder)

@@ -59,7 +59,7 @@ def main():
     runs = sys.argv[1] if len(sys.argv) > 1 else RUNS
     tuning_curves(os.path.join(runs, "dline", "tt"), 1.8,
                   "dline bench at tt, schematic: line delay against vctrl by band")
-    lock_transient(os.path.join(runs, "loop", "tt_fin_mhz_800.0"), 1.8, 1.25e-9,
+    lock_transient(os.path.join(runs, "loop", "tt_fin_mhz_800"), 1.8, 1.25e-9,
                    "loop bench at tt, 800 MHz, schematic: release from VC_PRE to lock")
 
 
