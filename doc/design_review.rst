@@ -69,9 +69,11 @@ run that covers it. A run named here that is not built yet is listed in ``signof
    * - DR-08
      - Extra loads on t1 and t2 and a small input pair put spacing 2 about 12 to 18 ps off.
      - Blocks quad_spacing
-     - Every tap carries four interpolator inputs and one D2S. Pair W L is at least 7 um2 and
-       load L at least 0.3 um.
-     - loop bench, spacing1_ps to spacing4_ps. The quad bench is not built yet.
+     - Taps t1 to t4 each carry four interpolator inputs and one D2S, and t0 carries one D2S
+       and the four lane buffers' bypass inputs. A dummy stage loads t4 like the others. Pair
+       W L is 7 um2 and load L 0.5 um.
+     - loop bench, spacing1_error_ps to spacing4_error_ps (2.6 ps at worst at tt and 800 MHz on
+       the schematic). The quad bench is not built yet.
    * - DR-09
      - At ss_hot the line at VC_PRE was not short of 1.1 ns, and a ladder-fed preset left 75 mV
        unsettled.
