@@ -1,6 +1,5 @@
 import csv
 import os
-import re
 import sys
 
 import numpy as np

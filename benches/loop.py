@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 
 import numpy as np
