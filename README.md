@@ -68,18 +68,23 @@ rail monitor flags only 50 mV below VC_LO.
 
 ### CPU time
 
-Each bench run prints `cpu_s`, and `make test` lists them all. One thread a run.
+Each bench run prints its analysis time (`cpu_s`), and `make test` lists them all. The table
+gives ngspice's reported analysis time of each run in one whole `.ci/run` of this tree in a
+clean clone, where eight single-threaded runs share eight cores. The same loop deck at tt and
+800 MHz took 176 s for 272 reference cycles (about 0.65 s a cycle) in an earlier whole run with
+lighter runs beside it, and the interpolator bench at tt and 800 MHz took 144 s with only one
+other run beside it, so contention makes these times two to four times longer.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz, 240 reference cycles | 176 s | 144 s | 312 s |
-| loop, 400 MHz, 240 reference cycles | 223 s | 191 s | 487 s |
-| dline, eight codes | 35 s | 28 s | 87 s |
-| interp, 64 codes, 800 / 400 MHz | 144 / 111 s | not recorded | not recorded |
+| loop, 800 MHz, 240 cycles after release | 630 s | 616 s | 1329 s |
+| loop, 400 MHz, 240 cycles after release | 953 s | 815 s | 2160 s |
+| dline, eight codes | 68 s | 67 s | 246 s |
+| interp, 64 codes, 800 MHz | 341 s | 314 s | 389 s |
+| interp, 64 codes, 400 MHz | 263 s | 270 s | 314 s |
 
-The interpolator times come from `signoff sim` at tt alone, because its deck did not yet print
-its time in the whole run quoted here. The whole `signoff run` took 15.5 minutes on 8 cores (89 CPU minutes), and the loop costs
-about 0.7 CPU seconds a reference cycle at tt and 800 MHz.
+That whole `.ci/run` took 53 minutes on eight cores, which is over the 30 minutes aimed at. The
+ff_cold loop at 400 MHz is the longest run.
 
 ## Commands
 
