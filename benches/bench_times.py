@@ -1,19 +1,20 @@
 import os
-import re
 import sys
 
-PATTERN = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure
 
 
 def bench_times(folder):
-    """CPU seconds of every ngspice run below folder, keyed by the run's folder."""
+    """CPU seconds of every ngspice run below folder that reports them, keyed by the run's folder."""
     times = {}
     for root, _, files in os.walk(folder):
         if "run.log" not in files:
             continue
-        found = PATTERN.findall(open(os.path.join(root, "run.log"), errors="replace").read())
-        if found:
-            times[os.path.relpath(root, folder)] = sum(float(value) for value in found)
+        try:
+            times[os.path.relpath(root, folder)] = measure.analysis_seconds(root)
+        except measure.MeasureError:
+            continue
     return times
 
 
