@@ -6,15 +6,15 @@ import measure
 
 
 def bench_times(folder):
-    """CPU seconds of every ngspice run below folder that reports them, keyed by the run's folder."""
+    """CPU seconds of every ngspice run below folder, keyed by the run's folder.
+
+    A run whose log gives no time raises MeasureError, so that a bench that stopped early is
+    never left out of the table.
+    """
     times = {}
     for root, _, files in os.walk(folder):
-        if "run.log" not in files:
-            continue
-        try:
+        if "run.log" in files:
             times[os.path.relpath(root, folder)] = measure.analysis_seconds(root)
-        except measure.MeasureError:
-            continue
     return times
 
 
@@ -23,7 +23,11 @@ def main():
     if not os.path.isdir(folder):
         print(f"bench_times: no folder {folder}", file=sys.stderr)
         return 1
-    times = bench_times(folder)
+    try:
+        times = bench_times(folder)
+    except measure.MeasureError as error:
+        print(f"bench_times: {error}", file=sys.stderr)
+        return 1
     if not times:
         print(f"bench_times: no ngspice run below {folder}", file=sys.stderr)
         return 1

@@ -217,16 +217,20 @@ def settle_or_bound(errors_ps, limit, band_ps=5.0, hold=32, tail=16):
 
 
 def analysis_seconds(run_folder):
-    """CPU seconds of the ngspice analysis, from the run's log."""
+    """CPU seconds of every ngspice analysis in the run, from the run's log.
+
+    A deck that runs several analyses resets between them and prints `rusage time` after each,
+    because ngspice reports only the analysis since the last reset.
+    """
     path = os.path.join(run_folder, "run.log")
     try:
         text = open(path, errors="replace").read()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
     if not found:
         raise MeasureError(f"{path} gives no analysis time")
-    return float(found[-1])
+    return sum(_finite("analysis time", value) for value in found)
 
 
 # waveform figures

@@ -364,9 +364,14 @@ def test_settle_or_bound_short_run_cannot_decide():
         measure.settle_or_bound(errors, 200)
 
 
-def test_analysis_seconds_takes_the_last_report():
+def test_analysis_seconds_sums_every_analysis():
     folder = CASES / "bench_times" / "loop" / "tt"
-    assert measure.analysis_seconds(folder) == 12.5
+    assert measure.analysis_seconds(folder) == 17.0
+
+
+def test_analysis_seconds_garbled_report_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.analysis_seconds(CASES / "analysis_garbled")
 
 
 def test_analysis_seconds_missing_report_fails():
