@@ -1,0 +1,123 @@
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import band_table
+import measure
+
+CONFIG = "signoff/dll.toml"
+
+# The kit resistors' spread and temperature coefficient cancel at ss_hot and ff_cold, so the
+# crossings pair the process with the other end of the temperature range.
+CROSSINGS = [
+    {"name": "ss_cold", "process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    {"name": "ff_hot_low", "process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    {"name": "tt_passives_high", "process": "tt", "vdd": 1.8, "temp": 27, "res": "high", "cap": "high"},
+    {"name": "tt_passives_low", "process": "tt", "vdd": 1.8, "temp": 27, "res": "low", "cap": "low"},
+]
+BLOCK_BENCHES = ["pump", "railmon", "harmonic"]
+SUMMARY = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
+
+
+def crossing_config(folder):
+    """The project's configuration with the crossing corners in place of the locked ones."""
+    with open(CONFIG, "rb") as file:
+        config = tomllib.load(file)
+    lines = ['kind = "models"', 'kit = "sky130"', "", "[models]",
+             'no_liberty = "crossing runs of the block benches, outside sign-off"']
+    for corner in CROSSINGS:
+        lines += ["", "[[corner]]"] + [f"{key} = {value!r}".replace("'", '"') for key, value in corner.items()]
+    lines += ["", "[library]"] + [f"{key} = {toml_value(value)}" for key, value in config["library"].items()]
+    lines += ["", "[spice]"] + [f"{key} = {toml_value(value)}" for key, value in config["spice"].items()]
+    for bench in config["bench"]:
+        lines += ["", "[[bench]]"] + [f"{key} = {toml_value(value)}" for key, value in bench.items()]
+    path = os.path.join(folder, "crossings.toml")
+    os.makedirs(folder, exist_ok=True)
+    with open(path, "w") as file:
+        file.write("\n".join(lines) + "\n")
+    return path
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return repr(value)
+
+
+def simulate(config, bench, corner, out, at=()):
+    """Runs one bench at one crossing and returns its printed figures, or the failure."""
+    command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", out]
+    for setting in at:
+        command += ["--at", setting]
+    result = subprocess.run(command, capture_output=True, text=True)
+    figures = []
+    for line in result.stdout.splitlines():
+        match = SUMMARY.match(line)
+        if match and match.group(1) == bench:
+            figures.append(match.group(3))
+    if result.returncode != 0 or not figures:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        return f"FAILED ({' / '.join(tail)})"
+    return "; ".join(figures)
+
+
+def crossing(config, folder, corner):
+    """Every block bench at one crossing, the banded ones in the band the search would select."""
+    name = corner["name"]
+    results = {}
+    dline_out = os.path.join(folder, name, "dline")
+    results["dline"] = simulate(config, "dline", name, dline_out)
+    bands = {}
+    try:
+        curves = band_table.read_dline_csv(os.path.join(dline_out, "spec", "dline", name, "dline.csv"))
+        for _, frequency, band, _, _ in band_table.table_rows(name, curves, corner["vdd"]):
+            bands[frequency] = band
+    except measure.MeasureError as error:
+        results["band table"] = f"FAILED ({error})"
+    for frequency in (400, 800):
+        band = bands.get(frequency)
+        if not isinstance(band, int):
+            results[f"interp {frequency} MHz"] = f"not run, the search gives {band}"
+            continue
+        results[f"interp {frequency} MHz, band {band}"] = simulate(
+            config, "interp", name, os.path.join(folder, name, f"interp{frequency}"),
+            [f"fin_mhz={frequency}", f"band={band}"])
+    if isinstance(bands.get(800), int):
+        results[f"loop 800 MHz, band {bands[800]}"] = simulate(
+            config, "loop", name, os.path.join(folder, name, "loop"), ["fin_mhz=800", f"band={bands[800]}"])
+    for bench in BLOCK_BENCHES:
+        results[bench] = simulate(config, bench, name, os.path.join(folder, name, bench))
+    return name, results
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 benches/crossings.py WORK_FOLDER RECORD", file=sys.stderr)
+        return 2
+    folder, record = argv[1], argv[2]
+    config = crossing_config(folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CROSSINGS)) as pool:
+        outcomes = dict(pool.map(lambda corner: crossing(config, folder, corner), CROSSINGS))
+    failed = 0
+    with open(record, "w") as file:
+        file.write("Generated by benches/crossings.py (make crossings), schematic runs outside CI.\n")
+        for corner in CROSSINGS:
+            settings = ", ".join(f"{key} {corner[key]}" for key in ("process", "vdd", "temp", "res", "cap"))
+            file.write(f"\n{corner['name']} ({settings})\n")
+            for bench, figures in outcomes[corner["name"]].items():
+                failed += figures.startswith("FAILED")
+                file.write(f"  {bench}: {figures}\n")
+    print(open(record).read())
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
