@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/dll.toml
 WORK := build/work
 
-.PHONY: loop test pytest signoff plots band-table fits mismatch crossings
+.PHONY: loop test pytest signoff plots fits mismatch crossings
 
 loop:
 	signoff sim $(CONFIG) loop --corner tt --at fin_mhz=800 -j 1 --out $(WORK)/loop
@@ -20,19 +20,14 @@ signoff:
 	@$(PYTHON) benches/bench_times.py build/signoff/dll
 	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
-# the band table from fresh dline runs at the three corners
-band-table:
-	signoff sim $(CONFIG) dline -j 3 --out $(WORK)/band_table
-	$(PYTHON) benches/band_table.py $(WORK)/band_table/spec
-
 # the model's committed fits from fresh block runs at the three corners
 fits:
 	signoff sim $(CONFIG) model -j 3 --out $(WORK)/fits
-	$(PYTHON) -m model.fit $(WORK)/fits/spec
+	for corner in tt ss_hot ff_cold; do $(PYTHON) -m model.fit $(WORK)/fits/spec/model/$$corner || exit 1; done
 
 # the loop at tt and 800 MHz under five fixed mismatch seeds, recorded in doc/mismatch_loop.txt
 mismatch:
-	$(PYTHON) benches/mismatch_loop.py $(WORK)/mismatch doc/mismatch_loop.txt
+	$(PYTHON) benches/mismatch_loop.py $(WORK)/mismatch doc/mismatch_loop.txt 5
 
 # each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.txt
 crossings:

@@ -6,8 +6,6 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import band_table
-import measure
 
 CONFIG = "signoff/dll.toml"
 
@@ -70,29 +68,13 @@ def simulate(config, bench, corner, out, at=()):
 
 
 def crossing(config, folder, corner):
-    """Every block bench at one crossing, the banded ones in the band the search would select."""
+    """Every block bench at one crossing, each in the band that its deck chooses."""
     name = corner["name"]
-    results = {}
-    dline_out = os.path.join(folder, name, "dline")
-    results["dline"] = simulate(config, "dline", name, dline_out)
-    bands = {}
-    try:
-        curves = band_table.read_dline_csv(os.path.join(dline_out, "spec", "dline", name, "dline.csv"))
-        for _, frequency, band, _, _ in band_table.table_rows(name, curves, corner["vdd"]):
-            bands[frequency] = band
-    except measure.MeasureError as error:
-        results["band table"] = f"FAILED ({error})"
+    results = {"dline": simulate(config, "dline", name, os.path.join(folder, name, "dline"))}
     for frequency in (400, 800):
-        band = bands.get(frequency)
-        if not isinstance(band, int):
-            results[f"interp {frequency} MHz"] = f"not run, the search gives {band}"
-            continue
-        results[f"interp {frequency} MHz, band {band}"] = simulate(
-            config, "interp", name, os.path.join(folder, name, f"interp{frequency}"),
-            [f"fin_mhz={frequency}", f"band={band}"])
-    if isinstance(bands.get(800), int):
-        results[f"loop 800 MHz, band {bands[800]}"] = simulate(
-            config, "loop", name, os.path.join(folder, name, "loop"), ["fin_mhz=800", f"band={bands[800]}"])
+        results[f"interp {frequency} MHz"] = simulate(
+            config, "interp", name, os.path.join(folder, name, f"interp{frequency}"), [f"fin_mhz={frequency}"])
+    results["loop 800 MHz"] = simulate(config, "loop", name, os.path.join(folder, name, "loop"), ["fin_mhz=800"])
     for bench in BLOCK_BENCHES:
         results[bench] = simulate(config, bench, name, os.path.join(folder, name, bench))
     return name, results

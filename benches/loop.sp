@@ -56,7 +56,7 @@ xdut ckp ckn rstb code2 code1 code0 preset pump_en byp
 + lanes_hi lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi
 + lanes_hi lanes_hi lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi
 + lanes_lo lanes_hi lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi
-+ lane0 lane1 lane2 lane3 clk_logic vctrl s_sign s_harm vlo vhi vdd 0 dll_top
++ lane0 lane1 lane2 lane3 clk_logic vctrl s_sign s_harm vlo vsrch vhi vdd 0 dll_top
 
 * each lane clocks four flip-flops through 30 fF of wire, and the logic clock four more
 xff0a lane0 0 0 0 vload vload q0a sky130_fd_sc_hd__dfxtp_2

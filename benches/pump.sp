@@ -1,30 +1,34 @@
-amaryl-taps charge pump currents at band 4
+amaryl-taps charge pump currents in every band
 .include ip/dll_bandec.sp
 .include ip/dll_rbias.sp
 .include ip/dll_cp.sp
 
+.param code = 4
+* Each current is held 300 ns, because at VC_LO in band 0 at ss_hot the pump needs more
+* than 100 ns to settle after the dummy node's swing.
 .param settle = 150n
-.param hold = 100n
+.param hold = 300n
 .param gap = 40n
 .param step = {settle + 2*hold + 2*gap}
 .param edge = 50p
 
 vdd vdd 0 {vdd}
 
-* band 4 through the real decoder, the bias from the real replica
-vcode2 code2 0 {vdd}
-vcode1 code1 0 0
-vcode0 code0 0 0
+* band through the real decoder, the bias from the real replica
+vcode2 code2 0 {vdd*floor(code/4)}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
 xbandec code2 code1 code0 b3 b4 b5 b6 vdd 0 dll_bandec
 xrbias vctrl b3 b4 b5 b6 vbp vdd 0 dll_rbias
 cwire_vbp vbp 0 15f
 
-* vctrl held at five points across the matched range, 0.44 to 0.70 of vdd
+* vctrl held at VC_LO, VC_SRCH, mid-window, VC_PRE and VC_HI, then at mid-window with en low
 vhold vhold 0 pwl(0 {0.44*vdd}
-+ {1*step} {0.44*vdd} {1*step+1n} {0.505*vdd}
-+ {2*step} {0.505*vdd} {2*step+1n} {0.57*vdd}
-+ {3*step} {0.57*vdd} {3*step+1n} {0.635*vdd}
-+ {4*step} {0.635*vdd} {4*step+1n} {0.70*vdd})
++ {1*step} {0.44*vdd} {1*step+1n} {0.50*vdd}
++ {2*step} {0.50*vdd} {2*step+1n} {0.58*vdd}
++ {3*step} {0.58*vdd} {3*step+1n} {0.66*vdd}
++ {4*step} {0.66*vdd} {4*step+1n} {0.70*vdd}
++ {5*step} {0.70*vdd} {5*step+1n} {0.58*vdd})
 vsense vhold vctrl 0
 cwire_vctrl vctrl 0 15f
 
@@ -33,17 +37,22 @@ vup up 0 pulse(0 {vdd} {settle} {edge} {edge} {hold} {step})
 vupb upb 0 pulse({vdd} 0 {settle} {edge} {edge} {hold} {step})
 vdn dn 0 pulse(0 {vdd} {settle+hold+gap} {edge} {edge} {hold} {step})
 vdnb dnb 0 pulse({vdd} 0 {settle+hold+gap} {edge} {edge} {hold} {step})
-ven en 0 {vdd}
+ven en 0 pwl(0 {vdd} {5*step} {vdd} {5*step+edge} 0)
 xpump up upb dn dnb en vbp b3 b4 b5 b6 vctrl vdd 0 dll_cp
 
-.tran 0.5n {5*step} 0 1n
+.save v(vctrl) v(up) v(dn) v(en) v(xpump.dummy) i(vsense)
+.tran 0.5n {6*step} 0 1n
 
 .control
-run
 set wr_vecnames
 set wr_singlescale
-let pump_current = -i(vsense)
-wrdata pump.txt v(vctrl) v(up) v(dn) pump_current
-rusage all
+foreach band_code 0 1 2 3 4
+  alterparam code = $band_code
+  reset
+  run
+  let pump_current = -i(vsense)
+  wrdata pump_$band_code v(vctrl) v(up) v(dn) v(en) v(xpump.dummy) pump_current
+  rusage time
+end
 .endc
 .end

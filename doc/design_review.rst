@@ -21,15 +21,15 @@ run that covers it. A run named here that is not built yet is listed in ``signof
      - Blocks samplers_in_lock and lock_time
      - Every tap has the same D2S. Both samplers take c2. s_sign is clocked by c0 and s_harm
        by c0 delayed by the fixed dll_tdelay, so the receiver delays cancel.
-     - loop bench, figures s_sign_high_share, s_harm_high_share and samplers_in_lock. The dline
-       case that forces D = 2T and D < T is not built yet.
+     - loop bench, figures s_sign_high_share, s_harm_high_share and samplers_in_lock, and the
+       harmonic bench, rows harmonic_detected and short_reads_sign (in ``signoff/pending``).
    * - DR-02
      - A fixed 50 uA pump gives g from 0.04 to 0.43 over bands and corners, so the bandwidth
        reaches 0.09 f_in at ff_cold, 400 MHz, band 4.
      - Blocks loop_bandwidth
      - dll_cp mirrors the stage tail current from vbp, so g follows overdrive and not band.
        VC_LO is 0.44 vdd for 0.25 V of load overdrive at ff_cold.
-     - dline bench, kdl_b*_lo and kdl_b*_hi. The model rows loop_bandwidth are not built yet.
+     - dline bench, kdl_b*_lo and kdl_b*_hi, and the model bench, row loop_bandwidth.
    * - DR-03
      - The reference receiver drives the detector, the divider and a sampler while the feedback
        receiver drives only the detector, which with pump mismatch gives 52 to 105 ps of static
@@ -51,14 +51,16 @@ run that covers it. A run named here that is not built yet is listed in ``signof
      - Risks lock and lock_time
      - Every release is at VC_PRE with D at most T - 150 ps. The band code saturates and a
        timeout restarts once and then reports. dll_pfd retimes its enable on ref.
-     - loop bench, start_error_ps. The logic and model cases are not built yet.
+     - loop bench, start_error_ps. Logic bench cases above_every_band, band_gap,
+       timeout_in_band_0 and manual_band_above_period, and the model's release at
+       D = T + 250 ps in ``tests/test_model.py``.
    * - DR-06
      - With the input stopped, vctrl fell below threshold, S0 stopped, and the logic clock
        taken from S0 died, so only rstn could recover.
      - Field hang, no row
      - dll_div8 runs from its own receiver RX, independent of vctrl.
-     - loop bench, div_ratio. The model case with the input stopped and the Icarus reset test
-       are not built yet.
+     - loop bench, div_ratio. Logic bench case input_stopped, and the reset bench, row
+       reset_unknowns.
    * - DR-07
      - A loop run of 800 to 1350 devices takes 18 to 42 minutes, so CI needs about 600 CPU
        minutes.
@@ -73,7 +75,7 @@ run that covers it. A run named here that is not built yet is listed in ``signof
        and the four lane buffers' bypass inputs. A dummy stage loads t4 like the others. Pair
        W L is 7 um2 and load L 0.5 um.
      - loop bench, spacing1_error_ps to spacing4_error_ps (2.6 ps at worst at tt and 800 MHz on
-       the schematic). The quad bench is not built yet.
+       the schematic). The quad bench is written and not yet in the configuration (``signoff/pending``).
    * - DR-09
      - At ss_hot the line at VC_PRE was not short of 1.1 ns, and a ladder-fed preset left 75 mV
        unsettled.
@@ -86,3 +88,117 @@ run that covers it. A run named here that is not built yet is listed in ``signof
      - Minor
      - Budget rewritten to 16.5 mW against 20 mW.
      - loop bench, power_mw at tt
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed against the plan and the specification, and the plan
+changed where the table below says. The changed plan was read once more, which gave DR-20 to
+DR-24. DR-16 to DR-19 were found by a second reading of the plan. No simulation was part of the
+review, and each case was checked against the netlists and the bench figures before the plan
+changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-11
+     - With two gate-resistor values, moving band 4 fast enough at ss_hot and band 0 slow
+       enough at ff_cold opens a gap between bands 2 and 3. The resistors' spread and
+       temperature coefficient cancel at ss_hot and ff_cold and show only at the crossings.
+     - Blocks range_low, range_high and band_overlap
+     - One resistor section a band, so the second pole scales with the cells on.
+     - dline bench at every corner. One resistor section a band was tried and dropped (``doc/failures.rst``, Corner trial). range_low and range_high are in ``signoff/pending``, and the crossing runs (make crossings) have not been run.
+   * - DR-12
+     - At ff_cold the search keeps band 3 at 800 MHz, which locks below VC_LO with g near
+       0.011 and needs about 210 cycles.
+     - Blocks lock at ff_cold, lock_time and loop_bandwidth
+     - VC_SRCH near 0.50 vdd with a third comparator, and pump units switched by band.
+     - railmon bench, rows railmon_flags and search_margin, and the logic bench's search. Band-switched pump units were tried and dropped. loop_bandwidth and lock_time are in ``signoff/pending``.
+   * - DR-13
+     - The interpolator bench trimmed the line in a band that cannot reach one period at 400 MHz
+       and never read its trim error.
+     - Invalidates interp_dnl and interp_monotonic
+     - Benches take their band from the committed band table, and a trim more than 5 ps off
+       fails the run.
+     - Not built. The band table and the trim check of the interp bench are listed in ``signoff/pending`` under band_table.
+   * - DR-14
+     - t0 was driven by the input and loaded by eight bypass gates while t4 was driven by a
+       stage and loaded by interpolators, and the receivers' copy spread was 19 ps, so the tap
+       error under mismatch could reach the static phase error limit.
+     - Blocks static_phase_error under mismatch and the in-loop spacings
+     - A dummy input stage ahead of S0, dummy interpolator inputs on t0, the lane bypass from RX,
+       and the receiver sized for 6 ps of copy sigma.
+     - Not built, listed in ``signoff/pending`` under equal_tap_paths and d2s_matching. A receiver of 6.2 to 7.8 ps copy sigma was tried and dropped.
+   * - DR-15
+     - The 800 MHz lock point at ss_hot sat above VC_HI and left the interpolator's unit sources
+       218 mV less headroom than at tt, which gave 4.28 LSB of DNL.
+     - Blocks interp_dnl at ss_hot
+     - Band 4 reaches 1.25 ns at vctrl at most 1.0 V at ss_hot.
+     - Not met, listed under range_high and interp_dnl in ``signoff/pending``.
+   * - DR-16
+     - A band that locks just past the vlo trip with a small positive static error holds s_sign
+       at 1, so a search that needs s_sign = 0 to move on times out and reports failure although
+       the next band would lock.
+     - Blocks lock_time at some inputs
+     - vsrch or vlo after a release short of T selects the next longer band without reading
+       s_sign.
+     - logic bench, case lock_below_search.
+   * - DR-17
+     - A lock accepted at 1.71 V just above the vlo trip trips vlo when the supply rises, because
+       the trip moves with vdd while the replica-biased lock point barely moves.
+     - Field loss of lock
+     - The search accepts lock points only above VC_SRCH, at least 80 mV plus drift above the
+       trip.
+     - railmon bench, row search_margin, and logic bench cases supply_step and supply_step_at_search_edge. One scratch run of the transistor loop at tt and 800 MHz with a +5 % step held lock with 164 mV to the vlo trip.
+   * - DR-18
+     - The 400 MHz benches named no band, so they could run the lanes with far more swing than
+       the band the search selects.
+     - Invalidates the 400 MHz rows
+     - As DR-13.
+     - As DR-13.
+   * - DR-19
+     - Leaving hold after a long hold at 125 C releases the pump with vctrl drifted down, so the
+       detector pairs the wrong edges, while a preset on exit moves every lane.
+     - Field misbehaviour
+     - Leaving hold clears lock and runs a full search. The datasheet gives the longest useful
+       hold.
+     - logic bench, case hold_with_drift. The datasheet's hold limit is not written yet.
+   * - DR-20
+     - A band's delay changes only 1.2 to 1.45 times between VC_SRCH and VC_PRE, so chained from
+       band 4 with 150 ps between bands no band reaches 400 MHz at ff_cold.
+     - Blocks lock at 400 MHz at ff_cold and lock_time
+     - 50 ps between bands for the preset error and copy spread, and 150 ps only for the bands
+       selected at 400 and 800 MHz.
+     - Confirmed on the schematic by the corner trial. range_low, lock and lock_time are in ``signoff/pending``.
+   * - DR-21
+     - At ff_cold a 400 MHz input settles in band 0 between the vlo trip and VC_SRCH, where the
+       search neither locks nor reports failure, while f_min read at VC_LO calls it in range.
+     - Blocks lock at 400 MHz and search_failure_reported
+     - In band 0 vsrch or vlo reports FAIL_LOW, and f_min is read at VC_SRCH.
+     - logic bench, case band_0_between_trips, and row search_failure_reported. The dline bench still reads f_min at VC_LO, listed with range_low.
+   * - DR-22
+     - Bypass gates copied onto every tap and resistor sections shorted in series add 20 to
+       100 ps and four pass gates to band 4's path at ss_hot.
+     - Blocks range_high, lock_start and the headroom target at ss_hot
+     - Lane bypass from RX, and each resistor section reaches the pair gate through its own
+       switch.
+     - Not built, listed in ``signoff/pending`` under equal_tap_paths.
+   * - DR-23
+     - A committed band table goes stale when a band moves, and a printed agreement figure with
+       no row fails nothing.
+     - Silently invalidates every row run in a band
+     - A row of the project's own configuration holds the agreement figure at 1.
+     - Not built, listed in ``signoff/pending`` under band_table.
+   * - DR-24
+     - The added benches on top of the first CI's contended CPU time exceed the 30-minute aim
+       and cannot finish on a machine three times slower.
+     - Misses the CI aim and risks CI's two hours
+     - Loop runs end a fixed count of cycles after release, trims use a ramp, and every run has
+       a CPU budget.
+     - Every run prints its CPU time, and ``bench_times.py`` sums every analysis and fails a run that gives none. The loop still runs 240 cycles, and the CI run is over 30 minutes, listed under ci_time.

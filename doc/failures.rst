@@ -142,3 +142,93 @@ Interpolator bench started cold
    Trimmed by starting each trial at the trial's own vctrl, the line at 800 MHz came up without
    its swing just below one period and the bisection settled on a point where it did not switch.
    The bench now starts each trial at VC_HI and ramps to the trial's vctrl, as a release does.
+
+Corner trial
+------------
+
+A redesign of the line, pump, receiver and interpolator was tried for every corner and then
+dropped, because in the closed loop it missed rows that the first loop meets. The circuits in
+``ip/`` are those of the first loop, with the ladder and rail monitor of the search threshold
+added. The figures below are schematic, from scratch decks and the project's benches run on the
+trial circuits while eight runs shared the machine.
+
+One gate resistor a band
+   Each band got its own xhigh_po resistor from the input to a junction, and each junction
+   reached the pair gate through its own pass gate, with the band 0 resistor always in parallel.
+   Band 4 at VC_HI reached 810 MHz at ss_hot (1235 ps, against 1087 ps for the 920 MHz target),
+   D(band 4, VC_PRE) was 1292 ps at ss_hot against 1100 ps, and band 0 at VC_SRCH reached only
+   428 MHz at ff_cold. A first version with the sections in series behind thermometer switches
+   gave 1241 ps at VC_PRE at ss_hot. Shorter loads (0.35 um) with a wider tail gave 1156 ps but
+   lowered band 4's longest delay below 1.25 ns at tt.
+
+Kit resistor model in a false operating point
+   The xhigh_po model's body term turns negative beyond a voltage that grows with the length,
+   about 12 V per micron at w = 0.69 um. Gmin stepping then found operating points with the
+   input chain at -13 to +10 V and taps outside the rails, and the transient kept them. In the
+   dline bench bands 2 and 3 had no edge at tt, and in the quad bench 6 of 20 mismatch samples
+   at tt started in such a state. The linear high_po model ran every reading. Any redesign of
+   the gate resistor must start each bench from a known state or use high_po sections.
+
+Band window too narrow for the corners
+   Between VC_SRCH and VC_PRE a band's delay changes only 1.2 to 1.45 times, while band 4
+   spreads about 1.9 times from ss_hot to ff_cold. Ten percent of overlap and 2.63 ns for band 0
+   at VC_SRCH could not both hold at ff_cold, and the release chain missed by 4 to 43 ps there.
+   This confirms DR-20 on the schematic: the control window or the corner spread must change,
+   not only the resistors.
+
+Loop gain collapses near VC_SRCH
+   On the trial line K_DL at VC_SRCH was 0.01 to 0.4 ns/V against 1 to 2.4 ns/V at VC_PRE, and
+   the pump current rises about 3.3 times across the window, so g spread 10 to 100 times over a
+   band's lock points. No count of band-switched pump units holds 0.04 to 0.25 at both ends.
+
+Pump follower and band units
+   With eight units the 30 uA follower of the dummy node moved the pump's zero-current phase to
+   -32 ps at tt in band 4, against +3.3 ps with three units, which confirms the cause named in
+   the first loop's notes. A follower tail that follows the pump current, repeated
+   single-finger sources and sinks (one n-finger device gave 1.9 % mismatch) and steering gates
+   three times minimum held mismatch at 0.1 to 0.9 %, but the twelve-unit pump still moved the
+   zero-current phase to -15 ps at ss_hot. These changes were not kept.
+
+Receiver matching
+   Standard-threshold input pairs, a 32 um2 reference diode, 192 um2 tails and 3 um mirrors
+   brought the copy-to-copy delay sigma of dll_d2s from 20.5 ps to 6.2 ps at tt, 7.8 ps at
+   ss_hot and 5.0 ps at ff_cold (six copies on one 800 MHz input, 12 samples), still over 6 ps,
+   with 1.7 % of duty error at ff_cold. A resistive-feedback receiver stayed near 9 ps. The
+   larger input adds about 10 fF a tap side and slowed the line about 5 %. Not kept.
+
+Interpolator unit current
+   Sixteen units of the first-cut size did not switch fully with the taps' swing, and the first
+   step of each quadrant read up to 0.58 LSB long at the interpolator output. Units of a quarter
+   the width gave 0.36 LSB of lane DNL at tt and 800 MHz on the first loop's line, with the
+   INL hump of the lane buffer (1.5 to 2 LSB a quadrant, from its delay following the input
+   slope) left in place. Not kept, because it changed the tap loads of every other bench.
+
+Loop with every trial block
+   With the trial line, pump, receiver and interpolator together, the loop at tt and 800 MHz
+   showed -79 ps of static phase error and 45 % lane duty, and at ss_hot all four lanes stopped
+   at vctrl 1.198 V. The tap swing decayed from 0.505 V at t0 to 0.425 V at t4 at the lock
+   point, and the receiver delay rose from 608 to 677 ps with it, so the detector locked c4 to
+   c0 while the taps sat 70 to 80 ps short. Every loop run took 600 to 1300 s of CPU.
+
+KLU and the loop deck
+   With KLU the loop deck's operating point put t4p at 4.37 V after gmin stepping, where the
+   sparse solver found 0.05 V. The loop deck keeps the sparse solver.
+
+Bench readings
+   The replica bias lags a vctrl ramp and rings for 25 to 30 ns after a step, so a ramped
+   tuning curve read band 4 at tt 146 ps short near VC_SRCH against a 50 ns hold, with a false
+   turn-over near 0.52 vdd. Reading the end of held levels cures the lag but costs CPU. Receiver
+   outputs left open tripled the solver's iterations at ff_cold, so benches load them.
+
+Model against transistors
+   The model's line deck read the trial line 70 to 85 ps longer than the closed loop at the same
+   vctrl, and the step response then disagreed by 63 % at tt. A step of the input period
+   excites a line memory of about 3 cycles that a first-order model lacks, so the agree bench
+   kicks charge into vctrl instead.
+
+Logic bench against the trial fits
+   At ss_hot band 3 peaked 20 mV above VC_SRCH, and a 600 MHz loop crept toward the peak and
+   stayed above VC_SRCH for the 48 clean clocks, so the search declared lock, and the loop
+   later ran past the peak towards vlo. Curves that fall through VC_SRCH at every corner are
+   needed for the search rule to hold. The reset test first saw no reset edge because rstn
+   started at 0, and now drives it from unknown to 0.

@@ -1,5 +1,5 @@
 .subckt dll_core ckp ckn code2 code1 code0 preset pump_en vctrl
-+ t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n s_sign s_harm vlo vhi vdd vss
++ t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n s_sign s_harm vlo vsrch vhi vdd vss
 
 * delay line with replica bias and band decoder
 xline ckp ckn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n vctrl code2 code1 code0 vbp b3 b4 b5 b6 vdd vss dll_line
@@ -17,8 +17,8 @@ xcp up upb dn dnb pump_en vbp b3 b4 b5 b6 vctrl vdd vss dll_cp
 
 * filter, preset and control range
 xlf vctrl preset vpre vdd vss dll_lf
-xladder vpre vlo_ref vhi_ref vdd vss dll_ladder
-xrailmon vctrl vlo_ref vhi_ref vlo vhi vdd vss dll_railmon
+xladder vpre vlo_ref vsrch_ref vhi_ref vdd vss dll_ladder
+xrailmon vctrl vlo_ref vsrch_ref vhi_ref vlo vsrch vhi vdd vss dll_railmon
 
 * harmonic and sign samplers
 xtdelay c0 c0d vdd vss dll_tdelay

@@ -1,4 +1,4 @@
-.subckt dll_railmon vctrl vlo_ref vhi_ref vlo vhi vdd vss
+.subckt dll_railmon vctrl vlo_ref vsrch_ref vhi_ref vlo vsrch vhi vdd vss
 
 * bias
 * low Vt leaves 0.4 V for the resistor at 1.71 V
@@ -60,4 +60,17 @@ xlow_hysteresis_switch low_first low_second low_hysteresis vdd sky130_fd_pr__pfe
 xlow_inv_n vlo low_second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * twice the NMOS width for equal edges
 xlow_inv_p vlo low_second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* search comparator, a copy of the low comparator on vsrch_ref
+xsearch_tail search_tail bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsearch_pair_ctrl search_first vctrl search_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsearch_pair_ref search_mirror vsrch_ref search_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsearch_mirror_diode search_mirror search_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsearch_mirror_out search_first search_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsearch_gain search_second search_first vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsearch_source search_second bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsearch_hysteresis_source search_hysteresis bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.64 l=4 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xsearch_hysteresis_switch search_first search_second search_hysteresis vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsearch_inv_n vsrch search_second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsearch_inv_p vsrch search_second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends

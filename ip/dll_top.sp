@@ -3,7 +3,7 @@
 + sela1 selb1 w1_15 w1_14 w1_13 w1_12 w1_11 w1_10 w1_9 w1_8 w1_7 w1_6 w1_5 w1_4 w1_3 w1_2 w1_1 w1_0
 + sela2 selb2 w2_15 w2_14 w2_13 w2_12 w2_11 w2_10 w2_9 w2_8 w2_7 w2_6 w2_5 w2_4 w2_3 w2_2 w2_1 w2_0
 + sela3 selb3 w3_15 w3_14 w3_13 w3_12 w3_11 w3_10 w3_9 w3_8 w3_7 w3_6 w3_5 w3_4 w3_3 w3_2 w3_1 w3_0
-+ lane0 lane1 lane2 lane3 clk_logic vctrl s_sign s_harm vlo vhi vdd vss
++ lane0 lane1 lane2 lane3 clk_logic vctrl s_sign s_harm vlo vsrch vhi vdd vss
 
 * input receiver and logic clock, apart from the line
 xrx ckp ckn ckrx vdd vss dll_d2s
@@ -11,7 +11,7 @@ xdiv ckrx rstb clk_logic vdd vss dll_div8
 
 * loop core
 xcore ckp ckn code2 code1 code0 preset pump_en vctrl
-+ t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n s_sign s_harm vlo vhi vdd vss dll_core
++ t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n s_sign s_harm vlo vsrch vhi vdd vss dll_core
 
 * lanes
 xinterp0 t4p t4n t2p t2n t1p t1n t3p t3n sela0 selb0

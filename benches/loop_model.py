@@ -1,0 +1,770 @@
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+import measure
+from model import fit as model_fit
+from model import jitter, search
+from model.loop import AnalogSide, Fit
+
+BANDS = range(5)
+FRACTION_TOP = 0.75
+FRACTION_KNEE = 0.50
+FRACTION_BOTTOM = 0.40
+SETTLE_CYCLES = 4
+RAMP = 1e-9
+FRACTION_STEP = 0.035
+UPPER_HOLD = 2
+LOWER_HOLD = 3
+PUMP_STEP = 0.015
+
+
+class SimulationError(measure.MeasureError):
+    pass
+
+
+def band_frequency_mhz(band):
+    return 400.0 + 100.0 * band
+
+
+def subcircuit_ports(netlist, name):
+    """Port names of a subcircuit in the netlist that the sign-off command wrote."""
+    text = open(netlist).read().replace("\n+", " ")
+    found = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise measure.MeasureError(f"{netlist} defines no subcircuit {name}")
+    return found.group(1).split()
+
+
+def instance(name, ports, cell):
+    nodes = ["0" if port == "vss" else port for port in ports]
+    return f"{name} {' '.join(nodes)} {cell}"
+
+
+def run_spice(run_folder, name, text):
+    """Write a deck into the run folder, run ngspice on it and append its log to run.log."""
+    deck = os.path.join(run_folder, f"{name}.sp")
+    log = os.path.join(run_folder, f"{name}.log")
+    with open(deck, "w") as file:
+        file.write(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck, "-o", log], cwd=run_folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(run_folder, "deck_cpu.txt"), "a") as file:
+        used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        file.write(f"{name} {used:.1f}\n")
+    output = open(log, errors="replace").read() if os.path.exists(log) else ""
+    with open(os.path.join(run_folder, "run.log"), "a") as file:
+        file.write(output)
+    # ngspice can exit 0 after a failed analysis, so its log is read as well
+    failed = re.search(r"^(Error|.*(simulation\(s\) aborted|Timestep too small|"
+                       r"no such vector|singular matrix))", output, re.MULTILINE | re.IGNORECASE)
+    if result.returncode != 0 or failed:
+        reason = failed.group(0) if failed else f"exit {result.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({reason}), see {log}")
+
+
+def header(title, solver="sparse"):
+    """Title, models and cells of a deck, and its solver. KLU breaks .noise, and on the
+    line decks it stops with a time step too small, so only the whole loop runs on it."""
+    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n.options {solver}\n")
+
+
+def clock(period, start):
+    return (f"vclock_p clock_p 0 pulse(0.4 0.8 {start:g} 50p 50p {period / 2 - 50e-12:g} {period:g})\n"
+            f"vclock_n clock_n 0 pulse(0.8 0.4 {start:g} 50p 50p {period / 2 - 50e-12:g} {period:g})\n"
+            "rclock_p clock_p inp 100\nrclock_n clock_n inn 100\n")
+
+
+def tap_load(tap, full=True):
+    """A tap's loads as in dll_top: a receiver and four interpolator inputs, the inputs being
+    the cell that t0 carries in the IP, dll_tapload, which copies one interpolator input pair
+    with its bias. A light load is the receiver alone."""
+    lines = [f"xd2s{tap} t{tap}p t{tap}n c{tap} vdd 0 dll_d2s"]
+    if full:
+        lines += [f"xtapload{tap}_{copy} t{tap}p t{tap}n vctrl vdd 0 dll_tapload" for copy in range(4)]
+    lines += [f"cwire_t{tap}{side} t{tap}{side} 0 15f" for side in "pn"]
+    return lines
+
+
+def line_loads():
+    """A receiver on every tap and the four lanes' interpolators, t0 standing for t4, which
+    is a period later in lock. Each interpolator output carries 5 fF for its buffer's input.
+    dll_tapload, which stands for an interpolator input on t0 in the IP, loads a tap more
+    than the interpolator does, so the measured taps carry the interpolators themselves."""
+    lines = []
+    for tap in range(4):
+        lines += [f"xd2s{tap} t{tap}p t{tap}n c{tap} vdd 0 dll_d2s"]
+        lines += [f"cwire_t{tap}{side} t{tap}{side} 0 15f" for side in "pn"]
+    select = ["0 0", "vdd 0", "vdd vdd", "0 vdd"]
+    for lane in range(4):
+        lines.append(f"xinterp{lane} t0p t0n t2p t2n t1p t1n t3p t3n {select[lane]} "
+                     + " ".join(["0"] * 8 + ["vdd"] * 8) + f" mix{lane}p mix{lane}n vctrl vdd 0 dll_interp")
+        lines += [f"cmix{lane}{side} mix{lane}{side} 0 5f" for side in "pn"]
+    return lines
+
+
+def line_steps():
+    """vctrl fractions of the staircase, top down, and the input periods each is held."""
+    fractions = np.round(np.arange(FRACTION_TOP, FRACTION_BOTTOM - 1e-9, -FRACTION_STEP), 4)
+    return [(fraction, UPPER_HOLD if fraction >= FRACTION_KNEE else LOWER_HOLD) for fraction in fractions]
+
+
+def line_deck(band, vdd):
+    """One band's tuning curve in one transient, vctrl stepping down across the range in
+    small steps with the line running at the band's own input rate, as the dline bench does
+    at fewer levels. Each level is held for UPPER_HOLD input periods, or LOWER_HOLD below
+    VC_SRCH, where the replica bias settles more slowly, and read on the last edge that
+    crosses the measured stages before the next step. A ramp instead of steps would read
+    every delay with the bias lagging behind vctrl.
+
+    Four stages of the line stand for the five. S0 takes the input clock, whose swing is
+    not the line's, which makes S1 slower than the stages after it, so S1 is measured on its
+    own and S2, driven and loaded as S3 and S4 are, stands for those three:
+    D = (t1 − t0) + 3 (t2 − t1). The taps carry the loads of the IP (line_loads).
+    """
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    period = 1e-6 / band_frequency_mhz(band)
+    start = 2e-9
+    time = start + SETTLE_CYCLES * period + period / 2
+    points = [f"0 0 {RAMP:g} {FRACTION_TOP * vdd:.5f}"]
+    for fraction, hold in line_steps():
+        points.append(f"{time:.6e} {fraction * vdd:.5f}")
+        time += hold * period
+        points.append(f"{time - 100e-12:.6e} {fraction * vdd:.5f}")
+    # The run ends a quarter period off the input's edges, because ngspice stopped with a
+    # time step too small when the last time point fell on the falling edge.
+    stop = time + period / 4
+    stage = subcircuit_ports(netlist, "dll_stage")
+    lines = [header(f"line delay of band {band}")]
+    if "dll_tapload" not in open(netlist).read():
+        lines.append(f".include {ROOT}/ip/dll_tapload.sp")
+    # The supply, vctrl and the code ramp up from zero, because the operating point at the
+    # full supply came out in band 3 at tt with t2 at 7 V and the line stuck there.
+    lines += [f"vsupply vdd 0 pwl(0 0 {RAMP:g} {vdd:g})", f"vctrl vctrl 0 pwl({' '.join(points)})",
+              clock(period, start)]
+    lines += [f"vcode{k} code{k} 0 pwl(0 0 {RAMP:g} {vdd * ((band >> k) & 1):g})" for k in (2, 1, 0)]
+    lines += ["xbandec code2 code1 code0 b3 b4 b5 b6 vdd 0 dll_bandec",
+              "xrbias vctrl b3 b4 b5 b6 vbp vdd 0 dll_rbias",
+              "cwire_vctrl vctrl 0 15f", "cwire_vbp vbp 0 15f"]
+    chain = (("inp", "inn", "t0"), ("t0p", "t0n", "t1"), ("t1p", "t1n", "t2"), ("t2p", "t2n", "t3"))
+    for k, (positive, negative, sink) in enumerate(chain):
+        nodes = {"inp": positive, "inn": negative, "outp": f"{sink}p", "outn": f"{sink}n"}
+        lines.append(f"xs{k} " + " ".join(nodes.get(port, "0" if port == "vss" else port)
+                                         for port in stage) + " dll_stage")
+    lines += line_loads()
+    lines += [".save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(vctrl)",
+              f".tran {period / 50:g} {stop:g}",
+              ".control", "set wr_vecnames", "set wr_singlescale", "run",
+              "let t0 = v(t0p) - v(t0n)", "let t1 = v(t1p) - v(t1n)", "let t2 = v(t2p) - v(t2n)",
+              f"wrdata line_{band} t0 t1 t2 v(vctrl)", "rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# pump currents
+
+def pump_deck(vdd):
+    """Up alone and down alone, each held while vctrl is swept, in every band. The pump is
+    biased by its own replica and band decoder, as in the core."""
+    low, high = FRACTION_BOTTOM * vdd, FRACTION_TOP * vdd
+    lines = [header("pump currents against vctrl and band"),
+             f"vdd vdd 0 {vdd:g}",
+             "vcode2 code2 0 0", "vcode1 code1 0 0", "vcode0 code0 0 0",
+             "xbandec code2 code1 code0 b3 b4 b5 b6 vdd 0 dll_bandec",
+             "xrbias vctrl b3 b4 b5 b6 vbp vdd 0 dll_rbias",
+             "cwire_vbp vbp 0 15f",
+             f"vhold vhold 0 {0.6 * vdd:g}", "vsense vhold vctrl 0", "cwire_vctrl vctrl 0 15f",
+             "vup up 0 0", f"vupb upb 0 {vdd:g}", "vdn dn 0 0", f"vdnb dnb 0 {vdd:g}",
+             f"ven en 0 {vdd:g}",
+             "xpump up upb dn dnb en vbp b3 b4 b5 b6 vctrl vdd 0 dll_cp",
+             ".control", "set wr_vecnames", "set wr_singlescale"]
+    for band in BANDS:
+        for k in (2, 1, 0):
+            lines.append(f"alter vcode{k} = {vdd * ((band >> k) & 1):g}")
+        for side, other in (("up", "dn"), ("dn", "up")):
+            lines += [f"alter v{side} = {vdd:g}", f"alter v{side}b = 0",
+                      f"alter v{other} = 0", f"alter v{other}b = {vdd:g}",
+                      f"dc vhold {low:.4f} {high:.4f} {PUMP_STEP * vdd:.4f}",
+                      "let pump_current = -i(vsense)",
+                      f"wrdata pump_{band}_{side} v(vctrl) pump_current"]
+    lines += ["rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# rail monitor and filter
+
+def railmon_deck(vdd):
+    """The ladder and rail monitor with vctrl swept up and then down, and the filter
+    capacitance from a small-signal current at 10 MHz."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    ladder = subcircuit_ports(netlist, "dll_ladder")
+    railmon = subcircuit_ports(netlist, "dll_railmon")
+    flags = [port for port in ("vlo", "vsrch", "vhi") if port in railmon]
+    low, high = 0.30 * vdd, 0.85 * vdd
+    step = 0.002 * vdd
+    return "\n".join([
+        header("rail monitor trips and filter capacitance"),
+        f"vdd vdd 0 {vdd:g}",
+        instance("xladder", ladder, "dll_ladder"),
+        instance("xrailmon", railmon, "dll_railmon"),
+        f"vctrl vctrl 0 {0.6 * vdd:g}",
+        "vpreset preset 0 0",
+        f"vfilter filter 0 dc {0.6 * vdd:g} ac 1",
+        "xlf filter preset vpre vdd 0 dll_lf",
+        ".control", "set wr_vecnames", "set wr_singlescale",
+        f"dc vctrl {low:.4f} {high:.4f} {step:.5f}",
+        f"wrdata railmon_up v(vctrl) {' '.join(f'v({flag})' for flag in flags)}",
+        f"dc vctrl {high:.4f} {low:.4f} {-step:.5f}",
+        f"wrdata railmon_down v(vctrl) {' '.join(f'v({flag})' for flag in flags)}",
+        "ac lin 1 10meg 10meg",
+        "let capacitance = -imag(i(vfilter)) / (2 * pi * 10e6)",
+        "print capacitance > filter.txt",
+        "rusage all", ".endc", ".end", ""])
+
+
+# detector reset and harmonic sampler delay
+
+def timing_deck(vdd):
+    """ref and fb from two receivers on one clock at 800 MHz, so the detector's up and down
+    pulses give its reset time, and c0 through dll_tdelay into a sampler clock gives δ."""
+    period = 1.25e-9
+    stop = 20 * period
+    return (header("detector reset and sampler delay")
+            + f"vdd vdd 0 {vdd:g}\n" + clock(period, 2e-9)
+            + "xrx_ref inp inn c0 vdd 0 dll_d2s\nxrx_fb inp inn c4 vdd 0 dll_d2s\n"
+            + "cwire_c0 c0 0 8f\ncwire_c4 c4 0 8f\n"
+            + f"ven en 0 {vdd:g}\n"
+            + "xpfd c0 c4 en up upb dn dnb vdd 0 dll_pfd\n"
+            + "vcode2 code2 0 0\nvcode1 code1 0 0\nvcode0 code0 0 0\n"
+            + "xbandec code2 code1 code0 b3 b4 b5 b6 vdd 0 dll_bandec\n"
+            + "xrbias vctrl b3 b4 b5 b6 vbp vdd 0 dll_rbias\n"
+            + f"vctrl vctrl 0 {0.6 * vdd:g}\n"
+            + "xpump up upb dn dnb en vbp b3 b4 b5 b6 vctrl vdd 0 dll_cp\n"
+            + "xtdelay c0 c0d vdd 0 dll_tdelay\nxharm c4 c0d s_harm vdd 0 dll_sampler\n"
+            + "cwire_c0d c0d 0 3f\n"
+            + f".tran {period / 100:g} {stop:g}\n"
+            + ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
+            + "wrdata timing v(c0) v(c0d) v(up) v(dn)\nrusage all\n.endc\n.end\n")
+
+
+# jitter: impulse sensitivity and device noise
+
+ISF_FIN_MHZ = 800.0
+ISF_STEPS = 60
+ISF_SETTLE_CYCLES = 16
+SETTLED_SHARE = 0.05
+KICKS_PER_BLOCK = 8
+KICK_WIDTH = 10e-12
+KICK_CHARGE = {"stage": 1e-15, "interpolator": 1e-15, "buffer": 0.2e-15}
+KICK_NODES = {"stage": ("t1n", "t1p"), "interpolator": ("mixn", "mixp"), "buffer": ("0", "oa")}
+STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def subcircuit_text(path, name):
+    text = open(path).read()
+    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*$", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise measure.MeasureError(f"{path} defines no subcircuit {name}")
+    return found.group(0)
+
+
+def buffer_probe():
+    """dll_lanebuf with its first-stage output oa brought out as a port, so that the jitter
+    decks can kick it and read its noise. The devices are those of the netlist."""
+    text = subcircuit_text(os.environ["SIGNOFF_NETLIST"], "dll_lanebuf").replace("\n+", " ")
+    if not re.search(r"\boa\b", text):
+        raise measure.MeasureError("dll_lanebuf has no node oa to kick")
+    first, rest = text.split("\n", 1)
+    first = first.replace("dll_lanebuf", "dll_lanebuf_probe", 1) + " oa"
+    rest = re.sub(r"^\.ends.*$", ".ends dll_lanebuf_probe", rest, flags=re.MULTILINE)
+    return first + "\n" + rest
+
+
+def flip_flop():
+    return subcircuit_text(os.path.join(os.environ["PDK_ROOT"], STD_CELLS), "sky130_fd_sc_hd__dfxtp_2")
+
+
+def lane_circuit(band, vdd, vctrl, period):
+    """S0 to S2 of the line at a fixed vctrl, and one lane between t1 and t2 (code 24, which
+    blends the two equally) with its buffer and flip-flop loads. The interpolator's unused pairs take
+    t0 and t1 inverted, which is what t4 and t3 carry in lock."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    stage = subcircuit_ports(netlist, "dll_stage")
+    buffer_ports = subcircuit_ports(netlist, "dll_lanebuf") + ["oa"]
+    lines = []
+    if "dll_tapload" not in open(netlist).read():
+        lines.append(f".include {ROOT}/ip/dll_tapload.sp")
+    lines += [buffer_probe(), flip_flop(),
+              f"vsupply vdd 0 {vdd:g}", f"vctrl vctrl 0 {vctrl:.5f}", clock(period, 0.2e-9)]
+    lines += [f"vcode{k} code{k} 0 {vdd * ((band >> k) & 1):g}" for k in (2, 1, 0)]
+    lines += ["xbandec code2 code1 code0 b3 b4 b5 b6 vdd 0 dll_bandec",
+              "xrbias vctrl b3 b4 b5 b6 vbp vdd 0 dll_rbias",
+              "cwire_vctrl vctrl 0 15f", "cwire_vbp vbp 0 15f"]
+    chain = (("inp", "inn", "t0"), ("t0p", "t0n", "t1"), ("t1p", "t1n", "t2"))
+    for k, (positive, negative, sink) in enumerate(chain):
+        nodes = {"inp": positive, "inn": negative, "outp": f"{sink}p", "outn": f"{sink}n"}
+        lines.append(f"xs{k} " + " ".join(nodes.get(port, "0" if port == "vss" else port)
+                                         for port in stage) + " dll_stage")
+    # t1, whose stage is kicked, carries its receiver and three interpolator inputs besides
+    # this lane's, and t0 and t2 only their receivers
+    lines += tap_load(0, full=False) + tap_load(1)[:4] + tap_load(1)[-2:] + tap_load(2, full=False)
+    lines.append("xinterp t0p t0n t2p t2n t1p t1n t1n t1p vdd 0 "
+                 + " ".join(["0"] * 8 + ["vdd"] * 8) + " mixp mixn vctrl vdd 0 dll_interp")
+    nodes = {"inp": "mixp", "inn": "mixn", "out": "lane", "vdd": "vdd", "oa": "oa"}
+    lines.append("xbuffer " + " ".join(nodes.get(port, "0") for port in buffer_ports)
+                 + " dll_lanebuf_probe")
+    lines += [f"xflop{k} lane 0 0 0 vdd vdd q{k} sky130_fd_sc_hd__dfxtp_2" for k in range(4)]
+    lines.append("cwire_lane lane 0 30f")
+    return lines
+
+
+def settle_deck(band, vdd, vctrl, period):
+    return "\n".join([header("lane at lock, settled")] + lane_circuit(band, vdd, vctrl, period) + [
+        ".save v(t1p) v(t1n) v(mixp) v(mixn) v(oa) v(lane)",
+        f".tran {period / ISF_STEPS:g} {ISF_SETTLE_CYCLES * period:g}",
+        ".control", "set wr_vecnames", "set wr_singlescale", "run",
+        "let stage = v(t1p) - v(t1n)", "let interpolator = v(mixp) - v(mixn)",
+        "wrdata settle stage interpolator v(oa) v(lane) v(t1p) v(mixp)",
+        "rusage all", ".endc", ".end", ""])
+
+
+def kick_times(run_folder, vdd, period):
+    """Kick times for each block: KICKS_PER_BLOCK evenly over one period about the node's
+    rising crossing, each in its own pair of periods after the settling ones. The node's
+    rising transition (10 to 90 %) is kept to choose the bias point of each kick."""
+    wave = measure.read_wrdata(os.path.join(run_folder, "settle"))
+    last = wave["time"] > wave["time"][-1] - 2 * period
+    windows = {}
+    for block, column, level in (("stage", "stage", 0.0), ("interpolator", "interpolator", 0.0),
+                                 ("buffer", "v(oa)", None)):
+        value = wave[column]
+        low, high = value[last].min(), value[last].max()
+        middle = (low + high) / 2 if level is None else level
+        crossing = measure.crossings(wave["time"], value, middle, "rise")
+        crossing = crossing[crossing > wave["time"][-1] - 2 * period]
+        ten = measure.crossings(wave["time"], value, low + 0.1 * (high - low), "rise")
+        ninety = measure.crossings(wave["time"], value, low + 0.9 * (high - low), "rise")
+        if crossing.size == 0 or ten.size == 0:
+            raise measure.MeasureError(f"the {block} node does not switch in the settled lane")
+        complete = [start for start in ten if np.any((ninety > start) & (ninety < start + period / 2))]
+        if not complete:
+            raise measure.MeasureError(f"the {block} node never finishes a rise")
+        rise = ninety[ninety > complete[-1]][0] - complete[-1]
+        phase = np.mod(crossing[-1] - 0.2e-9 - 25e-12, period)
+        windows[block] = (phase, max(rise, 30e-12), low, high, middle)
+    kicks = []
+    cycle = ISF_SETTLE_CYCLES
+    for block in KICK_NODES:
+        phase, rise = windows[block][:2]
+        for offset in (np.arange(KICKS_PER_BLOCK) - KICKS_PER_BLOCK // 2) * period / KICKS_PER_BLOCK:
+            kicks.append((block, 0.2e-9 + 25e-12 + cycle * period + phase + offset, offset))
+            cycle += 2
+    return kicks, windows, cycle
+
+
+def kick_deck(band, vdd, vctrl, kicks, cycles, period):
+    lines = [header("lane at lock, charge kicks")] + lane_circuit(band, vdd, vctrl, period)
+    for block, (source_node, sink_node) in KICK_NODES.items():
+        points = ["0 0"]
+        amplitude = KICK_CHARGE[block] / KICK_WIDTH
+        for name, time, _ in kicks:
+            if name == block:
+                points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {2 * amplitude:.6e}",
+                           f"{time + KICK_WIDTH / 2:.6e} 0"]
+        lines.append(f"ikick_{block} {source_node} {sink_node} pwl({' '.join(points)})")
+    lines += [".save v(lane)",
+              f".tran {period / ISF_STEPS:g} {(cycles + 7) * period:g}",
+              ".control", "set wr_vecnames", "set wr_singlescale", "run",
+              "wrdata kicks v(lane)", "rusage all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sensitivities(run_folder, vdd, kicks, period):
+    """Γ of each kick, s/C, from the shift of the lane edges in the two periods after it
+    against the settled edge phase of the periods with no kick in them."""
+    wave = measure.read_wrdata(os.path.join(run_folder, "kicks"))
+    edges = measure.crossings(wave["time"], wave["v(lane)"], vdd / 2, "rise")
+    kicked = np.zeros(edges.size, dtype=bool)
+    for _, time, _ in kicks:
+        kicked |= (edges > time) & (edges <= time + 2 * period)
+    first_kick = min(time for _, time, _ in kicks)
+    phases = np.unwrap(np.mod(edges - 0.2e-9, period) * 2 * np.pi / period) * period / (2 * np.pi)
+    # The edges after the last kick and the two before the first give the settled phase, as
+    # a line through them, so that a lane still drifting slowly is read against its drift.
+    # Each must lie within 1 ps or SETTLED_SHARE of the largest shift of that line.
+    # A kick can leave a tail of a few per cent past its two periods, so no edge within
+    # four periods of a kick counts as quiet.
+    tail = np.zeros(edges.size, dtype=bool)
+    for _, time, _ in kicks:
+        tail |= (edges > time) & (edges <= time + 4 * period)
+    quiet = ((~tail) & (edges > first_kick)) | np.isin(
+        np.arange(edges.size), np.nonzero(edges < first_kick)[0][-2:])
+    if quiet.sum() < 4:
+        raise measure.MeasureError("too few lane edges free of kicks before and after them")
+    baseline = np.polyval(np.polyfit(edges[quiet], phases[quiet], 1), edges)
+    phases = phases - baseline
+    spread = np.abs(phases[quiet]).max()
+    largest = np.abs(phases[kicked]).max() if kicked.any() else 0.0
+    if spread > max(SETTLED_SHARE * largest, 1e-12):
+        raise measure.MeasureError(f"lane edges without kicks lie up to {spread * 1e12:.2f} ps "
+                                   f"from the settled phase, against shifts up to {largest * 1e12:.2f} ps")
+    result = {block: [] for block in KICK_NODES}
+    for block, time, offset in kicks:
+        inside = (edges > time) & (edges <= time + 2 * period)
+        shift = float(np.sum(phases[inside]))
+        result[block].append((offset, shift / KICK_CHARGE[block]))
+    return result
+
+
+def noise_deck(band, vdd, vctrl, levels):
+    """.noise of each block at its two bias points in the cycle, balanced at its crossing
+    and switched fully one way, as the noise current at its kicked node."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    stage = subcircuit_ports(netlist, "dll_stage")
+    buffer_ports = subcircuit_ports(netlist, "dll_lanebuf") + ["oa"]
+    lines = [header("block noise at the lane's bias points")]
+    if "dll_tapload" not in open(netlist).read():
+        lines.append(f".include {ROOT}/ip/dll_tapload.sp")
+    lines += [buffer_probe(), flip_flop(), f"vsupply vdd 0 {vdd:g}", f"vctrl vctrl 0 {vctrl:.5f}"]
+    lines += [f"vcode{k} code{k} 0 {vdd * ((band >> k) & 1):g}" for k in (2, 1, 0)]
+    lines += ["xbandec code2 code1 code0 b3 b4 b5 b6 vdd 0 dll_bandec",
+              "xrbias vctrl b3 b4 b5 b6 vbp vdd 0 dll_rbias"]
+
+    # stage S1 with its tap loads
+    nodes = {"inp": "stage_inp", "inn": "stage_inn", "outp": "t1p", "outn": "t1n"}
+    lines.append("xstage " + " ".join(nodes.get(port, "0" if port == "vss" else port)
+                                      for port in stage) + " dll_stage")
+    lines += tap_load(1)
+    lines += ["vstage_inp stage_inp 0 0.5", "vstage_inn stage_inn 0 0.5",
+              "istage t1n t1p dc 0 ac 1"]
+
+    # interpolator loaded by its buffer
+    lines += [f"v{name} {name} 0 0.5" for name in ("a0p", "a0n", "a180p", "a180n",
+                                                    "b90p", "b90n", "b270p", "b270n")]
+    lines.append("xinterp a0p a0n a180p a180n b90p b90n b270p b270n vdd 0 "
+                 + " ".join(["0"] * 8 + ["vdd"] * 8) + " mixp mixn vctrl vdd 0 dll_interp")
+    nodes = {"inp": "mixp", "inn": "mixn", "out": "lane_interp", "vdd": "vdd", "oa": "oa_interp"}
+    lines.append("xbuffer_interp " + " ".join(nodes.get(port, "0") for port in buffer_ports)
+                 + " dll_lanebuf_probe")
+    lines.append("iinterp mixn mixp dc 0 ac 1")
+
+    # buffer loaded by its flip-flops
+    lines += ["vbuffer_inp buffer_inp 0 0.5", "vbuffer_inn buffer_inn 0 0.5"]
+    nodes = {"inp": "buffer_inp", "inn": "buffer_inn", "out": "lane", "vdd": "vdd", "oa": "oa"}
+    lines.append("xbuffer " + " ".join(nodes.get(port, "0") for port in buffer_ports)
+                 + " dll_lanebuf_probe")
+    lines += [f"xflop{k} lane 0 0 0 vdd vdd q{k} sky130_fd_sc_hd__dfxtp_2" for k in range(4)]
+    lines += ["cwire_lane lane 0 30f", "ibuffer 0 oa dc 0 ac 1"]
+
+    # pump with both currents on, as during the detector's reset
+    lines += ["vup up 0 {0}".format(vdd), "vupb upb 0 0", "vdn dn 0 {0}".format(vdd), "vdnb dnb 0 0",
+              f"ven en 0 {vdd:g}", "xpump up upb dn dnb en vbp b3 b4 b5 b6 pump_out vdd 0 dll_cp",
+              f"vpump_hold pump_hold 0 {vctrl:.5f}",
+              "* a bench resistor holds the pump's output at vctrl without loading its noise",
+              "rpump_hold pump_hold pump_out 1g", "ipump 0 pump_out dc 0 ac 1"]
+
+    tap_low, tap_high, tap_mid = levels["tap"]
+    buffer_low, buffer_high, buffer_mid = levels["mix"]
+    points = {
+        "balanced": {"stage_inp": tap_mid, "stage_inn": tap_mid,
+                     **{name: tap_mid for name in ("a0p", "a0n", "a180p", "a180n", "b90p", "b90n", "b270p", "b270n")},
+                     "buffer_inp": buffer_mid, "buffer_inn": buffer_mid},
+        "switched": {"stage_inp": tap_high, "stage_inn": tap_low,
+                     **{name: (tap_high if name.endswith("p") else tap_low)
+                        for name in ("a0p", "a0n", "a180p", "a180n", "b90p", "b90n", "b270p", "b270n")},
+                     "buffer_inp": buffer_high, "buffer_inn": buffer_low},
+    }
+    outputs = {"stage": ("v(t1p,t1n)", "istage"), "interpolator": ("v(mixp,mixn)", "iinterp"),
+               "buffer": ("v(oa)", "ibuffer"), "pump": ("v(pump_out)", "ipump")}
+    lines += [".control", "set wr_vecnames", "set wr_singlescale"]
+    for point, levels in points.items():
+        lines += [f"alter v{name} = {level:.5f}" for name, level in levels.items()]
+        for block, (output, source) in outputs.items():
+            if block == "pump" and point == "switched":
+                continue
+            lines += [f"noise {output} {source} dec 10 1k 1g", "setplot noise1",
+                      f"wrdata noise_{block}_{point} inoise_spectrum", "rusage time", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def bias_levels(run_folder, period):
+    """Low, high and crossing levels of one side of a tap and of the interpolator output in
+    the settled lane."""
+    wave = measure.read_wrdata(os.path.join(run_folder, "settle"))
+    last = wave["time"] > wave["time"][-1] - 2 * period
+    levels = {}
+    for name, single, differential in (("tap", "v(t1p)", "stage"), ("mix", "v(mixp)", "interpolator")):
+        crossing = measure.crossings(wave["time"][last], wave[differential][last], 0.0, "both")
+        if crossing.size == 0:
+            raise measure.MeasureError(f"the {name} does not cross in the settled lane")
+        levels[name] = (float(wave[single][last].min()), float(wave[single][last].max()),
+                        float(np.interp(crossing, wave["time"], wave[single]).mean()))
+    return levels
+
+
+def read_noise(run_folder, block, point):
+    data = measure.read_wrdata(os.path.join(run_folder, f"noise_{block}_{point}"), scale="frequency")
+    if "inoise_spectrum" not in data:
+        raise measure.MeasureError(f"noise_{block}_{point} has no inoise_spectrum")
+    keep = data["frequency"] <= 1e8
+    return jitter.fit_density(data["frequency"][keep], data["inoise_spectrum"][keep])
+
+
+def jitter_rows(run_folder, vdd, fit):
+    """Random jitter of a lane at the lock point of the highest input rate up to 800 MHz
+    that the search locks, by source. An estimate."""
+    for fin_mhz in np.arange(ISF_FIN_MHZ, 399.0, -10.0):
+        selected = search.selected_lock(fit, fin_mhz)
+        if selected is not None:
+            break
+    else:
+        raise measure.MeasureError("no band locks from 400 to 800 MHz, so there is no lock point for the jitter estimate")
+    band, vctrl = selected
+    period = 1e-6 / fin_mhz
+    run_spice(run_folder, "settle", settle_deck(band, vdd, vctrl, period))
+    kicks, windows, cycles = kick_times(run_folder, vdd, period)
+    run_spice(run_folder, "kicks", kick_deck(band, vdd, vctrl, kicks, cycles, period))
+    shifts = sensitivities(run_folder, vdd, kicks, period)
+    run_spice(run_folder, "noise", noise_deck(band, vdd, vctrl, bias_levels(run_folder, period)))
+
+    blocks = {}
+    for block, samples in shifts.items():
+        rise = windows[block][1]
+        offsets = np.array([offset for offset, _ in samples])
+        isf = np.array([value for _, value in samples])
+        noise = {point: read_noise(run_folder, block, point) for point in ("balanced", "switched")}
+        chosen = [noise["balanced"] if abs(offset) <= rise else noise["switched"] for offset in offsets]
+        blocks[block] = jitter.Sensitivity(period, float(offsets[1] - offsets[0]), isf,
+                                           np.array([white for white, _ in chosen]),
+                                           np.array([flicker for _, flicker in chosen]))
+    pump_white, pump_flicker = read_noise(run_folder, "pump", "balanced")
+    estimate = jitter.estimate(fin_mhz * 1e6, fit.loop_gain(band, vctrl), abs(fit.gain(band, vctrl)),
+                               fit.capacitance, blocks["stage"], blocks["interpolator"],
+                               blocks["buffer"], pump_white, pump_flicker, fit.reset)
+    with open(os.path.join(run_folder, "jitter.json"), "w") as file:
+        json.dump({"corner": fit.corner, "fin_mhz": float(fin_mhz), "band": band, "vctrl_v": vctrl,
+                   "frequency_hz": list(estimate.frequency),
+                   "sources": {source.name: {"density_s2_per_hz": list(source.density),
+                                             "rms_ps": source.rms_ps(estimate.frequency),
+                                             "budget_ps": source.budget_ps}
+                               for source in estimate.sources},
+                   "isf_s_per_c": {block: [list(pair) for pair in samples] for block, samples in shifts.items()}},
+                  file, indent=1)
+    measure.emit("rj_ps", estimate.total_ps())
+    measure.emit("rj_fin_mhz", fin_mhz)
+    for source in estimate.sources:
+        measure.emit(f"rj_{source.name.replace(' ', '_')}_ps", source.rms_ps(estimate.frequency))
+
+
+# agreement of model and transistors on a step of the line delay
+
+AGREE_FIN_MHZ = 800.0
+STEP_PS = 40.0
+FILL_CYCLES = 8
+BEFORE_STEP_CYCLES = 12
+AFTER_STEP_CYCLES = 30
+KICK_DELAY = 0.1e-9
+KICK_WIDTH_AGREE = 350e-12
+
+
+def clock_edges(period):
+    """Rising edges of the input, and the edge after which the kick comes."""
+    count = FILL_CYCLES + BEFORE_STEP_CYCLES + AFTER_STEP_CYCLES + 2
+    return 2e-9 + period * np.arange(count), FILL_CYCLES + BEFORE_STEP_CYCLES
+
+
+def clock_source(period):
+    """The loop's input clock through 100 ohm a side, its rising edges centred on
+    clock_edges."""
+    start = 2e-9 - 25e-12
+    return (f"vckp ckp_source 0 pulse(0.4 0.8 {start:g} 50p 50p {period / 2 - 50e-12:g} {period:g})\n"
+            f"vckn ckn_source 0 pulse(0.8 0.4 {start:g} 50p 50p {period / 2 - 50e-12:g} {period:g})\n"
+            "rckp ckp_source ckp 100\nrckn ckn_source ckn 100\n")
+
+
+def lock_level(fit, band, period, error=0.0):
+    """vctrl at which the band's line delay is period + error, on the branch that the loop
+    reaches from above. The curve turns over below VC_SRCH at the short bands, so the
+    search runs down from VC_HI and takes the first crossing."""
+    levels = np.linspace(fit.trip("vhi") + 0.1, fit.trip("vlo") - 0.1, 2000)
+    delays = np.array([fit.delay(band, level) for level in levels])
+    target = period + error
+    longer = np.nonzero(delays >= target)[0]
+    if longer.size == 0:
+        return float(levels[-1])
+    k = longer[0]
+    if k == 0:
+        return float(levels[0])
+    fraction = (target - delays[k - 1]) / (delays[k] - delays[k - 1])
+    return float(levels[k - 1] + fraction * (levels[k] - levels[k - 1]))
+
+
+def kick_charge(fit, band, period):
+    """Charge that steps the line delay by STEP_PS in the fitted model at its lock point."""
+    level = lock_level(fit, band, period)
+    # a band that cannot reach the period has no slope at its end, and gets a token kick
+    return fit.capacitance * STEP_PS * 1e-12 / max(abs(fit.gain(band, level)), 0.1e-9)
+
+
+def agree_deck(fit, vdd):
+    period = 1e-6 / AGREE_FIN_MHZ
+    edges, step_edge = clock_edges(period)
+    lines = [header("loop on transistors, step of the line delay", solver="klu"), flip_flop()]
+    lines += [f".include {ROOT}/ip/{name}.sp" for name in ("dll_line", "dll_core", "dll_top")]
+    lines.append(clock_source(period))
+    lines.append(f".param fin_mhz = {AGREE_FIN_MHZ:g}")
+    lines.append(f".param period = {period:.6e}")
+    band_override = os.environ.get("SIGNOFF_BAND")
+    table = os.path.join(ROOT, "benches", "band_table.sp")
+    if band_override:
+        lines.append(f".param band = {int(float(band_override))}")
+    elif os.path.exists(table):
+        lines.append(f".include {table}")
+    else:
+        # without the band table, the sequencer's rule on the fresh fit gives the band
+        selected = search.selected_lock(fit, AGREE_FIN_MHZ)
+        lines.append(f".param band = {selected[0] if selected else 4}")
+    # each band starts at its model lock point and takes its own kick
+    for name, values in (("v_start", [lock_level(fit, band, period) for band in range(5)]),
+                         ("i_kick", [kick_charge(fit, band, period) / KICK_WIDTH_AGREE for band in range(5)])):
+        choice = " : ".join(f"band == {band} ? {value:.6e}" for band, value in enumerate(values[:4]))
+        lines.append(f".param {name} = {{{choice} : {values[4]:.6e}}}")
+    lines.append(f".param t_enable = {edges[FILL_CYCLES] - period / 2:.6e}")
+    lines.append(f".param t_kick = {edges[step_edge] + KICK_DELAY:.6e}")
+    lines.append(f".param t_stop = {edges[-1] + period / 2:.6e}")
+    lines.append(open(os.path.join(ROOT, "benches", "agree.sp")).read())
+    return "\n".join(lines), edges, step_edge
+
+
+def transistor_errors(run_folder, vdd, edges):
+    """Phase error at the detector for each input edge k: the c4 edge nearest to the c0
+    edge that input edge k makes (the first c0 edge within a period of it), less that c0
+    edge."""
+    wave = measure.read_wrdata(os.path.join(run_folder, "agree"))
+    c0 = measure.crossings(wave["time"], wave["v(xdut.xcore.c0)"], vdd / 2, "rise")
+    c4 = measure.crossings(wave["time"], wave["v(xdut.xcore.c4)"], vdd / 2, "rise")
+    if c0.size < len(edges) // 2 or c4.size < len(edges) // 2:
+        raise measure.MeasureError(f"the loop gave {c0.size} c0 and {c4.size} c4 edges for {len(edges)} input edges")
+    period = 1e-6 / AGREE_FIN_MHZ
+    errors = {}
+    for index, edge in enumerate(edges):
+        reference = c0[(c0 > edge) & (c0 < edge + period)]
+        if reference.size == 0:
+            continue
+        nearest = c4[np.argmin(np.abs(c4 - reference[0]))]
+        if abs(nearest - reference[0]) < 0.4 * period:
+            errors[index] = nearest - reference[0]
+    bits = [measure.logic_level(wave["time"], wave[f"v(code{k})"], wave["time"][-1], vdd)[0] for k in (2, 1, 0)]
+    return errors, int(4 * bits[0] + 2 * bits[1] + bits[2])
+
+
+def model_errors(fit, band, start_error, period, step_edge):
+    """The model through the same sequence: pump off until input edge FILL_CYCLES, the kick
+    after input edge step_edge, started with the transistors' error. Model reference edge
+    n + 1 is input edge n."""
+    analog = AnalogSide(fit, fin_mhz=1e-6 / period, vctrl=lock_level(fit, band, period, start_error))
+    analog.edge_errors = []
+    analog.advance(FILL_CYCLES + 0.5, band, preset=0, pump_en=0)
+    kick = KICK_DELAY + KICK_WIDTH_AGREE / 2
+    analog.advance(step_edge - FILL_CYCLES + 0.5 + kick / period, band, preset=0, pump_en=1)
+    analog.vctrl += kick_charge(fit, band, period) / fit.capacitance
+    analog.advance(AFTER_STEP_CYCLES + 1, band, preset=0, pump_en=1)
+    return {index - 1: error for index, error in analog.edge_errors}
+
+
+def agree_rows(run_folder, vdd, fit):
+    period = 1e-6 / AGREE_FIN_MHZ
+    text, edges, step_edge = agree_deck(fit, vdd)
+    run_spice(run_folder, "agree", text)
+    measured, band = transistor_errors(run_folder, vdd, edges)
+    if FILL_CYCLES not in measured:
+        raise measure.MeasureError("no phase error at the edge where the pump is enabled")
+    predicted = model_errors(fit, band, measured[FILL_CYCLES], period, step_edge)
+
+    compared = [k for k in range(step_edge + 1, len(edges) - 1) if k in measured and k in predicted]
+    if step_edge not in measured or step_edge not in predicted or len(compared) < AFTER_STEP_CYCLES // 2:
+        raise measure.MeasureError(f"only {len(compared)} cycles after the step to compare")
+    differences = [abs((measured[k] - measured[step_edge]) - (predicted[k] - predicted[step_edge]))
+                   for k in compared]
+    with open(os.path.join(run_folder, "agree.csv"), "w") as file:
+        file.write("edge,transistor_ps,model_ps\n")
+        for k in sorted(set(measured) & set(predicted)):
+            file.write(f"{k},{measured[k] * 1e12:.3f},{predicted[k] * 1e12:.3f}\n")
+    measure.emit("band", band)
+    measure.emit("g_model", fit.loop_gain(band, lock_level(fit, band, period)))
+    measure.emit("step_ps", STEP_PS)
+    measure.emit("transistor_step_ps", abs(measured[compared[1]] - measured[step_edge]) * 1e12)
+    measure.emit("step_error_pct", 100 * max(differences) / (STEP_PS * 1e-12))
+
+
+def measure_blocks(run_folder, vdd):
+    for band in BANDS:
+        run_spice(run_folder, f"line_{band}", line_deck(band, vdd))
+    run_spice(run_folder, "pump", pump_deck(vdd))
+    run_spice(run_folder, "railmon", railmon_deck(vdd))
+    run_spice(run_folder, "timing", timing_deck(vdd))
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def model_rows(fit_data, corner):
+    committed_path = os.path.join(ROOT, "model", "fits", f"{corner}.json")
+    agrees, differences = model_fit.agrees(fit_data, committed_path)
+    for difference in differences:
+        print(f"model: fit differs from {committed_path}: {difference}", file=sys.stderr)
+
+    fit = Fit(fit_data)
+    lock = search.worst_lock_time(fit)
+    measure.emit("lock_time_us", lock.time_us)
+    measure.emit("lock_time_fin_mhz", lock.fin_mhz)
+    loop_gain = search.loop_gain_extremes(fit)
+    measure.emit("bw_ratio", loop_gain.bw_ratio)
+    measure.emit("g_min", loop_gain.g_min)
+    measure.emit("g_max", loop_gain.g_max)
+    measure.emit("fit_agrees", int(agrees))
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "agree"):
+        raise measure.MeasureError("usage: loop_model.py model|agree")
+    run_folder = os.environ["SIGNOFF_DIR"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for name in ("run.log", "deck_cpu.txt"):
+        open(os.path.join(run_folder, name), "w").close()
+
+    measure_blocks(run_folder, vdd)
+    fit = model_fit.build(run_folder, corner, vdd, float(os.environ["SIGNOFF_TEMP"]))
+    with open(os.path.join(run_folder, "fit.json"), "w") as file:
+        json.dump(fit, file, indent=1)
+
+    if sys.argv[1] == "model":
+        model_rows(fit, corner)
+        jitter_rows(run_folder, vdd, Fit(fit))
+    else:
+        agree_rows(run_folder, vdd, Fit(fit))
+    measure.emit("cpu_s", cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, OSError, ValueError) as error:
+        print(f"loop_model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,49 @@
+"""Inputs and fits for the special cases that the logic bench runs against the model.
+
+Each function takes a fit and gives an input rate, or a changed copy of the fit, for one
+case. The cases themselves (stopping the input, stepping the supply, leaking the filter
+node) are calls on AnalogSide.
+"""
+
+import copy
+
+from .loop import PRESET_FRACTION, Fit
+
+
+def below_every_band_mhz(fit, margin=0.9):
+    """An input slower than band 0 reaches at the vsrch trip, so the search ends in
+    FAIL_LOW."""
+    return margin * 1e-6 / fit.delay(0, fit.trip("vsrch"))
+
+
+def above_every_band_mhz(fit, margin=1.1):
+    """An input faster than band 4 at VC_PRE, so s_sign reads 1 in the first preset and
+    the search reports FAIL_HIGH."""
+    return margin * 1e-6 / fit.delay(4, PRESET_FRACTION * fit.vdd)
+
+
+def with_band_gap(fit, band, gap_ps=150.0):
+    """A copy of the fit in which `band` and every shorter band lose delay, so that
+    D(band − 1, VC_PRE) lies gap_ps above D(band, VC_SRCH) instead of below it.
+
+    Returns the fit and an input rate inside the gap, which no band locks.
+    """
+    if not 1 <= band <= 4:
+        raise ValueError("a gap lies between band − 1 and band, so band must be 1 to 4")
+    data = copy.deepcopy(fit.data)
+    search_level = fit.trip("vsrch")
+    preset_level = PRESET_FRACTION * fit.vdd
+    longer_short_end = fit.delay(band - 1, preset_level)
+    shorter_long_end = fit.delay(band, search_level)
+    shift = (shorter_long_end - longer_short_end) * 1e12 + gap_ps
+    for shorter in range(band, 5):
+        data["line"]["delay_ps"][shorter] = [d - shift for d in data["line"]["delay_ps"][shorter]]
+    changed = Fit(data)
+    middle = (changed.delay(band, search_level) + changed.delay(band - 1, preset_level)) / 2
+    return changed, 1e-6 / middle
+
+
+def release_period_ps(fit, band, excess_ps=250.0):
+    """The input period for which a release at VC_PRE in `band` happens with the line
+    excess_ps longer than one period (D = T + excess), the run to 2T."""
+    return fit.delay(band, PRESET_FRACTION * fit.vdd) * 1e12 - excess_ps
