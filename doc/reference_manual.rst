@@ -56,11 +56,11 @@ Blocks
      - vctrl preset vpre vdd vss
      - MIM filter of about 2 pF and the buffered preset
    * - dll_ladder
-     - vpre vlo_ref vhi_ref vdd vss
-     - kit-resistor ladder for VC_PRE and the rail thresholds
+     - vpre vlo_ref vsrch_ref vhi_ref vdd vss
+     - kit-resistor ladder for VC_PRE, VC_SRCH and the rail thresholds
    * - dll_railmon
-     - vctrl vlo_ref vhi_ref vlo vhi vdd vss
-     - two comparators, 50 mV outside the range
+     - vctrl vlo_ref vsrch_ref vhi_ref vlo vsrch vhi vdd vss
+     - three comparators, vlo and vhi 50 mV outside the range, vsrch below VC_SRCH
    * - dll_tdelay
      - in out vdd vss
      - fixed delay of kit cells for the harmonic sampler
@@ -76,6 +76,9 @@ Blocks
    * - dll_div8
      - in rstb out vdd vss
      - TSPC divide-by-8 for the logic clock
+   * - dll_tapload
+     - inp inn vctrl vdd vss
+     - the load of one interpolator input pair, for benches that load a tap without a lane
 
 The levels ``dll_line`` (S0 to S4, a dummy S5 on t4, the replica bias and the decoder),
 ``dll_core`` (the loop) and ``dll_top`` (receiver, divider, loop and lanes) are netlists of
@@ -84,9 +87,12 @@ these blocks.
 Control range
 -------------
 
-The matched range of vctrl is 0.44 vdd to 0.70 vdd, and VC_PRE is 0.66 vdd. The rail monitor
-trips 50 mV outside the range at 1.8 V. All of these are taps of ``dll_ladder`` on vdd, so they
-move with the supply.
+The matched range of vctrl is 0.44 vdd to 0.70 vdd, VC_PRE is 0.66 vdd and the search
+threshold VC_SRCH is 0.50 vdd. The rail monitor trips 50 mV outside the range at 1.8 V, and its
+third comparator raises vsrch while vctrl is below VC_SRCH. All of these are taps of
+``dll_ladder`` on vdd, so they move with the supply. The railmon bench measures the trips at
+each corner, and VC_SRCH sits 149 to 166 mV above the vlo trip, so a lock that the search
+accepts stays clear of vlo through a supply step within 5 %.
 
 Operation
 ---------
@@ -97,5 +103,23 @@ enable starts the loop. The detector's enable is retimed on ref, so the first fe
 sees is paired with the following reference edge, and DN pulses lower vctrl until t4 meets the
 next t0 edge. Lane k's code c sets sela for quadrants 1 and 2, selb for quadrants 2 and 3, and
 k or 16 - k of the w bits.
+
+The logic runs on clk_logic and drives band, preset, pump_en, byp and the lane codes. It starts
+at band 4, presets vctrl to VC_PRE, reads s_sign, releases the pump and moves to the next longer
+band whenever vsrch or vlo follows a release. ``rtl/README.md`` gives its ports, timing and
+registers.
+
+Model
+-----
+
+``model/`` is an edge-by-edge model of the loop. Each reference edge it takes the line delay
+D(band, vctrl) from fitted tuning curves, pairs the detector's edges as the circuit does at
+release, moves vctrl by the pump's up and down charge on the filter capacitance, and reads the
+rail monitor and sampler thresholds. ``model.search`` runs the sequencer's rule on it for the
+lock time, and ``model.jitter`` weights device noise from ``.noise`` runs by an impulse
+sensitivity from charge kicks to estimate the random jitter. The fits in ``model/fits`` are made
+by ``python3 -m model.fit`` from the model bench's own block decks at each corner, and the logic
+bench runs against them. The jitter figure is an estimate, because ngspice devices are silent
+in a transient.
 
 The results of the benches are in the README, each with the run that made it.

@@ -26,11 +26,16 @@ lane buffer for each lane.
 
 ## Results
 
-All figures below come from the schematic: every block is simulated from its hand-written SPICE
-netlist with junction areas and estimated wire capacitance, and nothing is extracted yet. They
-were made by one `signoff run signoff/dll.toml` of this tree (benches dline, interp and loop at
-tt, ss_hot and ff_cold), except the pump figures, which come from `signoff sim signoff/dll.toml
-pump`. A figure outside its limit is listed in `signoff/pending` with its reason.
+The analog circuits are those of the first transistor loop, with a third comparator added to
+the rail monitor for the search threshold VC_SRCH. All figures are schematic or model figures:
+every block is simulated from its hand-written SPICE netlist with junction areas and estimated
+wire capacitance, and nothing is extracted yet. A figure outside its limit is listed in
+`signoff/pending` with its reason.
+
+The figures of the dline, interp and loop benches come from one `signoff run signoff/dll.toml` of
+the first loop's tree (benches dline, interp and loop at tt, ss_hot and ff_cold, schematic). Those
+benches and circuits are unchanged here except for the rail monitor, whose extra comparator adds
+one gate to vctrl, and they are run again by every CI run.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -53,38 +58,49 @@ pump`. A figure outside its limit is listed in `signoff/pending` with its reason
 | D(band 4, VC_PRE), ps | target 1100 | 1027 | 1328 | 783 | dline |
 | Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.61 / 0.92 | 4.28 / 0.69 | 0.45 / 1.12 | interp |
 | Interpolator monotonic at 800 and 400 MHz | 1 | 1 | 1 | 1 | interp |
-| Pump up and down currents at 0.44 / 0.57 / 0.70 vdd, uA | | 17 / 74 / 145 | 10 / 44 / 92 | 30 / 126 / 222 | pump |
-| Pump mismatch, worst over the range, % | | 0.31 | 0.10 | 0.75 | pump |
 
-The rows of the specification at tt and 800 MHz are met: the loop settles in 108 cycles from a
-start 227 ps short of one period, with 7.8 ps of static phase error, lane duty cycles of 49.1
-to 49.9 % and 7.0 mW. The corners and 400 MHz are open, and the figures above show where.
-The plots `doc/plots/tuning_curves.png` (dline at tt) and `doc/plots/lock_transient.png` (loop
-at tt and 800 MHz) come from the same run.
+The figures below come from `signoff sim signoff/dll.toml BENCH` runs of this tree at each
+corner (schematic, and model for the model and agree benches, which fit the model to block decks
+of their own at the corner).
+
+| Figure | Limit | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| Pump mismatch, worst over every band and the matched range, % | at most 3 | 0.32 | 0.53 | 0.75 | pump |
+| vlo / vsrch / vhi trip, fraction of vdd | | 0.412 / 0.499 / 0.731 | 0.413 / 0.500 / 0.731 | 0.412 / 0.499 / 0.731 | railmon |
+| vsrch trip above the vlo trip, mV | at least 80 | 157.6 | 149.0 | 165.9 | railmon |
+| Flag readings against vctrl, errors | 0 | 0 | 0 | 0 | railmon |
+| Lock time, worst from 400 to 800 MHz, µs | at most 10 | search fails at 400 MHz | search fails at 440 MHz | search fails at 400 MHz | model |
+| Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.0107 | 0.0056 | 0.0174 | model |
+| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.0021 to 0.065 | 0.0013 to 0.035 | 0.050 to 0.103 | model |
+| Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 0.73 | 1.97 | 1.11 | model |
+| Step response, model against transistors, % | at most 20 | 23.8 | 361 | 103 | agree |
+| s_sign reads 0 with the line short of T | 1 | 1 | 0 | 1 | harmonic |
+| s_harm reads 1 with the line at 2T | 1 | 0 | 0 | 0 | harmonic |
+
+The plot `doc/plots/jitter_by_source.png` shows the jitter estimate by source from the model
+bench at tt and 800 MHz in band 3 (`signoff sim signoff/dll.toml model --corner tt`, model fitted
+to schematic block decks). The tuning-curve and lock-transient plots come from the first loop's
+whole run.
+
+The logic bench runs the RTL in Icarus against the committed model fits of the three corners:
+54 cases, 15 of them listed misses that follow from the fitted line, and an input below every band
+reports FAIL_LOW at every corner. The reset bench finds no unknown output.
 
 Below about 0.47 vdd the tuning curves of bands 3 and 4 turn over at 800 MHz, because the line
 runs out of phase there. A loop that reaches that region runs away towards the rail, which the
 rail monitor flags only 50 mV below VC_LO.
 
+A redesign of the line, pump, receiver and interpolator for every corner was tried and dropped,
+because in the closed loop it missed rows that these circuits meet. `doc/failures.rst` records it
+under Corner trial.
+
 ### CPU time
 
-Each bench run prints its analysis time (`cpu_s`), and `make test` lists them all. The table
-gives ngspice's reported analysis time of each run in one whole `.ci/run` of this tree in a
-clean clone, where eight single-threaded runs share eight cores. The same loop deck at tt and
-800 MHz took 176 s for 272 reference cycles (about 0.65 s a cycle) in an earlier whole run with
-lighter runs beside it, and the interpolator bench at tt and 800 MHz took 144 s with only one
-other run beside it, so contention makes these times two to four times longer.
-
-| Bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| loop, 800 MHz, 240 cycles after release | 630 s | 616 s | 1329 s |
-| loop, 400 MHz, 240 cycles after release | 953 s | 815 s | 2160 s |
-| dline, eight codes | 68 s | 67 s | 246 s |
-| interp, 64 codes, 800 MHz | 341 s | 314 s | 389 s |
-| interp, 64 codes, 400 MHz | 263 s | 270 s | 314 s |
-
-That whole `.ci/run` took 53 minutes on eight cores, which is over the 30 minutes aimed at. The
-ff_cold loop at 400 MHz is the longest run.
+Each bench run prints its analysis time (`cpu_s`), summed over every analysis of its deck, and
+`make test` lists them all and fails on a run that gives none. The first loop's whole run took
+53 minutes on eight cores, with the ff_cold loop at 400 MHz and the ff_cold dline bench the
+longest runs. The model and agree benches add about 300 and 250 to 530 s a corner. The CI
+run is over the 30 minutes aimed at, and that is listed in `signoff/pending`.
 
 ## Commands
 
@@ -92,19 +108,27 @@ ff_cold loop at 400 MHz is the longest run.
 |---|---|
 | `make loop` | runs the closed loop on transistors at tt and 800 MHz and prints its figures |
 | `make test` | runs the Python tests, then `signoff run signoff/dll.toml` whole, printing the pending list and each bench's CPU time |
+| `make fits` | runs the model bench at the three corners and writes the committed fits in `model/fits` |
+| `make mismatch` | runs the loop at tt and 800 MHz under five fixed mismatch seeds, into `doc/mismatch_loop.txt` |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, into `doc/crossings.txt` |
+| `make plots` | redraws the plots in `doc/plots` from the last whole run |
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
 with ngspice 45 and the sky130A kit under `$PDK_ROOT`. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
 `signoff/pending`, which lists each row, cell and fault that is not met or not built yet.
-`.ci/run` installs the Python packages in `requirements.txt` and runs `make test`.
+`.ci/run` installs make, Icarus and patch where the machine lacks them and the Python packages
+in `requirements.txt` (cocotb among them), and runs `make test`.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and the levels `dll_line`, `dll_core` and `dll_top` |
-| `benches/` | ngspice decks and their measurement scripts |
+| `benches/` | ngspice decks and their measurement scripts, and the model's bench script |
+| `model/` | the edge-by-edge loop model, its fitting code and the committed fits |
+| `rtl/` | the SystemVerilog logic: sequencer, lock monitor, lane code steppers and registers |
+| `tb/` | the cocotb logic bench, the Icarus reset bench and a Yosys check of the logic |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | reference manual, design review table, failure notes and plots |
-| `tests/` | tests of the measurement code |
+| `tests/` | tests of the measurement code, the model and the logic, and the planted faults |
