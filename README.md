@@ -96,11 +96,27 @@ under Corner trial.
 
 ### CPU time
 
-Each bench run prints its analysis time (`cpu_s`), summed over every analysis of its deck, and
-`make test` lists them all and fails on a run that gives none. The first loop's whole run took
-53 minutes on eight cores, with the ff_cold loop at 400 MHz and the ff_cold dline bench the
-longest runs. The model and agree benches add about 300 and 250 to 530 s a corner. The CI
-run is over the 30 minutes aimed at, and that is listed in `signoff/pending`.
+Each bench run prints its CPU time (`cpu_s`), and `make test` lists them all and fails on a run
+that gives none. The table gives the times of one whole `.ci/run` of this tree in a clean clone,
+where up to eight single-threaded runs share eight cores, so contention makes them two to three
+times longer than a run alone. The dline and interp decks print only their last analysis, so
+their whole cost is several times what the table shows: the ff_cold dline run took about 57
+minutes of wall time.
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop, 800 MHz, 240 cycles after release | 1130 s | 1105 s | 2148 s |
+| loop, 400 MHz, 240 cycles after release | 1638 s | 1291 s | 3444 s |
+| interp, 800 / 400 MHz (last analysis) | 699 / 489 s | 587 / 473 s | 598 / 605 s |
+| dline (last analysis) | 110 s | 87 s | 437 s |
+| model | 278 s | 296 s | 472 s |
+| agree | 348 s | 315 s | 755 s |
+| harmonic | 39 s | 43 s | 101 s |
+| pump, railmon | 21, 7 s | 16, 7 s | 26, 8 s |
+
+The bench runs of that CI run took 84 minutes on eight cores before the faults, against the 30
+minutes aimed at, with the ff_cold dline bench and the ff_cold loop at 400 MHz the longest runs.
+This is listed in `signoff/pending`.
 
 ## Commands
 
