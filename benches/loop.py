@@ -9,6 +9,7 @@ import measure
 LOCK_CYCLES = 16
 HOLD_CYCLES = 32
 SETTLE_LIMIT = 200
+LANE_CODES = (8, 24, 40, 56)
 
 
 def environment(name):
@@ -25,6 +26,29 @@ def detector_delays(t0_edges, t4_edges, c0_edges, c4_edges, period):
     if early0.size != len(t0_edges) or early4.size != len(t4_edges):
         raise measure.MeasureError("a tap edge has no receiver edge within half a period")
     return np.asarray(t4_edges) - np.asarray(t0_edges) + gap4 - gap0
+
+
+def lane_phase_errors_lsb(t0_edges, lane_edges, codes, period, start, stop):
+    """Each lane's mean edge less code x T/64 after the t0 edge before it, less the lanes' common latency.
+
+    Phases are averaged as angles over the period, because a lane's latency plus its code can pass
+    one period and wrap.
+    """
+    t0_edges = np.asarray(t0_edges, dtype=float)
+    step = period / 64
+    offsets = []
+    for edges, code in zip(lane_edges, codes):
+        edges = np.asarray(edges, dtype=float)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        before = np.searchsorted(t0_edges, edges) - 1
+        edges, before = edges[before >= 0], before[before >= 0]
+        if edges.size == 0:
+            raise measure.MeasureError(f"no edge of the lane at code {code} in the lock window")
+        angles = 2 * np.pi * (edges - t0_edges[before] - code * step) / period
+        offsets.append(np.exp(1j * angles).mean())
+    latency = np.angle(np.mean(offsets))
+    errors = [np.angle(offset * np.exp(-1j * latency)) * period / (2 * np.pi) / step for offset in offsets]
+    return [float(error) for error in errors]
 
 
 def lane_duty_pct(time, lane, vdd, start):
@@ -92,6 +116,11 @@ def main():
         measure.emit(f"duty_lane{k}_pct", duty)
     measure.emit("duty_min_pct", measure.most_negative(duties))
     measure.emit("duty_max_pct", measure.most_positive(duties))
+    lane_edges = [measure.crossings(time, wave[f"v(lane{k})"], vdd / 2, "rise") for k in range(4)]
+    phase_errors = lane_phase_errors_lsb(taps[0], lane_edges, LANE_CODES, period, window_start, window_stop)
+    for k, error in enumerate(phase_errors):
+        measure.emit(f"lane{k}_phase_error_lsb", error)
+    measure.emit("lane_phase_error_max_lsb", measure.most_positive([abs(error) for error in phase_errors]))
 
     # supply power in lock
     measure.emit("power_mw", measure.mean_power_mw(

@@ -29,3 +29,34 @@ def test_lane_duty_of_a_running_and_a_stopped_lane():
     assert loop.lane_duty_pct(time, lane, 1.8, 2 * PERIOD) == pytest.approx(30.0, abs=0.2)
     assert loop.lane_duty_pct(time, np.zeros(time.size), 1.8, 2 * PERIOD) == 0.0
     assert loop.lane_duty_pct(time, np.full(time.size, 1.8), 1.8, 2 * PERIOD) == 100.0
+
+
+def lane_edges(lags_ps, codes=loop.LANE_CODES):
+    t0 = np.arange(30) * PERIOD
+    return t0, [t0 + code * PERIOD / 64 + lag * 1e-12 for code, lag in zip(codes, lags_ps)]
+
+
+def test_lane_phase_of_lanes_whose_latency_wraps_the_period():
+    # edges of the locked loop at tt and 800 MHz, 535.3 to 553.6 ps after their ideal code x T/64
+    t0, lanes = lane_edges([535.3, 536.5, 553.6, 538.1])
+    errors = loop.lane_phase_errors_lsb(t0, lanes, loop.LANE_CODES, PERIOD, 5 * PERIOD, 25 * PERIOD)
+    step_ps = PERIOD / 64 * 1e12
+    expected = np.array([535.3, 536.5, 553.6, 538.1]) - 540.875
+    assert np.allclose(errors, expected / step_ps, atol=1e-3)
+
+
+def test_lane_phase_sign_follows_the_late_lane():
+    t0, lanes = lane_edges([500.0, 500.0, 500.0, 540.0])
+    late_last = loop.lane_phase_errors_lsb(t0, lanes, loop.LANE_CODES, PERIOD, 5 * PERIOD, 25 * PERIOD)
+    t0, lanes = lane_edges([540.0, 500.0, 500.0, 500.0])
+    late_first = loop.lane_phase_errors_lsb(t0, lanes, loop.LANE_CODES, PERIOD, 5 * PERIOD, 25 * PERIOD)
+    assert late_last[3] == pytest.approx(1.536, abs=0.01)
+    assert late_first[0] == pytest.approx(1.536, abs=0.01)
+    assert late_last[0] == pytest.approx(-0.512, abs=0.01)
+
+
+def test_lane_phase_needs_edges_in_the_window():
+    t0, lanes = lane_edges([500.0, 500.0, 500.0, 500.0])
+    lanes[2] = lanes[2][:3]
+    with pytest.raises(measure.MeasureError):
+        loop.lane_phase_errors_lsb(t0, lanes, loop.LANE_CODES, PERIOD, 5 * PERIOD, 25 * PERIOD)

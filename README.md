@@ -47,6 +47,7 @@ one gate to vctrl, and they are run again by every CI run.
 | Phase error at the detector inputs, 800 MHz, ps | | 8.1 | 2.8 | −6.6 | loop |
 | Worst in-loop spacing error at 800 MHz, ps | | 2.6 | 18.0 | −17.0 | loop |
 | Lane duty cycle at 800 MHz, % | 47 to 53 | 49.1 to 49.9 | 49.7 to 50.2 | 49.9 to 56.9 | loop |
+| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.65 / 0.20 | 0.81 / 0.35 | 0.91 / 1.03 | loop |
 | Supply power at 800 MHz, four lanes, mW | at most 20 | 7.0 | 9.3 | 5.2 | loop |
 | Divider ratio | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | loop |
 | Harmonic sampler reading lock, last 16 cycles | 1 | 1 | 1 | 1 | loop |
@@ -58,6 +59,11 @@ one gate to vctrl, and they are run again by every CI run.
 | D(band 4, VC_PRE), ps | target 1100 | 1027 | 1328 | 783 | dline |
 | Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.61 / 0.92 | 4.28 / 0.69 | 0.45 / 1.12 | interp |
 | Interpolator monotonic at 800 and 400 MHz | 1 | 1 | 1 | 1 | interp |
+
+The lane phase errors were read by the loop bench's post script from the loop waveforms of the
+whole clean-clone CI run of this tree's circuits (schematic), with lanes at codes 8, 24, 40 and 56
+and the lanes' common latency taken out. The loops at ff_cold and at 400 MHz at tt have not
+settled when they are read.
 
 The figures below come from `signoff sim signoff/dll.toml BENCH` runs of this tree at each
 corner (schematic, and model for the model and agree benches, which fit the model to block decks
