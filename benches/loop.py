@@ -116,11 +116,17 @@ def main():
         measure.emit(f"duty_lane{k}_pct", duty)
     measure.emit("duty_min_pct", measure.most_negative(duties))
     measure.emit("duty_max_pct", measure.most_positive(duties))
-    lane_edges = [measure.crossings(time, wave[f"v(lane{k})"], vdd / 2, "rise") for k in range(4)]
-    phase_errors = lane_phase_errors_lsb(taps[0], lane_edges, LANE_CODES, period, window_start, window_stop)
-    for k, error in enumerate(phase_errors):
-        measure.emit(f"lane{k}_phase_error_lsb", error)
-    measure.emit("lane_phase_error_max_lsb", measure.most_positive([abs(error) for error in phase_errors]))
+
+    # A stopped lane has no phase, and the duty rows already fail it, so the run keeps its other
+    # figures rather than ending here.
+    try:
+        lane_edges = [measure.crossings(time, wave[f"v(lane{k})"], vdd / 2, "rise") for k in range(4)]
+        phase_errors = lane_phase_errors_lsb(taps[0], lane_edges, LANE_CODES, period, window_start, window_stop)
+        for k, error in enumerate(phase_errors):
+            measure.emit(f"lane{k}_phase_error_lsb", error)
+        measure.emit("lane_phase_error_max_lsb", measure.most_positive([abs(error) for error in phase_errors]))
+    except measure.MeasureError as error:
+        print(f"loop: no lane phase: {error}", file=sys.stderr)
 
     # supply power in lock
     measure.emit("power_mw", measure.mean_power_mw(
