@@ -21,8 +21,10 @@ signoff:
 	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
 # the model's committed fits from fresh block runs at the three corners
+# signoff sim exits 1 while a model row is unmet, so its status is not used here, and the fit
+# generator fails on its own when a block run left no data.
 fits:
-	signoff sim $(CONFIG) model -j 3 --out $(WORK)/fits
+	-signoff sim $(CONFIG) model -j 3 --out $(WORK)/fits
 	for corner in tt ss_hot ff_cold; do $(PYTHON) -m model.fit $(WORK)/fits/spec/model/$$corner || exit 1; done
 
 # the loop at tt and 800 MHz under five fixed mismatch seeds, recorded in doc/mismatch_loop.txt

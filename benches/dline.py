@@ -11,8 +11,10 @@ FRACTION_LOW = 0.44
 FRACTION_PRESET = 0.66
 FRACTION_HIGH = 0.70
 WINDOW = 0.006
+POWER_FROM = 0.59
 BANDS = range(5)
 INVALID_CODES = (5, 6, 7)
+CLAMP_FRACTIONS = (FRACTION_HIGH, FRACTION_PRESET, 0.55, FRACTION_LOW + 0.02)
 
 
 def input_period(code):
@@ -81,17 +83,43 @@ def crossing_fraction(curve, delay):
     return float(np.interp(delay, [delays[k - 1], delays[k]], [fractions[k - 1], fractions[k]]))
 
 
+def power_start(wave, vdd):
+    """Time at which vctrl first falls to POWER_FROM of vdd, where the line's power window opens."""
+    below = np.nonzero(wave["v(vctrl)"] <= POWER_FROM * vdd)[0]
+    if below.size == 0:
+        raise measure.MeasureError(f"vctrl never falls to {POWER_FROM} of vdd")
+    return float(wave["time"][below[0]])
+
+
+def clamp_error_ps(curves):
+    """Largest delay difference in ps between each invalid code and code 4 at the clamp fractions.
+
+    curves maps code 4 and each invalid code to the curve of its clamp run, all under one drive.
+    """
+    errors = []
+    for code in INVALID_CODES:
+        for fraction in CLAMP_FRACTIONS:
+            a, b = value_at(curves[code], fraction), value_at(curves[4], fraction)
+            if a is None or b is None:
+                raise measure.MeasureError(f"code {code} or 4 has no point at {fraction} of vdd")
+            errors.append(abs(a - b) * 1e12)
+    return max(errors)
+
+
 def main():
     run_folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    curves, powers = {}, {}
-    for code in range(8):
+    curves, clamp_curves = {}, {}
+    for code in BANDS:
         wave = measure.read_wrdata(os.path.join(run_folder, f"dline_{code}"))
         curves[code] = tuning_curve(wave, input_period(code), vdd)
         if code == 4:
-            late = wave["time"] > wave["time"][-1] / 2
-            powers[code] = measure.mean_power_mw(
-                wave["time"], wave["line_current"], vdd, wave["time"][late][0], wave["time"][-1])
+            # line power while vctrl falls from POWER_FROM of vdd to the end of the ramp
+            power = measure.mean_power_mw(
+                wave["time"], wave["line_current"], vdd, power_start(wave, vdd), wave["time"][-1])
+    for code in (4,) + INVALID_CODES:
+        wave = measure.read_wrdata(os.path.join(run_folder, f"dline_clamp_{code}"))
+        clamp_curves[code] = tuning_curve(wave, input_period(code), vdd)
 
     ranges = {code: delay_range(curves[code]) for code in BANDS}
     longest = ranges[0][1]
@@ -105,15 +133,8 @@ def main():
         measure.emit(f"overlap_b{code}_b{code + 1}_pct", overlap)
     measure.emit("overlap_min_pct", measure.most_negative(overlaps))
 
-    # invalid codes against code 4 at the same control voltages
-    errors = []
-    for code in INVALID_CODES:
-        for fraction in (FRACTION_HIGH, FRACTION_PRESET, 0.55, FRACTION_LOW + 0.02):
-            a, b = value_at(curves[code], fraction), value_at(curves[4], fraction)
-            if a is None or b is None:
-                raise measure.MeasureError(f"code {code} or 4 has no point at {fraction} of vdd")
-            errors.append(abs(a - b) * 1e12)
-    measure.emit("clamp_error_ps", max(errors))
+    # invalid codes against code 4 under the same drive
+    measure.emit("clamp_error_ps", clamp_error_ps(clamp_curves))
 
     for code in BANDS:
         fractions = curves[code][0]
@@ -131,13 +152,13 @@ def main():
     lock = crossing_fraction(curves[4], 1.25e-9)
     if lock is not None:
         measure.emit("v_lock_800", lock * vdd)
-    measure.emit("line_power_mw", powers[4])
+    measure.emit("line_power_mw", power)
 
     with open(os.path.join(run_folder, "dline.csv"), "w", newline="") as file:
         writer = csv.writer(file)
         writer.writerow(["code", "vctrl_v", "delay_ps"])
         for code in range(8):
-            for fraction, delay in zip(*curves[code]):
+            for fraction, delay in zip(*(curves[code] if code in BANDS else clamp_curves[code])):
                 writer.writerow([code, f"{fraction * vdd:.4f}", f"{delay * 1e12:.1f}"])
 
     measure.emit("cpu_s", measure.analysis_seconds(run_folder))

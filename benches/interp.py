@@ -71,6 +71,7 @@ def main():
     stop = start + CODES * slot
     measure.emit("interp_power_mw", measure.mean_power_mw(time, data["i(vdd_interp)"], vdd, start, stop))
     measure.emit("lanebuf_power_mw", measure.mean_power_mw(time, data["i(vdd_lane)"], vdd, start, stop))
+    measure.emit("cpu_s", measure.analysis_seconds(folder))
 
 
 if __name__ == "__main__":

@@ -58,27 +58,42 @@ xdut ckp ckn rstb code2 code1 code0 preset pump_en byp
 + lanes_lo lanes_hi lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_lo lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi lanes_hi
 + lane0 lane1 lane2 lane3 clk_logic vctrl s_sign s_harm vlo vsrch vhi vdd 0 dll_top
 
+* Each flip-flop is modelled by what its clock pin drives in sky130_fd_sc_hd__dfxtp_2: the input
+* and second clock inverters and the four transfer-gate gates on the inverted clock, with the
+* gates' channels tied to the rail that turns them on. The whole cells took a third of the loop
+* run's time, and against them this model moved no lane edge by 0.1 ps (40 cycles, tt, 800 MHz).
+.subckt flop_clock_pin clock vdd vss
+xinput_n clock_bar clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xinput_p clock_bar clock vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+xsecond_n clock_buffered clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xsecond_p clock_buffered clock_bar vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+xgate_p1 vdd clock_bar vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+xgate_p2 vdd clock_bar vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+xgate_n1 vss clock_bar vss vss sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+xgate_n2 vss clock_bar vss vss sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+.ends flop_clock_pin
+
 * each lane clocks four flip-flops through 30 fF of wire, and the logic clock four more
-xff0a lane0 0 0 0 vload vload q0a sky130_fd_sc_hd__dfxtp_2
-xff0b lane0 0 0 0 vload vload q0b sky130_fd_sc_hd__dfxtp_2
-xff0c lane0 0 0 0 vload vload q0c sky130_fd_sc_hd__dfxtp_2
-xff0d lane0 0 0 0 vload vload q0d sky130_fd_sc_hd__dfxtp_2
-xff1a lane1 0 0 0 vload vload q1a sky130_fd_sc_hd__dfxtp_2
-xff1b lane1 0 0 0 vload vload q1b sky130_fd_sc_hd__dfxtp_2
-xff1c lane1 0 0 0 vload vload q1c sky130_fd_sc_hd__dfxtp_2
-xff1d lane1 0 0 0 vload vload q1d sky130_fd_sc_hd__dfxtp_2
-xff2a lane2 0 0 0 vload vload q2a sky130_fd_sc_hd__dfxtp_2
-xff2b lane2 0 0 0 vload vload q2b sky130_fd_sc_hd__dfxtp_2
-xff2c lane2 0 0 0 vload vload q2c sky130_fd_sc_hd__dfxtp_2
-xff2d lane2 0 0 0 vload vload q2d sky130_fd_sc_hd__dfxtp_2
-xff3a lane3 0 0 0 vload vload q3a sky130_fd_sc_hd__dfxtp_2
-xff3b lane3 0 0 0 vload vload q3b sky130_fd_sc_hd__dfxtp_2
-xff3c lane3 0 0 0 vload vload q3c sky130_fd_sc_hd__dfxtp_2
-xff3d lane3 0 0 0 vload vload q3d sky130_fd_sc_hd__dfxtp_2
-xfflog_a clk_logic 0 0 0 vload vload ql_a sky130_fd_sc_hd__dfxtp_2
-xfflog_b clk_logic 0 0 0 vload vload ql_b sky130_fd_sc_hd__dfxtp_2
-xfflog_c clk_logic 0 0 0 vload vload ql_c sky130_fd_sc_hd__dfxtp_2
-xfflog_d clk_logic 0 0 0 vload vload ql_d sky130_fd_sc_hd__dfxtp_2
+xff0a lane0 vload 0 flop_clock_pin
+xff0b lane0 vload 0 flop_clock_pin
+xff0c lane0 vload 0 flop_clock_pin
+xff0d lane0 vload 0 flop_clock_pin
+xff1a lane1 vload 0 flop_clock_pin
+xff1b lane1 vload 0 flop_clock_pin
+xff1c lane1 vload 0 flop_clock_pin
+xff1d lane1 vload 0 flop_clock_pin
+xff2a lane2 vload 0 flop_clock_pin
+xff2b lane2 vload 0 flop_clock_pin
+xff2c lane2 vload 0 flop_clock_pin
+xff2d lane2 vload 0 flop_clock_pin
+xff3a lane3 vload 0 flop_clock_pin
+xff3b lane3 vload 0 flop_clock_pin
+xff3c lane3 vload 0 flop_clock_pin
+xff3d lane3 vload 0 flop_clock_pin
+xfflog_a clk_logic vload 0 flop_clock_pin
+xfflog_b clk_logic vload 0 flop_clock_pin
+xfflog_c clk_logic vload 0 flop_clock_pin
+xfflog_d clk_logic vload 0 flop_clock_pin
 cwire_lane0 lane0 0 30f
 cwire_lane1 lane1 0 30f
 cwire_lane2 lane2 0 30f

@@ -13,17 +13,20 @@ sys.path.insert(0, ROOT)
 import measure
 from model import fit as model_fit
 from model import jitter, search
-from model.loop import AnalogSide, Fit
+from model.loop import AnalogSide, Fit, load_fit
 
 BANDS = range(5)
 FRACTION_TOP = 0.75
-FRACTION_KNEE = 0.50
 FRACTION_BOTTOM = 0.40
-SETTLE_CYCLES = 4
-RAMP = 1e-9
-FRACTION_STEP = 0.035
-UPPER_HOLD = 2
-LOWER_HOLD = 3
+LINE_FRACTIONS = (0.75, 0.68, 0.61, 0.575, 0.54, 0.505, 0.47, 0.435)
+FRACTION_KNEE = 0.60
+LINE_START = 0.2e-9
+FIRST_PERIODS = 4
+LEAST_PERIODS = 3
+UPPER_SETTLE = (6e-9, 5e-9, 4e-9, 3e-9, 3e-9)
+LOWER_SETTLE = (10e-9, 9e-9, 8e-9, 7e-9, 6.5e-9)
+STEP_LEAD = 60e-12
+STEP_TIME = 50e-12
 PUMP_STEP = 0.015
 
 
@@ -114,19 +117,30 @@ def line_loads():
     return lines
 
 
-def line_steps():
-    """vctrl fractions of the staircase, top down, and the input periods each is held."""
-    fractions = np.round(np.arange(FRACTION_TOP, FRACTION_BOTTOM - 1e-9, -FRACTION_STEP), 4)
-    return [(fraction, UPPER_HOLD if fraction >= FRACTION_KNEE else LOWER_HOLD) for fraction in fractions]
+def line_steps(band):
+    """vctrl fractions of the staircase, top down, and the input periods each is held. A
+    level is read on its last edge, so it takes one period more than the time the delay
+    needs after the step to settle within about 1 %. Runs at tt with long holds found that
+    time longer below FRACTION_KNEE and in the lower bands. The first level starts from the
+    operating point and needs only the line's own settling. The levels are closer below
+    FRACTION_KNEE, where the curves bend and the loop locks at most input rates."""
+    period = 1e-6 / band_frequency_mhz(band)
+    steps = []
+    for index, fraction in enumerate(LINE_FRACTIONS):
+        settle = (UPPER_SETTLE if fraction >= FRACTION_KNEE else LOWER_SETTLE)[band]
+        periods = 1 + int(np.ceil(settle / period - 1e-6))
+        steps.append((fraction, FIRST_PERIODS if index == 0 else max(periods, LEAST_PERIODS)))
+    return steps
 
 
 def line_deck(band, vdd):
-    """One band's tuning curve in one transient, vctrl stepping down across the range in
-    small steps with the line running at the band's own input rate, as the dline bench does
-    at fewer levels. Each level is held for UPPER_HOLD input periods, or LOWER_HOLD below
-    VC_SRCH, where the replica bias settles more slowly, and read on the last edge that
-    crosses the measured stages before the next step. A ramp instead of steps would read
-    every delay with the bias lagging behind vctrl.
+    """One band's tuning curve in one transient, vctrl stepping down across the range with
+    the line running at the band's own input rate, as the dline bench does. The replica bias
+    takes several nanoseconds to follow a step of vctrl, longest at the bottom of the range,
+    and a delay read before it has settled is off by up to a fifth, so each level is held
+    for the times of line_steps and read on its last edge. Each step falls within STEP_LEAD
+    before an input edge, after the edge before it has left S2. A ramp instead of steps
+    would read every delay with the bias lagging behind vctrl.
 
     Four stages of the line stand for the five. S0 takes the input clock, whose swing is
     not the line's, which makes S1 slower than the stages after it, so S1 is measured on its
@@ -135,25 +149,25 @@ def line_deck(band, vdd):
     """
     netlist = os.environ["SIGNOFF_NETLIST"]
     period = 1e-6 / band_frequency_mhz(band)
-    start = 2e-9
-    time = start + SETTLE_CYCLES * period + period / 2
-    points = [f"0 0 {RAMP:g} {FRACTION_TOP * vdd:.5f}"]
-    for fraction, hold in line_steps():
-        points.append(f"{time:.6e} {fraction * vdd:.5f}")
-        time += hold * period
-        points.append(f"{time - 100e-12:.6e} {fraction * vdd:.5f}")
-    # The run ends a quarter period off the input's edges, because ngspice stopped with a
-    # time step too small when the last time point fell on the falling edge.
-    stop = time + period / 4
+    steps = line_steps(band)
+    points = [f"0 {steps[0][0] * vdd:.5f}"]
+    edge = LINE_START
+    for (fraction, periods), (following, _) in zip(steps, steps[1:]):
+        edge += periods * period
+        points += [f"{edge - STEP_LEAD:.6e} {fraction * vdd:.5f}",
+                   f"{edge - STEP_LEAD + STEP_TIME:.6e} {following * vdd:.5f}"]
+    # The run ends STEP_LEAD before the input edge that would open another level, well off
+    # the falling edges, on which ngspice once stopped with a time step too small.
+    stop = edge + steps[-1][1] * period - STEP_LEAD
     stage = subcircuit_ports(netlist, "dll_stage")
     lines = [header(f"line delay of band {band}")]
     if "dll_tapload" not in open(netlist).read():
         lines.append(f".include {ROOT}/ip/dll_tapload.sp")
-    # The supply, vctrl and the code ramp up from zero, because the operating point at the
-    # full supply came out in band 3 at tt with t2 at 7 V and the line stuck there.
-    lines += [f"vsupply vdd 0 pwl(0 0 {RAMP:g} {vdd:g})", f"vctrl vctrl 0 pwl({' '.join(points)})",
-              clock(period, start)]
-    lines += [f"vcode{k} code{k} 0 pwl(0 0 {RAMP:g} {vdd * ((band >> k) & 1):g})" for k in (2, 1, 0)]
+    # The line starts from its operating point at the full supply, with the bias already
+    # at the top level, which the replica would take over 10 ns to reach from a ramp.
+    lines += [f"vsupply vdd 0 {vdd:g}", f"vctrl vctrl 0 pwl({' '.join(points)})",
+              clock(period, LINE_START)]
+    lines += [f"vcode{k} code{k} 0 {vdd * ((band >> k) & 1):g}" for k in (2, 1, 0)]
     lines += ["xbandec code2 code1 code0 b3 b4 b5 b6 vdd 0 dll_bandec",
               "xrbias vctrl b3 b4 b5 b6 vbp vdd 0 dll_rbias",
               "cwire_vctrl vctrl 0 15f", "cwire_vbp vbp 0 15f"]
@@ -261,7 +275,9 @@ def timing_deck(vdd):
 
 ISF_FIN_MHZ = 800.0
 ISF_STEPS = 60
-ISF_SETTLE_CYCLES = 16
+# The lane's bias is still moving 15 ns after vctrl reaches the lock level, and kicks read then
+# gave ff_cold about six times the jitter of a lane settled for 45 ns.
+ISF_SETTLE_CYCLES = 40
 SETTLED_SHARE = 0.05
 KICKS_PER_BLOCK = 8
 KICK_WIDTH = 10e-12
@@ -295,6 +311,11 @@ def flip_flop():
     return subcircuit_text(os.path.join(os.environ["PDK_ROOT"], STD_CELLS), "sky130_fd_sc_hd__dfxtp_2")
 
 
+APPROACH_FRACTION = 0.70
+APPROACH_START = 3e-9
+APPROACH_END = 5e-9
+
+
 def lane_circuit(band, vdd, vctrl, period):
     """S0 to S2 of the line at a fixed vctrl, and one lane between t1 and t2 (code 24, which
     blends the two equally) with its buffer and flip-flop loads. The interpolator's unused pairs take
@@ -305,8 +326,12 @@ def lane_circuit(band, vdd, vctrl, period):
     lines = []
     if "dll_tapload" not in open(netlist).read():
         lines.append(f".include {ROOT}/ip/dll_tapload.sp")
-    lines += [buffer_probe(), flip_flop(),
-              f"vsupply vdd 0 {vdd:g}", f"vctrl vctrl 0 {vctrl:.5f}", clock(period, 0.2e-9)]
+    # vctrl comes down to the lock level from near VC_HI, as after a release, because from an
+    # operating point at the lock level the stages came up stuck at ff_cold in band 2.
+    approach = APPROACH_FRACTION * vdd
+    lines += [buffer_probe(), flip_flop(), f"vsupply vdd 0 {vdd:g}",
+              f"vctrl vctrl 0 pwl(0 {approach:.5f} {APPROACH_START:g} {approach:.5f} {APPROACH_END:g} {vctrl:.5f})",
+              clock(period, 0.2e-9)]
     lines += [f"vcode{k} code{k} 0 {vdd * ((band >> k) & 1):g}" for k in (2, 1, 0)]
     lines += ["xbandec code2 code1 code0 b3 b4 b5 b6 vdd 0 dll_bandec",
               "xrbias vctrl b3 b4 b5 b6 vbp vdd 0 dll_rbias",
@@ -633,7 +658,7 @@ def agree_deck(fit, vdd):
     elif os.path.exists(table):
         lines.append(f".include {table}")
     else:
-        # without the band table, the sequencer's rule on the fresh fit gives the band
+        # without the band table, the sequencer's rule on the committed fit gives the band
         selected = search.selected_lock(fit, AGREE_FIN_MHZ)
         lines.append(f".param band = {selected[0] if selected else 4}")
     # each band starts at its model lock point and takes its own kick
@@ -723,6 +748,15 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def committed_fit(corner, vdd):
+    """The committed fit of the corner, which must have been made at the run's supply."""
+    fit = load_fit(corner)
+    if fit.corner != corner or abs(fit.vdd - vdd) > 1e-3:
+        raise measure.MeasureError(f"the committed fit of {corner} is for {fit.corner} at {fit.vdd} V, "
+                                   f"not {corner} at {vdd} V")
+    return fit
+
+
 def model_rows(fit_data, corner):
     committed_path = os.path.join(ROOT, "model", "fits", f"{corner}.json")
     agrees, differences = model_fit.agrees(fit_data, committed_path)
@@ -749,16 +783,17 @@ def main():
     for name in ("run.log", "deck_cpu.txt"):
         open(os.path.join(run_folder, name), "w").close()
 
-    measure_blocks(run_folder, vdd)
-    fit = model_fit.build(run_folder, corner, vdd, float(os.environ["SIGNOFF_TEMP"]))
-    with open(os.path.join(run_folder, "fit.json"), "w") as file:
-        json.dump(fit, file, indent=1)
-
     if sys.argv[1] == "model":
+        measure_blocks(run_folder, vdd)
+        fit = model_fit.build(run_folder, corner, vdd, float(os.environ["SIGNOFF_TEMP"]))
+        with open(os.path.join(run_folder, "fit.json"), "w") as file:
+            json.dump(fit, file, indent=1)
         model_rows(fit, corner)
         jitter_rows(run_folder, vdd, Fit(fit))
     else:
-        agree_rows(run_folder, vdd, Fit(fit))
+        # The model bench holds the committed fit to a fresh one, so agree runs against
+        # the committed fit and skips the block decks.
+        agree_rows(run_folder, vdd, committed_fit(corner, vdd))
     measure.emit("cpu_s", cpu_seconds())
 
 

@@ -232,3 +232,58 @@ Logic bench against the trial fits
    later ran past the peak towards vlo. Curves that fall through VC_SRCH at every corner are
    needed for the search rule to hold. The reset test first saw no reset edge because rstn
    started at 0, and now drives it from unknown to 0.
+
+Loop model
+----------
+
+The model's fits come from the block decks that ``benches/loop_model.py`` runs at each corner.
+The runs named here are ``signoff sim`` runs of the model bench, or scratch decks made from its
+decks.
+
+Line levels read before the bias settled
+   The line deck held each vctrl level for two or three input periods and read its first or
+   second edge after the step, while the replica bias needs 3 to 10 ns to follow a step of
+   63 mV. The fitted delay was off by up to a fifth and alternated from level to level. The
+   supply also ramped up from zero, and the bias took about 12 ns to start, so at ss_hot the
+   top levels of band 4 were read while it started and the fitted curve rose with vctrl. The
+   fit at tt gave band 4 about 1190 ps at most, where the dline bench and the loop find
+   1.25 ns at 0.95 V. The deck now starts from the operating point at full supply, holds each
+   level for the settling time measured with long holds at tt, steps just before an input edge
+   and reads the level's last edge. The tt fit then lies within 1 % of the dline bench from
+   0.909 to 1.224 V in every band, and 2.5 to 3.4 % above it at 0.846 V, where long holds agree
+   with the fit, so the difference is the dline ramp's lag.
+
+Jitter lane stuck at ff_cold
+   The search at ff_cold selects band 2 for 800 MHz, at 1.105 V with the new fit. The lane deck
+   of the jitter estimate, started from its operating point at that level, came up with
+   t1 stuck at -0.83 V differential. vctrl now comes down to the lock level from 0.70 vdd
+   over the first 5 ns, as after a release, and the stages switch. With 16 cycles of settling
+   after that the estimate read 7.1 ps at ff_cold, because the lane's bias was still moving when
+   the kicks came. Settled for 40 cycles it read 1.18 ps in a scratch run on the committed fit
+   and 0.73 ps in the model bench, against 1.11 ps with the earlier fit.
+
+Bench time
+----------
+
+The runs named here are ``signoff sim`` runs of the benches, one at a time on this machine while
+other runs shared it.
+
+Interpolator trim by a ramp
+   The eleven bisection trials of the interp bench were replaced by one ramp of vctrl from
+   VC_HI to VC_LO over 125 ns, a 16-cycle hold at the crossing and one correction step. Read on
+   the ramp, the line lagged its settled delay by about 4 ps at 800 MHz and 20 ps at ss_hot and
+   400 MHz, and at tt and 400 MHz in band 1 it read up to 300 ps short all the way to VC_LO,
+   although held at 0.806 V it settles 50 ps long. The trim then missed one period by 50 ps
+   there and the lane was no longer monotonic. Runs took 388 to 664 s against about 1370 s.
+   Not kept. The trials are shorter instead, with the approach from VC_HI over 5 to 15 ns and
+   16 cycles after it, and the slots are three cycles at both rates.
+   The code sweep still begins 32 cycles after its approach. Begun after 16, it read a worst
+   DNL of 0.73 LSB at ff_cold and 800 MHz, where the line sits at the bottom of the range,
+   against 0.50 LSB.
+
+Delay line at the bottom of the range at ss_hot
+   At ss_hot the last stages of the line drop edges below about 0.47 to 0.49 of vdd in bands 0
+   to 2, in the dline bench before and after its ramp was shortened. The longest delays of those
+   bands come from points in that region, so any change of the ramp moves them by up to 150 ps:
+   the least overlap read 50.7 % before and 15.4 % after, while tt and ff_cold moved by under
+   0.5 ps.

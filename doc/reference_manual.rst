@@ -119,7 +119,9 @@ rail monitor and sampler thresholds. ``model.search`` runs the sequencer's rule 
 lock time, and ``model.jitter`` weights device noise from ``.noise`` runs by an impulse
 sensitivity from charge kicks to estimate the random jitter. The fits in ``model/fits`` are made
 by ``python3 -m model.fit`` from the model bench's own block decks at each corner, and the logic
-bench runs against them. The jitter figure is an estimate, because ngspice devices are silent
-in a transient.
+bench and the agree bench run against them. The line deck holds each vctrl level until the
+replica bias has settled and reads the level's last edge, because the bias needs 3 to 10 ns to
+follow a step. The jitter figure is an estimate, because ngspice devices are silent in a
+transient.
 
 The results of the benches are in the README, each with the run that made it.

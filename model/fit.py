@@ -25,7 +25,7 @@ import measure
 
 BANDS = range(5)
 LEVEL_TOLERANCE = 1e-3
-STEP_MARGIN = 150e-12
+STEP_MARGIN = 50e-12
 HYSTERESIS = 0.1
 GENERATOR = "python3 -m model.fit RUN_FOLDER, from the block decks of benches/loop_model.py"
 DEFAULT_TRIPS = {"vlo": 0.44, "vsrch": 0.50, "vhi": 0.70}

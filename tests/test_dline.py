@@ -61,3 +61,41 @@ def test_crossing_fraction():
     delays = np.linspace(1.0e-9, 1.5e-9, 27)
     assert dline.crossing_fraction((fractions, delays), 1.25e-9) == pytest.approx(0.57)
     assert dline.crossing_fraction((fractions, delays), 2e-9) is None
+
+
+def test_power_window_opens_where_vctrl_reaches_0_59_of_vdd():
+    time = np.linspace(0, 100e-9, 10001)
+    wave = {"time": time, "v(vctrl)": (0.72 - 0.30 * time / 100e-9) * VDD}
+    assert dline.power_start(wave, VDD) == pytest.approx(43.333e-9, abs=0.02e-9)
+
+
+def test_power_window_needs_vctrl_to_fall_far_enough():
+    time = np.linspace(0, 100e-9, 101)
+    wave = {"time": time, "v(vctrl)": np.full(time.size, 0.65 * VDD)}
+    with pytest.raises(measure.MeasureError):
+        dline.power_start(wave, VDD)
+
+
+def clamp_curve(offsets_ps=(0.0, 0.0, 0.0, 0.0)):
+    fractions, delays = [], []
+    for fraction, base_ps, offset_ps in zip(dline.CLAMP_FRACTIONS, (760, 785, 920, 1170), offsets_ps):
+        fractions += [fraction] * 3
+        delays += [(base_ps + offset_ps) * 1e-12] * 3
+    return np.array(fractions), np.array(delays)
+
+
+def test_clamp_error_is_the_largest_difference_from_code_4():
+    curves = {4: clamp_curve(), 5: clamp_curve((0, 0, 1.5, 0)), 6: clamp_curve((-0.7, 0, 0, 0)),
+              7: clamp_curve()}
+    assert dline.clamp_error_ps(curves) == pytest.approx(1.5, abs=1e-6)
+    curves[6] = clamp_curve((0, 0, 0, -3.0))
+    assert dline.clamp_error_ps(curves) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_clamp_error_needs_every_fraction_and_code():
+    fractions, delays = clamp_curve()
+    curves = {4: clamp_curve(), 5: clamp_curve(), 6: (fractions[:9], delays[:9]), 7: clamp_curve()}
+    with pytest.raises(measure.MeasureError):
+        dline.clamp_error_ps(curves)
+    with pytest.raises(KeyError):
+        dline.clamp_error_ps({4: clamp_curve(), 5: clamp_curve(), 6: clamp_curve()})

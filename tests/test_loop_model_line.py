@@ -1,0 +1,141 @@
+import json
+import os
+import re
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+import loop_model
+import measure
+from model import fit as model_fit
+from model.loop import load_fit
+
+VDD = 1.8
+
+NETLIST = """.subckt dll_stage inp inn outp outn vctrl vbp b3 b4 b5 b6 vdd vss
+r1 inp outp 1k
+.ends dll_stage
+.subckt dll_interp a0p a0n a180p a180n b90p b90n b270p b270n sela selb w1 w0 outp outn vctrl vdd vss
+xsela_inv_n sela_bar sela vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xsela_inv_p sela_bar sela vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xunit0_inv_n w0_bar w0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xunit0_inv_p w0_bar w0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xunit0_to_b tail_b w0_bar unit0_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xpair_a outp a0p tail_a tail_a sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35
+.ends dll_interp
+"""
+
+
+@pytest.fixture
+def netlist(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST + ".subckt dll_tapload inp inn vctrl vdd vss\n.ends dll_tapload\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    return path
+
+
+def test_each_level_is_read_after_its_settling_time():
+    for band in range(5):
+        period = 1e-6 / loop_model.band_frequency_mhz(band)
+        steps = loop_model.line_steps(band)
+        assert [fraction for fraction, _ in steps] == list(loop_model.LINE_FRACTIONS)
+        for index, (fraction, periods) in enumerate(steps[1:], start=1):
+            lower = fraction < loop_model.FRACTION_KNEE
+            settle = (loop_model.LOWER_SETTLE if lower else loop_model.UPPER_SETTLE)[band]
+            # the last edge of a level enters the line (periods − 1) periods after its step
+            assert (periods - 1) * period >= settle - 1e-15
+            assert (periods - 2) * period < settle
+    # band 4 at 800 MHz: 6.5 ns below the knee is six periods, and the read edge a seventh
+    assert [periods for _, periods in loop_model.line_steps(4)] == [4, 4, 4, 7, 7, 7, 7, 7]
+    assert [periods for _, periods in loop_model.line_steps(0)] == [4, 4, 4, 5, 5, 5, 5, 5]
+
+
+def pwl_points(deck, source):
+    found = re.search(rf"^{source} \S+ 0 pwl\(([^)]*)\)", deck, re.MULTILINE)
+    values = np.array([float(value) for value in found.group(1).split()])
+    return values[0::2], values[1::2]
+
+
+def test_line_deck_steps_vctrl_just_before_input_edges(netlist):
+    band = 4
+    period = 1.25e-9
+    deck = loop_model.line_deck(band, VDD)
+    times, levels = pwl_points(deck, "vctrl")
+    steps = loop_model.line_steps(band)
+    # the line starts from its operating point at the top level and the full supply
+    assert levels[0] == pytest.approx(0.75 * VDD)
+    assert re.search(rf"^vsupply vdd 0 {VDD:g}$", deck, re.MULTILINE)
+    edge = loop_model.LINE_START
+    for k, ((fraction, periods), (following, _)) in enumerate(zip(steps, steps[1:])):
+        edge += periods * period
+        start, end = times[1 + 2 * k], times[2 + 2 * k]
+        assert levels[1 + 2 * k] == pytest.approx(fraction * VDD, abs=1e-5)
+        assert levels[2 + 2 * k] == pytest.approx(following * VDD, abs=1e-5)
+        # each step ends before the input edge that opens the next level
+        assert edge - 100e-12 < start < end < edge
+    stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.MULTILINE).group(1))
+    assert edge + steps[-1][1] * period - 100e-12 < stop < edge + steps[-1][1] * period
+    assert "dll_interp_static" not in deck
+
+
+def settling_line(path, period, levels, true_delay, early_error):
+    """A line whose first edges after each vctrl step are early_error off and whose last
+    edge of a level has the level's true delay."""
+    edges_per_level = 5
+    time = np.arange(0, period * edges_per_level * levels.size, period / 200)
+    level = np.minimum((time // (edges_per_level * period)).astype(int), levels.size - 1)
+    vctrl = levels[level]
+    edge_index = np.floor(time / period)
+    last = (edge_index % edges_per_level) == edges_per_level - 1
+    delay = np.where(last, true_delay(vctrl), true_delay(vctrl) * (1 + early_error))
+    stage = (delay - 20e-12) / 4
+    phase = time - edge_index * period
+    columns = [time]
+    for lag in (np.zeros_like(stage), stage + 20e-12, 2 * stage + 20e-12):
+        columns.append(0.3 * np.sin(2 * np.pi * (phase - lag) / period))
+    columns.append(vctrl)
+    with open(path, "w") as file:
+        file.write("time t0 t1 t2 v(vctrl)\n")
+        for row in zip(*columns):
+            file.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_line_curve_reads_the_settled_last_edge_of_each_level(tmp_path):
+    period = 2.5e-9
+    levels = np.array([1.35, 1.2, 1.05, 0.9])
+
+    def true_delay(vctrl):
+        return (1500 + 1000 * (1.35 - vctrl)) * 1e-12
+
+    settling_line(tmp_path / "line", period, levels, true_delay, 0.2)
+    grid, delays = model_fit.line_curve(str(tmp_path / "line"), period, VDD)
+    assert np.allclose(grid, levels[::-1], atol=1e-3)
+    assert np.allclose(delays * 1e12, true_delay(grid) * 1e12, rtol=0.01, atol=0)
+
+
+def test_agree_takes_the_committed_fit_of_its_corner_and_supply():
+    fit = loop_model.committed_fit("tt", load_fit("tt").vdd)
+    assert fit.corner == "tt"
+    with pytest.raises(measure.MeasureError):
+        loop_model.committed_fit("tt", 1.71)
+    with pytest.raises(ValueError):
+        loop_model.committed_fit("nokit", VDD)
+
+
+def test_agree_skips_the_block_decks(tmp_path, monkeypatch):
+    called = {}
+    monkeypatch.setattr(loop_model, "measure_blocks", lambda *args: called.setdefault("blocks", True))
+    monkeypatch.setattr(loop_model, "agree_rows", lambda folder, vdd, fit: called.setdefault("fit", fit))
+    monkeypatch.setattr(sys, "argv", ["loop_model.py", "agree"])
+    committed = load_fit("ss_hot")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "ss_hot"),
+                        ("SIGNOFF_VDD", str(committed.vdd)), ("SIGNOFF_TEMP", str(committed.data["temp_c"]))):
+        monkeypatch.setenv(name, value)
+    loop_model.main()
+    assert "blocks" not in called
+    assert called["fit"].corner == "ss_hot"
+    assert json.dumps(called["fit"].data) == json.dumps(committed.data)

@@ -32,42 +32,52 @@ every block is simulated from its hand-written SPICE netlist with junction areas
 wire capacitance, and nothing is extracted yet. A figure outside its limit is listed in
 `signoff/pending` with its reason.
 
-The figures of the dline, interp and loop benches come from one `signoff run signoff/dll.toml` of
-the first loop's tree (benches dline, interp and loop at tt, ss_hot and ff_cold, schematic). Those
-benches and circuits are unchanged here except for the rail monitor, whose extra comparator adds
-one gate to vctrl, and they are run again by every CI run.
+The loop figures at 800 MHz, the loop figures at 400 MHz at ff_cold, and the dline and interp
+figures come from `signoff sim signoff/dll.toml BENCH` runs of this tree (schematic), in which each
+flip-flop on a lane is modelled by what its clock pin drives. The loop figures at 400 MHz at tt
+and ss_hot come from one `signoff run signoff/dll.toml` of the first loop's tree, with whole
+flip-flops on the lanes (schematic). The circuits are the same in both, except for the rail
+monitor's third comparator, which adds one gate to vctrl, and every CI run runs each bench again. The interp runs at 400 MHz and at ss_hot and 800 MHz began their code sweep 16 cycles
+after the approach, and the final deck begins it 32 cycles after, as the runs at tt and ff_cold
+and 800 MHz do.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Settling after release at 800 MHz, cycles | at most 200 | 108 | 88 | over 207 | loop |
+| Settling after release at 800 MHz, cycles | at most 200 | 109 | 89 | over 207 | loop |
 | Settling after release at 400 MHz, cycles | at most 200 | over 207 | 179 | over 207 | loop |
 | Start error at 800 MHz, line short, ps | at least 150 | 227 | −66 | 448 | loop |
 | Start error at 400 MHz, line short, ps | at least 150 | 802 | 274 | 1205 | loop |
-| Static phase error at 800 MHz (taps), ps | ±60 | 7.8 | 25.8 | −17.9 | loop |
-| Phase error at the detector inputs, 800 MHz, ps | | 8.1 | 2.8 | −6.6 | loop |
-| Worst in-loop spacing error at 800 MHz, ps | | 2.6 | 18.0 | −17.0 | loop |
-| Lane duty cycle at 800 MHz, % | 47 to 53 | 49.1 to 49.9 | 49.7 to 50.2 | 49.9 to 56.9 | loop |
-| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.65 / 0.20 | 0.81 / 0.35 | 0.91 / 1.03 | loop |
-| Supply power at 800 MHz, four lanes, mW | at most 20 | 7.0 | 9.3 | 5.2 | loop |
+| Static phase error at 800 MHz (taps), ps | ±60 | 7.8 | 25.8 | −17.0 | loop |
+| Phase error at the detector inputs, 800 MHz, ps | | 8.1 | 2.8 | −4.9 | loop |
+| Worst in-loop spacing error at 800 MHz, ps | | 2.6 | 18.0 | −16.2 | loop |
+| Lane duty cycle at 800 MHz, % | 47 to 53 | 49.1 to 49.9 | 49.7 to 50.2 | 49.9 to 56.5 | loop |
+| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.65 / 0.20 | 0.81 / 0.35 | 0.93 / 0.92 | loop |
+| Supply power at 800 MHz, four lanes, mW | at most 20 | 7.0 | 9.3 | 5.3 | loop |
 | Divider ratio | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | loop |
 | Harmonic sampler reading lock, last 16 cycles | 1 | 1 | 1 | 1 | loop |
-| vctrl in lock at 800 MHz, V | | 0.953 | 1.210 | 0.809 | loop |
-| Lowest input frequency of band 0, MHz | at most 400 | 377 | 335 | 431 | dline |
-| Highest input frequency of band 4, MHz | at least 800 | 1012 | 776 | 1319 | dline |
-| Least overlap of adjacent bands, % | at least 10 | 20.9 | 50.7 | 31.1 | dline |
-| Invalid codes against code 4, ps | at most 2 | 0.001 | 0.57 | 0.001 | dline |
+| vctrl in lock at 800 MHz, V | | 0.953 | 1.210 | 0.810 | loop |
+| Lowest input frequency of band 0, MHz | at most 400 | 377 | 317 | 431 | dline |
+| Highest input frequency of band 4, MHz | at least 800 | 1012 | 777 | 1319 | dline |
+| Least overlap of adjacent bands, % | at least 10 | 20.9 | 15.4 | 31.1 | dline |
+| Invalid codes against code 4, ps | at most 2 | 0.003 | 0.013 | 0.001 | dline |
 | D(band 4, VC_PRE), ps | target 1100 | 1027 | 1328 | 783 | dline |
-| Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.61 / 0.92 | 4.28 / 0.69 | 0.45 / 1.12 | interp |
+| Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.59 / 0.67 | 4.32 / 0.69 | 0.50 / 1.14 | interp |
+| Lane duty cycle over the 64 codes at 800 / 400 MHz, % | 47 to 53 at 800 MHz | 49.1 to 50.0 / 45.6 to 50.0 | 49.6 to 50.8 / 49.6 to 50.2 | 49.3 to 50.1 / 49.4 to 49.9 | interp |
 | Interpolator monotonic at 800 and 400 MHz | 1 | 1 | 1 | 1 | interp |
 
-The lane phase errors were read by the loop bench's post script from the loop waveforms of the
-whole clean-clone CI run of this tree's circuits (schematic), with lanes at codes 8, 24, 40 and 56
-and the lanes' common latency taken out. The loops at ff_cold and at 400 MHz at tt have not
-settled when they are read.
+The lane phase errors are those of lanes at codes 8, 24, 40 and 56 with the lanes' common latency
+taken out. At 400 MHz at tt and ss_hot they were read by the loop bench's post script from the
+loop waveforms of the whole clean-clone CI run of the first loop's tree. The loops at ff_cold and
+at 400 MHz at tt have not settled when they are read.
+
+At ss_hot the last stages drop edges below about 0.47 to 0.49 of vdd in bands 0 to 2, and the
+longest delays of those bands, and with them the lowest frequency and the overlaps, come from
+points in that region. A change of the dline ramp moved them by up to 150 ps there (overlap
+50.7 % before the ramp was shortened, 15.4 % after), while tt and ff_cold moved by under 0.5 ps.
 
 The figures below come from `signoff sim signoff/dll.toml BENCH` runs of this tree at each
-corner (schematic, and model for the model and agree benches, which fit the model to block decks
-of their own at the corner).
+corner (schematic, and model for the model and agree benches). The model bench fits the model to
+block decks of its own at the corner, and the agree bench runs the committed fit of the corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -75,22 +85,22 @@ of their own at the corner).
 | vlo / vsrch / vhi trip, fraction of vdd | | 0.412 / 0.499 / 0.731 | 0.413 / 0.500 / 0.731 | 0.412 / 0.499 / 0.731 | railmon |
 | vsrch trip above the vlo trip, mV | at least 80 | 157.6 | 149.0 | 165.9 | railmon |
 | Flag readings against vctrl, errors | 0 | 0 | 0 | 0 | railmon |
-| Lock time, worst from 400 to 800 MHz, µs | at most 10 | search fails at 400 MHz | search fails at 440 MHz | search fails at 400 MHz | model |
-| Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.0107 | 0.0056 | 0.0174 | model |
-| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.0021 to 0.065 | 0.0013 to 0.035 | 0.050 to 0.103 | model |
-| Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 0.73 | 1.97 | 1.11 | model |
-| Step response, model against transistors, % | at most 20 | 23.8 | 361 | 103 | agree |
+| Lock time, worst from 400 to 800 MHz, µs | at most 10 | 2.0 (at 472 MHz) | search fails at 560 MHz | search fails at 400 MHz | model |
+| Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.0077 | 0.0050 | 0.0129 | model |
+| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.020 to 0.047 | 0.0024 to 0.031 | 0.047 to 0.078 | model |
+| Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 1.12 | 0.96 (at 750 MHz) | 0.73 | model |
+| Step response, model against transistors, % | at most 20 | 27.9 | 110 | 96.9 | agree |
 | s_sign reads 0 with the line short of T | 1 | 1 | 0 | 1 | harmonic |
 | s_harm reads 1 with the line at 2T | 1 | 0 | 0 | 0 | harmonic |
 
 The plot `doc/plots/jitter_by_source.png` shows the jitter estimate by source from the model
-bench at tt and 800 MHz in band 3 (`signoff sim signoff/dll.toml model --corner tt`, model fitted
+bench at tt and 800 MHz in band 4 (`signoff sim signoff/dll.toml model --corner tt`, model fitted
 to schematic block decks). The tuning-curve and lock-transient plots come from the first loop's
 whole run.
 
 The logic bench runs the RTL in Icarus against the committed model fits of the three corners:
-54 cases, 15 of them listed misses that follow from the fitted line, and an input below every band
-reports FAIL_LOW at every corner. The reset bench finds no unknown output.
+54 cases, 4 of them listed misses that follow from the fitted line at ss_hot and ff_cold, and an
+input below every band reports FAIL_LOW at every corner (`signoff sim signoff/dll.toml logic`). The reset bench finds no unknown output.
 
 Below about 0.47 vdd the tuning curves of bands 3 and 4 turn over at 800 MHz, because the line
 runs out of phase there. A loop that reaches that region runs away towards the rail, which the
@@ -102,27 +112,31 @@ under Corner trial.
 
 ### CPU time
 
-Each bench run prints its CPU time (`cpu_s`), and `make test` lists them all and fails on a run
-that gives none. The table gives the times of one whole `.ci/run` of this tree in a clean clone,
-where up to eight single-threaded runs share eight cores, so contention makes them two to three
-times longer than a run alone. The dline and interp decks print only their last analysis, so
-their whole cost is several times what the table shows: the ff_cold dline run took about 57
-minutes of wall time.
+Each bench run prints its whole CPU time (`cpu_s`), summed over all its analyses, and `make test`
+lists them all and fails on a run that gives none. The table gives the times of `signoff sim`
+runs of this tree, one run a bench while four to six runs shared the eight cores. Loop runs at
+400 MHz at tt and ss_hot were not repeated here, and their times are those of the whole CI run of
+the first loop's tree, where up to eight runs shared the cores and ran two to three times
+slower than alone.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz, 240 cycles after release | 1130 s | 1105 s | 2148 s |
-| loop, 400 MHz, 240 cycles after release | 1638 s | 1291 s | 3444 s |
-| interp, 800 / 400 MHz (last analysis) | 699 / 489 s | 587 / 473 s | 598 / 605 s |
-| dline (last analysis) | 110 s | 87 s | 437 s |
-| model | 278 s | 296 s | 472 s |
-| agree | 348 s | 315 s | 755 s |
-| harmonic | 39 s | 43 s | 101 s |
-| pump, railmon | 21, 7 s | 16, 7 s | 26, 8 s |
+| loop, 800 MHz, 240 cycles after release | 643 s | 617 s | 1157 s |
+| loop, 400 MHz, 240 cycles after release | 1638 s (CI) | 1291 s (CI) | 2088 s |
+| interp, 800 / 400 MHz | 822 / 645 s | 647 / 605 s | 900 / 811 s |
+| dline | 611 s | 579 s | 1990 s |
+| model | 263 s | 264 s | 454 s |
+| agree | 78 s | 81 s | 168 s |
+| harmonic (CI) | 39 s | 43 s | 101 s |
+| pump, railmon (CI) | 21, 7 s | 16, 7 s | 26, 8 s |
 
-The bench runs of that CI run took 84 minutes on eight cores before the faults, against the 30
-minutes aimed at, with the ff_cold dline bench and the ff_cold loop at 400 MHz the longest runs.
-This is listed in `signoff/pending`.
+Against the first loop's tree, the loop takes a third less for the same cycles because each
+lane flip-flop is modelled by its clock pin, the interp bench half, with trim trials of 16 cycles
+after a 10 ns approach and three-cycle slots, and the dline bench a third less, with a shorter
+start and a short clamp run for the invalid codes. The agree bench runs the committed fit and no
+block decks. Every loop and dline run and the interp runs still take more than the 400 s of CPU
+here that 20 minutes on a machine three times slower allows, which is listed in
+`signoff/pending`.
 
 ## Commands
 
