@@ -32,26 +32,20 @@ every block is simulated from its hand-written SPICE netlist with junction areas
 wire capacitance, and nothing is extracted yet. A figure outside its limit is listed in
 `signoff/pending` with its reason.
 
-The loop figures at 800 MHz, the loop figures at 400 MHz at ff_cold, and the dline and interp
-figures come from `signoff sim signoff/dll.toml BENCH` runs of this tree (schematic), in which each
-flip-flop on a lane is modelled by what its clock pin drives. The loop figures at 400 MHz at tt
-and ss_hot come from one `signoff run signoff/dll.toml` of the first loop's tree, with whole
-flip-flops on the lanes (schematic). The circuits are the same in both, except for the rail
-monitor's third comparator, which adds one gate to vctrl, and every CI run runs each bench again. The interp runs at 400 MHz and at ss_hot and 800 MHz began their code sweep 16 cycles
-after the approach, and the final deck begins it 32 cycles after, as the runs at tt and ff_cold
-and 800 MHz do.
+The figures of the loop, dline and interp benches come from one whole clean-clone `.ci/run` of
+this tree (schematic), in which each flip-flop on a lane is modelled by what its clock pin drives.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Settling after release at 800 MHz, cycles | at most 200 | 109 | 89 | over 207 | loop |
-| Settling after release at 400 MHz, cycles | at most 200 | over 207 | 179 | over 207 | loop |
+| Settling after release at 400 MHz, cycles | at most 200 | over 207 | 176 | over 207 | loop |
 | Start error at 800 MHz, line short, ps | at least 150 | 227 | −66 | 448 | loop |
 | Start error at 400 MHz, line short, ps | at least 150 | 802 | 274 | 1205 | loop |
 | Static phase error at 800 MHz (taps), ps | ±60 | 7.8 | 25.8 | −17.0 | loop |
 | Phase error at the detector inputs, 800 MHz, ps | | 8.1 | 2.8 | −4.9 | loop |
 | Worst in-loop spacing error at 800 MHz, ps | | 2.6 | 18.0 | −16.2 | loop |
 | Lane duty cycle at 800 MHz, % | 47 to 53 | 49.1 to 49.9 | 49.7 to 50.2 | 49.9 to 56.5 | loop |
-| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.65 / 0.20 | 0.81 / 0.35 | 0.93 / 0.92 | loop |
+| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.65 / 0.26 | 0.81 / 0.34 | 0.93 / 0.92 | loop |
 | Supply power at 800 MHz, four lanes, mW | at most 20 | 7.0 | 9.3 | 5.3 | loop |
 | Divider ratio | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | loop |
 | Harmonic sampler reading lock, last 16 cycles | 1 | 1 | 1 | 1 | loop |
@@ -61,14 +55,12 @@ and 800 MHz do.
 | Least overlap of adjacent bands, % | at least 10 | 20.9 | 15.4 | 31.1 | dline |
 | Invalid codes against code 4, ps | at most 2 | 0.003 | 0.013 | 0.001 | dline |
 | D(band 4, VC_PRE), ps | target 1100 | 1027 | 1328 | 783 | dline |
-| Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.59 / 0.67 | 4.32 / 0.69 | 0.50 / 1.14 | interp |
-| Lane duty cycle over the 64 codes at 800 / 400 MHz, % | 47 to 53 at 800 MHz | 49.1 to 50.0 / 45.6 to 50.0 | 49.6 to 50.8 / 49.6 to 50.2 | 49.3 to 50.1 / 49.4 to 49.9 | interp |
+| Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.59 / 0.52 | 4.32 / 0.68 | 0.50 / 1.12 | interp |
+| Lane duty cycle over the 64 codes at 800 / 400 MHz, % | 47 to 53 at 800 MHz | 49.1 to 50.0 / 46.9 to 50.0 | 49.6 to 50.8 / 49.6 to 50.2 | 49.3 to 50.1 / 49.4 to 49.9 | interp |
 | Interpolator monotonic at 800 and 400 MHz | 1 | 1 | 1 | 1 | interp |
 
 The lane phase errors are those of lanes at codes 8, 24, 40 and 56 with the lanes' common latency
-taken out. At 400 MHz at tt and ss_hot they were read by the loop bench's post script from the
-loop waveforms of the whole clean-clone CI run of the first loop's tree. The loops at ff_cold and
-at 400 MHz at tt have not settled when they are read.
+taken out. The loops at ff_cold and at 400 MHz at tt have not settled when they are read.
 
 At ss_hot the last stages drop edges below about 0.47 to 0.49 of vdd in bands 0 to 2, and the
 longest delays of those bands, and with them the lowest frequency and the overlaps, come from
@@ -113,29 +105,28 @@ under Corner trial.
 ### CPU time
 
 Each bench run prints its whole CPU time (`cpu_s`), summed over all its analyses, and `make test`
-lists them all and fails on a run that gives none. The table gives the times of `signoff sim`
-runs of this tree, one run a bench while four to six runs shared the eight cores. Loop runs at
-400 MHz at tt and ss_hot were not repeated here, and their times are those of the whole CI run of
-the first loop's tree, where up to eight runs shared the cores and ran two to three times
-slower than alone.
+lists them all and fails on a run that gives none. The table gives the times of the whole
+clean-clone `.ci/run` named above, where up to eight runs shared the eight cores. That run took
+59 minutes, of which the bench runs took 15389 s of CPU and 45 minutes of wall time, and the
+faults 11 minutes.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz, 240 cycles after release | 643 s | 617 s | 1157 s |
-| loop, 400 MHz, 240 cycles after release | 1638 s (CI) | 1291 s (CI) | 2088 s |
-| interp, 800 / 400 MHz | 822 / 645 s | 647 / 605 s | 900 / 811 s |
-| dline | 611 s | 579 s | 1990 s |
-| model | 263 s | 264 s | 454 s |
-| agree | 78 s | 81 s | 168 s |
-| harmonic (CI) | 39 s | 43 s | 101 s |
-| pump, railmon (CI) | 21, 7 s | 16, 7 s | 26, 8 s |
+| loop, 800 MHz, 240 cycles after release | 649 s | 606 s | 1217 s |
+| loop, 400 MHz, 240 cycles after release | 923 s | 742 s | 1927 s |
+| interp, 800 / 400 MHz | 743 / 700 s | 749 / 698 s | 955 / 910 s |
+| dline | 573 s | 548 s | 1798 s |
+| model | 280 s | 347 s | 482 s |
+| agree | 95 s | 80 s | 184 s |
+| harmonic | 30 s | 24 s | 57 s |
+| pump, railmon | 16, 7 s | 15, 7 s | 23, 7 s |
 
 Against the first loop's tree, the loop takes a third less for the same cycles because each
-lane flip-flop is modelled by its clock pin, the interp bench half, with trim trials of 16 cycles
-after a 10 ns approach and three-cycle slots, and the dline bench a third less, with a shorter
-start and a short clamp run for the invalid codes. The agree bench runs the committed fit and no
-block decks. Every loop and dline run and the interp runs still take more than the 400 s of CPU
-here that 20 minutes on a machine three times slower allows, which is listed in
+lane flip-flop is modelled by its clock pin, the interp bench about half, with trim trials of 16
+cycles after a 10 ns approach and three-cycle slots, and the dline bench a third less, with a
+shorter start and a short clamp run for the invalid codes. The agree bench runs the committed
+fit and no block decks. Every loop and dline run and the interp runs still take more than the
+400 s of CPU here that 20 minutes on a machine three times slower allows, which is listed in
 `signoff/pending`.
 
 ## Commands
