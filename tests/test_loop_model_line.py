@@ -19,11 +19,6 @@ NETLIST = """.subckt dll_stage inp inn outp outn vctrl vbp b3 b4 b5 b6 vdd vss
 r1 inp outp 1k
 .ends dll_stage
 .subckt dll_interp a0p a0n a180p a180n b90p b90n b270p b270n sela selb w1 w0 outp outn vctrl vdd vss
-xsela_inv_n sela_bar sela vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xsela_inv_p sela_bar sela vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xunit0_inv_n w0_bar w0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xunit0_inv_p w0_bar w0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xunit0_to_b tail_b w0_bar unit0_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xpair_a outp a0p tail_a tail_a sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35
 .ends dll_interp
 """
