@@ -17,7 +17,7 @@ signoff:
 	@grep -v '^\s*$$' signoff/pending | sed 's/^/  /'
 	@mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
-	@$(PYTHON) benches/bench_times.py build/signoff/dll/spec
+	@$(PYTHON) benches/bench_times.py build/signoff/dll/spec benches/bench_allocation.csv
 	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
 # the model's committed fits from fresh block runs at the three corners

@@ -15,24 +15,84 @@ POWER_FROM = 0.59
 BANDS = range(5)
 INVALID_CODES = (5, 6, 7)
 CLAMP_FRACTIONS = (FRACTION_HIGH, FRACTION_PRESET, 0.55, FRACTION_LOW + 0.02)
+SETTLE_CYCLES = 2.0
+LEVEL_TOLERANCE_V = 1e-4
 
 
 def input_period(code):
     return 1 / ((400 + 100 * min(code, 4)) * 1e6)
 
 
-def tuning_curve(wave, period, vdd):
-    """Line delay against vctrl over vdd, one point for each edge that crosses all four stages.
+def line_chains(wave, period):
+    """Start time and delay of each edge that crosses all four stages.
 
     Each stage's edge is the first one after the stage before it, within half a period, so
-    the curve needs no edge count from the start of the run.
+    the chains need no edge count from the start of the run.
     """
     time = wave["time"]
     taps = [measure.crossings(time, wave[f"t{k}"], 0.0, "rise") for k in range(5)]
     starts, delays = measure.chained_delays(taps, period / 2)
     if delays.size == 0:
         raise measure.MeasureError("no edge crossed the whole line")
+    return starts, delays
+
+
+def tuning_curve(wave, period, vdd):
+    """Line delay against vctrl over vdd, one point for each edge that crosses all four stages."""
+    time = wave["time"]
+    starts, delays = line_chains(wave, period)
     return np.interp(starts, time, wave["v(vctrl)"]) / vdd, delays
+
+
+def held_levels(time, vctrl, shortest):
+    """Spans (begin, end, volts) of at least shortest seconds over which vctrl stays within
+    LEVEL_TOLERANCE_V of one value."""
+    spans = []
+    begin = 0
+    for index in range(1, time.size + 1):
+        if index == time.size or abs(vctrl[index] - vctrl[begin]) > LEVEL_TOLERANCE_V:
+            if time[index - 1] - time[begin] >= shortest:
+                spans.append((float(time[begin]), float(time[index - 1]), float(vctrl[begin])))
+            begin = index
+    return spans
+
+
+def ramp_curve(wave, period, vdd):
+    """Line delay against vctrl over vdd on the ramp after the last held level, vctrl taken at
+    each chain's first edge."""
+    time, vctrl = wave["time"], wave["v(vctrl)"]
+    spans = held_levels(time, vctrl, period)
+    if not spans:
+        raise measure.MeasureError("vctrl holds no level")
+    starts, delays = line_chains(wave, period)
+    after = starts > spans[-1][1]
+    if not after.any():
+        raise measure.MeasureError("no edge crossed the whole line on the ramp")
+    return np.interp(starts[after], time, vctrl) / vdd, delays[after]
+
+
+def joined(*curves):
+    return tuple(np.concatenate(parts) for parts in zip(*curves))
+
+
+def held_curve(wave, period, vdd):
+    """Line delay against vctrl over vdd, read only on the levels that vctrl holds.
+
+    A chain counts where it runs entirely inside one level and starts at least SETTLE_CYCLES
+    after the level began, or after the line's first edge on the level held from the start.
+    """
+    time, vctrl = wave["time"], wave["v(vctrl)"]
+    starts, delays = line_chains(wave, period)
+    first_edge = starts[0]
+    fractions, kept = [], []
+    for begin, end, level in held_levels(time, vctrl, period):
+        earliest = max(begin, first_edge) + SETTLE_CYCLES * period
+        inside = (starts >= earliest) & (starts + delays <= end)
+        fractions += [level / vdd] * int(inside.sum())
+        kept += list(delays[inside])
+    if not kept:
+        raise measure.MeasureError("no held level gave a settled edge through the whole line")
+    return np.array(fractions), np.array(kept)
 
 
 def value_at(curve, fraction):
@@ -65,8 +125,8 @@ def gain_ns_per_v(curve, low, high, vdd):
     """Magnitude of the slope of delay against vctrl between two fractions, in ns/V."""
     fractions, delays = curve
     inside = (fractions >= low) & (fractions <= high)
-    if inside.sum() < 3:
-        raise measure.MeasureError(f"fewer than three points between {low} and {high} of vdd")
+    if np.unique(fractions[inside]).size < 3:
+        raise measure.MeasureError(f"fewer than three vctrl values between {low} and {high} of vdd")
     slope = np.polyfit(fractions[inside] * vdd, delays[inside], 1)[0]
     return abs(slope) * 1e9
 
@@ -109,10 +169,11 @@ def clamp_error_ps(curves):
 def main():
     run_folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    curves, clamp_curves = {}, {}
+    held, curves, clamp_curves = {}, {}, {}
     for code in BANDS:
         wave = measure.read_wrdata(os.path.join(run_folder, f"dline_{code}"))
-        curves[code] = tuning_curve(wave, input_period(code), vdd)
+        held[code] = held_curve(wave, input_period(code), vdd)
+        curves[code] = joined(held[code], ramp_curve(wave, input_period(code), vdd))
         if code == 4:
             # line power while vctrl falls from POWER_FROM of vdd to the end of the ramp
             power = measure.mean_power_mw(
@@ -123,7 +184,7 @@ def main():
 
     ranges = {code: delay_range(curves[code]) for code in BANDS}
     longest = ranges[0][1]
-    shortest = value_at(curves[4], FRACTION_HIGH)
+    shortest = value_at(held[4], FRACTION_HIGH)
     if shortest is None:
         raise measure.MeasureError("band 4 has no point at VC_HI")
     measure.emit("f_min_mhz", 1e-6 / longest)
@@ -139,13 +200,13 @@ def main():
     for code in BANDS:
         fractions = curves[code][0]
         bottom = max(FRACTION_LOW, float(fractions.min()))
-        measure.emit(f"kdl_b{code}_hi", gain_ns_per_v(curves[code], FRACTION_PRESET, FRACTION_HIGH + WINDOW, vdd))
+        measure.emit(f"kdl_b{code}_hi", gain_ns_per_v(held[code], FRACTION_PRESET - WINDOW, FRACTION_HIGH + WINDOW, vdd))
         measure.emit(f"kdl_b{code}_lo", gain_ns_per_v(curves[code], bottom - WINDOW, bottom + 0.04, vdd))
         measure.emit(f"d_b{code}_hi_ps", ranges[code][0] * 1e12)
         measure.emit(f"d_b{code}_longest_ps", ranges[code][1] * 1e12)
         measure.emit(f"lowest_working_b{code}", float(fractions.min()))
 
-    preset = value_at(curves[4], FRACTION_PRESET)
+    preset = value_at(held[4], FRACTION_PRESET)
     if preset is None:
         raise measure.MeasureError("band 4 has no point at VC_PRE")
     measure.emit("d_b4_pre_ps", preset * 1e12)

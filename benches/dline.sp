@@ -7,35 +7,39 @@ amaryl-taps delay line over band code and control voltage
 .include ip/dll_lanebuf.sp
 .include ip/dll_line.sp
 
-* Band 0 runs at 400 MHz, band 4 at 800 MHz and the bands between at 500 to 700 MHz, each
-* while vctrl ramps from above VC_HI to below VC_LO, so that one transient gives a band's whole
-* tuning curve with the line running as it does in the loop. The line's delay depends on the
-* input rate, so each band is measured near its own.
-* The ramp runs three times faster from 0.65 to 0.60 of vdd, where no figure is read and the line
-* settles within two cycles of a step in vctrl. Elsewhere a faster ramp moves the figures: each
-* point takes vctrl at the chain's first edge, so a fast ramp shifts the delays near VC_HI, and
-* below 0.60 the line takes about twenty cycles to settle after a step, so a ramp three times
-* faster there lowers the longest delay by tens of ps.
+* Each band runs at its own input rate, 400 MHz in band 0 to 800 MHz in band 4, because the
+* line's delay depends on the input rate. The line starts at 0.70 of vdd, because a line started
+* cold near the bottom of the range stays with its swing collapsed.
+* vctrl holds 0.70, 0.68 and 0.66 of vdd for about four cycles each, and each level is read on
+* the chains of edges that start two cycles after it arrives, by which the line has settled
+* within a few ps. The first level lasts six and a half cycles, because at ss_hot the first edge
+* crosses the whole line only two cycles after the clock starts.
+* Below 0.60 of vdd the replica bias follows vctrl only over tens of ns and rings after a fast
+* step, and held levels there still moved by over 10 ps a cycle four cycles after a step of 0.02
+* of vdd. So vctrl ramps from 0.60 to 0.42 of vdd over 54 cycles, and the bottom of each band is
+* read on the ramp, with vctrl taken at each chain's first edge.
 * The invalid codes 5 to 7 and a second run of code 4 take a ramp three times faster from 0.72
-* to 0.43 of vdd, so that each invalid code meets the same drive as code 4. Held levels would
-* be shorter, but after a step to a low level the last stages drop edges for a cycle or two.
+* to 0.43 of vdd, so that each invalid code meets the same drive as code 4.
 .param code = 4
 .param clamp = 0
 .param fin = {(400 + 100 * min(code, 4)) * 1e6}
 .param period = {1 / fin}
-.param t_clock = 5n
-.param t_ramp = {t_clock + 3 * period}
-.param t_fast = {t_ramp + (21 - 14 * clamp) * period}
-.param t_slow = {t_fast + 5 * period}
-.param t_stop = {t_slow + (54 - 37 * clamp) * period}
+.param t_clock = {0.5n + 4.5n * clamp}
 
 * supplies, the line on its own source for its power
 vsupply vdd 0 {vdd}
 vline vdd vdd_line 0
 
-* control ramp, starting three cycles after the clock, by which the line has settled
-vctrl vctrl 0 pwl(0 {0.72*vdd} {t_ramp} {0.72*vdd} {t_fast} {0.65*vdd} {t_slow} {0.60*vdd}
-+ {t_stop} {(0.42 + 0.01 * clamp)*vdd})
+* control levels in periods after the clock starts, the band schedule when clamp is 0
+vband vctrl clamp_level pwl(0 {0.70*vdd*(1-clamp)}
++ {t_clock+6.5*period} {0.70*vdd*(1-clamp)} {t_clock+7.0*period} {0.68*vdd*(1-clamp)}
++ {t_clock+11.2*period} {0.68*vdd*(1-clamp)} {t_clock+11.7*period} {0.66*vdd*(1-clamp)}
++ {t_clock+15.9*period} {0.66*vdd*(1-clamp)} {t_clock+21.9*period} {0.60*vdd*(1-clamp)}
++ {t_clock+75.9*period} {0.42*vdd*(1-clamp)})
+* and the clamp schedule when clamp is 1
+vclamp clamp_level 0 pwl(0 {0.72*vdd*clamp}
++ {t_clock+3*period} {0.72*vdd*clamp} {t_clock+10*period} {0.65*vdd*clamp}
++ {t_clock+15*period} {0.60*vdd*clamp} {t_clock+32*period} {0.43*vdd*clamp})
 
 * input clock through 100 ohm a side, 50 ps edges
 vclock_p clock_p 0 pulse(0.4 0.8 {t_clock} 50p 50p {period/2-50p} {period})
@@ -43,10 +47,15 @@ vclock_n clock_n 0 pulse(0.8 0.4 {t_clock} 50p 50p {period/2-50p} {period})
 rclock_p clock_p inp 100
 rclock_n clock_n inn 100
 
-* band code from bench sources with real edges
-vcode2 code2 0 pwl(0 0 1n 0 1.05n {vdd*floor(code/4)})
-vcode1 code1 0 pwl(0 0 1n 0 1.05n {vdd*(floor(code/2) - 2*floor(code/4))})
-vcode0 code0 0 pwl(0 0 1n 0 1.05n {vdd*(code - 2*floor(code/2))})
+* band code from bench sources, held from the start in the band runs
+* The clamp runs start from code 0 and step to their code at 1 ns, 4 ns before the clock, so
+* that every code starts from one state. Started at code 7 at ss_hot, S2 stayed latched.
+vcode2 code2 0 pwl(0 {vdd*floor(code/4)*(1-clamp)} 1n {vdd*floor(code/4)*(1-clamp)}
++ 1.05n {vdd*floor(code/4)})
+vcode1 code1 0 pwl(0 {vdd*(floor(code/2) - 2*floor(code/4))*(1-clamp)} 1n {vdd*(floor(code/2) - 2*floor(code/4))*(1-clamp)}
++ 1.05n {vdd*(floor(code/2) - 2*floor(code/4))})
+vcode0 code0 0 pwl(0 {vdd*(code - 2*floor(code/2))*(1-clamp)} 1n {vdd*(code - 2*floor(code/2))*(1-clamp)}
++ 1.05n {vdd*(code - 2*floor(code/2))})
 
 xline inp inn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n vctrl code2 code1 code0 vbp b3 b4 b5 b6
 + vdd_line 0 dll_line
@@ -90,9 +99,9 @@ foreach band_code 0 1 2 3 4
   alterparam code = $band_code
   alterparam clamp = 0
   reset
-  * to t_stop, 5 ns and 83 periods
+  * to the end of the band schedule, 75.9 periods after the clock at 0.5 ns
   let step = 1 / ((400 + 100 * $band_code) * 1e6) / 50
-  let stop = 5e-9 + 83 / ((400 + 100 * $band_code) * 1e6)
+  let stop = 0.5e-9 + 75.9 / ((400 + 100 * $band_code) * 1e6)
   tran $&step $&stop
   let t0 = v(t0p) - v(t0n)
   let t1 = v(t1p) - v(t1n)
@@ -109,7 +118,7 @@ foreach clamp_code 4 5 6 7
   alterparam code = $clamp_code
   alterparam clamp = 1
   reset
-  * to t_stop, 5 ns and 32 periods
+  * to the end of the clamp schedule, 32 periods after the clock at 5 ns
   let step = 1 / 800e6 / 50
   let stop = 5e-9 + 32 / 800e6
   tran $&step $&stop
@@ -119,11 +128,7 @@ foreach clamp_code 4 5 6 7
   let t3 = v(t3p) - v(t3n)
   let t4 = v(t4p) - v(t4n)
   wrdata dline_clamp_$clamp_code t0 t1 t2 t3 t4 v(vctrl)
-  if $clamp_code = 7
-    rusage all
-  else
-    rusage time
-  end
+  rusage time
 end
 .endc
 .end

@@ -3,13 +3,57 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
 import measure
+from loop_model import committed_fit, cpu_seconds, header, lock_level, run_spice
+from model.loop import AnalogSide
 
 LOCK_CYCLES = 16
 HOLD_CYCLES = 32
 SETTLE_LIMIT = 200
 LANE_CODES = (8, 24, 40, 56)
+
+# the whole settling run on transistors
+SETTLING_CORNER = "tt"
+SETTLING_FIN_MHZ = 800.0
+T_CLOCK = 10e-9
+T_RELEASE = 40e-9
+SETTLING_CYCLES = 170
+
+# the settling run on the model
+MODEL_CYCLES = 600
+
+# reference cycles on transistors started in lock
+LOCK_CLOCK = 2e-9
+LOCK_RUN_CYCLES = 36
+LOCK_RUN_CYCLES_LOW = 18
+# The line starts short at the detector, because a start 64 ps long there ran the line away
+# to half a period (ff_cold, 400 MHz). The offset is kept clear of the probe's error, 2 ps at tt.
+LOCK_OFFSET = -6e-12
+# After the clock starts, vctrl rises by about 4 mV and the line takes some 8 ns to settle,
+# so the pump is held off for LOCK_FILL_TIME, and the probe reads the last cycles of the fill.
+LOCK_FILL_TIME = 12e-9
+# From an operating point at the lock levels of band 0, the longest, the stages come up stuck
+# and the edges die out along the line (tt and ff_cold, 400 MHz). There vctrl starts at
+# APPROACH_FRACTION of vdd, where the line runs, and a bench current ramps it down over
+# APPROACH_TIME. The line then swings by up to 150 ps for some 25 ns (tt), so the fill is
+# longer.
+APPROACH_BANDS = (0,)
+APPROACH_FRACTION = 0.66
+APPROACH_START = 2.5e-9
+APPROACH_TIME = 6e-9
+APPROACH_FILL_TIME = 40e-9
+PROBE_CYCLES = 2
+DIVIDER_START_CYCLES = 2
+CORRECTION_SKIP = 2
+LEAST_CORRECTION_PS = 1.0
+
+# A command bench runs ngspice without the settings that signoff gives a deck bench, so the
+# loop decks take the same ones from the run folder and keep the figures they gave as a deck.
+SPICE_INIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+              "set ngbehavior=hsa\n")
 
 
 def environment(name):
@@ -18,6 +62,120 @@ def environment(name):
     except KeyError:
         raise measure.MeasureError(f"{name} is not set") from None
 
+
+def deck_band(fin_mhz, vdd):
+    """Band that the search settles on at each corner, from the dline bench. The fast corner
+    is told by its supply."""
+    if fin_mhz > 600:
+        return 3 if vdd > 1.85 else 4
+    return 0
+
+
+def has_committed_fit(corner):
+    return os.path.exists(os.path.join(ROOT, "model", "fits", f"{corner}.json"))
+
+
+def choose_runs(mode, corner, fin_mhz):
+    """'settling' for the whole loop on transistors, 'two_runs' for the model's settling run
+    and transistor cycles started in lock."""
+    if mode in ("settling", "two_runs"):
+        return mode
+    if mode != "auto":
+        raise measure.MeasureError(f"unknown mode {mode!r}: use settling or two_runs")
+    if corner == SETTLING_CORNER and fin_mhz == SETTLING_FIN_MHZ:
+        return "settling"
+    # a corner outside the committed fits (a crossing) has no model to settle on
+    return "two_runs" if has_committed_fit(corner) else "settling"
+
+
+# decks
+
+def clock_source(period, start):
+    return (f"vckp ckp_source 0 pulse(0.4 0.8 {start:g} 50p 50p {period / 2 - 50e-12:g} {period:g})\n"
+            f"vckn ckn_source 0 pulse(0.8 0.4 {start:g} 50p 50p {period / 2 - 50e-12:g} {period:g})\n"
+            "rckp ckp_source ckp 100\nrckn ckn_source ckn 100")
+
+
+def band_levels(band, vdd):
+    return {f"code{k}": vdd * ((band >> k) & 1) for k in (2, 1, 0)}
+
+
+def loop_deck(title, period, sources, t_stop):
+    lines = [header(title, solver="klu")]
+    lines += [f".include {ROOT}/ip/{name}.sp" for name in ("dll_line", "dll_core", "dll_top")]
+    lines += [f".param period = {period:.6e}", f".param t_stop = {t_stop:.6e}"]
+    lines += sources
+    lines.append(open(os.path.join(ROOT, "benches", "loop.sp")).read())
+    return "\n".join(lines)
+
+
+def settling_deck(band, period, vdd):
+    """The IP released from VC_PRE with the pump enabled at T_RELEASE."""
+    t_stop = T_RELEASE + SETTLING_CYCLES * period
+    # The clock starts once the bias has settled, so that the n-th edge into the line is the
+    # n-th edge out of it.
+    sources = [clock_source(period, T_CLOCK)]
+    sources += [f"v{name} {name} 0 pwl(0 0 1n 0 1.05n {level:g})" for name, level in band_levels(band, vdd).items()]
+    sources += [f"vpreset preset 0 pwl(0 {vdd:g} {T_RELEASE:g} {vdd:g} {T_RELEASE + 50e-12:g} 0)",
+                f"vpump_en pump_en 0 pwl(0 0 {T_RELEASE:g} 0 {T_RELEASE + 50e-12:g} {vdd:g})",
+                f"vrstb rstb 0 pwl(0 0 5n 0 5.05n {vdd:g})",
+                f"vlanes_hi lanes_hi 0 pwl(0 0 1n 0 1.05n {vdd:g})"]
+    return loop_deck("amaryl-taps closed loop on transistors, released from VC_PRE", period, sources, t_stop)
+
+
+def lock_cycles(period, approach=False):
+    """Input edges before the pump is enabled, and after it. The rows at 400 MHz read only the
+    count and the samplers, so the slower runs stop sooner."""
+    fill = int(np.ceil((APPROACH_FILL_TIME if approach else LOCK_FILL_TIME) / period - 1e-6))
+    return fill, (LOCK_RUN_CYCLES if period < 1e-6 / 600 else LOCK_RUN_CYCLES_LOW)
+
+
+def lock_times(period, approach=False):
+    """Pump enable and stop of the run started in lock. The enable falls half a period before
+    the first input edge after the fill, and the run ends after the run's edges and the line
+    and receiver delays of the last."""
+    fill, run = lock_cycles(period, approach)
+    enable = LOCK_CLOCK + (fill - 0.5) * period
+    stop = LOCK_CLOCK + (fill + run + 2) * period
+    return enable, stop
+
+
+def lock_deck(band, period, vdd, v_start, charge=0.0, probe=False):
+    """The IP from one fixed state with no preset, vctrl at v_start, and the pump held off
+    until the line has filled. A charge is taken from vctrl over the approach ramp. The probe
+    run stops at the end of the fill, with the pump never enabled."""
+    approach = charge != 0
+    enable, t_stop = lock_times(period, approach)
+    if probe:
+        enable, t_stop = 2 * t_stop, enable + 1.5 * period
+    sources = [clock_source(period, LOCK_CLOCK)]
+    sources += [f"v{name} {name} 0 {level:g}" for name, level in band_levels(band, vdd).items()]
+    sources += ["vpreset preset 0 0",
+                f"vpump_en pump_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {vdd:g})",
+                f"vrstb rstb 0 pwl(0 0 1n 0 1.05n {vdd:g})",
+                f"vlanes_hi lanes_hi 0 {vdd:g}",
+                f".ic v(vctrl)={v_start:.6f}"]
+    if approach:
+        current = charge / APPROACH_TIME
+        end = APPROACH_START + APPROACH_TIME
+        sources.append(f"iapproach vctrl 0 pwl(0 0 {APPROACH_START:g} 0 {APPROACH_START + 50e-12:g} {current:.6e} "
+                       f"{end - 50e-12:g} {current:.6e} {end:g} 0)")
+    title = "amaryl-taps loop on transistors, line filled at a fixed vctrl" if probe else \
+        "amaryl-taps closed loop on transistors, started in lock"
+    return loop_deck(title, period, sources, t_stop)
+
+
+def run_deck(run_folder, text, name="loop"):
+    """Run a loop deck under the name, which also names its waveform file, and read that."""
+    if "wrdata loop.txt" not in text:
+        raise measure.MeasureError("the loop deck writes no loop.txt")
+    with open(os.path.join(run_folder, ".spiceinit"), "w") as file:
+        file.write(SPICE_INIT)
+    run_spice(run_folder, name, text.replace("wrdata loop.txt", f"wrdata {name}.txt"))
+    return measure.read_wrdata(os.path.join(run_folder, f"{name}.txt"))
+
+
+# measurements
 
 def detector_delays(t0_edges, t4_edges, c0_edges, c4_edges, period):
     """Delay from c0 to c4 for each paired t0 and t4 edge, through each edge's own receiver."""
@@ -60,42 +218,121 @@ def lane_duty_pct(time, lane, vdd, start):
         return 100.0 * float(np.mean(lane[after] > vdd / 2))
 
 
-def main():
-    run_folder = environment("SIGNOFF_DIR")
-    vdd = float(environment("SIGNOFF_VDD"))
-    period = 1e-6 / float(environment("SIGNOFF_FIN_MHZ"))
-    wave = measure.read_wrdata(os.path.join(run_folder, "loop.txt"))
-    time = wave["time"]
+def release_errors_ps(edge_errors, first, period):
+    """D − T in ps of each reference edge from number `first` on, from the model's edge record.
 
-    # release and reference edges
-    releases = measure.crossings(time, wave["v(preset)"], vdd / 2, "fall")
-    if releases.size != 1:
-        raise measure.MeasureError(f"expected one release, found {releases.size}")
-    release = releases[0]
+    The j-th entry of the record (from 1) is the feedback edge of reference edge j, which
+    entered the line at j periods, and gives the index of its nearest reference edge and its
+    distance from it. So a line longer than half a period off T still reads its whole error.
+    """
+    if first < 1:
+        raise measure.MeasureError(f"reference edges count from 1, not {first}")
+    errors = []
+    for number, entry in enumerate(edge_errors, 1):
+        try:
+            index, error = int(entry[0]), measure._finite("edge error", entry[1])
+        except (TypeError, ValueError, IndexError):
+            raise measure.MeasureError(f"edge record entry {number} is not (index, error): {entry!r}") from None
+        if number >= first:
+            errors.append(((index - number - 1) * period + error) * 1e12)
+    if not errors:
+        raise measure.MeasureError(f"the model recorded no feedback edge from reference edge {first} on")
+    return np.array(errors)
+
+
+def model_settling(fit, band, fin_mhz):
+    """The model released from VC_PRE as the transistor deck is: preset for the input edges
+    from T_CLOCK to T_RELEASE, then the pump enabled for MODEL_CYCLES. Returns D − T in ps of
+    each reference edge after release."""
+    period = 1e-6 / fin_mhz
+    preset_cycles = int(round((T_RELEASE - T_CLOCK) / period))
+    analog = AnalogSide(fit, fin_mhz=fin_mhz)
+    analog.edge_errors = []
+    analog.advance(preset_cycles + 0.5, band, preset=1, pump_en=0)
+    first = analog.reference_edges + 1
+    analog.advance(MODEL_CYCLES, band, preset=0, pump_en=1)
+    return release_errors_ps(analog.edge_errors, first, period)
+
+
+def correction(errors_ps, skip=CORRECTION_SKIP):
+    """The loop's reply to its start offset, from the errors of the cycles after the pump is
+    enabled: errors[n] = final + (start − final)·r^n fitted over n ≥ skip, so that the first
+    cycles, in which the detector is enabled, do not count. g = 1 − r, and the sign is right (1)
+    when 0.2 < r < 1, which takes the error towards the loop's own lock point, and the start
+    lies at least LEAST_CORRECTION_PS from it. Returns (first, last, g, right_sign, final)."""
+    errors = measure._array("errors_ps", errors_ps)
+    used = errors[skip:]
+    if used.size < 8:
+        raise measure.MeasureError(f"{used.size} errors after the first {skip}, 8 are needed for the correction")
+    steps = np.arange(used.size)
+    ratios = np.linspace(0.2, 1.3, 11001)
+    best = None
+    for ratio in ratios:
+        if abs(ratio - 1) < 1e-5:
+            continue
+        basis = np.column_stack([np.ones(used.size), ratio ** steps])
+        coefficients, _, _, _ = np.linalg.lstsq(basis, used, rcond=None)
+        residual = float(np.sum((basis @ coefficients - used) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, ratio, coefficients)
+    _, ratio, (final, distance) = best
+    # a fit that ends on the grid's edge has found no decay
+    right = ratios[0] < ratio < 1 and abs(distance) >= LEAST_CORRECTION_PS
+    return float(errors[0]), float(errors[-1]), float(1 - ratio), int(right), float(final)
+
+
+def tap_errors(wave, vdd, period, start, least=LOCK_CYCLES + 1):
+    """Reference edges from start on, their line delays through the taps, and the edges. A
+    chain whose t4 edge comes within half a period of the end is left out, because its
+    receiver edge may be missing."""
+    time = wave["time"]
     taps = [measure.crossings(time, wave[f"t{k}"], 0.0, "rise") for k in range(5)]
     c0 = measure.crossings(time, wave["c0"], vdd / 2, "rise")
     c4 = measure.crossings(time, wave["c4"], vdd / 2, "rise")
-
-    # phase error at the taps and at the detector inputs
     starts, delays = measure.chained_delays(taps, period / 2)
-    keep = starts >= release
+    keep = (starts >= start) & (starts + delays + period / 2 <= time[-1])
     starts, delays = starts[keep], delays[keep]
-    tap_errors = (delays - period) * 1e12
-    if tap_errors.size < LOCK_CYCLES + 1:
-        raise measure.MeasureError("too few reference cycles after release")
-    if starts[0] - release > period:
+    if starts.size < least:
+        raise measure.MeasureError(f"{starts.size} reference cycles after release, {least} are needed")
+    if starts[0] - start > period:
         raise measure.MeasureError("the first reference edge after release does not cross the line")
+    return starts, delays, taps, c0, c4
 
-    measure.emit("start_error_ps", -tap_errors[0])
-    measure.emit("spe_ps", tap_errors[-LOCK_CYCLES:].mean())
-    measure.emit("tap_error_ps", tap_errors[-LOCK_CYCLES:].mean())
+
+def probe_errors(wave, vdd, period, approach=False):
+    """Tap error and receiver skew (detector error less tap error) in ps, each the mean of
+    the last PROBE_CYCLES whole cycles of the probe run, and vctrl over those cycles."""
+    enable, _ = lock_times(period, approach)
+    starts, delays, _, c0, c4 = tap_errors(wave, vdd, period, enable - PROBE_CYCLES * period, least=PROBE_CYCLES)
+    starts, delays = starts[-PROBE_CYCLES:], delays[-PROBE_CYCLES:]
+    detector = detector_delays(starts, starts + delays, c0, c4, period)
+    inside = (wave["time"] >= starts[0]) & (wave["time"] <= starts[-1] + delays[-1])
+    return (float((delays.mean() - period) * 1e12), float((detector - delays).mean() * 1e12),
+            float(wave["v(vctrl)"][inside].mean()))
+
+
+def start_level(v_probe, gain, probe_error_ps, skew_ps, offset=LOCK_OFFSET):
+    """vctrl at which the detector sees the line `offset` off one period, moved from the probe
+    level along the fit's K_DL (s/V). The detector error is the tap error plus the skew."""
+    if not gain < 0:
+        raise measure.MeasureError(f"the fit's line has no falling slope at {v_probe:.4f} V (K_DL {gain:g} s/V)")
+    wanted = offset * 1e12 - skew_ps
+    return v_probe + (wanted - probe_error_ps) * 1e-12 / gain
+
+
+def lock_rows(wave, vdd, period, starts, delays, taps, c0, c4, logic_start):
+    """Every figure of the last LOCK_CYCLES reference cycles of a transistor run."""
+    time = wave["time"]
+    tap_error = (delays - period) * 1e12
+    measure.emit("spe_ps", tap_error[-LOCK_CYCLES:].mean())
+    measure.emit("tap_error_ps", tap_error[-LOCK_CYCLES:].mean())
     try:
         pfd_delays = detector_delays(starts[-LOCK_CYCLES:], starts[-LOCK_CYCLES:] + delays[-LOCK_CYCLES:],
                                      c0, c4, period)
         measure.emit("pfd_error_ps", (pfd_delays.mean() - period) * 1e12)
     except measure.MeasureError as error:
         print(f"loop: no detector error: {error}", file=sys.stderr)
-    measure.emit("reference_cycles", tap_errors.size)
+    measure.emit("reference_cycles", tap_error.size)
 
     # lock window
     window_start = starts[-LOCK_CYCLES - 1]
@@ -134,9 +371,9 @@ def main():
 
     # logic clock
     logic_edges = measure.crossings(time, wave["v(clk_logic)"], vdd / 2, "rise")
-    logic_edges = logic_edges[logic_edges >= release]
+    logic_edges = logic_edges[logic_edges >= logic_start]
     if logic_edges.size < 3:
-        raise measure.MeasureError("fewer than three logic clock edges after release")
+        raise measure.MeasureError("fewer than three logic clock edges in the run")
     measure.emit("div_ratio", np.diff(logic_edges).mean() / period)
 
     # samplers, read just before each reference edge of the lock window
@@ -153,19 +390,144 @@ def main():
     measure.emit("vctrl_lock_v", wave["v(vctrl)"][final].mean())
     measure.emit("vlo_in_lock", float(wave["v(vlo)"][final].max() > vdd / 2))
     measure.emit("vhi_in_lock", float(wave["v(vhi)"][final].max() > vdd / 2))
+    return tap_error
 
-    measure.emit("cpu_s", measure.analysis_seconds(run_folder))
+
+def settling_run(run_folder, band, period, vdd):
+    wave = run_deck(run_folder, settling_deck(band, period, vdd))
+    releases = measure.crossings(wave["time"], wave["v(preset)"], vdd / 2, "fall")
+    if releases.size != 1:
+        raise measure.MeasureError(f"expected one release, found {releases.size}")
+    release = releases[0]
+    starts, delays, taps, c0, c4 = tap_errors(wave, vdd, period, release)
+    tap_error = (delays - period) * 1e12
+    measure.emit("start_error_ps", -tap_error[0])
+    lock_rows(wave, vdd, period, starts, delays, taps, c0, c4, release)
+    measure.emit("settle_from_model", 0)
 
     # an unsettled run prints the first cycle it cannot confirm, a lower bound over the limit
-    settled, converged = measure.settle_or_bound(tap_errors, SETTLE_LIMIT, hold=HOLD_CYCLES, tail=LOCK_CYCLES)
+    settled, converged = measure.settle_or_bound(tap_error, SETTLE_LIMIT, hold=HOLD_CYCLES, tail=LOCK_CYCLES)
     if not converged:
         print("loop: not settled within the run, settle_cycles is a lower bound", file=sys.stderr)
     measure.emit("settle_cycles", settled)
 
 
+def settle_withheld(outside, right):
+    """Why the model's settling cannot stand for the transistors, or None where it can: their
+    run must start in lock and show a correction of the right sign."""
+    if outside:
+        return "could not start in lock"
+    if not right:
+        return "shows no correction of the right sign"
+    return None
+
+
+def two_runs(run_folder, corner, band, fin_mhz, vdd):
+    period = 1e-6 / fin_mhz
+    fit = committed_fit(corner, vdd)
+
+    # settling on the model
+    errors = model_settling(fit, band, fin_mhz)
+    settled, converged = measure.settle_or_bound(errors, SETTLE_LIMIT, hold=HOLD_CYCLES, tail=LOCK_CYCLES)
+    print(f"loop: settle_cycles and start_error_ps come from the model with the committed fit of {corner}, "
+          f"released from VC_PRE in band {band}")
+    if not converged:
+        print("loop: the model has not settled within its run, settle_cycles is a lower bound")
+    measure.emit("start_error_ps", -errors[0])
+    measure.emit("settle_from_model", 1)
+    measure.emit("model_spe_ps", errors[-LOCK_CYCLES:].mean())
+
+    # line and receivers at the fit's lock level
+    v_fit = lock_level(fit, band, period)
+    approach = band in APPROACH_BANDS
+    v_high = APPROACH_FRACTION * vdd
+    charge = fit.capacitance * (v_high - v_fit) if approach else 0.0
+    wave = run_deck(run_folder, lock_deck(band, period, vdd, v_high if approach else v_fit, charge, probe=True),
+                    "probe")
+    try:
+        probe_error, skew, v_probe = probe_errors(wave, vdd, period, approach)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"the line started at {v_fit:.4f} V in band {band} does not run: {error}") from None
+    measure.emit("band", band)
+    measure.emit("approach", approach)
+    measure.emit("probe_v", v_probe)
+    measure.emit("probe_error_ps", probe_error)
+    measure.emit("receiver_skew_ps", skew)
+
+    # transistor cycles started in lock
+    v_start = start_level(v_probe, fit.gain(band, v_fit), probe_error, skew)
+    # A band that reaches the period only past a rail trip starts at the probe's level instead,
+    # because near the trip the line drops edges (ff_cold, band 0 at 400 MHz). Its loop is then
+    # not in lock, which the range rows report, while divider and samplers are still read.
+    low, high = fit.trip("vlo"), fit.trip("vhi")
+    outside = not low <= v_start <= high
+    measure.emit("start_outside_trips", int(outside))
+    if outside:
+        print(f"loop: the line in band {band} reaches its start at the detector only at {v_start:.4f} V, "
+              f"outside the trips {low:.4f} to {high:.4f} V, so it starts at the probe's {v_probe:.4f} V")
+        v_start = v_probe
+    if outside:
+        print(f"loop: the other figures come from {lock_cycles(period)[1]} transistor cycles started out of "
+              f"lock, vctrl at {v_start:.4f} V")
+    else:
+        print(f"loop: the other figures come from {lock_cycles(period)[1]} transistor cycles started in lock, "
+              f"vctrl at {v_start:.4f} V where the detector should see the line {-LOCK_OFFSET * 1e12:.1f} ps short")
+    # The approach takes the charge that moved vctrl to the probe's level, scaled, because the
+    # filter node carries more than the fit's filter capacitance.
+    if approach:
+        text = lock_deck(band, period, vdd, v_high, charge * (v_high - v_start) / (v_high - v_probe))
+    else:
+        text = lock_deck(band, period, vdd, v_fit + v_start - v_probe)
+    wave = run_deck(run_folder, text)
+    enable, _ = lock_times(period, approach)
+    try:
+        starts, delays, taps, c0, c4 = tap_errors(wave, vdd, period, enable)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"the line started at {v_start:.4f} V in band {band} does not run: {error}") from None
+    measure.emit("lock_start_v", v_start)
+    start_detector = detector_delays(starts[:1], starts[:1] + delays[:1], c0, c4, period)[0] - period
+    measure.emit("lock_start_detector_error_ps", start_detector * 1e12)
+    tap_error = lock_rows(wave, vdd, period, starts, delays, taps, c0, c4,
+                          LOCK_CLOCK + DIVIDER_START_CYCLES * period)
+    first, last, g_implied, right, final = correction(tap_error)
+    measure.emit("lock_first_error_ps", first)
+    measure.emit("lock_last_error_ps", last)
+    measure.emit("lock_final_error_ps", final)
+    measure.emit("g_implied", g_implied)
+    measure.emit("g_model", fit.loop_gain(band, lock_level(fit, band, period)))
+    measure.emit("correction_right_sign", right)
+
+    withheld = settle_withheld(outside, right)
+    if withheld:
+        print(f"loop: settle_cycles is not given, because the transistor run {withheld}")
+    else:
+        measure.emit("settle_cycles", settled)
+
+
+def main(argv):
+    if len(argv) > 2:
+        raise measure.MeasureError("usage: loop.py [settling|two_runs]")
+    run_folder = environment("SIGNOFF_DIR")
+    corner = environment("SIGNOFF_CORNER")
+    vdd = measure._finite("SIGNOFF_VDD", environment("SIGNOFF_VDD"))
+    fin_mhz = measure._finite("SIGNOFF_FIN_MHZ", environment("SIGNOFF_FIN_MHZ"))
+    band = deck_band(fin_mhz, vdd)
+    for name in ("run.log", "deck_cpu.txt"):
+        open(os.path.join(run_folder, name), "w").close()
+
+    # a run that fails still prints its CPU time
+    try:
+        if choose_runs(argv[1] if len(argv) == 2 else "auto", corner, fin_mhz) == "settling":
+            settling_run(run_folder, band, 1e-6 / fin_mhz, vdd)
+        else:
+            two_runs(run_folder, corner, band, fin_mhz, vdd)
+    finally:
+        measure.emit("cpu_s", cpu_seconds())
+
+
 if __name__ == "__main__":
     try:
-        main()
-    except measure.MeasureError as error:
+        main(sys.argv)
+    except (measure.MeasureError, ValueError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

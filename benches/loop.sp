@@ -1,54 +1,10 @@
-amaryl-taps closed loop on transistors
-.include ip/dll_stage.sp
-.include ip/dll_bandec.sp
-.include ip/dll_rbias.sp
-.include ip/dll_d2s.sp
-.include ip/dll_pfd.sp
-.include ip/dll_cp.sp
-.include ip/dll_lf.sp
-.include ip/dll_ladder.sp
-.include ip/dll_railmon.sp
-.include ip/dll_tdelay.sp
-.include ip/dll_sampler.sp
-.include ip/dll_interp.sp
-.include ip/dll_lanebuf.sp
-.include ip/dll_div8.sp
-.include ip/dll_line.sp
-.include ip/dll_core.sp
-.include ip/dll_top.sp
-
-.param fin_mhz = 800
-.param period = {1u/fin_mhz}
-* band that the search settles on at each corner, from the dline bench: the fast corner is
-* told by its supply
-.param band = {fin_mhz > 600 ? (vdd > 1.85 ? 3 : 4) : 0}
-.param t_clock = 10n
-.param t_release = 40n
-.param t_stop = {t_release + 240*period}
+* amaryl-taps closed loop on transistors, included by benches/loop.py after the clock source,
+* the controls preset, pump_en, rstb, code2..code0 and lanes_hi, and the parameters period and t_stop
 
 * supplies: the lane and logic loads draw from their own supply so that power_mw is the IP's
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-
-* input clock through 100 ohm a side, 50 ps edges
-* The clock starts once the bias has settled, so that the n-th edge into the line is the
-* n-th edge out of it.
-vckp ckp_source 0 pulse(0.4 0.8 {t_clock} 50p 50p {period/2-50p} {period})
-vckn ckn_source 0 pulse(0.8 0.4 {t_clock} 50p 50p {period/2-50p} {period})
-rckp ckp_source ckp 100
-rckn ckn_source ckn 100
-
-* controls that the logic drives later
-vcode2 code2 0 pwl(0 0 1n 0 1.05n {vdd*floor(band/4)})
-vcode1 code1 0 pwl(0 0 1n 0 1.05n {vdd*floor(band/2 - 2*floor(band/4))})
-vcode0 code0 0 pwl(0 0 1n 0 1.05n {vdd*(band - 2*floor(band/2))})
-vpreset preset 0 pwl(0 {vdd} {t_release} {vdd} {t_release+50p} 0)
-vpump_en pump_en 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
-vrstb rstb 0 pwl(0 0 5n 0 5.05n {vdd})
 vbyp byp 0 0
-
-* lane codes 8, 24, 40 and 56: eight w bits set in every lane, sela and selb by quadrant
-vlanes_hi lanes_hi 0 pwl(0 0 1n 0 1.05n {vdd})
 vlanes_lo lanes_lo 0 0
 
 xdut ckp ckn rstb code2 code1 code0 preset pump_en byp

@@ -4,33 +4,36 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure
 
 CONFIG = "signoff/dll.toml"
 BENCH = "loop_mismatch"
-# The loop bench under a name that no row holds, so that signoff sim runs only the samples and
-# not also the nominal run that the rows ask for.
-SAMPLES_CONFIG = f"""include = "{CONFIG}"
-
-[[bench]]
-name = "{BENCH}"
-deck = "benches/loop.sp"
-post = "python3 benches/loop.py"
-minutes = 60
-"""
 SEED = 1
 SAMPLES = 5
 FIGURES = ("spe_ps", "spacing1_error_ps", "spacing2_error_ps", "spacing3_error_ps",
            "spacing4_error_ps", "cpu_s")
 # an unlocked sample prints none of these, and the table shows it as a miss
-LOCK_FIGURES = ("pfd_error_ps", "settle_cycles", "lane_phase_worst_lsb")
+LOCK_FIGURES = ("pfd_error_ps", "settle_cycles", "lane_phase_error_max_lsb")
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
+def samples_config():
+    """The loop bench under a name that no row holds, so that signoff sim runs only the samples
+    and not also the nominal run that the rows ask for. It runs the whole settling on transistors."""
+    with open(CONFIG, "rb") as file:
+        benches = {bench["name"]: bench for bench in tomllib.load(file)["bench"]}
+    if "loop" not in benches or "cell" not in benches["loop"]:
+        raise measure.MeasureError(f"{CONFIG} has no loop bench with its cells")
+    cells = ", ".join(f'"{cell}"' for cell in benches["loop"]["cell"])
+    return (f'include = "{CONFIG}"\n\n[[bench]]\nname = "{BENCH}"\n'
+            f'command = "python3 benches/loop.py settling"\ncell = [{cells}]\nminutes = 60\n')
+
+
 def read_figures(path):
-    """The `name = number` lines of one run's post log."""
+    """The `name = number` lines of one run's log."""
     try:
         text = open(path, errors="replace").read()
     except OSError as error:
@@ -53,9 +56,9 @@ def read_figures(path):
 
 
 def sample_runs(spec_folder, samples):
-    """Sample number and post log of each loop run under spec_folder, one for each sample."""
+    """Sample number and log of each loop run under spec_folder, one for each sample."""
     runs = []
-    for path in sorted(glob.glob(os.path.join(spec_folder, BENCH, "*_sample_*", "post.log"))):
+    for path in sorted(glob.glob(os.path.join(spec_folder, BENCH, "*_sample_*", "command.log"))):
         sample = re.search(r"_sample_(\d+)$", os.path.dirname(path)).group(1)
         runs.append((int(sample), path))
     if len(runs) != samples:
@@ -106,9 +109,9 @@ def main(argv):
     # signoff sim empties its out folder, so the configuration goes beside it.
     config = out_folder.rstrip("/") + ".toml"
     with open(config, "w") as output:
-        output.write(SAMPLES_CONFIG)
+        output.write(samples_config())
 
-    # A failing sample still leaves its post log, so the return code is read through the figures.
+    # A failing sample still leaves its log, so the return code is read through the figures.
     subprocess.run(["signoff", "sim", config, BENCH, "--corner", "tt", "--at", "fin_mhz=800",
                     "-j", cores, "--samples", str(SAMPLES), "--seed", str(SEED), "--out", out_folder],
                    check=False)

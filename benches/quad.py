@@ -38,38 +38,16 @@ def stage_edges(time, taps, period):
     return chains
 
 
-def read_point(chains, period, first, last):
-    """Spacings t1 - t0 to t4 - t3 where the line delay first rises through one period.
+def read_settled(chains, first, last):
+    """Mean spacings t1 - t0 to t4 - t3 over the chains whose t0 edge lies in [first, last).
 
-    Only chains whose t0 edge lies in [first, last) are used. The line delay t4 - t0 is
-    stamped at the middle of each chain and each spacing at the middle of its stage, and every
-    spacing is interpolated to the moment at which the delay passes one period, so that the
-    ramp's change along one edge's path does not enter the spacings. Returns (moment, spacings).
-    """
+    Returns (middle of the window's chains in s, spacings in s)."""
     chains = chains[(chains[:, 0] >= first) & (chains[:, 0] < last)]
-    if chains.shape[0] < 2:
-        raise measure.MeasureError(f"fewer than two chains between {first:g} and {last:g} s")
-    delay = chains[:, -1] - chains[:, 0]
-    middle = (chains[:, -1] + chains[:, 0]) / 2
-    error = delay - period
-    if error[0] >= 0:
-        raise measure.MeasureError(
-            f"the line delay is already {delay[0] * 1e12:.1f} ps at the top of the ramp, "
-            "longer than one period")
-    crossing = np.nonzero((error[:-1] < 0) & (error[1:] >= 0))[0]
-    if crossing.size == 0:
-        raise measure.MeasureError(
-            f"the line delay never rises through one period between {first:g} and {last:g} s "
-            f"(from {delay.min() * 1e12:.1f} to {delay.max() * 1e12:.1f} ps)")
-    k = int(crossing[0])
-    fraction = error[k] / (error[k] - error[k + 1])
-    moment = middle[k] + fraction * (middle[k + 1] - middle[k])
-
-    spacings = np.diff(chains, axis=1)
-    stamps = (chains[:, 1:] + chains[:, :-1]) / 2
-    read = np.array([np.interp(moment, stamps[:, stage], spacings[:, stage])
-                     for stage in range(TAPS - 1)])
-    return moment, read
+    if chains.shape[0] < 1:
+        raise measure.MeasureError(f"no edge passes through the whole line between {first:g} and {last:g} s")
+    spacings = np.diff(chains, axis=1).mean(axis=0)
+    moment = float(((chains[:, 0] + chains[:, -1]) / 2).mean())
+    return moment, spacings
 
 
 def worst_signed(values):
@@ -81,7 +59,7 @@ def worst_signed(values):
 
 
 def spacing_errors(data):
-    """Spacing errors in ps, line delay error at the read point in ps, and vctrl there."""
+    """Spacing errors in ps, line delay error over the read window in ps, and vctrl there."""
     time = data["time"]
     period = float(np.median(data["v(period_probe)"]))
     start = float(np.median(data["v(start_probe)"]))
@@ -89,11 +67,11 @@ def spacing_errors(data):
     if not (0 < period and 0 < start < end):
         raise measure.MeasureError(f"timing probes out of order: period {period}, start {start}, end {end}")
     if time[-1] < end:
-        raise measure.MeasureError("the run stops before the end of the ramp")
+        raise measure.MeasureError("the run stops before the end of the read window")
     taps = [(data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in range(TAPS)]
     chains = stage_edges(time, taps, period)
 
-    moment, spacings = read_point(chains, period, start, end)
+    moment, spacings = read_settled(chains, start, end)
     errors_ps = (spacings - period / 4) * 1e12
     delay_error_ps = (spacings.sum() - period) * 1e12
     return errors_ps, delay_error_ps, float(np.interp(moment, time, data["v(vctrl)"]))
@@ -102,7 +80,7 @@ def spacing_errors(data):
 def check_trim(delay_error_ps):
     if not abs(delay_error_ps) <= TRIM_LIMIT_PS:
         raise measure.MeasureError(
-            f"the spacings at the read point add up to {delay_error_ps:.2f} ps from one period, "
+            f"the spacings at the trimmed level add up to {delay_error_ps:.2f} ps from one period, "
             f"more than {TRIM_LIMIT_PS} ps")
 
 

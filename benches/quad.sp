@@ -15,22 +15,26 @@ quad bench: line at 800 MHz under mismatch, tap spacings read where the line del
 .param period={1e-6/fin_mhz}
 .param edge=50p
 
-* trim ramp
-* vctrl runs down from above the trim point, as after a release, because a line started cold
-* near one period can come up with its swing collapsed. The post script reads every spacing at
-* the moment of the ramp where the line delay passes one period. The line lags the ramp by some
-* tens of picoseconds near the bottom, where its delay curve is flat, so vctrl then holds for a
-* few cycles and the line reaches its full delay.
-.param ramp_cycles=14
-.param hold_cycles=4
+* trim schedule
+* The line approaches its first trim level from VC_HI, as after a release, because a line
+* started cold near one period can come up with its swing collapsed. It is measured over one
+* cycle at each trim point in the same transient, vctrl steps between them, and the post script
+* reads the spacings over two cycles at the last level.
 .param ramp_top={0.70*vdd}
-.param ramp_bottom={0.48*vdd}
-.param ramp_start=2n
-.param ramp_end={ramp_start + ramp_cycles*period}
-.param hold_end={ramp_end + hold_cycles*period}
+.param first_level={0.54*vdd}
+.param approach_start=2n
+.param approach_end=12n
+.param first_cycles=16
+.param point_cycles=6
+.param trim_points=3
+.param read_start={approach_end + (first_cycles + trim_points*point_cycles)*period}
+.param read_end={read_start + 2*period}
 vperiod period_probe 0 {period}
-vstart start_probe 0 {ramp_start}
-vend end_probe 0 {hold_end}
+vstart start_probe 0 {read_start}
+vend end_probe 0 {read_end}
+vfirst first_probe 0 {approach_end + first_cycles*period}
+vpoint point_probe 0 {point_cycles*period}
+vpoints points_probe 0 {trim_points}
 
 * A relative tolerance of 3e-3 moves the spacings by under 0.2 ps at tt against the default and
 * saves about a fifth of the run.
@@ -42,7 +46,10 @@ vcode0 code0 0 {vdd*(band - 2*floor(band/2))}
 
 * supplies
 vdd vdd 0 {vdd}
-vctrl vctrl 0 pwl(0 {ramp_top} {ramp_start} {ramp_top} {ramp_end} {ramp_bottom})
+* vctrl is a trim level that the control block alters between trim points, with the approach
+* from VC_HI added in series
+vlevel level 0 {first_level}
+vctrl vctrl level pwl(0 {ramp_top - first_level} {approach_start} {ramp_top - first_level} {approach_end} 0)
 
 * input clock through 100 ohm a side
 vclkp clkp 0 pulse(0.4 0.8 0 {edge} {edge} {period/2-edge} {period})
@@ -107,33 +114,137 @@ cwire_t4n t4n 0 15f
 * Without these the operating point can settle with the line's gate resistors several volts
 * outside the rails, where the kit's resistor model passes almost no current, and the line then
 * never switches. Every stage input starts low on its true side, as the clock leaves it.
-.nodeset v(xline.xs_input.j4_p)=0.4 v(xline.xs_input.j3_p)=0.4 v(xline.xs_input.j2_p)=0.4 v(xline.xs_input.j1_p)=0.4 v(xline.xs_input.inp_gate)=0.4
-.nodeset v(xline.xs_input.j4_n)=0.8 v(xline.xs_input.j3_n)=0.8 v(xline.xs_input.j2_n)=0.8 v(xline.xs_input.j1_n)=0.8 v(xline.xs_input.inn_gate)=0.8
-.nodeset v(xline.xs0.j4_p)=0 v(xline.xs0.j3_p)=0 v(xline.xs0.j2_p)=0 v(xline.xs0.j1_p)=0 v(xline.xs0.inp_gate)=0
-.nodeset v(xline.xs0.j4_n)={0.9*ramp_top} v(xline.xs0.j3_n)={0.9*ramp_top} v(xline.xs0.j2_n)={0.9*ramp_top} v(xline.xs0.j1_n)={0.9*ramp_top} v(xline.xs0.inn_gate)={0.9*ramp_top}
-.nodeset v(xline.xs1.j4_p)=0 v(xline.xs1.j3_p)=0 v(xline.xs1.j2_p)=0 v(xline.xs1.j1_p)=0 v(xline.xs1.inp_gate)=0
-.nodeset v(xline.xs1.j4_n)={0.9*ramp_top} v(xline.xs1.j3_n)={0.9*ramp_top} v(xline.xs1.j2_n)={0.9*ramp_top} v(xline.xs1.j1_n)={0.9*ramp_top} v(xline.xs1.inn_gate)={0.9*ramp_top}
-.nodeset v(xline.xs2.j4_p)=0 v(xline.xs2.j3_p)=0 v(xline.xs2.j2_p)=0 v(xline.xs2.j1_p)=0 v(xline.xs2.inp_gate)=0
-.nodeset v(xline.xs2.j4_n)={0.9*ramp_top} v(xline.xs2.j3_n)={0.9*ramp_top} v(xline.xs2.j2_n)={0.9*ramp_top} v(xline.xs2.j1_n)={0.9*ramp_top} v(xline.xs2.inn_gate)={0.9*ramp_top}
-.nodeset v(xline.xs3.j4_p)=0 v(xline.xs3.j3_p)=0 v(xline.xs3.j2_p)=0 v(xline.xs3.j1_p)=0 v(xline.xs3.inp_gate)=0
-.nodeset v(xline.xs3.j4_n)={0.9*ramp_top} v(xline.xs3.j3_n)={0.9*ramp_top} v(xline.xs3.j2_n)={0.9*ramp_top} v(xline.xs3.j1_n)={0.9*ramp_top} v(xline.xs3.inn_gate)={0.9*ramp_top}
-.nodeset v(xline.xs4.j4_p)=0 v(xline.xs4.j3_p)=0 v(xline.xs4.j2_p)=0 v(xline.xs4.j1_p)=0 v(xline.xs4.inp_gate)=0
-.nodeset v(xline.xs4.j4_n)={0.9*ramp_top} v(xline.xs4.j3_n)={0.9*ramp_top} v(xline.xs4.j2_n)={0.9*ramp_top} v(xline.xs4.j1_n)={0.9*ramp_top} v(xline.xs4.inn_gate)={0.9*ramp_top}
-.nodeset v(xline.xs5.j4_p)=0 v(xline.xs5.j3_p)=0 v(xline.xs5.j2_p)=0 v(xline.xs5.j1_p)=0 v(xline.xs5.inp_gate)=0
-.nodeset v(xline.xs5.j4_n)={0.9*ramp_top} v(xline.xs5.j3_n)={0.9*ramp_top} v(xline.xs5.j2_n)={0.9*ramp_top} v(xline.xs5.j1_n)={0.9*ramp_top} v(xline.xs5.inn_gate)={0.9*ramp_top}
-.nodeset v(xline.input_p)=0 v(xline.input_n)={0.9*ramp_top} v(t0p)=0 v(t0n)={0.9*ramp_top}
-.nodeset v(t1p)=0 v(t1n)={0.9*ramp_top} v(t2p)=0 v(t2n)={0.9*ramp_top} v(t3p)=0 v(t3n)={0.9*ramp_top}
-.nodeset v(t4p)=0 v(t4n)={0.9*ramp_top}
+.nodeset v(xline.xs0.inp_middle)=0.4 v(xline.xs0.inp_gate)=0.4 v(xline.xs0.inn_middle)=0.8 v(xline.xs0.inn_gate)=0.8
+.nodeset v(xline.xs1.inp_middle)=0 v(xline.xs1.inp_gate)=0 v(xline.xs1.inn_middle)={0.9*ramp_top} v(xline.xs1.inn_gate)={0.9*ramp_top}
+.nodeset v(xline.xs2.inp_middle)=0 v(xline.xs2.inp_gate)=0 v(xline.xs2.inn_middle)={0.9*ramp_top} v(xline.xs2.inn_gate)={0.9*ramp_top}
+.nodeset v(xline.xs3.inp_middle)=0 v(xline.xs3.inp_gate)=0 v(xline.xs3.inn_middle)={0.9*ramp_top} v(xline.xs3.inn_gate)={0.9*ramp_top}
+.nodeset v(xline.xs4.inp_middle)=0 v(xline.xs4.inp_gate)=0 v(xline.xs4.inn_middle)={0.9*ramp_top} v(xline.xs4.inn_gate)={0.9*ramp_top}
+.nodeset v(xline.xs5.inp_middle)=0 v(xline.xs5.inp_gate)=0 v(xline.xs5.inn_middle)={0.9*ramp_top} v(xline.xs5.inn_gate)={0.9*ramp_top}
+.nodeset v(t0p)=0 v(t0n)={0.9*ramp_top} v(t1p)=0 v(t1n)={0.9*ramp_top} v(t2p)=0 v(t2n)={0.9*ramp_top}
+.nodeset v(t3p)=0 v(t3n)={0.9*ramp_top} v(t4p)=0 v(t4n)={0.9*ramp_top}
 
 .save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(t4p) v(t4n) v(vctrl)
-.save v(period_probe) v(start_probe) v(end_probe)
-
-.tran {period/40} {hold_end + 1.5*period} 0 {period/40}
+.save v(period_probe) v(start_probe) v(end_probe) v(first_probe) v(point_probe) v(points_probe)
+.save v(level) v(vdd)
 
 .control
 set wr_vecnames
 set wr_singlescale
-run
+
+* timing from the probes, since parameters are not visible here
+op
+set period_value = "$&v(period_probe)"
+set end_value = "$&v(end_probe)"
+set first_value = "$&v(first_probe)"
+set point_value = "$&v(point_probe)"
+set points_value = "$&v(points_probe)"
+set vdd_value = "$&v(vdd)"
+set level_value = "$&v(level)"
+setplot const
+let period = $period_value
+let total = $end_value + 1.5*period
+let step = period/40
+let vlow = 0.44*$vdd_value
+let vhigh = 0.70*$vdd_value
+let level = $level_value
+let measure_at = $first_value
+let points = $points_value
+
+* trim the line to one period
+* As in the interp bench, each point measures one whole cycle that ends before its stop, tap by
+* tap, and a line that does not switch reads as two periods long. The first step uses a gain of
+* 1.5 ps/mV, about K_DL near one period at tt, and each later step the slope between the last
+* two points, falling back to 1.5 ps/mV below a fifth of it. Each step is held within 0.05 vdd
+* and every level within 0.44 to 0.70 vdd.
+let gain = 1.5e-9
+let step_limit = 0.05*$vdd_value
+let previous_level = level
+let previous_delay = 0
+let held = 0
+let point = 0
+stop when time = $&measure_at
+tran $&step $&total 0 $&step
+while point < points
+  setplot tran1
+  let window = $&measure_at - 2.5*$&period
+  meas tran t0_high max v(t0p) from=$&window to=$&measure_at
+  meas tran t0_low min v(t0p) from=$&window to=$&measure_at
+  meas tran t4_high max v(t4p) from=$&window to=$&measure_at
+  meas tran t4_low min v(t4p) from=$&window to=$&measure_at
+  let delay_now = 2*$&period
+  if t0_high - t0_low > 0.1 & t4_high - t4_low > 0.1
+    meas tran t0_edge when v(t0p)=v(t0n) rise=1 td=$&window
+    meas tran t1_edge when v(t1p)=v(t1n) rise=1 td=$&t0_edge
+    meas tran t2_edge when v(t2p)=v(t2n) rise=1 td=$&t1_edge
+    meas tran t3_edge when v(t3p)=v(t3n) rise=1 td=$&t2_edge
+    meas tran t4_edge when v(t4p)=v(t4n) rise=1 td=$&t3_edge
+    let delay_now = t4_edge - t0_edge
+  end
+  set delay_value = "$&delay_now"
+  setplot const
+  let delay = $delay_value
+  let error = delay - period
+  let trim_point_error_ps = error*1e12
+  print trim_point_error_ps
+  let slope = gain
+  if point > 0
+    if abs(level - previous_level) > 1e-3
+      let slope = (previous_delay - delay)/(level - previous_level)
+      if slope > 0.2*1.5e-9
+        let gain = slope
+      else
+        let gain = 1.5e-9
+      end
+    end
+  end
+  let move = error/gain
+  if move > step_limit
+    let move = step_limit
+  end
+  if move < -step_limit
+    let move = -step_limit
+  end
+  * A step that moved the delay against the tuning curve went past its turn, so the level
+  * goes back to the better point and holds there, where the line ends short of one period.
+  if point > 0 & slope <= 0 & abs(error) > abs(previous_delay - period)
+    let held = 1
+    let move = previous_level - level
+  end
+  if held = 0
+    let previous_level = level
+    let previous_delay = delay
+  else
+    let move = previous_level - level
+  end
+  * the first step is at least 0.005 vdd, so that the second point gives a usable slope
+  if point = 0 & abs(move) < 0.005*$vdd_value
+    if error < 0
+      let move = -0.005*$vdd_value
+    else
+      let move = 0.005*$vdd_value
+    end
+  end
+  let level = level + move
+  if level < vlow
+    let level = vlow
+  end
+  if level > vhigh
+    let level = vhigh
+  end
+  alter vlevel dc = $&level
+  let point = point + 1
+  if point < points
+    let measure_at = measure_at + $point_value
+    stop when time = $&measure_at
+  end
+  resume
+end
+let vctrl_trim = level
+let trim_trials = points
+print vctrl_trim
+print trim_trials
+
+setplot tran1
 wrdata quad.dat v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(t4p) v(t4n) v(vctrl) v(period_probe) v(start_probe) v(end_probe)
 rusage all
 .endc

@@ -8,6 +8,7 @@ node) are calls on AnalogSide.
 import copy
 
 from .loop import PRESET_FRACTION, Fit
+from .search import search_rule
 
 
 def below_every_band_mhz(fit, margin=0.9):
@@ -47,3 +48,17 @@ def release_period_ps(fit, band, excess_ps=250.0):
     """The input period for which a release at VC_PRE in `band` happens with the line
     excess_ps longer than one period (D = T + excess), the run to 2T."""
     return fit.delay(band, PRESET_FRACTION * fit.vdd) * 1e12 - excess_ps
+
+
+def search_edge_lock(fit, vdd=None, above=0.001, low=400.0, high=800.0):
+    """The highest band, and the input rate from low to high MHz, at which the search's rule
+    locks `above` volts over VC_SRCH at the supply vdd. None when no band does."""
+    level = fit.trip("vsrch", vdd) + above
+    for band in range(4, -1, -1):
+        fin_mhz = 1e-6 / fit.delay(band, level)
+        if not low <= fin_mhz <= high:
+            continue
+        rule = search_rule(fit, fin_mhz, vdd)
+        if rule.outcome == "LOCK" and rule.band == band and abs(rule.level - level) < above / 2:
+            return band, fin_mhz
+    return None

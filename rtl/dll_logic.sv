@@ -32,9 +32,8 @@ module dll_logic (
   logic            step;
   logic [3:0][5:0] lane_target;
   logic [3:0]      lane_settled;
-  logic            lock, searching;
-  logic            fail_low, fail_high, fail_gap, fail_search;
-  logic            false_lock_event, loss_event;
+  logic [5:0]      status;
+  logic [1:0]      events;
 
   // reset, asserted at once and released on the clock
   always_ff @(posedge clk_logic or negedge rstn) begin
@@ -69,14 +68,8 @@ module dll_logic (
     .step_interval    (step_interval),
     .lane_target      (lane_target),
     .band             (band),
-    .lock             (lock),
-    .searching        (searching),
-    .fail_low         (fail_low),
-    .fail_high        (fail_high),
-    .fail_gap         (fail_gap),
-    .fail_search      (fail_search),
-    .false_lock_event (false_lock_event),
-    .loss_event       (loss_event),
+    .status           (status),
+    .events           (events),
     .lane_settled     (lane_settled)
   );
 
@@ -96,14 +89,8 @@ module dll_logic (
     .band             (band),
     .preset           (preset),
     .pump_en          (pump_en),
-    .lock             (lock),
-    .searching        (searching),
-    .fail_low         (fail_low),
-    .fail_high        (fail_high),
-    .fail_gap         (fail_gap),
-    .fail_search      (fail_search),
-    .false_lock_event (false_lock_event),
-    .loss_event       (loss_event)
+    .status           (status),
+    .events           (events)
   );
 
   // step rate

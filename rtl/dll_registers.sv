@@ -17,14 +17,8 @@ module dll_registers (
   output logic [3:0][5:0] lane_target,
 
   input  logic [2:0]      band,
-  input  logic            lock,
-  input  logic            searching,
-  input  logic            fail_low,
-  input  logic            fail_high,
-  input  logic            fail_gap,
-  input  logic            fail_search,
-  input  logic            false_lock_event,
-  input  logic            loss_event,
+  input  logic [5:0]      status,   // STATUS bits 5 to 0
+  input  logic [1:0]      events,   // loss of lock, false lock
   input  logic [3:0]      lane_settled
 );
 
@@ -81,12 +75,12 @@ module dll_registers (
       end
 
       // sticky flags, write one to clear
-      if (false_lock_event) begin
+      if (events[0]) begin
         false_lock_sticky <= 1'b1;
       end else if (we && addr == STATUS && wdata[6]) begin
         false_lock_sticky <= 1'b0;
       end
-      if (loss_event) begin
+      if (events[1]) begin
         loss_sticky <= 1'b1;
       end else if (we && addr == STATUS && wdata[7]) begin
         loss_sticky <= 1'b0;
@@ -100,8 +94,7 @@ module dll_registers (
     case (addr)
       CTRL:   read_value = {3'b000, manual, 1'b0, bypass, hold, enable};
       BAND:   read_value = {1'b0, manual_band, 1'b0, band};
-      STATUS: read_value = {loss_sticky, false_lock_sticky, fail_search, fail_gap,
-                            fail_high, fail_low, searching, lock};
+      STATUS: read_value = {loss_sticky, false_lock_sticky, status};
       STEP:   read_value = step_interval;
       LANE0, LANE1, LANE2, LANE3:
               read_value = {lane_settled[lane], 1'b0, lane_target[lane]};

@@ -99,3 +99,64 @@ def test_clamp_error_needs_every_fraction_and_code():
         dline.clamp_error_ps(curves)
     with pytest.raises(KeyError):
         dline.clamp_error_ps({4: clamp_curve(), 5: clamp_curve(), 6: clamp_curve()})
+
+
+def stepped_wave(levels, period=1.25e-9, extra=50e-12, unsettled_cycles=2.5, ramp_cycles=0):
+    """Taps of a line whose four-stage delay follows held vctrl levels, given as (fraction, cycles,
+    line delay), and reads extra longer for the first unsettled_cycles of each level, then an
+    optional ramp of vctrl down by 0.1 of vdd at the last level's delay."""
+    total = sum(cycles for _, cycles, _ in levels) + ramp_cycles
+    time = np.arange(0, total * period, period / 400)
+    vctrl = np.empty(time.size)
+    stage = np.empty(time.size)
+    begin = 0.0
+    for fraction, cycles, delay in levels:
+        end = begin + cycles * period
+        span = (time >= begin) & (time < end)
+        vctrl[span] = fraction * VDD
+        stage[span] = (delay + extra * (time[span] < begin + unsettled_cycles * period)) / 4
+        begin = end
+    ramp = time >= begin
+    vctrl[ramp] = (levels[-1][0] - 0.1 * (time[ramp] - begin) / (ramp_cycles * period or 1)) * VDD
+    stage[ramp] = levels[-1][2] / 4
+    wave = {"time": time, "v(vctrl)": vctrl}
+    for k in range(5):
+        wave[f"t{k}"] = np.sin(2 * np.pi * (time - k * stage) / period)
+    return wave
+
+
+def test_held_levels_skip_the_ramp():
+    wave = stepped_wave([(0.70, 5, 1.0e-9), (0.66, 4, 1.1e-9)], ramp_cycles=20)
+    spans = dline.held_levels(wave["time"], wave["v(vctrl)"], 1.25e-9)
+    assert [round(level / VDD, 3) for _, _, level in spans] == [0.70, 0.66]
+    assert spans[0][0] == 0.0
+    assert spans[1][0] == pytest.approx(5 * 1.25e-9, abs=1e-11)
+
+
+def test_held_curve_reads_each_level_after_it_settles():
+    levels = [(0.70, 5, 1.0e-9), (0.68, 4.2, 1.05e-9), (0.66, 4.2, 1.1e-9)]
+    fractions, delays = dline.held_curve(stepped_wave(levels), 1.25e-9, VDD)
+    for fraction, _, delay in levels:
+        read = delays[np.isclose(fractions, fraction)]
+        assert read.size >= 1
+        assert np.allclose(read, delay, atol=1e-12)
+
+
+def test_held_curve_needs_a_level():
+    wave = stepped_wave([(0.70, 0.5, 1.0e-9)], ramp_cycles=30)
+    with pytest.raises(measure.MeasureError):
+        dline.held_curve(wave, 1.25e-9, VDD)
+
+
+def test_ramp_curve_starts_after_the_last_level():
+    wave = stepped_wave([(0.70, 5, 1.0e-9), (0.66, 4.2, 1.1e-9)], ramp_cycles=20)
+    fractions, delays = dline.ramp_curve(wave, 1.25e-9, VDD)
+    assert fractions.size >= 18
+    assert fractions.max() < 0.66 and fractions.min() > 0.56
+    assert np.allclose(delays, 1.1e-9, atol=1e-12)
+
+
+def test_ramp_curve_needs_a_ramp():
+    wave = stepped_wave([(0.70, 5, 1.0e-9), (0.66, 4.2, 1.1e-9)])
+    with pytest.raises(measure.MeasureError):
+        dline.ramp_curve(wave, 1.25e-9, VDD)

@@ -126,3 +126,31 @@ def test_logic_bench_fails_without_a_fit(tmp_path):
          "--fit-folder", str(tmp_path / "none")], capture_output=True, text=True, env=environment, timeout=600)
     assert completed.returncode != 0
     assert "failures =" not in completed.stdout
+
+
+# Slips the bench must catch, each applied to a copy of the RTL. A slip that the bench is
+# known to miss is listed here with the reason, and its test is an expected failure.
+SLIPS = ("band_write_restarts", "loss_count_kept", "loss_after_one_cycle")
+MISSED_SLIPS = {}
+
+
+@pytest.mark.parametrize("slip", SLIPS)
+def test_logic_bench_catches_the_slip(tmp_path, slip):
+    folder = copy_rtl(tmp_path)
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i",
+                    os.path.join(ROOT, "tests", "slips", f"{slip}.patch")], check=True)
+    figures = run_logic(tmp_path, folder)
+    caught = int(figures["failures"]) > 0
+    print(f"slip {slip}: {'caught' if caught else 'missed'}, failures = {figures['failures']}")
+    if not caught and slip in MISSED_SLIPS:
+        pytest.xfail(MISSED_SLIPS[slip])
+    assert caught, f"the logic bench misses the slip {slip}"
+
+
+def test_every_slip_says_it_is_a_deliberate_bug():
+    folder = os.path.join(ROOT, "tests", "slips")
+    names = sorted(name.removesuffix(".patch") for name in os.listdir(folder))
+    assert names == sorted(SLIPS)
+    for name in names:
+        with open(os.path.join(folder, f"{name}.patch")) as handle:
+            assert handle.readline().startswith("Deliberate test bug")

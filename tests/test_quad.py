@@ -15,25 +15,22 @@ BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
-def ramp_data(errors_ps, crossing=14e-9, slope=0.02, fall_skew_ps=40.0):
-    """Taps whose rising edges are spaced a quarter period plus errors_ps, on a line whose delay
-    grows by slope seconds a second and equals one period at crossing.
+def line_data(errors_ps, delay_error_ps=0.0, fall_skew_ps=40.0, stop=END + 1.5 * PERIOD):
+    """Taps whose rising edges are spaced a quarter period plus errors_ps, on a line that is held
+    at one level, with delay_error_ps added to the last stage.
 
-    Each stage's delay follows the moment the edge passes it, as on a ramped line. The falling
-    edges lag the rising ones by fall_skew_ps more on every tap, so that reading falling edges
-    gives other spacings.
+    The falling edges lag the rising ones by fall_skew_ps more on every tap, so that reading
+    falling edges gives other spacings.
     """
-    errors = np.asarray(errors_ps) * 1e-12
-    time = np.arange(0, END + 2 * PERIOD, 2e-12)
+    errors = np.asarray(errors_ps, dtype=float) * 1e-12
+    errors[-1] += delay_error_ps * 1e-12
+    time = np.arange(0, stop, 2e-12)
     rises = [[] for _ in range(quad.TAPS)]
-    for start in np.arange(0.3e-9, END, PERIOD):
+    for start in np.arange(0.3e-9, stop, PERIOD):
         edge = start
         rises[0].append(edge)
         for stage in range(1, quad.TAPS):
-            # stage delay at its own middle, solved for a linear ramp
-            nominal = PERIOD / 4 + errors[stage - 1] + slope * (edge - crossing) / 4
-            spacing = nominal / (1 - slope / 8)
-            edge += spacing
+            edge += PERIOD / 4 + errors[stage - 1]
             rises[stage].append(edge)
 
     data = {"time": time}
@@ -47,7 +44,7 @@ def ramp_data(errors_ps, crossing=14e-9, slope=0.02, fall_skew_ps=40.0):
             level += 2 * (up - down)
         data[f"v(t{tap}p)"] = 0.5 + 0.25 * level
         data[f"v(t{tap}n)"] = 0.5 - 0.25 * level
-    data["v(vctrl)"] = 1.3 - 0.02e9 * time
+    data["v(vctrl)"] = np.full(time.size, 0.95)
     data["v(period_probe)"] = np.full(time.size, PERIOD)
     data["v(start_probe)"] = np.full(time.size, START)
     data["v(end_probe)"] = np.full(time.size, END)
@@ -69,32 +66,36 @@ def run_post(folder):
 
 
 def test_known_spacings_are_read_with_their_signs():
-    errors, delay_error, vctrl = quad.spacing_errors(ramp_data([6.0, -9.0, 1.0, 2.0]))
+    errors, delay_error, vctrl = quad.spacing_errors(line_data([6.0, -9.0, 1.0, 2.0]))
     assert errors == pytest.approx([6.0, -9.0, 1.0, 2.0], abs=0.2)
     assert delay_error == pytest.approx(0.0, abs=0.2)
-    assert vctrl == pytest.approx(1.3 - 0.02e9 * 14e-9, abs=0.01)
+    assert vctrl == pytest.approx(0.95)
 
 
 def test_even_line_reads_zero():
-    errors, delay_error, _ = quad.spacing_errors(ramp_data([0.0, 0.0, 0.0, 0.0], slope=0.04))
+    errors, delay_error, _ = quad.spacing_errors(line_data([0.0, 0.0, 0.0, 0.0]))
     assert errors == pytest.approx([0.0] * 4, abs=0.2)
     assert delay_error == pytest.approx(0.0, abs=0.2)
 
 
-def test_read_point_moves_with_the_crossing():
-    _, _, early = quad.spacing_errors(ramp_data([0.0] * 4, crossing=9e-9))
-    _, _, late = quad.spacing_errors(ramp_data([0.0] * 4, crossing=19e-9))
-    assert early - late == pytest.approx(0.02e9 * 10e-9, abs=0.01)
+@pytest.mark.parametrize("delay_error_ps", [3.0, -4.0])
+def test_line_delay_error_is_read_with_its_sign(delay_error_ps):
+    errors, delay_error, _ = quad.spacing_errors(line_data([0.0] * 4, delay_error_ps))
+    assert delay_error == pytest.approx(delay_error_ps, abs=0.2)
+    assert errors[-1] == pytest.approx(delay_error_ps, abs=0.2)
 
 
-def test_line_that_never_reaches_one_period_fails():
-    with pytest.raises(measure.MeasureError, match="never rises through one period"):
-        quad.spacing_errors(ramp_data([0.0] * 4, crossing=40e-9))
+def test_window_without_a_whole_chain_fails():
+    data = line_data([0.0] * 4)
+    data["v(start_probe)"][:] = END + 0.5 * PERIOD
+    data["v(end_probe)"][:] = END + 0.6 * PERIOD
+    with pytest.raises(measure.MeasureError, match="no edge passes"):
+        quad.spacing_errors(data)
 
 
-def test_line_longer_than_one_period_at_the_top_fails():
-    with pytest.raises(measure.MeasureError, match="already"):
-        quad.spacing_errors(ramp_data([0.0] * 4, crossing=2e-9))
+def test_run_that_stops_before_the_window_ends_fails():
+    with pytest.raises(measure.MeasureError, match="before the end of the read window"):
+        quad.spacing_errors(line_data([0.0] * 4, stop=END - PERIOD))
 
 
 @pytest.mark.parametrize("values, worst", [
@@ -108,7 +109,7 @@ def test_worst_keeps_its_sign_in_either_order(values, worst):
 
 
 def test_post_script_prints_the_worst_spacing(tmp_path):
-    write_wrdata(tmp_path / "quad.dat", ramp_data([-4.0, 11.0, -5.0, -2.0]))
+    write_wrdata(tmp_path / "quad.dat", line_data([-4.0, 11.0, -5.0, -2.0]))
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -146,10 +147,21 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    data = ramp_data([0.0] * 4)
+    data = line_data([0.0] * 4)
     del data["v(t3n)"]
     write_wrdata(tmp_path / "quad.dat", data)
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 1\n")
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "v(t3n)" in result.stderr
+
+
+def test_post_script_withholds_the_row_of_a_line_off_its_trim(tmp_path):
+    write_wrdata(tmp_path / "quad.dat", line_data([1.0, -1.0, 0.0, 0.0], delay_error_ps=7.0))
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 1\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "from one period" in result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["line_delay_error_ps"]) == pytest.approx(7.0, abs=0.2)
+    assert "spacing_error_ps" not in figures

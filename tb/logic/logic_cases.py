@@ -1,3 +1,4 @@
+import functools
 import json
 import os
 import random
@@ -12,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 import checks
 from model import AnalogSide, cases, load_fit
-from model.search import run_search
+from model.search import RELEASE_CYCLES, RETRY_CYCLES, run_search, search_rule
 
 CORNERS = [name for name in os.environ.get("LOGIC_CORNERS", "tt,ss_hot,ff_cold").split(",") if name]
 RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.json")
@@ -22,22 +23,29 @@ CTRL, BAND, STATUS, STEP, LANE0 = 0x0, 0x1, 0x2, 0x3, 0x4
 ENABLE, HOLD, BYPASS, RESTART, MANUAL = 0x01, 0x02, 0x04, 0x08, 0x10
 LOCK, SEARCHING, FAIL_LOW, FAIL_HIGH, FAIL_GAP, FAIL_SEARCH, FALSE_LOCK, LOSS = (1 << n for n in range(8))
 FAILURES = FAIL_LOW | FAIL_HIGH | FAIL_GAP | FAIL_SEARCH
+FAILURE_BITS = {"FAIL_LOW": FAIL_LOW, "FAIL_HIGH": FAIL_HIGH, "FAIL_GAP": FAIL_GAP, "FAIL_SEARCH": FAIL_SEARCH}
+TWO_PASSES = [4, 3, 2, 1, 0, 4, 3, 2, 1, 0]
 
 LOCK_LIMIT_US = 10.0
 SETTLED_PS = 5.0
 SEARCH_LIMIT_CYCLES = 2000
 CHECK_STATE = 3
+RATES_MHZ = (400.0, 600.0, 800.0)
+NEVER_STAYS_MHZ = 598.0
+NEVER_STAYS_CYCLES = 3000
+STOP_S = 200e-9
+LOW_SUPPLY, HIGH_SUPPLY = 1.71, 1.89
 
 
 class Bench:
     """The logic closed around the model: at every clock the model runs eight input periods
     with the logic's band, preset and pump enable, and its flags drive the logic's inputs."""
 
-    def __init__(self, dut, fit, fin_mhz):
+    def __init__(self, dut, fit, fin_mhz, vdd=None):
         self.dut = dut
         self.fit = fit
         self.fin_mhz = fin_mhz
-        self.analog = AnalogSide(fit, fin_mhz=fin_mhz)
+        self.analog = AnalogSide(fit, fin_mhz=fin_mhz, vdd=vdd)
         self.force = {}
         self.cycle = 0
         self.time_us = 0.0
@@ -46,6 +54,9 @@ class Bench:
         self.releases = []
         self.lanes = None
         self.lane_changes = [[] for _ in range(4)]
+        self.locks = []
+        self.losses = []
+        self.locked_before = False
 
     def miss(self, text):
         self.misses.append(f"cycle {self.cycle}: {text}")
@@ -106,6 +117,11 @@ class Bench:
             self.bands.append(band)
         if preset and pump_en:
             self.miss("preset and pump enable both high")
+        if self.status() & LOCK and not self.locked_before:
+            self.locks.append(self.cycle)
+        self.locked_before = bool(self.status() & LOCK)
+        if int(self.dut.sequencer.events.value) & 2:
+            self.losses.append(self.cycle)
 
         # every release must leave the line shorter than one period
         if pump_en and not pump_before and self.analog.period:
@@ -137,10 +153,13 @@ class Bench:
 
     def status(self):
         """STATUS bits 0 to 5 read from the sequencer itself, with no register access."""
-        sequencer = self.dut.sequencer
-        bits = [sequencer.lock, sequencer.searching, sequencer.fail_low, sequencer.fail_high,
-                sequencer.fail_gap, sequencer.fail_search]
-        return sum(int(bit.value) << n for n, bit in enumerate(bits))
+        return int(self.dut.sequencer.status.value)
+
+    def ended(self):
+        """Whether the search has locked or reported a failure. A reported failure keeps its
+        bit through the retries, which are searches of their own."""
+        status = self.status()
+        return bool(status & LOCK or (status & FAILURES and not status & SEARCHING))
 
     async def until(self, condition, limit):
         """Runs until condition() holds, and returns the cycles it took or None at the limit."""
@@ -151,18 +170,41 @@ class Bench:
         return None
 
     async def lock(self, limit=SEARCH_LIMIT_CYCLES, since=None):
-        """Runs to lock and returns the time from `since` (by default now) in µs, with a miss
-        if the search fails or takes longer than the specification's lock time."""
+        """Runs to a lock that the confirmation window keeps and returns the time from `since`
+        (by default now) to its declaration in µs, with a miss if the search fails or takes
+        longer than the specification's lock time."""
         start = self.time_us if since is None else since
-        cycles = await self.until(lambda: self.status() & (LOCK | FAILURES), limit)
-        status = self.status()
-        if cycles is None or not status & LOCK:
-            self.miss(f"no lock at {self.fin_mhz:.0f} MHz, status {status:08b}, bands {self.bands}")
-            return None
-        took = self.time_us - start
+        while True:
+            cycles = await self.until(self.ended, limit)
+            status = self.status()
+            if cycles is None or not status & LOCK:
+                self.miss(f"no lock at {self.fin_mhz:.0f} MHz, status {status:08b}, bands {self.bands}")
+                return None
+            took = self.time_us - start
+            if await self.until(lambda: not self.status() & LOCK, RELEASE_CYCLES) is None:
+                break
         if took > LOCK_LIMIT_US:
             self.miss(f"lock after {took:.2f} us")
         return took
+
+    async def ends(self, expected_status, expected_bands=None, limit=SEARCH_LIMIT_CYCLES):
+        """Runs until the search locks or reports, and checks STATUS and the bands it took."""
+        await self.until(self.ended, limit)
+        status = self.status()
+        if status != expected_status:
+            self.miss(f"status {status:08b}, {expected_status:08b} expected")
+        if expected_bands is not None and self.bands != expected_bands:
+            self.miss(f"bands {self.bands}, {expected_bands} expected")
+        return status
+
+    async def stop_input(self, seconds=STOP_S):
+        """Stops the input, and with it clk_logic, for `seconds`, then restarts it."""
+        band, preset, pump_en = self.value("band"), self.value("preset"), self.value("pump_en")
+        self.analog.set_input(None)
+        self.analog.advance_time(seconds, band, preset, pump_en)
+        stopped_at = self.analog.vctrl
+        self.analog.set_input(self.fin_mhz)
+        return stopped_at
 
     async def settled(self, cycles=64):
         await self.run(cycles)
@@ -184,53 +226,75 @@ def fin_for_delay(delay_s):
     return 1e-6 / delay_s
 
 
-def working_fin(fit):
-    """Highest of 800 to 400 MHz that the search rule selects a band for, released at least
-    50 ps short of T, for the cases that need a lock and not a particular frequency."""
+def working_fin(fit, highest_band=4):
+    """Highest of 800 to 400 MHz at which the search rule locks in highest_band or a longer
+    band, released at least 50 ps short of T, for the cases that need a lock and not a
+    particular frequency."""
     for fin_mhz in (800.0, 700.0, 600.0, 500.0, 400.0):
-        band = selected_band(fit, fin_mhz)
-        if band is not None and fit.delay(band, preset_level(fit)) <= 1e-6 / fin_mhz - 50e-12:
+        rule = search_rule(fit, fin_mhz)
+        if (rule.outcome == "LOCK" and rule.band <= highest_band
+                and fit.delay(rule.band, preset_level(fit)) <= 1e-6 / fin_mhz - 50e-12):
             return fin_mhz
-    return 800.0
-
-
-def selected_band(fit, fin_mhz):
-    """Band the search rule selects: the highest with D(k, VC_SRCH) at least one period."""
-    period = 1e-6 / fin_mhz
-    for band in range(4, -1, -1):
-        if fit.delay(band, fit.trip("vsrch")) >= period:
-            return band
     return None
+
+
+def not_run(dut, fit, reason):
+    bench = Bench(dut, fit, 800.0)
+    bench.miss(reason)
+    return bench, "not run"
+
+
+async def locked_bench(dut, fit, fin_mhz=None, vdd=None, settle=False):
+    """A bench reset and locked at fin_mhz, by default the working rate, and with settle
+    checked within SETTLED_PS of T 64 cycles on."""
+    bench = Bench(dut, fit, fin_mhz or working_fin(fit) or 800.0, vdd)
+    await bench.reset()
+    await bench.lock()
+    if settle:
+        await bench.settled()
+    return bench
 
 
 # lock
 
 
 async def lock_at(dut, fit, fin_mhz):
+    rule = search_rule(fit, fin_mhz)
     bench = Bench(dut, fit, fin_mhz)
     await bench.reset()
-    took = await bench.lock(since=0.0)
-    if took is not None:
-        await bench.settled()
-        expected = selected_band(fit, fin_mhz)
-        if bench.value("band") != expected:
-            bench.miss(f"locked in band {bench.value('band')}, the search rule gives {expected}")
+    if rule.outcome == "LOCK":
+        took = await bench.lock(since=0.0)
+        if took is not None:
+            await bench.settled()
+            if bench.value("band") != rule.band:
+                bench.miss(f"locked in band {bench.value('band')}, the search rule gives {rule.band}")
+        took_text = "none" if took is None else f"{took:.2f} us"
+    else:
+        bench.miss(f"no band locks {fin_mhz:.0f} MHz on this fit, the search rule gives {rule.outcome} in band {rule.band}")
+        await bench.ends(FAILURE_BITS[rule.outcome])
+        took_text = "none"
     search = run_search(fit, fin_mhz)
-    took_text = "none" if took is None else f"{took:.2f} us"
     return bench, (f"lock {took_text} in band {bench.value('band')}, model search {search.outcome} "
                    f"{search.lock_time_s * 1e6:.2f} us in band {search.band}")
 
 
-async def case_lock_400(dut, fit):
-    return await lock_at(dut, fit, 400.0)
-
-
-async def case_lock_600(dut, fit):
-    return await lock_at(dut, fit, 600.0)
-
-
-async def case_lock_800(dut, fit):
-    return await lock_at(dut, fit, 800.0)
+async def case_lock_that_never_stays(dut, fit):
+    # DR-30: with a steady input a second lock means the first one did not stay, whether it
+    # was lost, moved on by the window or followed by a failure and its retry.
+    rule = search_rule(fit, NEVER_STAYS_MHZ)
+    bench = Bench(dut, fit, NEVER_STAYS_MHZ)
+    await bench.reset()
+    await bench.run(NEVER_STAYS_CYCLES)
+    if len(bench.locks) > 1:
+        bench.miss(f"lock declared {len(bench.locks)} times, at cycles {bench.locks[:5]}")
+    status = bench.status()
+    if rule.outcome == "LOCK":
+        if not status & LOCK or bench.value("band") != rule.band:
+            bench.miss(f"status {status:08b} in band {bench.value('band')}, a lock in band {rule.band} expected")
+    elif not status & FAILURE_BITS[rule.outcome]:
+        bench.miss(f"status {status:08b}, the search rule gives {rule.outcome}")
+    return bench, (f"{len(bench.locks)} locks and {len(bench.losses)} losses in {NEVER_STAYS_CYCLES} cycles, "
+                   f"bands {bench.bands[:12]}, status {status:08b}, the rule gives {rule.outcome} in band {rule.band}")
 
 
 # inputs outside the bands
@@ -239,12 +303,7 @@ async def case_lock_800(dut, fit):
 async def case_below_every_band(dut, fit):
     bench = Bench(dut, fit, cases.below_every_band_mhz(fit))
     await bench.reset()
-    await bench.until(lambda: bench.status() & (LOCK | FAILURES), SEARCH_LIMIT_CYCLES)
-    status = bench.status()
-    if status != FAIL_LOW:
-        bench.miss(f"status {status:08b}, FAIL_LOW alone expected")
-    if bench.bands != [4, 3, 2, 1, 0]:
-        bench.miss(f"bands {bench.bands}, 4 down to 0 expected")
+    status = await bench.ends(FAIL_LOW, TWO_PASSES)
     await bench.run(50)
     if bench.value("pump_en") or not bench.value("preset") or bench.value("band") != 0:
         bench.miss("the failed search did not stay preset in band 0")
@@ -254,10 +313,7 @@ async def case_below_every_band(dut, fit):
 async def case_above_every_band(dut, fit):
     bench = Bench(dut, fit, cases.above_every_band_mhz(fit))
     await bench.reset()
-    await bench.until(lambda: bench.status() & (LOCK | FAILURES), SEARCH_LIMIT_CYCLES)
-    status = bench.status()
-    if status != FAIL_HIGH:
-        bench.miss(f"status {status:08b}, FAIL_HIGH alone expected")
+    status = await bench.ends(FAIL_HIGH, [4])
     if bench.releases:
         bench.miss(f"released {bench.releases}")
     return bench, f"{bench.fin_mhz:.0f} MHz, bands {bench.bands}, status {status:08b}"
@@ -267,12 +323,7 @@ async def case_band_gap(dut, fit):
     gapped, fin_mhz = cases.with_band_gap(fit, 3)
     bench = Bench(dut, gapped, fin_mhz)
     await bench.reset()
-    await bench.until(lambda: bench.status() & (LOCK | FAILURES), SEARCH_LIMIT_CYCLES)
-    status = bench.status()
-    if status != FAIL_GAP:
-        bench.miss(f"status {status:08b}, FAIL_GAP alone expected")
-    if bench.bands != [4, 3, 2]:
-        bench.miss(f"bands {bench.bands}, 4 to 2 expected")
+    status = await bench.ends(FAIL_GAP, [4, 3, 2, 4, 3, 2])
     return bench, f"gap between bands 2 and 3 at {fin_mhz:.0f} MHz, bands {bench.bands}, status {status:08b}"
 
 
@@ -283,12 +334,7 @@ async def case_timeout_in_band_0(dut, fit):
     bench.force["vlo"] = lambda band, flags: 0
     bench.force["s_harm"] = lambda band, flags: 1 if band == 0 else 0
     await bench.reset()
-    await bench.until(lambda: bench.status() & (LOCK | FAILURES), 4 * SEARCH_LIMIT_CYCLES)
-    status = bench.status()
-    if status != FAIL_SEARCH:
-        bench.miss(f"status {status:08b}, the search failure alone expected")
-    if bench.bands != [4, 3, 2, 1, 0, 4, 3, 2, 1, 0]:
-        bench.miss(f"bands {bench.bands}, two passes from 4 to 0 expected")
+    status = await bench.ends(FAIL_SEARCH, TWO_PASSES, 4 * SEARCH_LIMIT_CYCLES)
     return bench, f"bands {bench.bands}, status {status:08b}"
 
 
@@ -299,19 +345,14 @@ async def case_manual_band_above_period(dut, fit):
         if longer:
             break
     else:
-        bench = Bench(dut, fit, 800.0)
-        bench.miss("no band is between T and 2T at VC_PRE from 400 to 800 MHz")
-        return bench, "not run"
+        return not_run(dut, fit, "no band is between T and 2T at VC_PRE from 400 to 800 MHz")
     manual_band = max([band for band in longer if band < 4] or longer)
     bench = Bench(dut, fit, fin_mhz)
     await bench.reset()
     await bench.write(BAND, manual_band)
     await bench.write(CTRL, ENABLE | MANUAL)
     await bench.run(2)
-    await bench.until(lambda: bench.status() & (LOCK | FAILURES), SEARCH_LIMIT_CYCLES)
-    status = bench.status()
-    if status != FAIL_HIGH:
-        bench.miss(f"status {status:08b}, FAIL_HIGH alone expected")
+    status = await bench.ends(FAIL_HIGH)
     if bench.value("band") != manual_band:
         bench.miss(f"band {bench.value('band')}, manual band {manual_band} expected")
     if any(band == manual_band for band, error in bench.releases):
@@ -320,18 +361,40 @@ async def case_manual_band_above_period(dut, fit):
     # back to the search, which locks where the fit has a band for the input
     await bench.write(CTRL, ENABLE)
     await bench.run(2)
-    if selected_band(fit, fin_mhz) is not None and working_fin(fit) == fin_mhz:
+    if working_fin(fit) == fin_mhz:
         await bench.lock()
     return bench, f"{fin_mhz:.0f} MHz, manual band {manual_band}, status {status:08b}"
+
+
+async def case_failure_retried(dut, fit):
+    # DR-31: a reported failure keeps its status and is retried, so a recovered input locks.
+    fin_mhz = working_fin(fit)
+    if fin_mhz is None:
+        return not_run(dut, fit, "no band locks from 400 to 800 MHz")
+    bench = Bench(dut, fit, cases.below_every_band_mhz(fit))
+    await bench.reset()
+    await bench.ends(FAIL_LOW)
+    reported = bench.cycle
+    bench.analog.set_input(fin_mhz)
+    bench.fin_mhz = fin_mhz
+    waited = await bench.until(lambda: bench.value("preset") == 0 or bench.value("band") != 0, 2 * RETRY_CYCLES)
+    if waited is None or abs(bench.cycle - reported - RETRY_CYCLES) > 2:
+        bench.miss(f"retried {waited} cycles after the report, {RETRY_CYCLES} expected")
+    if not bench.status() & FAIL_LOW:
+        bench.miss("FAIL_LOW cleared by the retry")
+    took = await bench.lock(since=bench.time_us)
+    status = await bench.read(STATUS)
+    if status & FAILURES:
+        bench.miss(f"status {status:08b} after the retry locked")
+    return bench, (f"retried {waited} cycles after FAIL_LOW, lock at {fin_mhz:.0f} MHz "
+                   f"{took and round(took, 2)} us after the retry began")
 
 
 # monitor
 
 
 async def case_forced_harmonic_lock(dut, fit):
-    bench = Bench(dut, fit, working_fin(fit))
-    await bench.reset()
-    await bench.lock()
+    bench = await locked_bench(dut, fit)
 
     # harmonic reading after lock
     bench.force["s_harm"] = lambda band, flags: 1
@@ -359,15 +422,30 @@ async def case_forced_harmonic_lock(dut, fit):
     return bench, f"bands {bench.bands}"
 
 
+async def case_loss_filter(dut, fit):
+    # DR-34: s_harm held for 7 cycles, for 7, 1 clean and 7, and for 8.
+    bench = await locked_bench(dut, fit)
+    for pattern, lost in (((7,), False), ((7, 1, 7), False), ((8,), True)):
+        await bench.write(STATUS, LOSS | FALSE_LOCK)
+        for index, cycles in enumerate(pattern):
+            level = 1 if index % 2 == 0 else 0
+            bench.force["s_harm"] = lambda band, flags, level=level: level
+            await bench.run(cycles)
+        bench.force.clear()
+        await bench.run(4)
+        status = await bench.read(STATUS)
+        if bool(status & LOSS) != lost or bool(status & LOCK) == lost:
+            bench.miss(f"status {status:08b} after s_harm held {pattern} cycles")
+        if lost:
+            await bench.lock()
+        else:
+            await bench.run(20)
+    return bench, f"bands {bench.bands}, losses at cycles {bench.losses}"
+
+
 async def case_input_stopped(dut, fit):
-    bench = Bench(dut, fit, working_fin(fit))
-    await bench.reset()
-    await bench.lock()
-    band, preset, pump_en = bench.value("band"), bench.value("preset"), bench.value("pump_en")
-    bench.analog.set_input(None)
-    bench.analog.advance_time(200e-9, band, preset, pump_en)
-    stopped_at = bench.analog.vctrl
-    bench.analog.set_input(bench.fin_mhz)
+    bench = await locked_bench(dut, fit)
+    stopped_at = await bench.stop_input()
     restarted = bench.time_us
     if await bench.until(lambda: not bench.status() & LOCK, 20) is None:
         bench.miss("lock held after the input stopped")
@@ -377,26 +455,66 @@ async def case_input_stopped(dut, fit):
     return bench, f"vctrl {stopped_at:.3f} V after 200 ns stopped, relock {took and round(took, 2)} us"
 
 
-async def case_supply_step(dut, fit):
-    bench = Bench(dut, fit, working_fin(fit))
+async def stopped_while_settling(dut, fit, fin_mhz):
+    # DR-31: the input stops for 200 ns three cycles after the selected band's release.
+    rule = search_rule(fit, fin_mhz)
+    if rule.outcome != "LOCK":
+        return not_run(dut, fit, f"no band locks {fin_mhz:.0f} MHz on this fit, the search rule gives {rule.outcome}")
+    bench = Bench(dut, fit, fin_mhz)
     await bench.reset()
-    await bench.lock()
-    await bench.settled()
-    bench.analog.set_supply(1.05 * fit.vdd)
+    released = await bench.until(lambda: bench.value("band") == rule.band and bench.value("pump_en"),
+                                 SEARCH_LIMIT_CYCLES)
+    if released is None:
+        bench.miss(f"band {rule.band} never released, bands {bench.bands}")
+        return bench, "not stopped"
+    await bench.run(3)
+    stopped_at = await bench.stop_input()
+    restarted = bench.time_us
+    took = await bench.lock(since=restarted)
+    if took is not None:
+        await bench.settled()
+    status = await bench.read(STATUS)
+    return bench, (f"{fin_mhz:.0f} MHz stopped in band {rule.band}, vctrl {stopped_at:.3f} V, bands {bench.bands}, "
+                   f"relock {took and round(took, 2)} us in band {bench.value('band')}, status {status:08b}")
+
+
+async def supply_moved(dut, fit, fin_mhz, vdd, moved_vdd):
+    bench = await locked_bench(dut, fit, fin_mhz, vdd, settle=True)
+    locked_at = bench.analog.vctrl
+    bench.analog.set_supply(moved_vdd)
     await bench.run(200)
     status = await bench.read(STATUS)
     if status & (LOSS | FALSE_LOCK) or not status & LOCK:
-        bench.miss(f"status {status:08b} after a +5 % supply step")
-    return bench, f"vctrl {bench.analog.vctrl:.3f} V, vlo trip {fit.trip('vlo', 1.05 * fit.vdd):.3f} V"
+        bench.miss(f"status {status:08b} after the supply moved to {moved_vdd:.2f} V")
+    return bench, (f"{bench.fin_mhz:.0f} MHz in band {bench.value('band')}, vctrl {locked_at:.3f} V at lock, "
+                   f"{bench.analog.vctrl:.3f} V at {moved_vdd:.2f} V, vlo trip {fit.trip('vlo', moved_vdd):.3f} V")
+
+
+async def case_supply_step(dut, fit):
+    return await supply_moved(dut, fit, None, None, 1.05 * fit.vdd)
+
+
+async def case_supply_step_at_search_edge(dut, fit):
+    # DR-17: a lock 15 mV above VC_SRCH at the corner's supply, then a step of +5 %.
+    edge = cases.search_edge_lock(fit, above=0.015)
+    if edge is None:
+        return not_run(dut, fit, "no band locks 15 mV above VC_SRCH from 400 to 800 MHz")
+    return await supply_moved(dut, fit, edge[1], None, 1.05 * fit.vdd)
+
+
+async def case_supply_drift(dut, fit):
+    # DR-37: a lock 1 mV above VC_SRCH at 1.71 V, then the supply moved to 1.89 V.
+    edge = cases.search_edge_lock(fit, vdd=LOW_SUPPLY, above=0.001)
+    if edge is None:
+        return not_run(dut, fit, f"no band locks 1 mV above VC_SRCH at {LOW_SUPPLY} V from 400 to 800 MHz")
+    return await supply_moved(dut, fit, edge[1], LOW_SUPPLY, HIGH_SUPPLY)
 
 
 # modes and registers
 
 
 async def case_hold_and_bypass(dut, fit):
-    bench = Bench(dut, fit, working_fin(fit))
-    await bench.reset()
-    await bench.lock()
+    bench = await locked_bench(dut, fit)
 
     # bypass in and out while locked
     await bench.write(CTRL, ENABLE | BYPASS)
@@ -408,9 +526,28 @@ async def case_hold_and_bypass(dut, fit):
     if bench.value("byp") != 0 or not bench.status() & LOCK:
         bench.miss("bypass out disturbed the lock or left byp high")
 
-    # hold during the search
     await bench.write(CTRL, ENABLE | RESTART)
-    await bench.until(lambda: bench.value("pump_en") == 1, SEARCH_LIMIT_CYCLES)
+    held_band = await hold_where(bench, lambda: bench.value("pump_en") == 1)
+    return bench, f"held in band {held_band}, bands after hold {bench.bands}"
+
+
+async def case_hold_in_lower_band(dut, fit):
+    # DR-34: hold entered while band 3 or 2 settles.
+    fin_mhz = working_fin(fit, highest_band=2) or working_fin(fit, highest_band=3)
+    if fin_mhz is None:
+        return not_run(dut, fit, "no rate from 400 to 800 MHz locks in band 3 or lower")
+    bench = Bench(dut, fit, fin_mhz)
+    await bench.reset()
+    held_band = await hold_where(bench, lambda: bench.value("pump_en") == 1 and bench.value("band") in (2, 3))
+    if held_band not in (2, 3):
+        bench.miss(f"hold entered in band {held_band}")
+    return bench, f"{fin_mhz:.0f} MHz, held in band {held_band}, bands after hold {bench.bands}"
+
+
+async def hold_where(bench, condition):
+    """Enters hold where condition() first holds, checks that the band and pump stay frozen
+    for 40 cycles, and leaves hold for a full search and a lock."""
+    await bench.until(condition, SEARCH_LIMIT_CYCLES)
     await bench.write(CTRL, ENABLE | HOLD)
     held_band = bench.value("band")
     for _ in range(40):
@@ -425,14 +562,11 @@ async def case_hold_and_bypass(dut, fit):
         bench.miss(f"leaving hold gave band {bench.value('band')} preset {bench.value('preset')}")
     await bench.lock()
     await bench.settled()
-    return bench, f"held in band {held_band}, bands after hold {bench.bands}"
+    return held_band
 
 
 async def case_hold_with_drift(dut, fit):
-    bench = Bench(dut, fit, working_fin(fit))
-    await bench.reset()
-    await bench.lock()
-    await bench.settled()
+    bench = await locked_bench(dut, fit, settle=True)
     await bench.write(CTRL, ENABLE | HOLD)
     locked_at = bench.analog.vctrl
 
@@ -460,7 +594,7 @@ async def case_hold_with_drift(dut, fit):
 
 
 async def case_register_writes_searching(dut, fit):
-    bench = Bench(dut, fit, working_fin(fit))
+    bench = Bench(dut, fit, working_fin(fit) or 800.0)
     await bench.reset()
     await bench.run(4)
     if not bench.status() & SEARCHING:
@@ -499,8 +633,28 @@ async def case_register_writes_searching(dut, fit):
     return bench, f"bands {bench.bands}"
 
 
+async def case_register_writes_lower_band(dut, fit):
+    # DR-34: BAND and CTRL written while the search settles in band 3 or lower.
+    fin_mhz = working_fin(fit, highest_band=3)
+    if fin_mhz is None:
+        return not_run(dut, fit, "no rate from 400 to 800 MHz locks in band 3 or lower")
+    bench = Bench(dut, fit, fin_mhz)
+    await bench.reset()
+    await bench.until(lambda: bench.value("band") <= 3 and bench.value("pump_en") == 1, SEARCH_LIMIT_CYCLES)
+    written_in = bench.value("band")
+    await bench.write(BAND, 0x01)
+    await bench.write(CTRL, ENABLE | BYPASS)
+    await bench.write(CTRL, ENABLE)
+    await bench.lock()
+    if bench.bands != sorted(bench.bands, reverse=True):
+        bench.miss(f"the writes restarted the search: bands {bench.bands}")
+    if bench.value("band") != search_rule(fit, fin_mhz).band:
+        bench.miss(f"locked in band {bench.value('band')}, the search rule gives {search_rule(fit, fin_mhz).band}")
+    return bench, f"{fin_mhz:.0f} MHz, written in band {written_in}, bands {bench.bands}"
+
+
 async def case_lane_codes(dut, fit):
-    bench = Bench(dut, fit, working_fin(fit))
+    bench = Bench(dut, fit, working_fin(fit) or 800.0)
     await bench.reset()
     visited = [set() for _ in range(4)]
     moves = 0
@@ -579,9 +733,7 @@ async def case_lock_below_search(dut, fit):
                     and fit.delay(band - 1, preset_level(fit)) < period < fit.delay(band - 1, fit.trip("vsrch"))):
                 chosen = band, below, period
     if chosen is None:
-        bench = Bench(dut, fit, 800.0)
-        bench.miss("no band from 400 to 800 MHz has a lock point just below VC_SRCH")
-        return bench, "not run"
+        return not_run(dut, fit, "no band from 400 to 800 MHz has a lock point just below VC_SRCH")
     band, below, period = chosen
     bench = Bench(dut, fit, fin_for_delay(period))
     bench.analog.set_leakage(2e-8)
@@ -604,29 +756,6 @@ async def case_lock_below_search(dut, fit):
                    f"bands {bench.bands}, static error {bench.analog.error_ps:.1f} ps")
 
 
-async def case_supply_step_at_search_edge(dut, fit):
-    # DR-17: a lock 15 mV above VC_SRCH at the corner's supply, then a step of +5 %.
-    for band in range(4, -1, -1):
-        period = fit.delay(band, fit.trip("vsrch") + 0.015)
-        if 400.0 <= fin_for_delay(period) <= 800.0 and fit.delay(band, preset_level(fit)) < period:
-            break
-    else:
-        bench = Bench(dut, fit, 800.0)
-        bench.miss("no band locks 15 mV above VC_SRCH from 400 to 800 MHz")
-        return bench, "not run"
-    bench = Bench(dut, fit, fin_for_delay(period))
-    await bench.reset()
-    await bench.lock()
-    await bench.settled()
-    bench.analog.set_supply(1.05 * fit.vdd)
-    await bench.run(200)
-    status = bench.status()
-    if not status & LOCK or (await bench.read(STATUS)) & LOSS:
-        bench.miss(f"lock lost after the supply step, vctrl {bench.analog.vctrl:.3f} V")
-    return bench, (f"{bench.fin_mhz:.0f} MHz in band {bench.value('band')}, vctrl {bench.analog.vctrl:.3f} V, "
-                   f"vlo trip {fit.trip('vlo', 1.05 * fit.vdd):.3f} V")
-
-
 async def case_band_0_between_trips(dut, fit):
     # DR-21: band 0 settles between the vlo trip and VC_SRCH.
     level = (fit.trip("vlo") + fit.trip("vsrch")) / 2
@@ -640,19 +769,22 @@ async def case_band_0_between_trips(dut, fit):
         return None
 
     bench.force["vlo"] = watch_vlo
-    await bench.until(lambda: bench.status() & (LOCK | FAILURES), SEARCH_LIMIT_CYCLES)
-    status = bench.status()
-    if status != FAIL_LOW:
-        bench.miss(f"status {status:08b}, FAIL_LOW alone expected")
+    status = await bench.ends(FAIL_LOW)
     return bench, f"{bench.fin_mhz:.0f} MHz, bands {bench.bands}, vlo read {len(vlo_seen)} times in band 0"
 
 
+def per_rate(prefix, function):
+    return [(f"{prefix}_{rate:.0f}", functools.partial(function, fin_mhz=rate)) for rate in RATES_MHZ]
+
+
 CASES = [
-    case_lock_400, case_lock_600, case_lock_800, case_below_every_band, case_above_every_band,
-    case_band_gap, case_timeout_in_band_0, case_manual_band_above_period, case_forced_harmonic_lock,
-    case_input_stopped, case_hold_and_bypass, case_register_writes_searching, case_lane_codes,
-    case_lock_below_search, case_supply_step, case_supply_step_at_search_edge, case_hold_with_drift,
-    case_band_0_between_trips,
+    *per_rate("lock", lock_at), case_lock_that_never_stays, case_below_every_band,
+    case_above_every_band, case_band_gap, case_timeout_in_band_0, case_manual_band_above_period,
+    case_failure_retried, case_forced_harmonic_lock, case_loss_filter, case_input_stopped,
+    *per_rate("stopped_settling", stopped_while_settling), case_hold_and_bypass,
+    case_hold_in_lower_band, case_register_writes_searching, case_register_writes_lower_band, case_lane_codes,
+    case_lock_below_search, case_supply_step, case_supply_step_at_search_edge, case_supply_drift,
+    case_hold_with_drift, case_band_0_between_trips,
 ]
 
 
@@ -666,7 +798,7 @@ async def all_cases(dut):
             results.append({"corner": corner, "case": "fit", "passed": False, "detail": str(error), "misses": []})
             continue
         for case in CASES:
-            name = case.__name__.removeprefix("case_")
+            name, case = case if isinstance(case, tuple) else (case.__name__.removeprefix("case_"), case)
             try:
                 bench, detail = await case(dut, fit)
                 misses = bench.misses

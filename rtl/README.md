@@ -40,13 +40,25 @@ from the third clock edge after rstn is released.
 
 The search starts at band 4. In each band the sequencer holds preset for 8 clocks and then
 reads s_sign. A line longer than one period in band 4 (or in a manual band) ends the search
-with FAIL_HIGH, and in a lower band, entered because the band above ran below VC_SRCH, it ends
-the search with FAIL_GAP. Otherwise the pump is released. If vsrch or vlo is read after release,
-the search moves to the next longer band and presets again, without reading s_sign. In band 0
-it reports FAIL_LOW, so the band code never wraps. A lock needs 16 clocks with s_harm, vsrch,
-vlo and vhi all low, followed by 32 clocks of false-lock check. s_harm in the check is a false
-lock. A false lock, or no lock 256 clocks after release, restarts the search once from band 4
-and the second time reports FAIL_SEARCH. A failed search holds preset until it is restarted.
+with FAIL_HIGH, and in a lower band, entered because the band above ran below VC_SRCH, it is
+a failed attempt with FAIL_GAP. Otherwise the pump is released. If vsrch or vlo is read after
+release, the search moves to the next longer band and presets again, without reading s_sign.
+In band 0 it is a failed attempt with FAIL_LOW, so the band code never wraps. A lock needs 16
+clocks with s_harm, vsrch, vlo and vhi all low, followed by 32 clocks of false-lock check.
+s_harm in the check is a false lock, and a false lock or no lock 256 clocks after release is a
+failed attempt with FAIL_SEARCH.
+
+The lock bit is set at the end of the check, and the 256 clocks after it are a confirmation
+window. A lock on a curve's flat top can be declared while the loop still crawls towards
+VC_SRCH, so in the window vsrch or vlo still moves the search to the next longer band (in
+band 0 a failed attempt with FAIL_LOW), and a loss of lock is a failed attempt with
+FAIL_SEARCH (DR-30). A lock that outlasts the window is confirmed.
+
+The first failed attempt restarts the search from band 4 (from the BAND register's band in
+manual mode), and the second is reported by its STATUS bit. FAIL_HIGH is reported at once, because the line is already too long at the first
+preset. A reported failure holds preset and retries the search every 1024 clocks, one pass at
+a time, so an input that stopped or left the range and came back locks without rstn (DR-31).
+The failure bit stays set through the retries and is cleared when a lock is confirmed.
 
 | Figure | Clocks | At 800 MHz | At 400 MHz |
 |---|---|---|---|
@@ -54,17 +66,20 @@ and the second time reports FAIL_SEARCH. A failed search holds preset until it i
 | Quiet flags before the check | 16 | 160 ns | 320 ns |
 | False-lock check | 32 | 320 ns | 640 ns |
 | Release to timeout | 256 | 2.56 µs | 5.12 µs |
+| Confirmation window after lock | 256 | 2.56 µs | 5.12 µs |
 | Flags held for loss of lock | 8 | 80 ns | 160 ns |
+| Retry of a reported failure | 1024 | 10.24 µs | 20.48 µs |
 
-In lock, s_harm, vlo or vhi high for 8 clocks in a row is a loss of lock. It sets the sticky
-flag and restarts the search from band 4. vsrch is read only by the search, so a supply step
-within ±5 % that moves the ladder taps does not end a lock above VC_SRCH.
+After the window, s_harm, vlo or vhi high for 8 clocks in a row is a loss of lock. It sets the
+sticky flag and restarts the search from band 4 with a new restart allowance. A clean clock
+clears the count. vsrch is not read after the window, so a supply step within ±5 % that
+moves the ladder taps does not end a lock above VC_SRCH.
 
 Hold stops the pump and freezes the sequencer where it stands. A lock in hold is still
 watched, and a loss sets the sticky flag and clears the lock bit without a restart. Leaving hold
 always clears the lock and runs a full search, because vctrl drifts with leakage while held.
 In manual mode the search runs in the band of the BAND register alone, and vsrch or vlo after
-release reports FAIL_LOW.
+release is a failed attempt with FAIL_LOW.
 
 ## Lane code stepper
 
@@ -78,7 +93,8 @@ states of a boundary give the same phase. The step tick comes every STEP + 1 clo
 ## Registers
 
 Writes take effect at the clock edge with we high. rdata shows the register addressed at the
-previous edge. Unlisted addresses read 0.
+previous edge. Unlisted addresses read 0. A failure bit of STATUS (bits 2 to 5) holds preset
+and is retried every 1024 clocks, and it stays set until a lock is confirmed.
 
 | Address | Name | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
@@ -91,10 +107,10 @@ previous edge. Unlisted addresses read 0.
 | | | 6:4 manual band | 4 | rw | codes above 4 are stored as 4. A write in manual mode restarts the search |
 | 0x2 | STATUS | 0 lock | 0 | r | locked |
 | | | 1 searching | 0 | r | presetting or waiting for lock |
-| | | 2 FAIL_LOW | 0 | r | input below band 0, or below a manual band |
+| | | 2 FAIL_LOW | 0 | r | input below band 0, or below a manual band, in two passes |
 | | | 3 FAIL_HIGH | 0 | r | line longer than one period at the preset of band 4 or a manual band |
-| | | 4 FAIL_GAP | 0 | r | input between two bands |
-| | | 5 FAIL_SEARCH | 0 | r | a second timeout or false lock |
+| | | 4 FAIL_GAP | 0 | r | input between two bands in two passes |
+| | | 5 FAIL_SEARCH | 0 | r | a second timeout, false lock, or loss of lock in the confirmation window |
 | | | 6 false lock | 0 | r, w1c | sticky, s_harm read in the false-lock check |
 | | | 7 loss of lock | 0 | r, w1c | sticky, loss of lock |
 | 0x3 | STEP | 7:0 | 0 | rw | clocks between lane steps, less one |
