@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of amaryl-taps was reviewed once before design work started. Each finding below gives
+The plan of amaryl-taps was reviewed before design work started and again after each step. Each finding gives
 the case that fails without the fix, its severity, the fix taken into the design and the test or
 run that covers it. A run named here that is not built yet is listed in ``signoff/pending``.
 
@@ -202,3 +202,121 @@ changed.
      - Loop runs end a fixed count of cycles after release, trims use a ramp, and every run has
        a CPU budget.
      - Every run prints its CPU time, and ``bench_times.py`` sums every analysis and fails a run that gives none. The loop still runs 240 cycles, and the CI run is over 30 minutes, listed under ci_time.
+
+Review of the logic, the model and the corner trial
+---------------------------------------------------
+
+The tree as built after the logic and the model was reviewed against the plan and the
+specification. The line was taken across corners with single-stage DC decks and hand
+arithmetic, and the logic and the model with the logic bench, extra cocotb cases, mutants of
+the RTL and the agree deck. DR-36 to DR-38 came from a further reading with arithmetic on the
+committed fits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-25
+     - A stage of one pole cannot give a quarter period at full swing at any gain, and the gate
+       resistor that supplies the missing phase does not scale with the cells or vctrl, so
+       bands crowd and every band turns over near one period.
+     - Blocks range_low, range_high, lock and lock_time
+     - Each stage becomes two sections of the delay cell with no gate resistor.
+     - Not built. The dline bench at every corner will cover it, and range_low and range_high
+       are in ``signoff/pending``.
+   * - DR-26
+     - Shared band switches join outp and outn through every disabled cell, which costs 27 % of
+       the swing in band 0 at tt.
+     - Loses swing in the long bands
+     - One band switch a side.
+     - Not built. The dline bench is to print the tap swing at both ends of every band.
+   * - DR-27
+     - With a line that follows C/gm, band 0 at VC_SRCH at ff_cold falls short of 2.5 ns.
+     - Blocks range_low and lock at 400 MHz at ff_cold
+     - VC_SRCH near 0.46 vdd and VC_LO lowered, with search_margin held.
+     - Not built. railmon bench, row search_margin, and the dline bench's chained reach.
+   * - DR-28
+     - K_DL at VC_SRCH is zero at ss_hot, so no count of pump units gives 0.04 ≤ g.
+     - Blocks loop_bandwidth margin and lock settling
+     - One pump ratio from the tail current, no band units.
+     - Not built, listed under pump_band_units. The model bench prints g_min and g_max.
+   * - DR-29
+     - The replica tail has too little headroom at VC_HI at ss_hot and reads 26 mV short.
+     - Minor
+     - Replica and stage tails sized for the two-section line.
+     - Not built. The dline bench is to print the replica's error at VC_HI.
+   * - DR-30
+     - Lock was declared on time alone and a loss cleared the retry, so at ss_hot and 598 MHz
+       the search locked and lost 15 times in 3000 cycles and never reported.
+     - Blocks lock_time
+     - A confirmation window of the release time after lock, in which vsrch still moves the
+       search to the next longer band and a loss counts as a failed attempt.
+     - logic bench, case lock_that_never_stays at 598 MHz for 3000 clocks, which fails on a
+       second lock, and ``tests/test_search.py`` for the model's search. The case misses at
+       ss_hot, listed under logic_failures.
+   * - DR-31
+     - An input stopped for 200 ns while a band settles latched FAIL_LOW, held until rstn.
+     - Field hang
+     - FAIL_LOW and FAIL_GAP restart once like a timeout, and a reported failure keeps its
+       status and retries every 1024 logic clocks.
+     - logic bench, cases stopped_settling_400, stopped_settling_600, stopped_settling_800 and
+       failure_retried, and ``tests/test_search.py``.
+   * - DR-32
+     - The model's line follows vctrl at once while the transistor line lags and overshoots
+       through the replica bias.
+     - Blocks model_agreement
+     - A lag with overshoot between vctrl and the line delay, fitted from kicks of the line.
+     - Open. A lag fitted from open-loop kicks made the agreement worse and was dropped
+       (``doc/failures.rst``, Loop model). model_agreement is in ``signoff/pending``.
+   * - DR-33
+     - The agree kick lands before either loop has settled, and the deck has more than one
+       operating point.
+     - The agree figure is not a measurement of agreement
+     - Kick and no-kick decks from one fixed state, each trajectory about its own end point.
+     - Open. The method was run as a trial and is recorded in ``doc/failures.rst``, Loop model.
+       The agree bench still kicks 12 cycles after enable.
+   * - DR-34
+     - Three slips in the RTL left the logic bench printing the same misses as the clean tree.
+     - The bench cannot catch these slips
+     - Cases for register writes while searching in band 3 or lower, flags of 7, 7 then 1 then
+       7, and 8 cycles, and hold in band 2 or 3, with the slips kept as planted cases.
+     - logic bench cases register_writes_lower_band, loss_filter and hold_in_lower_band, and
+       ``tests/test_logic.py``, which applies each patch of ``tests/slips`` to a copy and
+       expects the bench to fail. All three slips are caught.
+   * - DR-35
+     - The bench runs take over two hours of CPU on two cores.
+     - No landing on a two-core machine
+     - The specification's two runs for the loop where its whole run is too long, at most
+       600 s a run and 6,000 s in all.
+     - loop bench, whole settling at tt and 800 MHz and the two runs elsewhere. Every run's CPU
+       is printed by ``make test``. Not met, listed under ci_time.
+   * - DR-36
+     - The benches that hold the line grow with its sections, so dline, quad and interp each
+       approach 6,000 s.
+     - No landing on a two-core machine
+     - An allocation for each bench and corner from a measured cost per section-cycle, trims by
+       measured points, dline read at a short count of cycles.
+     - ``benches/bench_allocation.csv`` and ``bench_times.py``, which prints every run against
+       its allocation. quad trims by measured points. The interp and dline cuts were tried and
+       fell short (``doc/failures.rst``, Bench time), listed under ci_time.
+   * - DR-37
+     - A lock accepted at 1.71 V just above VC_SRCH keeps only about 6 mV to the vlo trip when
+       the supply drifts to 1.89 V.
+     - Field loss of lock
+     - VC_LO near 0.42 vdd and the vlo trip at most 0.395 vdd.
+     - logic bench case supply_drift and ``tests/test_search.py``, lock 1 mV above VC_SRCH at
+       1.71 V then 1.89 V. Both pass with today's levels, with 73 to 77 mV to the trip. The
+       levels themselves move with the two-section stage.
+   * - DR-38
+     - The g ceiling of 0.25 ignores the line's lag, and a kick fitted at one end of the
+       window lets agree pass while the model is wrong at the other.
+     - Risks loop_bandwidth
+     - The lag fitted at VC_SRCH and VC_PRE and carried as a function of vctrl, the ceiling
+       taken from the lagged loop.
+     - Open with DR-32. The open-loop fit put the ceiling at 0.30 to 0.33 but did not match
+       the closed loop.

@@ -262,6 +262,35 @@ Jitter lane stuck at ff_cold
    the kicks came. Settled for 40 cycles it read 1.18 ps in a scratch run on the committed fit
    and 0.73 ps in the model bench, against 1.11 ps with the earlier fit.
 
+Line lag from open-loop kicks
+   A lag with overshoot was put between vctrl and the level that the model reads the line delay
+   at, y = β + (1 − β)·(second-order step of natural frequency ω and damping ζ), with β, ω and
+   ζ fitted from kick and no-kick decks of the line with the pump disabled, at VC_SRCH and
+   VC_PRE at each corner. The open-loop decks gave β of 1.9 to 4.1, a first edge up to 2.7 times
+   the settled step, while in the closed loop at tt the transistors move −38 ps at the first
+   edge and peak at −52 ps. With the lag in the model, the agreement read 172.6 % at tt,
+   82.3 % at ss_hot and 63.0 % at ff_cold, and 34.5, 82.2 and 12.8 % with it switched off on the
+   same decks. The lagged bandwidth also let the filter_one_plate fault through at ff_cold
+   (0.0492 against 0.0535 without the lag). The four kick decks added about 172 s of CPU at a
+   corner. At ss_hot the line carried too few edges at VC_SRCH to read, because the replica took
+   over 20 ns to settle. Not kept. The next fit is to use a kick sized and timed like the pump's
+   own pulses, read as c4 − c0 at the agree lock point.
+
+   Along the way, kicks in the steepest band lost band 0's edges at VC_SRCH at ff_cold, a fit of
+   each stage on its own rang where the line had settled, an unbounded natural frequency
+   aliased to 1.7 GHz, a line started at the kick level still drifted 50 ps a cycle after
+   12 ns, and a baseline taken from the edges before the kick varied by ±30 ps because the
+   replica was still moving 5 mV/ns.
+
+Agreement from one state
+   The agree bench was run as kick and no-kick decks written alike but for the kick and started
+   from one state, which parted by under 0.2 ps before the kick, with each response compared
+   about its own run. The transistors then showed the decay of the model within 0.01 a cycle
+   (0.959 against 0.962 at tt), so the pump and filter side agree. The remaining 34.5 % at tt is
+   the second edge's overshoot, and at ss_hot band 4 at 800 MHz lies beyond the fitted curve,
+   so the model barely responds. The method came with the line lag above and was dropped with
+   it, so the agree bench still kicks 12 cycles after the pump is enabled.
+
 Bench time
 ----------
 
@@ -287,3 +316,47 @@ Delay line at the bottom of the range at ss_hot
    bands come from points in that region, so any change of the ramp moves them by up to 150 ps:
    the least overlap read 50.7 % before and 15.4 % after, while tt and ff_cold moved by under
    0.5 ps.
+
+Loop started in lock
+   The loop bench runs its whole settling on transistors only at tt and 800 MHz, for 170 cycles
+   after release (it settles in 105), and elsewhere the settling on the model with the corner's
+   committed fit and transistor cycles started in lock. Started at the fit's lock level with the
+   line 10 ps short, the transistor loop sat off its own lock point by the receiver skew and
+   the pump's offset, and at ss_hot spe read 2.9 ps against about 25 ps settled. A probe run now
+   fills the line with the pump off and reads the tap error and the skew, and the start is set
+   along the fit's K_DL so that the detector sees the line 6 ps short. With six fill cycles at
+   800 MHz vctrl still rose about 4 mV, so the pump is held off for 12 ns. Band 0 started at its
+   lock level came up with its stages stuck, so vctrl is brought down from 0.66 vdd. At ff_cold
+   and 400 MHz the line reaches one period at the detector only at 0.774 V, below the vlo trip,
+   and started there it dropped edges. That run now starts at the probe's level, reads divider,
+   samplers and power out of lock and gives no settle_cycles. Against the whole run at tt and
+   800 MHz the run started in lock moved spe from 7.18 to 3.13 ps, duty by 0.04 %, power by
+   0.06 mW and lane phase by 0.018 LSB, each under a tenth of its margin.
+
+Delay line read at held levels
+   The dline bench was to read each point at a short fixed count of cycles. Held at 0.70, 0.68
+   and 0.66 of vdd, the line settles within a few ps two cycles after each step, and those levels
+   are now read so. Below 0.60 of vdd it does not. Started cold at 0.44 to 0.50 of vdd the line
+   kept its swing collapsed for twelve cycles at tt, and stepped down by 0.02 of vdd every six
+   cycles the held levels still moved 10 to 40 ps a cycle while vbp rose about 4 mV a cycle. The
+   bottom of each band is still read on the 54-cycle ramp, so the bench simulates 525 cycles
+   against 574. Its figures moved by under a tenth of their margin at tt and ff_cold. At ss_hot
+   the least overlap moved from 15.4 to 13.5 % and the lowest frequency from 317 to 322 MHz,
+   where the last stages drop edges. Held readings at the bottom are longer than the ramp's
+   (band 0 at 0.44 vdd read 2466 ps held against 2321 ps on the ramp at ff_cold), so read settled
+   the lowest frequency at ff_cold may be nearer 405 MHz than 431, which one long-hold run has
+   yet to confirm.
+
+Interpolator trim inside the sweep
+   The eleven bisection trials of the interp bench were replaced by three trim points in the
+   transient of the code sweep, each one measured cycle followed by a step along K_DL (first
+   1.5 ps/mV, then the slope of the last two points), with the vctrl source altered while the
+   transient was paused. A run cost about what the old sweep alone did. At tt and 800 MHz and at
+   ff_cold the DNL moved by at most 0.004 LSB. At tt and 400 MHz in band 1 the line, trimmed
+   within 3 ps, moved by up to 165 ps for about 30 cycles once the codes started, and the lane
+   was no longer monotonic (1.06 LSB). Run in band 0, the band the search selects at 400 MHz,
+   the 400 MHz points were monotonic at all three corners, but at ss_hot and 800 MHz the lane
+   gave no edge in code 0's slot, where the old deck is monotonic. Not kept, so the interp runs
+   still take 700 to 955 s. Steps of a fiftieth of a period cut the tt run at 800 MHz by half
+   but moved single steps by up to 0.065 LSB, and two-cycle slots at 400 MHz moved them by up to
+   0.10 LSB.

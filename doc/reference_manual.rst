@@ -106,8 +106,22 @@ k or 16 - k of the w bits.
 
 The logic runs on clk_logic and drives band, preset, pump_en, byp and the lane codes. It starts
 at band 4, presets vctrl to VC_PRE, reads s_sign, releases the pump and moves to the next longer
-band whenever vsrch or vlo follows a release. ``rtl/README.md`` gives its ports, timing and
-registers.
+band whenever vsrch or vlo follows a release. For a confirmation window of the release time
+after lock, vsrch still moves the search to the next longer band, and a loss of lock inside the
+window counts as a failed attempt. A timeout, a false lock, FAIL_LOW, FAIL_GAP or a loss in the
+window restarts the search once from band 4, and the second failure is reported. A reported
+failure keeps its STATUS bit, holds preset and retries the search every 1024 logic clocks, so a
+clock that stopped and came back locks again without rstn. ``rtl/README.md`` gives its ports,
+timing and registers.
+
+The loop bench runs the whole IP on transistors from VC_PRE through its settling at tt and
+800 MHz. At the other corners and rates it runs the specification's two runs. The settling
+comes from the model with the corner's committed fit and gives settle_cycles and
+start_error_ps. A transistor run then fills the line with the pump off to read the detector
+error and the receiver skew, and the loop is started from there with the line 6 ps short at the
+detector and run for 36 cycles at 800 MHz or 18 at 400 MHz. That run gives the static phase
+error, duty, power, divider, samplers and lane phase, and shows the correction's sign. Where the
+transistor line cannot start in lock, the bench gives no settle_cycles.
 
 Model
 -----

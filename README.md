@@ -32,44 +32,52 @@ every block is simulated from its hand-written SPICE netlist with junction areas
 wire capacitance, and nothing is extracted yet. A figure outside its limit is listed in
 `signoff/pending` with its reason.
 
-The figures of the loop, dline and interp benches come from one whole clean-clone `.ci/run` of
-this tree (schematic), in which each flip-flop on a lane is modelled by what its clock pin drives.
+The figures below come from one whole clean-clone `.ci/run` of this tree on eight cores. The
+loop bench runs its whole settling on transistors at tt and 800 MHz (schematic). At the other
+corners and rates it runs the specification's two runs: settle_cycles and the start error come
+from the model with the corner's committed fit (model), and every other loop figure comes from
+transistor cycles started in lock (schematic). Each lane flip-flop is modelled by what its clock
+pin drives.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Settling after release at 800 MHz, cycles | at most 200 | 109 | 89 | over 207 | loop |
-| Settling after release at 400 MHz, cycles | at most 200 | over 207 | 176 | over 207 | loop |
-| Start error at 800 MHz, line short, ps | at least 150 | 227 | −66 | 448 | loop |
-| Start error at 400 MHz, line short, ps | at least 150 | 802 | 274 | 1205 | loop |
-| Static phase error at 800 MHz (taps), ps | ±60 | 7.8 | 25.8 | −17.0 | loop |
-| Phase error at the detector inputs, 800 MHz, ps | | 8.1 | 2.8 | −4.9 | loop |
-| Worst in-loop spacing error at 800 MHz, ps | | 2.6 | 18.0 | −16.2 | loop |
-| Lane duty cycle at 800 MHz, % | 47 to 53 | 49.1 to 49.9 | 49.7 to 50.2 | 49.9 to 56.5 | loop |
-| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.65 / 0.26 | 0.81 / 0.34 | 0.93 / 0.92 | loop |
-| Supply power at 800 MHz, four lanes, mW | at most 20 | 7.0 | 9.3 | 5.3 | loop |
-| Divider ratio | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | loop |
+| Settling after release at 800 MHz, cycles | at most 200 | 105 (schematic) | 146 (model) | 66 (model) | loop |
+| Settling after release at 400 MHz, cycles | at most 200 | 162 (model) | 134 (model) | not given | loop |
+| Start error at 800 MHz, line short, ps | at least 150 | 227 (schematic) | −89.6 (model) | 428 (model) | loop |
+| Start error at 400 MHz, line short, ps | at least 150 | 783 (model) | 246 (model) | 1190 (model) | loop |
+| Static phase error at 800 MHz (taps), ps | ±60 | 7.2 | 24.2 | −34.2 | loop |
+| Phase error at the detector inputs, 800 MHz, ps | | 7.6 | 0.9 | −28.3 | loop |
+| Worst in-loop spacing error at 800 MHz, ps | | 2.4 | 17.7 | −12.0 | loop |
+| Lane duty cycle at 800 MHz, % | 47 to 53 | 49.1 to 49.9 | 49.7 to 50.2 | 49.7 to 51.4 | loop |
+| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.65 / 0.32 | 0.80 / 0.35 | 0.81 / 1.69 | loop |
+| Supply power at 800 MHz, four lanes, mW | at most 20 | 7.0 | 9.3 | 6.2 | loop |
+| Divider ratio at 800 / 400 MHz | 7.99 to 8.01 | 8.000 / 7.999 | 8.000 / 8.000 | 8.000 / 7.998 | loop |
 | Harmonic sampler reading lock, last 16 cycles | 1 | 1 | 1 | 1 | loop |
-| vctrl in lock at 800 MHz, V | | 0.953 | 1.210 | 0.810 | loop |
-| Lowest input frequency of band 0, MHz | at most 400 | 377 | 317 | 431 | dline |
-| Highest input frequency of band 4, MHz | at least 800 | 1012 | 777 | 1319 | dline |
-| Least overlap of adjacent bands, % | at least 10 | 20.9 | 15.4 | 31.1 | dline |
-| Invalid codes against code 4, ps | at most 2 | 0.003 | 0.013 | 0.001 | dline |
-| D(band 4, VC_PRE), ps | target 1100 | 1027 | 1328 | 783 | dline |
-| Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.59 / 0.52 | 4.32 / 0.68 | 0.50 / 1.12 | interp |
-| Lane duty cycle over the 64 codes at 800 / 400 MHz, % | 47 to 53 at 800 MHz | 49.1 to 50.0 / 46.9 to 50.0 | 49.6 to 50.8 / 49.6 to 50.2 | 49.3 to 50.1 / 49.4 to 49.9 | interp |
-| Interpolator monotonic at 800 and 400 MHz | 1 | 1 | 1 | 1 | interp |
+| vctrl in lock at 800 MHz, V | | 0.954 | 1.213 | 0.863 | loop |
+| Lowest input frequency of band 0, MHz | at most 400 | 378 | 322 | not read | dline |
+| Highest input frequency of band 4, MHz | at least 800 | 1014 | 779 | not read | dline |
+| Least overlap of adjacent bands, % | at least 10 | 20.3 | 13.5 | not read | dline |
+| Invalid codes against code 4, ps | at most 2 | 0.003 | 0.013 | not read | dline |
+| D(band 4, VC_PRE), ps | target 1100 | 1024 | 1319 | not read | dline |
+| Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.59 / 0.52 | 4.32 / 0.68 | not read / 1.12 | interp |
+| Lane duty cycle over the 64 codes at 800 / 400 MHz, % | 47 to 53 at 800 MHz | 49.1 to 50.0 / 46.9 to 50.0 | 49.6 to 50.8 / 49.6 to 50.2 | not read / 49.4 to 49.9 | interp |
+| Interpolator monotonic at 800 and 400 MHz | 1 | 1 | 1 | not read | interp |
 
 The lane phase errors are those of lanes at codes 8, 24, 40 and 56 with the lanes' common latency
-taken out. The loops at ff_cold and at 400 MHz at tt have not settled when they are read.
+taken out. At ff_cold and 400 MHz the transistor line in band 0 reaches one period at the
+detector only at 0.774 V, below the vlo trip, and started there it drops edges. That run starts
+at the level where the line still runs, about 250 ps short of lock, so its divider, samplers and
+lane phase are read out of lock, and the bench gives no settle_cycles there.
 
 At ss_hot the last stages drop edges below about 0.47 to 0.49 of vdd in bands 0 to 2, and the
 longest delays of those bands, and with them the lowest frequency and the overlaps, come from
-points in that region. A change of the dline ramp moved them by up to 150 ps there (overlap
-50.7 % before the ramp was shortened, 15.4 % after), while tt and ff_cold moved by under 0.5 ps.
+points in that region. The dline bench now reads the top of each band at held levels, which
+moved the least overlap at ss_hot from 15.4 to 13.5 %, while tt and ff_cold moved by under a
+tenth of their margins.
 
-The figures below come from `signoff sim signoff/dll.toml BENCH` runs of this tree at each
-corner (schematic, and model for the model and agree benches). The model bench fits the model to
-block decks of its own at the corner, and the agree bench runs the committed fit of the corner.
+The figures below come from the same clean-clone run (schematic, and model for the model and
+agree benches). The model bench fits the model to block decks of its own at the corner, and the
+agree bench runs the committed fit of the corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -79,20 +87,24 @@ block decks of its own at the corner, and the agree bench runs the committed fit
 | Flag readings against vctrl, errors | 0 | 0 | 0 | 0 | railmon |
 | Lock time, worst from 400 to 800 MHz, µs | at most 10 | 2.0 (at 472 MHz) | search fails at 560 MHz | search fails at 400 MHz | model |
 | Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.0077 | 0.0050 | 0.0129 | model |
-| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.020 to 0.047 | 0.0024 to 0.031 | 0.047 to 0.078 | model |
+| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.020 to 0.047 | 0.00026 to 0.031 | not read | model |
 | Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 1.12 | 0.96 (at 750 MHz) | 0.73 | model |
 | Step response, model against transistors, % | at most 20 | 27.9 | 110 | 96.9 | agree |
 | s_sign reads 0 with the line short of T | 1 | 1 | 0 | 1 | harmonic |
 | s_harm reads 1 with the line at 2T | 1 | 0 | 0 | 0 | harmonic |
 
+The model's search now applies the sequencer's whole rule, so at ss_hot it also selects lock
+points at the flat top of a band's curve, where g falls to 0.00026.
+
 The plot `doc/plots/jitter_by_source.png` shows the jitter estimate by source from the model
 bench at tt and 800 MHz in band 4 (`signoff sim signoff/dll.toml model --corner tt`, model fitted
-to schematic block decks). The tuning-curve and lock-transient plots come from the first loop's
-whole run.
+to schematic block decks) of the earlier tree, whose model code and fits are unchanged. The
+tuning-curve and lock-transient plots come from the first loop's whole run.
 
 The logic bench runs the RTL in Icarus against the committed model fits of the three corners:
-54 cases, 4 of them listed misses that follow from the fitted line at ss_hot and ff_cold, and an
-input below every band reports FAIL_LOW at every corner (`signoff sim signoff/dll.toml logic`). The reset bench finds no unknown output.
+81 cases, 6 of them listed misses that follow from the fitted line at ss_hot and ff_cold, and an
+input below every band reports FAIL_LOW at every corner. Three slips of the RTL, kept as patches
+in `tests/slips`, are each caught by the bench. The reset bench finds no unknown output.
 
 Below about 0.47 vdd the tuning curves of bands 3 and 4 turn over at 800 MHz, because the line
 runs out of phase there. A loop that reaches that region runs away towards the rail, which the
@@ -104,37 +116,36 @@ under Corner trial.
 
 ### CPU time
 
-Each bench run prints its whole CPU time (`cpu_s`), summed over all its analyses, and `make test`
-lists them all and fails on a run that gives none. The table gives the times of the whole
-clean-clone `.ci/run` named above, where up to eight runs shared the eight cores. That run took
-59 minutes, of which the bench runs took 15389 s of CPU and 45 minutes of wall time, and the
-faults 11 minutes.
+Each bench run prints its whole CPU time (`cpu_s`), and `make test` lists every ngspice run's
+analysis time against its allocation in `benches/bench_allocation.csv` and fails on a run that
+gives none. The allocations come from a cost per delay-cell section and simulated cycle measured
+in the earlier tree's clean-clone run, and they sum to 5,982 s. The table gives the `cpu_s` of
+the clean-clone run named above, where up to eight runs shared the eight cores of a machine that
+ran the same interp deck about 2.8 times slower than the earlier run's. The ff_cold figures marked not read had not finished when this table was written.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz, 240 cycles after release | 649 s | 606 s | 1217 s |
-| loop, 400 MHz, 240 cycles after release | 923 s | 742 s | 1927 s |
-| interp, 800 / 400 MHz | 743 / 700 s | 749 / 698 s | 955 / 910 s |
-| dline | 573 s | 548 s | 1798 s |
-| model | 280 s | 347 s | 482 s |
-| agree | 95 s | 80 s | 184 s |
-| harmonic | 30 s | 24 s | 57 s |
-| pump, railmon | 16, 7 s | 15, 7 s | 23, 7 s |
+| loop, 800 MHz | 691 s (whole settling, 170 cycles) | 199 s | 466 s |
+| loop, 400 MHz | 259 s | 221 s | 640 s |
+| interp, 800 / 400 MHz | 2083 / 1945 s | 2019 / 1851 s | not read / 2367 s |
+| dline | 1404 s | 1380 s | not read |
+| model | 771 s | 769 s | not read |
+| agree | 197 s | 157 s | 352 s |
+| harmonic | 75 s | 65 s | 151 s |
+| pump, railmon | 30, 19 s | 26, 11 s | 41, 11 s |
 
-Against the first loop's tree, the loop takes a third less for the same cycles because each
-lane flip-flop is modelled by its clock pin, the interp bench about half, with trim trials of 16
-cycles after a 10 ns approach and three-cycle slots, and the dline bench a third less, with a
-shorter start and a short clamp run for the invalid codes. The agree bench runs the committed
-fit and no block decks. Every loop and dline run and the interp runs still take more than the
-400 s of CPU here that 20 minutes on a machine three times slower allows, which is listed in
-`signoff/pending`.
+The loop now takes 2,476 s of CPU for its six runs here, against 6,064 s in the earlier run on
+the faster machine. The interp and dline benches were not cut: a trim inside the code sweep and
+a dline read at held levels below 0.60 of vdd were tried, and `doc/failures.rst` records both
+under Bench time. No run on two cores has been made, and the bench runs are far from the 6,000 s
+that such a run needs, which `signoff/pending` lists under ci_time.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the closed loop on transistors at tt and 800 MHz and prints its figures |
-| `make test` | runs the Python tests, then `signoff run signoff/dll.toml` whole, printing the pending list and each bench's CPU time |
+| `make loop` | runs the closed loop on transistors at tt and 800 MHz through its settling and prints its figures |
+| `make test` | runs the Python tests, then `signoff run signoff/dll.toml` whole, printing the pending list and each bench run's CPU time against its allocation |
 | `make fits` | runs the model bench at the three corners and writes the committed fits in `model/fits` |
 | `make mismatch` | runs the loop at tt and 800 MHz under five fixed mismatch seeds, into `doc/mismatch_loop.txt` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, into `doc/crossings.txt` |
@@ -152,10 +163,10 @@ in `requirements.txt` (cocotb among them), and runs `make test`.
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and the levels `dll_line`, `dll_core` and `dll_top` |
-| `benches/` | ngspice decks and their measurement scripts, and the model's bench script |
+| `benches/` | ngspice decks and their measurement scripts, the model's and the loop's bench scripts, and the CPU allocation of every run |
 | `model/` | the edge-by-edge loop model, its fitting code and the committed fits |
 | `rtl/` | the SystemVerilog logic: sequencer, lock monitor, lane code steppers and registers |
 | `tb/` | the cocotb logic bench, the Icarus reset bench and a Yosys check of the logic |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | reference manual, design review table, failure notes and plots |
-| `tests/` | tests of the measurement code, the model and the logic, and the planted faults |
+| `tests/` | tests of the measurement code, the model and the logic, the planted faults, and the slips that the logic bench must catch |
