@@ -54,14 +54,14 @@ pin drives.
 | Divider ratio at 800 / 400 MHz | 7.99 to 8.01 | 8.000 / 7.999 | 8.000 / 8.000 | 8.000 / 7.998 | loop |
 | Harmonic sampler reading lock, last 16 cycles | 1 | 1 | 1 | 1 | loop |
 | vctrl in lock at 800 MHz, V | | 0.954 | 1.213 | 0.863 | loop |
-| Lowest input frequency of band 0, MHz | at most 400 | 378 | 322 | not read | dline |
-| Highest input frequency of band 4, MHz | at least 800 | 1014 | 779 | not read | dline |
-| Least overlap of adjacent bands, % | at least 10 | 20.3 | 13.5 | not read | dline |
-| Invalid codes against code 4, ps | at most 2 | 0.003 | 0.013 | not read | dline |
-| D(band 4, VC_PRE), ps | target 1100 | 1024 | 1319 | not read | dline |
-| Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.59 / 0.52 | 4.32 / 0.68 | not read / 1.12 | interp |
-| Lane duty cycle over the 64 codes at 800 / 400 MHz, % | 47 to 53 at 800 MHz | 49.1 to 50.0 / 46.9 to 50.0 | 49.6 to 50.8 / 49.6 to 50.2 | not read / 49.4 to 49.9 | interp |
-| Interpolator monotonic at 800 and 400 MHz | 1 | 1 | 1 | not read | interp |
+| Lowest input frequency of band 0, MHz | at most 400 | 378 | 322 | 431 | dline |
+| Highest input frequency of band 4, MHz | at least 800 | 1014 | 779 | 1321 | dline |
+| Least overlap of adjacent bands, % | at least 10 | 20.3 | 13.5 | 31.2 | dline |
+| Invalid codes against code 4, ps | at most 2 | 0.003 | 0.013 | 0.001 | dline |
+| D(band 4, VC_PRE), ps | target 1100 | 1024 | 1319 | 781 | dline |
+| Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.59 / 0.52 | 4.32 / 0.68 | 0.50 / 1.12 | interp |
+| Lane duty cycle over the 64 codes at 800 / 400 MHz, % | 47 to 53 at 800 MHz | 49.1 to 50.0 / 46.9 to 50.0 | 49.6 to 50.8 / 49.6 to 50.2 | 49.3 to 50.1 / 49.4 to 49.9 | interp |
+| Interpolator monotonic at 800 and 400 MHz | 1 | 1 | 1 | 1 | interp |
 
 The lane phase errors are those of lanes at codes 8, 24, 40 and 56 with the lanes' common latency
 taken out. At ff_cold and 400 MHz the transistor line in band 0 reaches one period at the
@@ -87,7 +87,7 @@ agree bench runs the committed fit of the corner.
 | Flag readings against vctrl, errors | 0 | 0 | 0 | 0 | railmon |
 | Lock time, worst from 400 to 800 MHz, µs | at most 10 | 2.0 (at 472 MHz) | search fails at 560 MHz | search fails at 400 MHz | model |
 | Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.0077 | 0.0050 | 0.0129 | model |
-| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.020 to 0.047 | 0.00026 to 0.031 | not read | model |
+| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.020 to 0.047 | 0.00026 to 0.031 | 0.047 to 0.078 | model |
 | Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 1.12 | 0.96 (at 750 MHz) | 0.73 | model |
 | Step response, model against transistors, % | at most 20 | 27.9 | 110 | 96.9 | agree |
 | s_sign reads 0 with the line short of T | 1 | 1 | 0 | 1 | harmonic |
@@ -121,15 +121,15 @@ analysis time against its allocation in `benches/bench_allocation.csv` and fails
 gives none. The allocations come from a cost per delay-cell section and simulated cycle measured
 in the earlier tree's clean-clone run, and they sum to 5,982 s. The table gives the `cpu_s` of
 the clean-clone run named above, where up to eight runs shared the eight cores of a machine that
-ran the same interp deck about 2.8 times slower than the earlier run's. The ff_cold figures marked not read had not finished when this table was written.
+ran the same interp deck about 2.8 times slower than the earlier run's. In that run the benches took 25,759 s of CPU and the spec check 70 minutes of wall time, before the faults.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | loop, 800 MHz | 691 s (whole settling, 170 cycles) | 199 s | 466 s |
 | loop, 400 MHz | 259 s | 221 s | 640 s |
-| interp, 800 / 400 MHz | 2083 / 1945 s | 2019 / 1851 s | not read / 2367 s |
-| dline | 1404 s | 1380 s | not read |
-| model | 771 s | 769 s | not read |
+| interp, 800 / 400 MHz | 2083 / 1945 s | 2019 / 1851 s | 2032 / 2367 s |
+| dline | 1404 s | 1380 s | 4181 s |
+| model | 771 s | 769 s | 1275 s |
 | agree | 197 s | 157 s | 352 s |
 | harmonic | 75 s | 65 s | 151 s |
 | pump, railmon | 30, 19 s | 26, 11 s | 41, 11 s |
