@@ -121,7 +121,7 @@ analysis time against its allocation in `benches/bench_allocation.csv` and fails
 gives none. The allocations come from a cost per delay-cell section and simulated cycle measured
 in the earlier tree's clean-clone run, and they sum to 5,982 s. The table gives the `cpu_s` of
 the clean-clone run named above, where up to eight runs shared the eight cores of a machine that
-ran the same interp deck about 2.8 times slower than the earlier run's. In that run the benches took 25,759 s of CPU and the spec check 70 minutes of wall time, before the faults.
+ran the same interp deck about 2.8 times slower than the earlier run's. In that run the benches took 25,759 s of CPU and the spec check 70 minutes of wall time, and the whole run 98 minutes.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
