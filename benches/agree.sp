@@ -1,6 +1,6 @@
-* amaryl-taps closed loop on transistors for a step of the line delay, included by
+* amaryl-taps closed loop on transistors for a kick of vctrl, included by
 * benches/loop_model.py after the clock sources and the parameters band, v_start, t_enable,
-* t_kick, i_kick and t_stop
+* t_kick, i_kick and t_stop, and followed by its analysis
 
 * supplies: the lane and logic loads draw from their own supply as in the loop bench
 vdd vdd 0 {vdd}
@@ -17,8 +17,9 @@ vrstb rstb 0 pwl(0 0 1n 0 1.05n {vdd})
 vbyp byp 0 0
 .ic v(vctrl)={v_start}
 
-* A charge kick into the filter steps vctrl, and so the delay of the line, between two
-* detector pulses. The loop's reply to it is set by g alone.
+* A charge kick into the filter steps vctrl between two detector pulses, and the line follows
+* through its lag. The deck without the kick keeps this source at zero, so that both decks
+* build the same matrix and take the same time steps up to the kick.
 ikick 0 vctrl pwl(0 0 {t_kick} 0 {t_kick+50p} {i_kick} {t_kick+350p} {i_kick} {t_kick+400p} 0)
 
 * lane codes 8, 24, 40 and 56: eight w bits set in every lane, sela and selb by quadrant
@@ -75,13 +76,3 @@ cwire_lane3 lane3 0 30f
 cwire_clk_logic clk_logic 0 30f
 
 .save v(xdut.xcore.c0) v(xdut.xcore.c4) v(vctrl) v(code2) v(code1) v(code0)
-.tran {period/50} {t_stop}
-
-.control
-set wr_vecnames
-set wr_singlescale
-run
-wrdata agree v(xdut.xcore.c0) v(xdut.xcore.c4) v(vctrl) v(code2) v(code1) v(code0)
-rusage all
-.endc
-.end

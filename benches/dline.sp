@@ -95,6 +95,13 @@ cwire_t4n t4n 0 15f
 .control
 set wr_vecnames
 set wr_singlescale
+* Below 0 C a step of a fiftieth of a period makes ngspice reject steps on this line and take
+* eleven iterations a point. There the step is held to a seventy-fifth, which ran the clamp run
+* of code 4 at ff_cold in 129 s against 187 s, while at tt a hundredth doubled the time.
+let max_step_scale = 1
+if $temp < 0
+  let max_step_scale = 50/75
+end
 foreach band_code 0 1 2 3 4
   alterparam code = $band_code
   alterparam clamp = 0
@@ -102,7 +109,8 @@ foreach band_code 0 1 2 3 4
   * to the end of the band schedule, 75.9 periods after the clock at 0.5 ns
   let step = 1 / ((400 + 100 * $band_code) * 1e6) / 50
   let stop = 0.5e-9 + 75.9 / ((400 + 100 * $band_code) * 1e6)
-  tran $&step $&stop
+  let max_step = step*max_step_scale
+  tran $&step $&stop 0 $&max_step
   let t0 = v(t0p) - v(t0n)
   let t1 = v(t1p) - v(t1n)
   let t2 = v(t2p) - v(t2n)
@@ -121,7 +129,8 @@ foreach clamp_code 4 5 6 7
   * to the end of the clamp schedule, 32 periods after the clock at 5 ns
   let step = 1 / 800e6 / 50
   let stop = 5e-9 + 32 / 800e6
-  tran $&step $&stop
+  let max_step = step*max_step_scale
+  tran $&step $&stop 0 $&max_step
   let t0 = v(t0p) - v(t0n)
   let t1 = v(t1p) - v(t1n)
   let t2 = v(t2p) - v(t2n)

@@ -1,12 +1,27 @@
 import os
+import re
 import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
 import measure
+from loop import SPICE_INIT, environment
+from loop_model import committed_fit, flip_flop, header, lock_level, run_spice
 
 CODES = 64
+# The duty window reaches a quarter period past the last two, because a lane edge can sit on
+# its start: at tt and 400 MHz one 2 ps early left a single rising edge inside two periods.
+DUTY_PERIODS = 2.25
+DECK = os.path.join(ROOT, "benches", "interp.sp")
+# Band 4 at 800 MHz and band 1 at 400 MHz, until the bench reads the band table (DR-13). Band 0,
+# which the search selects at 400 MHz at tt, was tried and is recorded in doc/failures.rst.
+BAND_HIGH = 4
+BAND_LOW = 1
+TRIM_LOW = 0.44
+TRIM_HIGH = 0.70
 
 
 def lane_edges_ps(data, vdd):
@@ -39,9 +54,80 @@ def lane_edges_ps(data, vdd):
     return np.array(edges), period, slot, start
 
 
+def slot_duties(time, lane, vdd, period, slot, start):
+    """Lane duty cycle in each code slot after the first, over the whole periods of its last
+    DUTY_PERIODS periods, away from the code change at the slot's start."""
+    return [measure.duty_cycle_pct(time, lane, vdd / 2, start + (index + 1) * slot - DUTY_PERIODS * period,
+                                   start + (index + 1) * slot)
+            for index in range(1, CODES + 1)]
+
+
+def choose_band(fin_mhz):
+    return BAND_HIGH if fin_mhz > 600 else BAND_LOW
+
+
+def trim_start(fit, band, fin_mhz):
+    """First trial level and the fit's K_DL there, in V and s/V. The level is where the fit
+    gives one period, or where the fitted band is longest if it never reaches one period,
+    within the deck's trim range."""
+    period = 1e-6 / fin_mhz
+    low, high = TRIM_LOW * fit.vdd, TRIM_HIGH * fit.vdd
+    level = min(max(lock_level(fit, band, period), low), high)
+    gain = fit.gain(band, level)
+    if fit.delay(band, level) < period - 1e-12:
+        # Started from the bottom of the range, the trials at tt and 400 MHz in band 1 walked
+        # into levels where the line's delay jumps by 150 ps, below the crossing that the loop
+        # reaches from above. The slope at the peak is near zero, so the first step takes the
+        # band's steepest fitted slope.
+        levels = np.linspace(low, high, 500)
+        level = float(levels[np.argmax([fit.delay(band, vctrl) for vctrl in levels])])
+        gain = min(fit.gain(band, vctrl) for vctrl in fit.line_vctrl)
+    if not gain < 0:
+        raise measure.MeasureError(f"the fit's line has no falling slope at {level:.4f} V in band {band}")
+    return level, gain
+
+
+def deck_text():
+    """The interp deck with the kit's header and the cells of the run in place of its own
+    includes."""
+    lines = open(DECK).read().splitlines()
+    body = [line for line in lines[1:] if not line.startswith(".include ip/")]
+    return (header(lines[0]) + f".include {ROOT}/ip/dll_line.sp\n" + flip_flop() + "\n"
+            + "\n".join(body) + "\n")
+
+
+def trim_rows(run_folder):
+    """The trim's figures as the deck printed them."""
+    text = open(os.path.join(run_folder, "interp.log"), errors="replace").read()
+    for name in ("vctrl_trim", "trim_error_ps", "trials"):
+        found = re.findall(rf"^{name} = (\S+)", text, re.MULTILINE)
+        if not found:
+            raise measure.MeasureError(f"the interp deck printed no {name}")
+        measure.emit("trim_trials" if name == "trials" else name, measure._finite(name, found[-1]))
+
+
+def run(run_folder):
+    corner = environment("SIGNOFF_CORNER")
+    vdd = measure._finite("SIGNOFF_VDD", environment("SIGNOFF_VDD"))
+    fin_mhz = measure._finite("SIGNOFF_FIN_MHZ", environment("SIGNOFF_FIN_MHZ"))
+    fit = committed_fit(corner, vdd)
+    band = choose_band(fin_mhz)
+    level, gain = trim_start(fit, band, fin_mhz)
+    print(f"interp: band {band}, first trial at {level:.4f} V from the committed fit of {corner}, "
+          f"K_DL {gain * 1e9:.3f} ps/mV")
+    measure.emit("band", band)
+    with open(os.path.join(run_folder, "trim.inc"), "w") as file:
+        file.write(f".param band={band}\n.param trim_guess={level:.6f}\n.param trim_gain={gain:.6e}\n")
+    with open(os.path.join(run_folder, ".spiceinit"), "w") as file:
+        file.write(SPICE_INIT)
+    run_spice(run_folder, "interp", deck_text())
+    trim_rows(run_folder)
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = environment("SIGNOFF_DIR")
+    vdd = measure._finite("SIGNOFF_VDD", environment("SIGNOFF_VDD"))
+    run(folder)
     data = measure.read_wrdata(os.path.join(folder, "interp.dat"))
     for name in ("v(t0p)", "v(t0n)", "v(lane)", "i(vdd_interp)", "i(vdd_lane)",
                  "v(period_probe)", "v(slot_probe)", "v(start_probe)"):
@@ -60,14 +146,11 @@ def main():
     measure.emit("inl_worst_lsb", float(np.max(np.abs(inl))))
     measure.emit("monotonic", measure.monotonic(edges, period_ps))
 
-    # duty cycle over the last whole period of every slot, away from code changes
-    time = data["time"]
-    duty = [measure.duty_cycle_pct(time, data["v(lane)"], vdd / 2,
-                                   start + (index + 1) * slot - 2 * period, start + (index + 1) * slot)
-            for index in range(1, CODES + 1)]
+    duty = slot_duties(data["time"], data["v(lane)"], vdd, period, slot, start)
     measure.emit("duty_min_pct", min(duty))
     measure.emit("duty_max_pct", max(duty))
 
+    time = data["time"]
     stop = start + CODES * slot
     measure.emit("interp_power_mw", measure.mean_power_mw(time, data["i(vdd_interp)"], vdd, start, stop))
     measure.emit("lanebuf_power_mw", measure.mean_power_mw(time, data["i(vdd_lane)"], vdd, start, stop))

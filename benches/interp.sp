@@ -1,4 +1,5 @@
 interp bench: line trimmed to one period, one lane interpolator and buffer stepped over all 64 codes
+.include trim.inc
 
 .include ip/dll_stage.sp
 .include ip/dll_rbias.sp
@@ -20,18 +21,18 @@ interp bench: line trimmed to one period, one lane interpolator and buffer stepp
 .param approach_start=5n
 .param approach_end=15n
 .param start={approach_end + 32.5*period}
-.param vtrim={0.6*vdd}
+.param vtrim={trim_guess}
 .param edge=50p
 vperiod period_probe 0 {period}
 vslot slot_probe 0 {slot}
 vstart start_probe 0 {start}
+vguess guess_probe 0 {trim_guess}
+vgain gain_probe 0 {trim_gain*1e9}
 
-* band 4 at 800 MHz, band 1 at 400 MHz
-.param band_high={fin_mhz > 600 ? vdd : 0}
-.param band_low={fin_mhz > 600 ? 0 : vdd}
-vcode2 code2 0 {band_high}
-vcode1 code1 0 0
-vcode0 code0 0 {band_low}
+* band code from trim.inc
+vcode2 code2 0 {vdd*floor(band/4)}
+vcode1 code1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+vcode0 code0 0 {vdd*(band - 2*floor(band/2))}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -115,6 +116,7 @@ vw15 w15 0 pulse(0 {vdd} {start+16*slot} {edge} {edge} {1*slot-edge} {32*slot})
 * saved, one run takes up to 10 GB and parallel runs are killed for memory.
 .save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(t4p) v(t4n) v(mixp) v(mixn)
 .save v(lane) i(vdd_interp) i(vdd_lane) v(period_probe) v(slot_probe) v(start_probe) v(vdd)
+.save v(guess_probe) v(gain_probe)
 
 .control
 set wr_vecnames
@@ -127,6 +129,8 @@ set period_value = "$&v(period_probe)"
 set slot_value = "$&v(slot_probe)"
 set start_value = "$&v(start_probe)"
 set vdd_value = "$&v(vdd)"
+set guess_value = "$&v(guess_probe)"
+set gain_value = "$&v(gain_probe)"
 setplot const
 let period = $period_value
 let total = $start_value + 65*$slot_value
@@ -136,20 +140,28 @@ let trim_stop = 15e-9 + 16*period
 let measured_edge = approach_cycles + 13
 let vlow = 0.44*$vdd_value
 let vhigh = 0.70*$vdd_value
-let line_delay = 0
+let vtrial = $guess_value
+let slope = $gain_value*1e-9
+let best_v = vtrial
+let best_error = 2*period
+let previous_v = 0
+let previous_error = 0
+let trials = 0
 
 * trim the line to one period
+* The first trial runs where the committed fit gives one period, and each next one steps along
+* the line's slope, the fit's K_DL after the first trial and the slope between the last two
+* after that. The trim stops within a 64th of an LSB, at a rail it has met twice, or after five
+* trials. A stop at 0.3 ps took all five trials at tt and 400 MHz and still ended 0.5 ps off.
 * The line settles within 16 cycles after vctrl comes down from VC_HI, so each trial runs 16
 * cycles after the approach and measures near the end.
-* Delay falls as vctrl rises. D is t4 less t0 for the same input edge, found tap by tap as
-* the first edge after the previous tap's, so that no stage delay near half a period can
-* pair the wrong edges. A line that no longer switches in the second half of the run reads
-* as too long, so that no measure fails.
-let iteration = 0
-while iteration < 11
+* D is t4 less t0 for the same input edge, found tap by tap as the first edge after the
+* previous tap's, so that no stage delay near half a period can pair the wrong edges. A line
+* that no longer switches in the second half of the run reads as too long, so that no measure
+* fails.
+while trials < 5
   setplot const
-  let vmid = (vlow + vhigh)/2
-  alterparam vtrim = $&vmid
+  alterparam vtrim = $&vtrial
   reset
   tran $&step $&trim_stop 0 $&step
   * ngspice reports only the analysis since the last reset, so each trial prints its own time
@@ -168,18 +180,40 @@ while iteration < 11
   end
   set delay_value = "$&delay_now"
   setplot const
-  let line_delay = $delay_value
-  if line_delay > period
-    let vlow = vmid
-  else
-    let vhigh = vmid
+  let trials = trials + 1
+  let trial_error = $delay_value - period
+  echo trial $&trials at $&vtrial V is off by $&trial_error s
+  if abs(trial_error) < abs(best_error)
+    let best_v = vtrial
+    let best_error = trial_error
   end
-  let iteration = iteration + 1
+  if abs(trial_error) < period/4096
+    break
+  end
+  if trials > 1
+    let secant = (trial_error - previous_error)/(vtrial - previous_v)
+    if secant < 0
+      let slope = secant
+    end
+  end
+  let previous_v = vtrial
+  let previous_error = trial_error
+  let vtrial = vtrial - trial_error/slope
+  if vtrial < vlow
+    let vtrial = vlow
+  end
+  if vtrial > vhigh
+    let vtrial = vhigh
+  end
+  if abs(vtrial - previous_v) < 1e-6
+    break
+  end
 end
-let vctrl_trim = vmid
-let trim_error_ps = (line_delay - period)*1e12
+let vctrl_trim = best_v
+let trim_error_ps = best_error*1e12
 print vctrl_trim
 print trim_error_ps
+print trials
 
 * all codes at the trimmed control voltage
 alterparam vtrim = $&vctrl_trim

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import resource
@@ -593,15 +594,20 @@ def jitter_rows(run_folder, vdd, fit):
         measure.emit(f"rj_{source.name.replace(' ', '_')}_ps", source.rms_ps(estimate.frequency))
 
 
-# agreement of model and transistors on a step of the line delay
+# agreement of model and transistors on a kick of vctrl
 
 AGREE_FIN_MHZ = 800.0
 STEP_PS = 40.0
-FILL_CYCLES = 8
-BEFORE_STEP_CYCLES = 12
-AFTER_STEP_CYCLES = 30
+FILL_CYCLES = 6
+BEFORE_STEP_CYCLES = 4
+AFTER_STEP_CYCLES = 26
 KICK_DELAY = 0.1e-9
 KICK_WIDTH_AGREE = 350e-12
+# Before the kick the two decks must give the same detector errors, to well under a picosecond.
+PARTING_LIMIT = 0.2e-12
+# A model started at lock exactly pairs each feedback edge with its own reference edge and
+# runs away, so it starts just short of lock.
+START_SHORT = -1e-12
 
 
 def clock_edges(period):
@@ -643,11 +649,17 @@ def kick_charge(fit, band, period):
     return fit.capacitance * STEP_PS * 1e-12 / max(abs(fit.gain(band, level)), 0.1e-9)
 
 
-def agree_deck(fit, vdd):
+def agree_deck(fit, vdd, kicked=True):
+    """The whole IP at the band of the corner, started at its model lock point with the pump
+    held off for FILL_CYCLES, then running, and kicked on vctrl BEFORE_STEP_CYCLES later. The
+    deck without the kick is the same text with a kick of zero, so the two decks build the
+    same matrix, take the same time steps and stay identical up to the kick. Returns the
+    text, the input edges and the edge after which the kick comes."""
     period = 1e-6 / AGREE_FIN_MHZ
     edges, step_edge = clock_edges(period)
-    lines = [header("loop on transistors, step of the line delay", solver="klu"), flip_flop()]
-    lines += [f".include {ROOT}/ip/{name}.sp" for name in ("dll_line", "dll_core", "dll_top")]
+    name = "agree_kick" if kicked else "agree_no_kick"
+    lines = [header("loop on transistors, kick of vctrl", solver="klu"), flip_flop()]
+    lines += [f".include {ROOT}/ip/{cell}.sp" for cell in ("dll_line", "dll_core", "dll_top")]
     lines.append(clock_source(period))
     lines.append(f".param fin_mhz = {AGREE_FIN_MHZ:g}")
     lines.append(f".param period = {period:.6e}")
@@ -662,22 +674,27 @@ def agree_deck(fit, vdd):
         selected = search.selected_lock(fit, AGREE_FIN_MHZ)
         lines.append(f".param band = {selected[0] if selected else 4}")
     # each band starts at its model lock point and takes its own kick
-    for name, values in (("v_start", [lock_level(fit, band, period) for band in range(5)]),
-                         ("i_kick", [kick_charge(fit, band, period) / KICK_WIDTH_AGREE for band in range(5)])):
+    scale = 1.0 if kicked else 0.0
+    for parameter, values in (("v_start", [lock_level(fit, band, period) for band in range(5)]),
+                              ("i_kick", [scale * kick_charge(fit, band, period) / KICK_WIDTH_AGREE
+                                          for band in range(5)])):
         choice = " : ".join(f"band == {band} ? {value:.6e}" for band, value in enumerate(values[:4]))
-        lines.append(f".param {name} = {{{choice} : {values[4]:.6e}}}")
+        lines.append(f".param {parameter} = {{{choice} : {values[4]:.6e}}}")
     lines.append(f".param t_enable = {edges[FILL_CYCLES] - period / 2:.6e}")
     lines.append(f".param t_kick = {edges[step_edge] + KICK_DELAY:.6e}")
     lines.append(f".param t_stop = {edges[-1] + period / 2:.6e}")
     lines.append(open(os.path.join(ROOT, "benches", "agree.sp")).read())
+    saved = "v(xdut.xcore.c0) v(xdut.xcore.c4) v(vctrl) v(code2) v(code1) v(code0)"
+    lines += [".tran {period/50} {t_stop}", ".control", "set wr_vecnames", "set wr_singlescale",
+              "run", f"wrdata {name} {saved}", "rusage all", ".endc", ".end", ""]
     return "\n".join(lines), edges, step_edge
 
 
-def transistor_errors(run_folder, vdd, edges):
+def transistor_errors(run_folder, vdd, edges, name="agree_kick"):
     """Phase error at the detector for each input edge k: the c4 edge nearest to the c0
     edge that input edge k makes (the first c0 edge within a period of it), less that c0
     edge."""
-    wave = measure.read_wrdata(os.path.join(run_folder, "agree"))
+    wave = measure.read_wrdata(os.path.join(run_folder, name))
     c0 = measure.crossings(wave["time"], wave["v(xdut.xcore.c0)"], vdd / 2, "rise")
     c4 = measure.crossings(wave["time"], wave["v(xdut.xcore.c4)"], vdd / 2, "rise")
     if c0.size < len(edges) // 2 or c4.size < len(edges) // 2:
@@ -695,7 +712,7 @@ def transistor_errors(run_folder, vdd, edges):
     return errors, int(4 * bits[0] + 2 * bits[1] + bits[2])
 
 
-def model_errors(fit, band, start_error, period, step_edge):
+def model_errors(fit, band, start_error, period, step_edge, kicked=True):
     """The model through the same sequence: pump off until input edge FILL_CYCLES, the kick
     after input edge step_edge, started with the transistors' error. Model reference edge
     n + 1 is input edge n."""
@@ -704,34 +721,104 @@ def model_errors(fit, band, start_error, period, step_edge):
     analog.advance(FILL_CYCLES + 0.5, band, preset=0, pump_en=0)
     kick = KICK_DELAY + KICK_WIDTH_AGREE / 2
     analog.advance(step_edge - FILL_CYCLES + 0.5 + kick / period, band, preset=0, pump_en=1)
-    analog.vctrl += kick_charge(fit, band, period) / fit.capacitance
+    if kicked:
+        analog.vctrl += kick_charge(fit, band, period) / fit.capacitance
     analog.advance(AFTER_STEP_CYCLES + 1, band, preset=0, pump_en=1)
     return {index - 1: error for index, error in analog.edge_errors}
 
 
+def model_start_error(fit, band, period, error):
+    """The error the model starts from: the transistors' own where its fitted curve reaches
+    it, else START_SHORT short of lock. At ff_cold the transistor line is 94 ps shorter
+    than the fit at the decks' vctrl, beyond the shortest delay that the fit measured, and
+    a model held there at the end of its curve gave no response. Each response is taken
+    about its own run without the kick, so the start errors drop out of the comparison."""
+    reached = fit.delay(band, lock_level(fit, band, period, error)) - period
+    return error if abs(reached - error) < 1e-12 else START_SHORT
+
+
+def decay_per_cycle(values):
+    """Per-cycle decay factor of a response from its peak on, by a straight-line fit of its
+    log magnitude over the samples from two after the peak to where it falls below a tenth
+    of the peak. NaN where fewer than four samples remain."""
+    values = np.abs(np.asarray(values, dtype=float))
+    peak = int(np.argmax(values))
+    tail = values[peak + 2:]
+    keep = np.nonzero(tail < 0.1 * values[peak])[0]
+    tail = tail[:keep[0]] if keep.size else tail
+    if tail.size < 4 or np.any(tail <= 0):
+        return float("nan")
+    return float(np.exp(np.polyfit(np.arange(tail.size), np.log(tail), 1)[0]))
+
+
+def compare_kicks(measured, predicted, step_edge, last_edge):
+    """The kick responses of transistors and model, each the kicked trajectory less the one
+    without the kick, compared edge by edge after the kick. Returns the compared edges, both
+    responses in seconds and the largest difference."""
+    kicked, still = measured
+    model_kicked, model_still = predicted
+    # The detector error of input edge step_edge leaves the line just after the kick, which
+    # reaches its last stage, so the comparison starts there and the parting check ends
+    # before it.
+    before = [k for k in range(FILL_CYCLES, step_edge) if k in kicked and k in still]
+    parting = max((abs(kicked[k] - still[k]) for k in before), default=math.inf)
+    if parting > PARTING_LIMIT:
+        raise measure.MeasureError(f"the decks with and without the kick differ by {parting * 1e12:.3f} ps "
+                                   "before it, so they did not start from one state")
+    compared = [k for k in range(step_edge, last_edge)
+                if k in kicked and k in still and k in model_kicked and k in model_still]
+    if len(compared) < AFTER_STEP_CYCLES // 2:
+        raise measure.MeasureError(f"only {len(compared)} cycles after the kick to compare")
+    transistor = np.array([kicked[k] - still[k] for k in compared])
+    model = np.array([model_kicked[k] - model_still[k] for k in compared])
+    return compared, transistor, model, float(np.max(np.abs(transistor - model))), parting
+
+
 def agree_rows(run_folder, vdd, fit):
     period = 1e-6 / AGREE_FIN_MHZ
-    text, edges, step_edge = agree_deck(fit, vdd)
-    run_spice(run_folder, "agree", text)
-    measured, band = transistor_errors(run_folder, vdd, edges)
-    if FILL_CYCLES not in measured:
+    measured, bands = [], []
+    for kicked in (True, False):
+        text, edges, step_edge = agree_deck(fit, vdd, kicked)
+        name = "agree_kick" if kicked else "agree_no_kick"
+        run_spice(run_folder, name, text)
+        errors, band = transistor_errors(run_folder, vdd, edges, name)
+        measured.append(errors)
+        bands.append(band)
+    if bands[0] != bands[1]:
+        raise measure.MeasureError(f"the decks ran in bands {bands[0]} and {bands[1]}")
+    band = bands[0]
+    if FILL_CYCLES not in measured[1]:
         raise measure.MeasureError("no phase error at the edge where the pump is enabled")
-    predicted = model_errors(fit, band, measured[FILL_CYCLES], period, step_edge)
+    start = model_start_error(fit, band, period, measured[1][FILL_CYCLES])
+    predicted = [model_errors(fit, band, start, period, step_edge, kicked) for kicked in (True, False)]
+    compared, transistor, model, worst, parting = compare_kicks(measured, predicted, step_edge, len(edges) - 1)
 
-    compared = [k for k in range(step_edge + 1, len(edges) - 1) if k in measured and k in predicted]
-    if step_edge not in measured or step_edge not in predicted or len(compared) < AFTER_STEP_CYCLES // 2:
-        raise measure.MeasureError(f"only {len(compared)} cycles after the step to compare")
-    differences = [abs((measured[k] - measured[step_edge]) - (predicted[k] - predicted[step_edge]))
-                   for k in compared]
     with open(os.path.join(run_folder, "agree.csv"), "w") as file:
-        file.write("edge,transistor_ps,model_ps\n")
-        for k in sorted(set(measured) & set(predicted)):
-            file.write(f"{k},{measured[k] * 1e12:.3f},{predicted[k] * 1e12:.3f}\n")
+        file.write("edge,transistor_kick_ps,transistor_no_kick_ps,transistor_response_ps,"
+                   "model_kick_ps,model_no_kick_ps,model_response_ps\n")
+        for k in sorted(set(measured[0]) & set(measured[1]) & set(predicted[0]) & set(predicted[1])):
+            row = [measured[0][k], measured[1][k], measured[0][k] - measured[1][k],
+                   predicted[0][k], predicted[1][k], predicted[0][k] - predicted[1][k]]
+            file.write(f"{k}," + ",".join(f"{value * 1e12:.3f}" for value in row) + "\n")
+    worst_edge = compared[int(np.argmax(np.abs(transistor - model)))] - step_edge
+    last = max(k for k in measured[1] if k in predicted[1])
     measure.emit("band", band)
     measure.emit("g_model", fit.loop_gain(band, lock_level(fit, band, period)))
     measure.emit("step_ps", STEP_PS)
-    measure.emit("transistor_step_ps", abs(measured[compared[1]] - measured[step_edge]) * 1e12)
-    measure.emit("step_error_pct", 100 * max(differences) / (STEP_PS * 1e-12))
+    measure.emit("parting_ps", parting * 1e12)
+    measure.emit("transistor_start_ps", measured[1][FILL_CYCLES] * 1e12)
+    measure.emit("transistor_step_ps", float(np.max(np.abs(transistor))) * 1e12)
+    measure.emit("model_step_ps", float(np.max(np.abs(model))) * 1e12)
+    measure.emit("transistor_first_ps", float(transistor[1]) * 1e12)
+    measure.emit("model_first_ps", float(model[1]) * 1e12)
+    for name, response in (("transistor_decay", transistor), ("model_decay", model)):
+        decay = decay_per_cycle(response)
+        if math.isfinite(decay):
+            measure.emit(name, decay)
+    measure.emit("transistor_end_ps", measured[1][last] * 1e12)
+    measure.emit("model_end_ps", predicted[1][last] * 1e12)
+    measure.emit("step_error_edge", worst_edge)
+    measure.emit("step_error_pct", 100 * worst / (STEP_PS * 1e-12))
 
 
 def measure_blocks(run_folder, vdd):

@@ -278,8 +278,10 @@ committed fits.
        operating point.
      - The agree figure is not a measurement of agreement
      - Kick and no-kick decks from one fixed state, each trajectory about its own end point.
-     - Open. The method was run as a trial and is recorded in ``doc/failures.rst``, Loop model.
-       The agree bench still kicks 12 cycles after enable.
+     - agree bench, which runs kick and no-kick decks from one state, checks that they part by
+       under 0.2 ps before the kick and compares each response about its own run, and
+       ``tests/test_model_bench.py``. It reads 34.5 % at tt, 82.2 % at ss_hot and 12.8 % at
+       ff_cold, and model_agreement is in ``signoff/pending`` with what each corner shows.
    * - DR-34
      - Three slips in the RTL left the logic bench printing the same misses as the clean tree.
      - The bench cannot catch these slips
@@ -302,8 +304,10 @@ committed fits.
      - An allocation for each bench and corner from a measured cost per section-cycle, trims by
        measured points, dline read at a short count of cycles.
      - ``benches/bench_allocation.csv`` and ``bench_times.py``, which prints every run against
-       its allocation. quad trims by measured points. The interp and dline cuts were tried and
-       fell short (``doc/failures.rst``, Bench time), listed under ci_time.
+       its allocation. quad trims by measured points. interp trims from the committed fit in one
+       to five trials and ``tests/test_interp.py`` checks its start, and dline holds its time
+       step below 0 C. The dline points at a short count and the two-core budget are not met
+       (``doc/failures.rst``, Bench time), listed under ci_time.
    * - DR-37
      - A lock accepted at 1.71 V just above VC_SRCH keeps only about 6 mV to the vlo trip when
        the supply drifts to 1.89 V.

@@ -288,8 +288,10 @@ Agreement from one state
    about its own run. The transistors then showed the decay of the model within 0.01 a cycle
    (0.959 against 0.962 at tt), so the pump and filter side agree. The remaining 34.5 % at tt is
    the second edge's overshoot, and at ss_hot band 4 at 800 MHz lies beyond the fitted curve,
-   so the model barely responds. The method came with the line lag above and was dropped with
-   it, so the agree bench still kicks 12 cycles after the pump is enabled.
+   so the model barely responds. The method came with the line lag above and was first dropped
+   with it. It is now the agree bench's method without the lag, and its runs at the three
+   corners read 34.5 %, 82.2 % and 12.8 % again (``signoff sim signoff/dll.toml agree`` at each
+   corner on the schematic).
 
 Bench time
 ----------
@@ -360,3 +362,46 @@ Interpolator trim inside the sweep
    still take 700 to 955 s. Steps of a fiftieth of a period cut the tt run at 800 MHz by half
    but moved single steps by up to 0.065 LSB, and two-cycle slots at 400 MHz moved them by up to
    0.10 LSB.
+
+Interpolator trim from the committed fit
+   The interp bench is now a command bench that starts its trim where the committed fit of the
+   corner gives one period in the deck's band, or where the fitted band is longest if it never
+   reaches one period, and steps along the fit's K_DL and then along the slope of the last two
+   trials. It stops within a 64th of an LSB, at a rail it has met twice, or after five trials,
+   and the sweep runs at the trial nearest one period. Against the eleven bisection trials of
+   the eight-core clean-clone run, the schematic runs here took one to five trials, and the
+   worst DNL moved by 0.0007 LSB at tt and 800 MHz, 0.0021 at tt and 400 MHz, 0.0025 at ss_hot
+   and 800 MHz, 0.0002 at ss_hot and 400 MHz, 0.0001 at ff_cold and 800 MHz and 0.0027 at
+   ff_cold and 400 MHz, with duty within 0.04 % and power within 0.001 mW. The DNL margin at tt
+   and 800 MHz is only 0.005 LSB, so there the move is a little over a tenth of it, and the
+   points at ss_hot and 800 MHz and at 400 MHz outside tt are already over the limit. The runs
+   took 877 to 1294 s against 1851 to 2367 s.
+
+   At tt and 400 MHz the lane's rising edges then sat 2 ps outside both ends of one slot's last
+   two periods, which left a single rising edge for the duty reading, and the bench stopped.
+   The duty window now reaches a quarter period further back, which moved the duty of every run
+   by under 0.04 %.
+
+   Three starts were tried first. A stop at 0.3 ps took all five trials at tt and 400 MHz and
+   ended 0.5 ps off. Started from the bottom of the range, where the fit's band 1 ends short of
+   2.5 ns at tt, the trials walked between 0.79 and 0.815 V, where the line's delay jumps by
+   150 ps, and ended 50 ps off. Band 0, which the search selects at tt and 400 MHz, trimmed to
+   0.855 V, 57 mV below the fit's lock level, because the interp deck's line there was 92 ps
+   shorter than the fit's, and the lane read a worst DNL of 2.46 LSB, was not monotonic and its
+   duty fell to 32 %. Two-cycle slots at 400 MHz in band 0 read 0.77 LSB and left the duty window
+   without a whole period. The deck keeps band 1 at 400 MHz and three-cycle slots, and the band
+   table of DR-13 is still to come.
+
+Time step below 0 C
+   At ff_cold the clamp run of code 4 took 187 s with the dline bench's step of a fiftieth of a
+   period, with 197 of 2780 steps rejected and eleven iterations a point. A limit of a 75th took
+   129 s with none rejected, a 100th 137 s and a 150th 180 s, while at tt a 100th took 157 s
+   against 70 s. The dline bench now holds its step to a 75th below 0 C. Its whole run at
+   ff_cold took 3004 s against 4181 s in the eight-core clean-clone run, and its figures moved
+   by under a tenth of their margins: the lowest frequency from 431.17 to 431.16 MHz, the
+   highest from 1321.0 to 1321.9 MHz, the least overlap from 31.21 to 31.28 % and D(band 4,
+   VC_PRE) by 0.5 ps. The same limit gained
+   nothing on the model bench's line decks (956 s against 918 s at ff_cold), stopped the loop
+   bench's probe at ff_cold and 400 MHz with a time step too small on KLU, and on the agree decks
+   at ff_cold cut 620 s to 470 s but moved the agreement from 12.8 to 15.5 %, over a tenth of
+   its margin, so those decks keep a fiftieth.

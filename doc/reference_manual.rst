@@ -123,6 +123,13 @@ detector and run for 36 cycles at 800 MHz or 18 at 400 MHz. That run gives the s
 error, duty, power, divider, samplers and lane phase, and shows the correction's sign. Where the
 transistor line cannot start in lock, the bench gives no settle_cycles.
 
+The interp bench trims the line to one period in band 4 at 800 MHz and in band 1 at 400 MHz,
+then steps one lane through the 64 codes, three input cycles a code. The first trim trial runs
+where the corner's committed fit gives one period, and each next one steps along the fit's K_DL
+and then along the slope of the last two trials, up to five trials, stopping within a 64th of
+an LSB. The dline bench holds its time step to a 75th of a period below 0 °C, where ngspice
+otherwise rejects steps on the line.
+
 Model
 -----
 
@@ -133,7 +140,9 @@ rail monitor and sampler thresholds. ``model.search`` runs the sequencer's rule 
 lock time, and ``model.jitter`` weights device noise from ``.noise`` runs by an impulse
 sensitivity from charge kicks to estimate the random jitter. The fits in ``model/fits`` are made
 by ``python3 -m model.fit`` from the model bench's own block decks at each corner, and the logic
-bench and the agree bench run against them. The line deck holds each vctrl level until the
+bench and the agree bench run against them. The agree bench runs the whole IP on transistors
+twice from one state, with and without a charge kick on vctrl, and compares each response, the
+kicked run less the other, with the model's response to the same kick. The line deck holds each vctrl level until the
 replica bias has settled and reads the level's last edge, because the bias needs 3 to 10 ns to
 follow a step. The jitter figure is an estimate, because ngspice devices are silent in a
 transient.

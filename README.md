@@ -89,7 +89,7 @@ agree bench runs the committed fit of the corner.
 | Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.0077 | 0.0050 | 0.0129 | model |
 | Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.020 to 0.047 | 0.00026 to 0.031 | 0.047 to 0.078 | model |
 | Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 1.12 | 0.96 (at 750 MHz) | 0.73 | model |
-| Step response, model against transistors, % | at most 20 | 27.9 | 110 | 96.9 | agree |
+| Step response, model against transistors, % | at most 20 | 34.5 | 82.2 | 12.8 | agree |
 | s_sign reads 0 with the line short of T | 1 | 1 | 0 | 1 | harmonic |
 | s_harm reads 1 with the line at 2T | 1 | 0 | 0 | 0 | harmonic |
 
@@ -135,10 +135,13 @@ ran the same interp deck about 2.8 times slower than the earlier run's. In that 
 | pump, railmon | 30, 19 s | 26, 11 s | 41, 11 s |
 
 The loop now takes 2,476 s of CPU for its six runs here, against 6,064 s in the earlier run on
-the faster machine. The interp and dline benches were not cut: a trim inside the code sweep and
-a dline read at held levels below 0.60 of vdd were tried, and `doc/failures.rst` records both
-under Bench time. No run on two cores has been made, and the bench runs are far from the 6,000 s
-that such a run needs, which `signoff/pending` lists under ci_time.
+the faster machine. Since that run the interp bench trims from the committed fit in one to five
+trials instead of eleven, the dline bench holds its time step to a 75th of a period below 0 °C,
+and the agree bench runs kick and no-kick decks from one state, whose figures are those of the
+table above (`signoff sim signoff/dll.toml agree` at each corner, schematic and model). In
+single runs on this machine the interp runs took 877 to 1294 s and the dline run at ff_cold
+3004 s, and `doc/failures.rst` gives each under Bench time. The bench runs are still over the
+6,000 s that a two-core machine needs, which `signoff/pending` lists under ci_time.
 
 ## Commands
 
