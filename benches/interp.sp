@@ -152,7 +152,8 @@ let trials = 0
 * The first trial runs where the committed fit gives one period, and each next one steps along
 * the line's slope, the fit's K_DL after the first trial and the slope between the last two
 * after that. The trim stops within a 64th of an LSB, at a rail it has met twice, or after five
-* trials. A stop at 0.3 ps took all five trials at tt and 400 MHz and still ended 0.5 ps off.
+* trials. A stop at 0.3 ps took all five trials at tt and 400 MHz in band 0 and still ended
+* 0.5 ps off.
 * The line settles within 16 cycles after vctrl comes down from VC_HI, so each trial runs 16
 * cycles after the approach and measures near the end.
 * D is t4 less t0 for the same input edge, found tap by tap as the first edge after the
