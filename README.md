@@ -127,7 +127,8 @@ The table gives the `cpu_s` of a whole clean-clone `.ci/run` of this tree on two
 and the faults, 3 of 3 caught, in 33 minutes. It ended SIGNOFF OPEN with 19 of 35 spec items
 passed and every failing item on `signoff/pending`. The eight-core clean-clone run of the
 earlier tree of this work took 98 minutes. The figures of the results tables are those of the
-two-core run, which gave the same loop, dline and model figures as the eight-core one.
+two-core run, which gave the loop and model figures of the eight-core one and dline figures
+within 1 MHz and 0.1 % of them.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
