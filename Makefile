@@ -24,8 +24,8 @@ signoff:
 # signoff sim exits 1 while a model row is unmet, so its status is not used here, and the fit
 # generator fails on its own when a block run left no data.
 fits:
-	-signoff sim $(CONFIG) model -j 3 --out $(WORK)/fits
-	for corner in tt ss_hot ff_cold; do $(PYTHON) -m model.fit $(WORK)/fits/spec/model/$$corner || exit 1; done
+	-signoff sim $(CONFIG) model line_fit -j 3 --out $(WORK)/fits
+	for corner in tt ss_hot ff_cold; do $(PYTHON) -m model.fit $(WORK)/fits/spec/model/$$corner --line $(WORK)/fits/spec/line_fit/$$corner || exit 1; done
 
 # the loop at tt and 800 MHz under five fixed mismatch seeds, recorded in doc/mismatch_loop.txt
 mismatch:

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import measure
 from loop import SPICE_INIT, environment
-from loop_model import committed_fit, flip_flop, header, lock_level, run_spice
+from loop_model import committed_fit, header, lock_level, run_spice
 
 CODES = 64
 # The duty window reaches a quarter period past the last two, because a lane edge can sit on
@@ -91,9 +91,9 @@ def deck_text():
     """The interp deck with the kit's header and the cells of the run in place of its own
     includes."""
     lines = open(DECK).read().splitlines()
-    body = [line for line in lines[1:] if not line.startswith(".include ip/")]
-    return (header(lines[0]) + f".include {ROOT}/ip/dll_line.sp\n" + flip_flop() + "\n"
-            + "\n".join(body) + "\n")
+    body = [line.replace(".include benches/", f".include {ROOT}/benches/") for line in lines[1:]
+            if not line.startswith(".include ip/")]
+    return header(lines[0]) + f".include {ROOT}/ip/dll_line.sp\n" + "\n".join(body) + "\n"
 
 
 def trim_rows(run_folder):

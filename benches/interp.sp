@@ -8,6 +8,7 @@ interp bench: line trimmed to one period, one lane interpolator and buffer stepp
 .include ip/dll_d2s.sp
 .include ip/dll_interp.sp
 .include ip/dll_lanebuf.sp
+.include benches/flop_clock_pin.sp
 
 * timing
 * Each code is held for a slot of three cycles because a side that comes back from no
@@ -38,6 +39,7 @@ vcode0 code0 0 {vdd*(band - 2*floor(band/2))}
 vdd vdd 0 {vdd}
 vdd_interp vdd_interp 0 {vdd}
 vdd_lane vdd_lane 0 {vdd}
+vdd_load vdd_load 0 {vdd}
 vctrl vctrl 0 pwl(0 {0.70*vdd} {approach_start} {0.70*vdd} {approach_end} {vtrim})
 
 * input clock through 100 ohm a side
@@ -73,13 +75,14 @@ cwire_t4p t4p 0 10f
 cwire_t4n t4n 0 10f
 
 * lane under test
+* The lane clocks four flip-flops on a supply of their own, so that vdd_lane carries the buffer alone.
 xlane t4p t4n t2p t2n t1p t1n t3p t3n sela selb w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2
 + w1 w0 mixp mixn vctrl vdd_interp 0 dll_interp
 xbuf mixp mixn t0p t0n 0 lane vdd_lane 0 dll_lanebuf
-xflop0 lane 0 0 0 vdd_lane vdd_lane flop0 sky130_fd_sc_hd__dfxtp_2
-xflop1 lane 0 0 0 vdd_lane vdd_lane flop1 sky130_fd_sc_hd__dfxtp_2
-xflop2 lane 0 0 0 vdd_lane vdd_lane flop2 sky130_fd_sc_hd__dfxtp_2
-xflop3 lane 0 0 0 vdd_lane vdd_lane flop3 sky130_fd_sc_hd__dfxtp_2
+xflop0 lane vdd_load 0 flop_clock_pin
+xflop1 lane vdd_load 0 flop_clock_pin
+xflop2 lane vdd_load 0 flop_clock_pin
+xflop3 lane vdd_load 0 flop_clock_pin
 clane lane 0 30f
 
 * other three lanes at fixed codes 8, 24 and 40, so every tap carries four inputs

@@ -103,6 +103,7 @@ def band_levels(band, vdd):
 def loop_deck(title, period, sources, t_stop):
     lines = [header(title, solver="klu")]
     lines += [f".include {ROOT}/ip/{name}.sp" for name in ("dll_line", "dll_core", "dll_top")]
+    lines.append(f".include {ROOT}/benches/flop_clock_pin.sp")
     lines += [f".param period = {period:.6e}", f".param t_stop = {t_stop:.6e}"]
     lines += sources
     lines.append(open(os.path.join(ROOT, "benches", "loop.sp")).read())

@@ -103,12 +103,14 @@ def tap_load(tap, full=True):
 
 def line_loads():
     """A receiver on every tap and the four lanes' interpolators, t0 standing for t4, which
-    is a period later in lock. Each interpolator output carries 5 fF for its buffer's input.
+    is a period later in lock. Each receiver output carries 10 fF for the detector or a sampler,
+    because left open its fast edges cost ngspice two fifths more Newton iterations at ff_cold,
+    and each interpolator output carries 5 fF for its buffer's input.
     dll_tapload, which stands for an interpolator input on t0 in the IP, loads a tap more
     than the interpolator does, so the measured taps carry the interpolators themselves."""
     lines = []
     for tap in range(4):
-        lines += [f"xd2s{tap} t{tap}p t{tap}n c{tap} vdd 0 dll_d2s"]
+        lines += [f"xd2s{tap} t{tap}p t{tap}n c{tap} vdd 0 dll_d2s", f"cc{tap} c{tap} 0 10f"]
         lines += [f"cwire_t{tap}{side} t{tap}{side} 0 15f" for side in "pn"]
     select = ["0 0", "vdd 0", "vdd vdd", "0 vdd"]
     for lane in range(4):
@@ -683,6 +685,7 @@ def agree_deck(fit, vdd, kicked=True):
     lines.append(f".param t_enable = {edges[FILL_CYCLES] - period / 2:.6e}")
     lines.append(f".param t_kick = {edges[step_edge] + KICK_DELAY:.6e}")
     lines.append(f".param t_stop = {edges[-1] + period / 2:.6e}")
+    lines.append(f".include {ROOT}/benches/flop_clock_pin.sp")
     lines.append(open(os.path.join(ROOT, "benches", "agree.sp")).read())
     saved = "v(xdut.xcore.c0) v(xdut.xcore.c4) v(vctrl) v(code2) v(code1) v(code0)"
     lines += [".tran {period/50} {t_stop}", ".control", "set wr_vecnames", "set wr_singlescale",
@@ -821,9 +824,12 @@ def agree_rows(run_folder, vdd, fit):
     measure.emit("step_error_pct", 100 * worst / (STEP_PS * 1e-12))
 
 
-def measure_blocks(run_folder, vdd):
+def measure_line(run_folder, vdd):
     for band in BANDS:
         run_spice(run_folder, f"line_{band}", line_deck(band, vdd))
+
+
+def measure_blocks(run_folder, vdd):
     run_spice(run_folder, "pump", pump_deck(vdd))
     run_spice(run_folder, "railmon", railmon_deck(vdd))
     run_spice(run_folder, "timing", timing_deck(vdd))
@@ -844,6 +850,17 @@ def committed_fit(corner, vdd):
     return fit
 
 
+def line_rows(run_folder, corner, vdd):
+    """The line's tuning curves from the run's own line decks against the committed fit's."""
+    fresh = model_fit.line_section(run_folder, vdd)
+    with open(os.path.join(run_folder, "line.json"), "w") as file:
+        json.dump(fresh, file, indent=1)
+    differences = model_fit.compare_line(fresh, committed_fit(corner, vdd).data["line"])
+    for difference in differences:
+        print(f"line_fit: line differs from the committed fit of {corner}: {difference}", file=sys.stderr)
+    measure.emit("agrees", int(not differences))
+
+
 def model_rows(fit_data, corner):
     committed_path = os.path.join(ROOT, "model", "fits", f"{corner}.json")
     agrees, differences = model_fit.agrees(fit_data, committed_path)
@@ -862,24 +879,29 @@ def model_rows(fit_data, corner):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "agree"):
-        raise measure.MeasureError("usage: loop_model.py model|agree")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "line_fit", "agree"):
+        raise measure.MeasureError("usage: loop_model.py model|line_fit|agree")
     run_folder = os.environ["SIGNOFF_DIR"]
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     for name in ("run.log", "deck_cpu.txt"):
         open(os.path.join(run_folder, name), "w").close()
 
+    # The line decks run in the line_fit bench, which holds their curves to the committed fit.
+    # The model and agree benches take the line from the committed fit, so that a fault in the
+    # other blocks reruns only their decks.
     if sys.argv[1] == "model":
         measure_blocks(run_folder, vdd)
-        fit = model_fit.build(run_folder, corner, vdd, float(os.environ["SIGNOFF_TEMP"]))
+        line = committed_fit(corner, vdd).data["line"]
+        fit = model_fit.build(run_folder, corner, vdd, float(os.environ["SIGNOFF_TEMP"]), line)
         with open(os.path.join(run_folder, "fit.json"), "w") as file:
             json.dump(fit, file, indent=1)
         model_rows(fit, corner)
         jitter_rows(run_folder, vdd, Fit(fit))
+    elif sys.argv[1] == "line_fit":
+        measure_line(run_folder, vdd)
+        line_rows(run_folder, corner, vdd)
     else:
-        # The model bench holds the committed fit to a fresh one, so agree runs against
-        # the committed fit and skips the block decks.
         agree_rows(run_folder, vdd, committed_fit(corner, vdd))
     measure.emit("cpu_s", cpu_seconds())
 

@@ -295,8 +295,9 @@ committed fits.
      - No landing on a two-core machine
      - The specification's two runs for the loop where its whole run is too long, at most
        600 s a run and 6,000 s in all.
-     - loop bench, whole settling at tt and 800 MHz and the two runs elsewhere. Every run's CPU
-       is printed by ``make test``. Not met, listed under ci_time.
+     - loop bench, whole settling at tt and 800 MHz and the two runs elsewhere. The line decks
+       run in the line_fit bench, so the filter fault reruns the model bench without them. Every
+       run's CPU is printed by ``make test``. Not met, listed under ci_time.
    * - DR-36
      - The benches that hold the line grow with its sections, so dline, quad and interp each
        approach 6,000 s.

@@ -405,3 +405,63 @@ Time step below 0 C
    bench's probe at ff_cold and 400 MHz with a time step too small on KLU, and on the agree decks
    at ff_cold cut 620 s to 470 s but moved the agreement from 12.8 to 15.5 %, over a tenth of
    its margin, so those decks keep a fiftieth.
+
+Line decks in a bench of their own
+   The filter fault must move a row of the model, so it reran the whole model bench at every
+   corner, and the five line decks were most of it (359 of 559 s at tt and 799 of 1054 s at
+   ff_cold in the two-core clean-clone run). The faults took 33 of that run's 159 minutes. The
+   line decks now run in the line_fit bench, which holds their tuning curves to the committed
+   fit (row line_fit_current), and the model bench takes the line from the committed fit and
+   fits the rest from its own decks. At tt the model bench then gave the figures of the
+   clean-clone run, lock time 2.0 us, bandwidth ratio 0.0077 and random jitter 1.12 ps, and both
+   fit rows were met (``signoff sim`` of model and line_fit on the schematic).
+
+Four lanes stepped at once
+   The interp bench was run with all four lanes under test, lane k stepping through codes 16k
+   to 16k + 16, so that every step is read within one lane and the sweep takes 17 slots against
+   65. At tt and 800 MHz on the schematic, with the lanes' whole flip-flops and other runs on
+   the machine, its trims took 119 to 163 s each against 64 to 75 s in the two-core clean-clone
+   run, and the whole run 1122 s against 1055 s. Its worst DNL
+   moved from 0.594 to 0.626 LSB and single steps by up to 0.24 LSB. In each lane the first steps
+   read longer and the last ones shorter, because the other three lanes stepped with the lane
+   under test and the change of their loads on the taps entered every step. Not kept.
+
+Flip-flop clock pins in the interp bench
+   The interp bench's lane now clocks the flip-flop clock-pin model of the loop and agree
+   benches (``benches/flop_clock_pin.sp``) on a supply of its own, in place of four whole
+   sky130_fd_sc_hd__dfxtp_2 cells on the lane buffer's supply. At tt and 800 MHz on the schematic
+   the worst DNL moved from 0.5940 to 0.5943 LSB, the worst INL by 0.0001 LSB, duty by under
+   0.002 % and the interpolator's power by under 0.001 mW, with the same four trims and
+   104,783 Newton iterations against 104,267. The lane buffer's power is now the buffer's alone,
+   0.308 mW against 0.361 mW with the flip-flops' internal clocking. The run took 1339 s against
+   1317 s for the old deck run alongside it, so the bench's cost did not fall, and the model is
+   kept because the three benches now share one file.
+
+Newton iterations at ff_cold
+   At ff_cold the dline bench and the line decks take two to three times their time at tt. On
+   15 cycles of band 0 cut from the dline deck of the two-core clean-clone run, ngspice took 10.2
+   Newton iterations a time point at ff_cold against 5.2 at tt, at 1.8 times the points. The
+   ff deck at 27 C took 4.8. With abstol 1e-10, vntol 1e-5, itl4 20, trtol 7, reltol 2e-3, gear
+   integration with KLU, or linear resistors in place of the stages' gate resistors, the count
+   stayed within 5 %. The line alone took 3.3 iterations a point, the line with the five tap
+   receivers 7.9, and with the lanes as well 10.2, so the cost is in the loads' fast edges. The
+   dline deck leaves the receivers' outputs and the lanes open. With 10 fF on each receiver
+   output it took 7.5 iterations a point, and with 37 fF on each lane as well 5.0.
+
+Loads on the dline bench's receiver and lane outputs
+   The whole dline bench was run with those loads at the three corners, with other runs on the
+   machine. At ff_cold its band runs took 166 to 333 s against 350 to 565 s in the two-core
+   clean-clone run, and its figures moved little there and at tt (lowest frequency 431.16 to
+   431.69 MHz at ff_cold and 378.38 to 378.92 MHz at tt, least overlap 20.34 to 20.13 % at tt).
+   At ss_hot the least overlap fell from 13.5 to −24.0 % and band 3's longest delay from 1777
+   to 1654 ps, both read below 0.47 to 0.49 of vdd where the last stages drop edges. The row
+   band_overlap is met at ss_hot, so the dline bench keeps its outputs open and its cost at
+   ff_cold.
+
+Loads on the line decks' receiver outputs
+   The five line decks of the line_fit bench now carry 10 fF on each receiver output. At ff_cold
+   bands 0 to 3 took 88 to 109 s against 118 to 189 s open, the two run side by side. The line
+   decks read held levels, and the tuning curves moved by at most 0.11 % at tt, 0.27 % at ss_hot and
+   0.16 % at ff_cold (7.6 ps at most). The committed fits were made again with ``make fits``,
+   which left their pump, rail monitor, filter and timing parts unchanged, and the logic bench
+   against them fails the same 6 of 81 cases.

@@ -139,8 +139,12 @@ release, moves vctrl by the pump's up and down charge on the filter capacitance,
 rail monitor and sampler thresholds. ``model.search`` runs the sequencer's rule on it for the
 lock time, and ``model.jitter`` weights device noise from ``.noise`` runs by an impulse
 sensitivity from charge kicks to estimate the random jitter. The fits in ``model/fits`` are made
-by ``python3 -m model.fit`` from the model bench's own block decks at each corner, and the logic
-bench and the agree bench run against them. The agree bench runs the whole IP on transistors
+by ``python3 -m model.fit`` from the block decks of the model and line_fit benches at each
+corner, and the logic bench and the agree bench run against them. The line_fit bench runs the
+five line decks and holds their tuning curves to the committed fit within 3 %. The model bench
+runs the pump, rail monitor, filter, timing and jitter decks, takes the line from the committed
+fit, and holds the rest of its fit to the committed one. The line decks are most of the model's
+CPU time, and apart from the model bench they are not rerun by a planted fault in another block. The agree bench runs the whole IP on transistors
 twice from one state, with and without a charge kick on vctrl, and compares each response, the
 kicked run less the other, with the model's response to the same kick. The line deck holds each vctrl level until the
 replica bias has settled and reads the level's last edge, because the bias needs 3 to 10 ns to

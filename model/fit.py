@@ -1,10 +1,11 @@
 """Fit of the loop model from the block decks that benches/loop_model.py runs.
 
-    python3 -m model.fit RUN_FOLDER [--out FILE]
+    python3 -m model.fit RUN_FOLDER [--line LINE_FOLDER] [--out FILE]
 
-reads the results in RUN_FOLDER (the sign-off run folder of the bench model or agree at
-one corner) and writes the fit, by default to model/fits/CORNER.json. The corner, supply
-and temperature come from the run's header.spice.
+reads the results in RUN_FOLDER (the sign-off run folder of the bench model at one corner)
+and the line decks in LINE_FOLDER (that of the bench line_fit at the same corner, by default
+RUN_FOLDER), and writes the fit, by default to model/fits/CORNER.json. The corner, supply and
+temperature come from the runs' header.spice.
 
 A fresh fit agrees with the committed one when every line delay is within 3 %, every pump
 current within 5 % or 2 uA, every rail trip within 10 mV, the filter capacitance within 3 %,
@@ -198,12 +199,23 @@ def run_conditions(run_folder):
     return corner.group(1), float(vdd.group(1)), float(temp.group(1))
 
 
-def build(run_folder, corner, vdd, temp):
-    line_rows, grid = [], None
+def line_section(line_folder, vdd):
+    """The line's tuning curves from the line decks of one corner."""
+    rows, grid = [], None
     for band in BANDS:
         period = 1e-6 / (400.0 + 100.0 * band)
-        grid, row = line_curve(os.path.join(run_folder, f"line_{band}"), period, vdd)
-        line_rows.append(row)
+        grid, row = line_curve(os.path.join(line_folder, f"line_{band}"), period, vdd)
+        rows.append(row)
+    return {"vctrl_v": [round(v, 5) for v in grid],
+            "delay_ps": [[round(d * 1e12, 2) for d in row] for row in rows],
+            "fin_mhz": [400.0 + 100.0 * band for band in BANDS]}
+
+
+def build(run_folder, corner, vdd, temp, line=None):
+    """The fit from the block decks in run_folder, with the line's curves from its line decks
+    unless line gives them."""
+    if line is None:
+        line = line_section(run_folder, vdd)
     pump_grid, up, down = pump_curves(run_folder)
     trips, measured = trip_fractions(run_folder, vdd)
     reset_ps, tdelay_ps = timing(run_folder, vdd)
@@ -212,9 +224,7 @@ def build(run_folder, corner, vdd, temp):
         "corner": corner,
         "vdd": vdd,
         "temp_c": temp,
-        "line": {"vctrl_v": [round(v, 5) for v in grid],
-                 "delay_ps": [[round(d * 1e12, 2) for d in row] for row in line_rows],
-                 "fin_mhz": [400.0 + 100.0 * band for band in BANDS]},
+        "line": line,
         "pump": {"vctrl_v": [round(v, 5) for v in pump_grid],
                  "up_ua": [[round(i, 4) for i in row] for row in up],
                  "down_ua": [[round(i, 4) for i in row] for row in down]},
@@ -231,17 +241,31 @@ def _relative(a, b):
     return np.abs(a - b) / np.maximum(np.abs(b), 1e-30)
 
 
+def compare_line(fresh, committed):
+    """Differences of fresh tuning curves from the committed ones beyond TOLERANCE, as text."""
+    try:
+        if fresh["vctrl_v"] != committed["vctrl_v"]:
+            return ["line vctrl grids differ"]
+        delay = _relative(fresh["delay_ps"], committed["delay_ps"]) * 100
+    except (KeyError, TypeError, ValueError) as error:
+        return [f"line section is incomplete or garbled: {error!r}"]
+    if delay.shape != (len(BANDS), len(fresh["vctrl_v"])):
+        return [f"line delays have the shape {delay.shape}"]
+    if delay.max() > TOLERANCE["delay_pct"]:
+        return [f"line delay differs by up to {delay.max():.1f} %"]
+    return []
+
+
 def compare(fresh, committed):
     """Differences of a fresh fit from the committed one beyond TOLERANCE, as text."""
     differences = []
     try:
         if fresh["corner"] != committed["corner"]:
             return [f"corner {fresh['corner']} against {committed['corner']}"]
-        if fresh["line"]["vctrl_v"] != committed["line"]["vctrl_v"]:
-            return ["line vctrl grids differ"]
-        delay = _relative(fresh["line"]["delay_ps"], committed["line"]["delay_ps"]) * 100
-        if delay.max() > TOLERANCE["delay_pct"]:
-            differences.append(f"line delay differs by up to {delay.max():.1f} %")
+        line = compare_line(fresh["line"], committed["line"])
+        if "line vctrl grids differ" in line:
+            return line
+        differences += line
         if fresh["pump"]["vctrl_v"] != committed["pump"]["vctrl_v"]:
             return differences + ["pump vctrl grids differ"]
         for key in ("up_ua", "down_ua"):
@@ -279,10 +303,16 @@ def agrees(fresh, committed_path):
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model.fit")
     parser.add_argument("run_folder")
+    parser.add_argument("--line", help="run folder of the line decks, when they ran apart")
     parser.add_argument("--out")
     arguments = parser.parse_args()
     corner, vdd, temp = run_conditions(arguments.run_folder)
-    fit = build(arguments.run_folder, corner, vdd, temp)
+    line = None
+    if arguments.line:
+        if run_conditions(arguments.line) != (corner, vdd, temp):
+            raise measure.MeasureError(f"{arguments.line} ran at other conditions than {arguments.run_folder}")
+        line = line_section(arguments.line, vdd)
+    fit = build(arguments.run_folder, corner, vdd, temp, line)
     out = arguments.out or os.path.join(ROOT, "model", "fits", f"{corner}.json")
     with open(out, "w") as file:
         json.dump(fit, file, indent=1)

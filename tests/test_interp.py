@@ -125,12 +125,12 @@ def test_trim_figures_are_read_from_the_deck_log(tmp_path, capsys):
 def test_deck_takes_the_run_cells_in_place_of_its_own(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setattr(interp, "flip_flop", lambda: ".subckt sky130_fd_sc_hd__dfxtp_2 CLK\n.ends")
     text = interp.deck_text()
     assert ".include ip/" not in text
     assert f".include {tmp_path / 'cells.spice'}" in text
     assert text.count(".include trim.inc") == 1
-    assert "ip/dll_line.sp" in text and "sky130_fd_sc_hd__dfxtp_2" in text
+    assert "ip/dll_line.sp" in text
+    assert f".include {interp.ROOT}/benches/flop_clock_pin.sp" in text
 
 
 def test_duty_reads_a_lane_whose_edge_sits_on_the_window_start():

@@ -134,3 +134,53 @@ def test_agree_skips_the_block_decks(tmp_path, monkeypatch):
     assert "blocks" not in called
     assert called["fit"].corner == "ss_hot"
     assert json.dumps(called["fit"].data) == json.dumps(committed.data)
+    monkeypatch.setattr(loop_model, "measure_line", lambda *args: called.setdefault("line", True))
+    loop_model.main()
+    assert "line" not in called
+
+
+def conditions(monkeypatch, tmp_path, corner, mode):
+    committed = load_fit(corner)
+    monkeypatch.setattr(sys, "argv", ["loop_model.py", mode])
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", corner),
+                        ("SIGNOFF_VDD", str(committed.vdd)), ("SIGNOFF_TEMP", str(committed.data["temp_c"]))):
+        monkeypatch.setenv(name, value)
+    return committed
+
+
+def test_model_takes_the_committed_line_and_runs_no_line_deck(tmp_path, monkeypatch):
+    called = {}
+    committed = conditions(monkeypatch, tmp_path, "ff_cold", "model")
+    monkeypatch.setattr(loop_model, "measure_line", lambda *args: called.setdefault("line", True))
+    monkeypatch.setattr(loop_model, "measure_blocks", lambda *args: called.setdefault("blocks", True))
+    monkeypatch.setattr(loop_model.model_fit, "build",
+                        lambda folder, corner, vdd, temp, line: called.setdefault("built", line) and dict(committed.data))
+    monkeypatch.setattr(loop_model, "model_rows", lambda fit, corner: None)
+    monkeypatch.setattr(loop_model, "jitter_rows", lambda *args: None)
+    loop_model.main()
+    assert "line" not in called and called["blocks"]
+    assert called["built"] == committed.data["line"]
+
+
+def test_line_fit_runs_only_the_line_decks(tmp_path, monkeypatch):
+    called = {}
+    conditions(monkeypatch, tmp_path, "tt", "line_fit")
+    monkeypatch.setattr(loop_model, "measure_line", lambda *args: called.setdefault("line", True))
+    monkeypatch.setattr(loop_model, "measure_blocks", lambda *args: called.setdefault("blocks", True))
+    monkeypatch.setattr(loop_model, "line_rows", lambda folder, corner, vdd: called.setdefault("rows", corner))
+    loop_model.main()
+    assert called == {"line": True, "rows": "tt"}
+
+
+def test_line_rows_hold_the_fresh_curves_to_the_committed_ones(tmp_path, monkeypatch, capsys):
+    committed = load_fit("tt")
+    line = json.loads(json.dumps(committed.data["line"]))
+    monkeypatch.setattr(loop_model.model_fit, "line_section", lambda folder, vdd: line)
+    loop_model.line_rows(str(tmp_path), "tt", committed.vdd)
+    assert "agrees = 1" in capsys.readouterr().out
+    assert json.loads((tmp_path / "line.json").read_text()) == line
+    # band 2 4 % long at one level
+    line["delay_ps"][2][3] *= 1.04
+    loop_model.line_rows(str(tmp_path), "tt", committed.vdd)
+    captured = capsys.readouterr()
+    assert "agrees = 0" in captured.out and "line delay differs" in captured.err

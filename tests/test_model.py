@@ -327,6 +327,34 @@ def test_fit_comparison_finds_a_moved_curve():
     assert model_fit.compare(broken, fit)
 
 
+def test_line_comparison_finds_a_moved_or_garbled_curve():
+    line = linear_fit().data["line"]
+    assert model_fit.compare_line(line, line) == []
+    moved = json.loads(json.dumps(line))
+    moved["delay_ps"][0][-1] *= 1.035
+    assert model_fit.compare_line(moved, line) and model_fit.compare_line(line, moved)
+    moved["delay_ps"][0][-1] = line["delay_ps"][0][-1] * 1.02
+    assert model_fit.compare_line(moved, line) == []
+    short = json.loads(json.dumps(line))
+    short["delay_ps"] = short["delay_ps"][:4]
+    assert model_fit.compare_line(short, line)
+    assert model_fit.compare_line({"vctrl_v": line["vctrl_v"]}, line)
+    shifted = dict(line, vctrl_v=[v + 0.01 for v in line["vctrl_v"]])
+    assert model_fit.compare_line(shifted, line) == ["line vctrl grids differ"]
+
+
+def test_fit_takes_a_given_line_in_place_of_the_folder_decks(tmp_path):
+    make_run_folder(tmp_path / "run")
+    line = model_fit.line_section(str(tmp_path / "run"), VDD)
+    for band in range(5):
+        os.remove(tmp_path / "run" / f"line_{band}")
+    with pytest.raises(measure.MeasureError):
+        model_fit.build(str(tmp_path / "run"), "tt", VDD, 27.0)
+    fit = model_fit.build(str(tmp_path / "run"), "tt", VDD, 27.0, line)
+    assert fit["line"] == line
+    assert Fit(fit).delay(2, 1.0) * 1e12 == pytest.approx(line_delay_ps(2, 1.0), abs=5.0)
+
+
 def test_worst_lock_time_is_the_longest_in_either_order():
     fit = linear_fit()
     slow, fast = 420.0, 760.0

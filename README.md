@@ -36,8 +36,8 @@ The figures below come from one whole clean-clone `.ci/run` of this tree on two 
 loop bench runs its whole settling on transistors at tt and 800 MHz (schematic). At the other
 corners and rates it runs the specification's two runs: settle_cycles and the start error come
 from the model with the corner's committed fit (model), and every other loop figure comes from
-transistor cycles started in lock (schematic). Each lane flip-flop is modelled by what its clock
-pin drives.
+transistor cycles started in lock (schematic). In the loop, agree and interp benches each lane
+flip-flop is modelled by what its clock pin drives (`benches/flop_clock_pin.sp`).
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -76,8 +76,10 @@ moved the least overlap at ss_hot from 15.4 to 13.5 %, while tt and ff_cold move
 tenth of their margins.
 
 The figures below come from the same clean-clone run (schematic, and model for the model and
-agree benches). The model bench fits the model to block decks of its own at the corner, and the
-agree bench runs the committed fit of the corner.
+agree benches). The model bench fits the pump, rail monitor, filter and detector timing to block
+decks of its own at the corner and takes the line's tuning curves from the committed fit, which
+the line_fit bench holds to the run's own line decks. The agree bench runs the committed fit of
+the corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -153,7 +155,7 @@ corner, which `signoff/pending` lists under ci_time.
 |---|---|
 | `make loop` | runs the closed loop on transistors at tt and 800 MHz through its settling and prints its figures |
 | `make test` | runs the Python tests, then `signoff run signoff/dll.toml` whole, printing the pending list and each bench run's CPU time against its allocation |
-| `make fits` | runs the model bench at the three corners and writes the committed fits in `model/fits` |
+| `make fits` | runs the model and line_fit benches at the three corners and writes the committed fits in `model/fits` |
 | `make mismatch` | runs the loop at tt and 800 MHz under five fixed mismatch seeds, into `doc/mismatch_loop.txt` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, into `doc/crossings.txt` |
 | `make plots` | redraws the plots in `doc/plots` from the last whole run |
