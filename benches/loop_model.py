@@ -90,13 +90,14 @@ def clock(period, start):
             "rclock_p clock_p inp 100\nrclock_n clock_n inn 100\n")
 
 
-def tap_load(tap, full=True):
-    """A tap's loads as in dll_top: a receiver and four interpolator inputs, the inputs being
-    the cell that t0 carries in the IP, dll_tapload, which copies one interpolator input pair
-    with its bias. A light load is the receiver alone."""
+def tap_load(tap, interpolators=4, output=None):
+    """A tap's loads as in dll_top: a receiver, with the capacitance output on its output where
+    given, its wire, and interpolator inputs, each the cell that t0 carries in the IP,
+    dll_tapload, which copies one interpolator input pair with its bias."""
     lines = [f"xd2s{tap} t{tap}p t{tap}n c{tap} vdd 0 dll_d2s"]
-    if full:
-        lines += [f"xtapload{tap}_{copy} t{tap}p t{tap}n vctrl vdd 0 dll_tapload" for copy in range(4)]
+    if output:
+        lines.append(f"cc{tap} c{tap} 0 {output}")
+    lines += [f"xtapload{tap}_{copy} t{tap}p t{tap}n vctrl vdd 0 dll_tapload" for copy in range(interpolators)]
     lines += [f"cwire_t{tap}{side} t{tap}{side} 0 15f" for side in "pn"]
     return lines
 
@@ -110,8 +111,7 @@ def line_loads():
     than the interpolator does, so the measured taps carry the interpolators themselves."""
     lines = []
     for tap in range(4):
-        lines += [f"xd2s{tap} t{tap}p t{tap}n c{tap} vdd 0 dll_d2s", f"cc{tap} c{tap} 0 10f"]
-        lines += [f"cwire_t{tap}{side} t{tap}{side} 0 15f" for side in "pn"]
+        lines += tap_load(tap, interpolators=0, output="10f")
     select = ["0 0", "vdd 0", "vdd vdd", "0 vdd"]
     for lane in range(4):
         lines.append(f"xinterp{lane} t0p t0n t2p t2n t1p t1n t3p t3n {select[lane]} "
@@ -346,7 +346,7 @@ def lane_circuit(band, vdd, vctrl, period):
                                          for port in stage) + " dll_stage")
     # t1, whose stage is kicked, carries its receiver and three interpolator inputs besides
     # this lane's, and t0 and t2 only their receivers
-    lines += tap_load(0, full=False) + tap_load(1)[:4] + tap_load(1)[-2:] + tap_load(2, full=False)
+    lines += tap_load(0, interpolators=0) + tap_load(1, interpolators=3) + tap_load(2, interpolators=0)
     lines.append("xinterp t0p t0n t2p t2n t1p t1n t1n t1p vdd 0 "
                  + " ".join(["0"] * 8 + ["vdd"] * 8) + " mixp mixn vctrl vdd 0 dll_interp")
     nodes = {"inp": "mixp", "inn": "mixn", "out": "lane", "vdd": "vdd", "oa": "oa"}

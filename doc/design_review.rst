@@ -271,8 +271,11 @@ committed fits.
        through the replica bias.
      - Blocks model_agreement
      - A lag with overshoot between vctrl and the line delay, fitted from kicks of the line.
-     - Open. A lag fitted from open-loop kicks made the agreement worse and was dropped
-       (``doc/failures.rst``, Loop model). model_agreement is in ``signoff/pending``.
+     - Open, listed under line_lag in ``signoff/pending``. A lag fitted from open-loop kicks made
+       the agreement worse and was dropped (``doc/failures.rst``, Loop model). The line answers
+       vctrl at once through the load gates and later through the replica bias, which takes
+       tens of cycles at the bottom of the range, so the lag is to be fitted once the replica
+       follows vctrl within a few cycles. model_agreement is in ``signoff/pending``.
    * - DR-33
      - The agree kick lands before either loop has settled, and the deck has more than one
        operating point.
@@ -323,5 +326,6 @@ committed fits.
      - Risks loop_bandwidth
      - The lag fitted at VC_SRCH and VC_PRE and carried as a function of vctrl, the ceiling
        taken from the lagged loop.
-     - Open with DR-32. The open-loop fit put the ceiling at 0.30 to 0.33 but did not match
-       the closed loop.
+     - Open with DR-32, listed under line_lag. The open-loop fit put the ceiling at 0.30 to
+       0.33 but did not match the closed loop, so the model's worst g and bw_ratio still leave
+       the lag out.

@@ -151,4 +151,9 @@ replica bias has settled and reads the level's last edge, because the bias needs
 follow a step. The jitter figure is an estimate, because ngspice devices are silent in a
 transient.
 
+The model reads the line's settled delay at the present vctrl. The transistor line answers a
+step of vctrl at once through the load gates and again as the replica bias follows it, so the
+model misses the overshoot of the first edges after a pump pulse and leaves that lag out of its
+loop gain and bandwidth. ``signoff/pending`` lists it under line_lag.
+
 The results of the benches are in the README, each with the run that made it.

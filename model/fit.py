@@ -262,10 +262,7 @@ def compare(fresh, committed):
     try:
         if fresh["corner"] != committed["corner"]:
             return [f"corner {fresh['corner']} against {committed['corner']}"]
-        line = compare_line(fresh["line"], committed["line"])
-        if "line vctrl grids differ" in line:
-            return line
-        differences += line
+        differences += compare_line(fresh["line"], committed["line"])
         if fresh["pump"]["vctrl_v"] != committed["pump"]["vctrl_v"]:
             return differences + ["pump vctrl grids differ"]
         for key in ("up_ua", "down_ua"):

@@ -322,6 +322,10 @@ def test_fit_comparison_finds_a_moved_curve():
     moved["line"]["delay_ps"][3] = [1.1 * d for d in moved["line"]["delay_ps"][3]]
     assert any("line delay" in text for text in model_fit.compare(moved, fit))
     assert any("line delay" in text for text in model_fit.compare(fit, moved))
+    shifted = json.loads(json.dumps(fit))
+    shifted["line"]["vctrl_v"] = [v + 0.01 for v in shifted["line"]["vctrl_v"]]
+    assert "line vctrl grids differ" in model_fit.compare(shifted, fit)
+    assert "line vctrl grids differ" in model_fit.compare(fit, shifted)
     broken = dict(fit)
     del broken["railmon"]
     assert model_fit.compare(broken, fit)
