@@ -522,8 +522,10 @@ def noise_deck(band, vdd, vctrl, levels):
             if block == "pump" and point == "switched":
                 continue
             lines += [f"noise {output} {source} dec 10 1k 1g", "setplot noise1",
-                      f"wrdata noise_{block}_{point} inoise_spectrum", "rusage time", "destroy all"]
-    lines += [".endc", ".end", ""]
+                      f"wrdata noise_{block}_{point} inoise_spectrum", "destroy all"]
+    # The analyses share one reset, and ngspice's analysis time runs on across them, so the
+    # deck prints it once, at the end.
+    lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

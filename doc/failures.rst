@@ -465,3 +465,10 @@ Loads on the line decks' receiver outputs
    0.16 % at ff_cold (7.6 ps at most). The committed fits were made again with ``make fits``,
    which left their pump, rail monitor, filter and timing parts unchanged, and the logic bench
    against them fails the same 6 of 81 cases.
+
+Noise analyses counted several times
+   The model bench's noise deck runs seven ``.noise`` analyses after one reset and printed
+   ngspice's analysis time after each. That time runs on across analyses that share a reset, so
+   the list of ``make test``, which sums every printed time, counted the deck several times over.
+   In the two-core clean-clone run the model run at ss_hot was listed at 336 s against its own
+   ``cpu_s`` of 196 s. The deck now prints its time once, after the last analysis.

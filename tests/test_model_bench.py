@@ -194,6 +194,21 @@ def test_agree_decks_with_and_without_the_kick_differ_only_in_its_size(monkeypat
     assert "0.000000e+00" in [b for a, b in different if a.startswith(".param")][0]
 
 
+def test_noise_deck_prints_its_analysis_time_once_after_every_analysis(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(open(os.path.join(ROOT, "ip", f"{name}.sp")).read()
+                             for name in ("dll_stage", "dll_lanebuf")))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setattr(loop_model, "flip_flop", lambda: ".subckt sky130_fd_sc_hd__dfxtp_2 CLK\n.ends")
+    levels = {"tap": (0.1, 0.9, 0.5), "mix": (0.2, 0.8, 0.5)}
+    lines = loop_model.noise_deck(4, VDD, 0.95, levels).splitlines()
+    analyses = [index for index, line in enumerate(lines) if line.startswith("noise ")]
+    times = [index for index, line in enumerate(lines) if line.startswith("rusage")]
+    assert len(analyses) == 7
+    assert len(times) == 1 and times[0] > analyses[-1]
+
+
 def test_agree_rows_give_zero_for_transistors_that_follow_the_model(tmp_path, monkeypatch, capsys):
     """The decks are replaced by the model's own errors written as c0 and c4 edges, so the
     comparison must find no difference, and a transistor response 1.5 times the model's
