@@ -283,8 +283,9 @@ committed fits.
      - Kick and no-kick decks from one fixed state, each trajectory about its own end point.
      - agree bench, which runs kick and no-kick decks from one state, checks that they part by
        under 0.2 ps before the kick and compares each response about its own run, and
-       ``tests/test_model_bench.py``. It reads 34.5 % at tt, 82.2 % at ss_hot and 12.8 % at
-       ff_cold, and model_agreement is in ``signoff/pending`` with what each corner shows.
+       ``tests/test_model_bench.py``. In the two-core clean-clone run it read 34.5 % at tt,
+       82.2 % at ss_hot and 13.5 % at ff_cold, and model_agreement is in ``signoff/pending``
+       with what each corner shows.
    * - DR-34
      - Three slips in the RTL left the logic bench printing the same misses as the clean tree.
      - The bench cannot catch these slips
@@ -300,7 +301,10 @@ committed fits.
        600 s a run and 6,000 s in all.
      - loop bench, whole settling at tt and 800 MHz and the two runs elsewhere. The line decks
        run in the line_fit bench, so the filter fault reruns the model bench without them. Every
-       run's CPU is printed by ``make test``. Not met, listed under ci_time.
+       run's CPU is printed by ``make test``. Not met, listed under ci_time: a clean-clone run on
+       two cores took 135 minutes, with 13,587 s of bench CPU. The line benches wait tens of
+       cycles for the replica bias, so the cut waits on a bias that follows vctrl within a few
+       cycles.
    * - DR-36
      - The benches that hold the line grow with its sections, so dline, quad and interp each
        approach 6,000 s.

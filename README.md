@@ -42,25 +42,25 @@ flip-flop is modelled by what its clock pin drives (`benches/flop_clock_pin.sp`)
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Settling after release at 800 MHz, cycles | at most 200 | 105 (schematic) | 146 (model) | 66 (model) | loop |
-| Settling after release at 400 MHz, cycles | at most 200 | 162 (model) | 134 (model) | not given | loop |
+| Settling after release at 400 MHz, cycles | at most 200 | not given | 135 (model) | not given | loop |
 | Start error at 800 MHz, line short, ps | at least 150 | 227 (schematic) | −89.6 (model) | 428 (model) | loop |
-| Start error at 400 MHz, line short, ps | at least 150 | 783 (model) | 246 (model) | 1190 (model) | loop |
-| Static phase error at 800 MHz (taps), ps | ±60 | 7.2 | 24.2 | −34.2 | loop |
-| Phase error at the detector inputs, 800 MHz, ps | | 7.6 | 0.9 | −28.3 | loop |
-| Worst in-loop spacing error at 800 MHz, ps | | 2.4 | 17.7 | −12.0 | loop |
+| Start error at 400 MHz, line short, ps | at least 150 | 784 (model) | 246 (model) | 1191 (model) | loop |
+| Static phase error at 800 MHz (taps), ps | ±60 | 7.2 | 24.2 | −34.0 | loop |
+| Phase error at the detector inputs, 800 MHz, ps | | 7.6 | 0.9 | −28.1 | loop |
+| Worst in-loop spacing error at 800 MHz, ps | | 2.4 | 17.7 | −11.9 | loop |
 | Lane duty cycle at 800 MHz, % | 47 to 53 | 49.1 to 49.9 | 49.7 to 50.2 | 49.7 to 51.4 | loop |
-| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.65 / 0.32 | 0.80 / 0.35 | 0.81 / 1.69 | loop |
+| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.65 / 0.39 | 0.80 / 0.35 | 0.81 / 1.64 | loop |
 | Supply power at 800 MHz, four lanes, mW | at most 20 | 7.0 | 9.3 | 6.2 | loop |
-| Divider ratio at 800 / 400 MHz | 7.99 to 8.01 | 8.000 / 7.999 | 8.000 / 8.000 | 8.000 / 7.998 | loop |
+| Divider ratio at 800 / 400 MHz | 7.99 to 8.01 | 8.000 / 7.999 | 8.000 / 8.000 | 8.001 / 8.001 | loop |
 | Harmonic sampler reading lock, last 16 cycles | 1 | 1 | 1 | 1 | loop |
 | vctrl in lock at 800 MHz, V | | 0.954 | 1.213 | 0.863 | loop |
 | Lowest input frequency of band 0, MHz | at most 400 | 378 | 322 | 431 | dline |
 | Highest input frequency of band 4, MHz | at least 800 | 1014 | 779 | 1322 | dline |
 | Least overlap of adjacent bands, % | at least 10 | 20.3 | 13.5 | 31.3 | dline |
-| Invalid codes against code 4, ps | at most 2 | 0.003 | 0.013 | 0.001 | dline |
+| Invalid codes against code 4, ps | at most 2 | 0.003 | 0.013 | 0.0002 | dline |
 | D(band 4, VC_PRE), ps | target 1100 | 1024 | 1319 | 781 | dline |
-| Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.59 / 0.53 | 4.33 / 0.68 | 0.50 / 1.12 | interp |
-| Lane duty cycle over the 64 codes at 800 / 400 MHz, % | 47 to 53 at 800 MHz | 49.1 to 50.0 / 46.9 to 50.0 | 49.6 to 50.8 / 49.6 to 50.2 | 49.3 to 50.1 / 49.4 to 49.9 | interp |
+| Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.59 / 0.53 | 4.33 / 0.69 | 0.50 / 1.12 | interp |
+| Lane duty cycle over the 64 codes at 800 / 400 MHz, % | 47 to 53 at 800 MHz | 49.1 to 50.0 / 46.8 to 50.0 | 49.6 to 50.8 / 49.6 to 50.2 | 49.3 to 50.1 / 49.4 to 49.9 | interp |
 | Interpolator monotonic at 800 and 400 MHz | 1 | 1 | 1 | 1 | interp |
 
 The lane phase errors are those of lanes at codes 8, 24, 40 and 56 with the lanes' common latency
@@ -68,6 +68,9 @@ taken out. At ff_cold and 400 MHz the transistor line in band 0 reaches one peri
 detector only at 0.774 V, below the vlo trip, and started there it drops edges. That run starts
 at the level where the line still runs, about 250 ps short of lock, so its divider, samplers and
 lane phase are read out of lock, and the bench gives no settle_cycles there.
+At tt and 400 MHz the run started in lock ends where it began, with the line 13.2 ps short at
+the taps in its first and its last cycle, so it shows no correction of the right sign and the
+bench gives no settle_cycles there either. The cause is not analysed yet.
 
 At ss_hot the last stages drop edges below about 0.47 to 0.49 of vdd in bands 0 to 2, and the
 longest delays of those bands, and with them the lowest frequency and the overlaps, come from
@@ -89,19 +92,20 @@ the corner.
 | Flag readings against vctrl, errors | 0 | 0 | 0 | 0 | railmon |
 | Lock time, worst from 400 to 800 MHz, µs | at most 10 | 2.0 (at 472 MHz) | search fails at 560 MHz | search fails at 400 MHz | model |
 | Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.0077 | 0.0050 | 0.0129 | model |
-| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.020 to 0.047 | 0.00026 to 0.031 | 0.047 to 0.078 | model |
-| Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 1.12 | 0.96 (at 750 MHz) | 0.73 | model |
-| Step response, model against transistors, % | at most 20 | 34.5 | 82.2 | 12.8 | agree |
+| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.020 to 0.047 | 0.0012 to 0.031 | 0.047 to 0.078 | model |
+| Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 1.12 | 0.96 (at 750 MHz) | 0.75 | model |
+| Step response, model against transistors, % | at most 20 | 34.5 | 82.2 | 13.5 | agree |
 | s_sign reads 0 with the line short of T | 1 | 1 | 0 | 1 | harmonic |
 | s_harm reads 1 with the line at 2T | 1 | 0 | 0 | 0 | harmonic |
 
 The model's search now applies the sequencer's whole rule, so at ss_hot it also selects lock
-points at the flat top of a band's curve, where g falls to 0.00026.
+points at the flat top of a band's curve, where g falls to 0.0012.
 
-The plot `doc/plots/jitter_by_source.png` shows the jitter estimate by source from the model
-bench at tt and 800 MHz in band 4 (`signoff sim signoff/dll.toml model --corner tt`, model fitted
-to schematic block decks) of the earlier tree, whose model code and fits are unchanged. The
-tuning-curve and lock-transient plots come from the first loop's whole run.
+The plots in `doc/plots` come from the same two-core clean-clone run, drawn by `make plots` and
+`python3 -m model.plot_jitter`. `tuning_curves.png` is the dline bench at tt (schematic),
+`lock_transient.png` the loop bench's whole settling at tt and 800 MHz (schematic), and
+`jitter_by_source.png` the model bench's jitter estimate at tt and 800 MHz in band 4 (model,
+weighting the noise of schematic block decks).
 
 The logic bench runs the RTL in Icarus against the committed model fits of the three corners:
 81 cases, 6 of them listed misses that follow from the fitted line at ss_hot and ff_cold, and an
@@ -124,30 +128,38 @@ gives none. The allocations come from a cost per delay-cell section and simulate
 in an earlier tree's clean-clone run, and they sum to 5,982 s.
 
 The table gives the `cpu_s` of a whole clean-clone `.ci/run` of this tree on two cores
-(`taskset -c 0,1 bash .ci/run` with an empty HOME). The run took 159 minutes against the
-120 allowed: 260 tests in 2 minutes, the spec check in 124 minutes with 14,778 s of bench CPU,
-and the faults, 3 of 3 caught, in 33 minutes. It ended SIGNOFF OPEN with 19 of 35 spec items
-passed and every failing item on `signoff/pending`. The eight-core clean-clone run of the
-earlier tree of this work took 98 minutes. The figures of the results tables are those of the
-two-core run, which gave the loop and model figures of the eight-core one and dline figures
-within 1 MHz and 0.1 % of them.
+(`taskset -c 0,1 bash .ci/run` with an empty HOME and nothing else running). The run took
+135 minutes against the 120 allowed: 265 tests in 3 minutes, the spec check in 118 minutes with
+13,587 s of bench CPU (the runs' `cpu_s` summed), and the faults, 3 of 3 caught, in 15 minutes.
+It ended SIGNOFF OPEN with 20 of 36 spec items passed and every failing item on
+`signoff/pending`. Machines of this kind differ about twofold in speed, so the loop at tt and
+800 MHz serves as the reference run: it took 567 s in this run, and 559 s run alone on the same
+machine with `make loop`. No eight-core run of this tree was made. The figures of the results
+tables are those of the two-core run.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz | 541 s (whole settling, 170 cycles) | 171 s | 345 s |
-| loop, 400 MHz | 216 s | 186 s | 481 s |
-| interp, 800 / 400 MHz | 1055 / 880 s | 669 / 915 s | 707 / 760 s |
-| dline | 868 s | 793 s | 2690 s |
-| model | 559 s | 563 s | 1054 s |
-| agree | 248 s | 208 s | 416 s |
-| harmonic | 50 s | 46 s | 104 s |
-| pump, railmon | 27, 9 s | 23, 10 s | 37, 10 s |
+| loop, 800 MHz | 567 s (whole settling, 170 cycles) | 168 s | 301 s |
+| loop, 400 MHz | 248 s | 202 s | 455 s |
+| interp, 800 / 400 MHz | 813 / 916 s | 577 / 691 s | 699 / 658 s |
+| dline | 1075 s | 962 s | 2463 s |
+| line_fit | 351 s | 315 s | 409 s |
+| model | 177 s | 196 s | 244 s |
+| agree | 197 s | 180 s | 378 s |
+| harmonic | 42 s | 37 s | 104 s |
+| pump, railmon | 24, 10 s | 23, 10 s | 36, 10 s |
 
-The interp bench trims from the committed fit in one to five trials instead of eleven, the
-dline bench holds its time step to a 75th of a period below 0 °C, and the agree bench runs kick
-and no-kick decks from one state. `doc/failures.rst` records each under Bench time and Loop
-model. The bench runs are still over 6,000 s, and the faults rerun the model bench at every
-corner, which `signoff/pending` lists under ci_time.
+The logic bench took 48 s. Eight runs are over 600 s, the dline runs and five of the six interp
+runs. The line benches wait for the replica bias, which takes tens of nanoseconds to follow
+vctrl at the bottom of the range: the dline bench reads the bottom of each band on a 54-cycle
+ramp, the line decks hold each level until the bias has settled, and each interp trial runs 16
+cycles after its approach. The interp sweep of 64 three-cycle slots is most of each interp run
+(`doc/failures.rst`, Bench time). `signoff/pending` lists the two-core time under ci_time.
+
+In that run the list that `make test` prints counted the model bench's noise analyses several
+times over (336 s at ss_hot against the run's `cpu_s` of 196 s), because they share one reset
+and ngspice's analysis time runs on across them. The noise deck now prints its time once, at
+the end. That change came after the run and alters no analysis.
 
 ## Commands
 
