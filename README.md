@@ -65,7 +65,7 @@ flip-flop is modelled by what its clock pin drives (`benches/flop_clock_pin.sp`)
 
 The lane phase errors are those of lanes at codes 8, 24, 40 and 56 with the lanes' common latency
 taken out. At ff_cold and 400 MHz the transistor line in band 0 reaches one period at the
-detector only at 0.774 V, below the vlo trip, and started there it drops edges. That run starts
+detector only at 0.773 V, below the vlo trip, and started there it drops edges. That run starts
 at the level where the line still runs, about 250 ps short of lock, so its divider, samplers and
 lane phase are read out of lock, and the bench gives no settle_cycles there.
 At tt and 400 MHz the run started in lock ends where it began, with the line 13.2 ps short at
@@ -132,7 +132,7 @@ The table gives the `cpu_s` of a whole clean-clone `.ci/run` of this tree on two
 135 minutes against the 120 allowed: 265 tests in 3 minutes, the spec check in 118 minutes with
 13,587 s of bench CPU (the runs' `cpu_s` summed), and the faults, 3 of 3 caught, in 15 minutes.
 It ended SIGNOFF OPEN with 20 of 36 spec items passed and every failing item on
-`signoff/pending`. Machines of this kind differ about twofold in speed, so the loop at tt and
+`signoff/pending`. Machines of this kind differ in speed, so the loop at tt and
 800 MHz serves as the reference run: it took 567 s in this run, and 559 s run alone on the same
 machine with `make loop`. No eight-core run of this tree was made. The figures of the results
 tables are those of the two-core run.
