@@ -333,3 +333,91 @@ committed fits.
      - Open with DR-32, listed under line_lag. The open-loop fit put the ceiling at 0.30 to
        0.33 but did not match the closed loop, so the model's worst g and bw_ratio still leave
        the lag out.
+
+Review of the line's two paths
+------------------------------
+
+The loop as built after the search, model and CI repairs was read against the plan with step
+decks of the line and the replica on a copy of the circuits. DR-40, on the logic bench's cases,
+is taken with those cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-39
+     - The line answers a step of vctrl at once through its load gates and then as the replica
+       moves vbp, which took 6 to 11 input cycles to come within 2 % of its move and 47 at
+       ss_hot and 800 MHz. The first edge moved 0.8 to 3.6 times the settled move, which the
+       model lacks.
+     - Blocks model_agreement and sets the hold of every line bench
+     - A replica whose folded-cascode amplifier drives vbp directly, with the tail gates as
+       its compensation and a tail that grows with the band (Design failures, Replica bias slow
+       to follow vctrl). The model's line with both paths, fitted from step decks.
+     - replica_step bench, rows replica_settle, replica_overshoot and replica_ringing, with the
+       first-edge ratio printed for bands 0 and 4 at VC_SRCH and VC_PRE. The model's two paths
+       are not built, listed under line_lag.
+   * - DR-41
+     - The dline bench leaves the receivers' outputs and the lanes open, and reads each band's
+       long end on a ramp down to levels where the last stages drop edges.
+     - A met row that stands on an unloaded bench
+     - The loads of ``dll_top`` on every receiver and lane, each band read at held levels, and
+       a band's long end read only where every stage switches with full swing.
+     - dline bench, which now loads the receivers' outputs and the lanes as the loop bench does,
+       reads held levels only and prints each band's lowest level at which every stage swings at
+       least half its static swing (lowest_full_swing_b0 to b4). Read so, band_overlap misses and
+       is listed. The bench still runs all five bands in one run, listed under line_held.
+   * - DR-42
+     - The fit reads each band at one input rate, so between the bench rates the model's band
+       can top out short of where the transistor loop locks.
+     - Moves the model's search and lock points
+     - Each band fitted at both ends of the rates at which the search selects it and
+       interpolated in the period, or a shown move of under 10 ps across them.
+     - Not built, listed under line_rate.
+   * - DR-43
+     - One pump ratio spreads g by about 7 over the lock points while 0.04 to the ceiling allows
+       about 4, and a ceiling taken from Icp K_f/C would be too low.
+     - Risks lock at ss_hot
+     - The ceiling as the g at which the model's bw_ratio with the two-path line reaches 0.05,
+       and the spread of g printed against ceiling/0.04.
+     - Not built, listed under line_lag.
+   * - DR-44
+     - Four cycles read literally at VC_HI and above VC_PRE asks for rates the loop never
+       locks at, and at ss_hot near VC_HI the replica tail has little headroom.
+     - The requirement cannot be met as written
+     - Four cycles only between VC_SRCH and VC_PRE at the rates at which the search selects the
+       band, and from VC_LO to VC_HI only at most 10 % overshoot and no ringing.
+     - replica_step bench, which steps by 20 mV at VC_SRCH and VC_PRE in band 0 at 400 MHz and
+       band 4 at 800 MHz and from VC_LO to VC_HI in both, and prints the replica's power at tt.
+   * - DR-45
+     - The allocations count analysis time only, the dline run at ff_cold already passes 600 s,
+       and the held readings add cycles.
+     - No landing within 120 minutes on two cores of the slower machines
+     - Allocations from each run's whole CPU, one band a dline run, levels held only where a row
+       or the fit reads, and one step deck a corner.
+     - The replica steps run in a bench of their own, one run a corner, and the dline deck holds
+       its levels for five cycles, 293.5 cycles in place of 574. The allocations still count
+       analysis time and the dline bench still runs its bands in one run, listed under line_held
+       and ci_time.
+   * - DR-46
+     - The release check, the chained reach and the band table come from curves read at the
+       bench rates, up to 260 MHz from the rates where the comparison acts.
+     - Risks lock_start and wrong-edge pairing between the bench rates
+     - Each band pair read at its own hand-over rate, its margin held by a row, and the band
+       table built from the rate-interpolated fit.
+     - Not built, listed under handover_margin.
+   * - DR-47
+     - A lock accepted just above VC_SRCH that drifts down as the die cools can reach the
+       level where the last stages drop edges above the vlo trip, and then the loop dithers
+       with lock still asserted.
+     - Silent false lock in the field
+     - In every band and corner the loaded lowest full-swing level at least 20 mV below the
+       vlo trip, held by a row, the model dropping feedback edges below it, and a logic case
+       that drifts a locked loop down and expects a loss of lock.
+     - dline bench, row full_swing_margin, which misses at tt by about 250 mV and is listed. The
+       model's dropped edges and the logic case are not built and are listed with it.
