@@ -1,5 +1,4 @@
 import csv
-import json
 import os
 import sys
 
@@ -18,11 +17,6 @@ INVALID_CODES = (5, 6, 7)
 CLAMP_FRACTIONS = (FRACTION_HIGH, FRACTION_PRESET, 0.55, FRACTION_LOW + 0.02)
 SETTLE_CYCLES = 2.0
 LEVEL_TOLERANCE_V = 1e-4
-# A stage counts as switching with full swing while its differential swing is at least half of
-# twice vctrl, its static swing. At speed the stages reach about 0.7 of it near VC_PRE, and at tt
-# in band 0 the chains broke at VC_LO, where they had fallen to 0.2.
-FULL_SWING = 0.5
-FIT_FOLDER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model", "fits")
 
 
 def input_period(code):
@@ -63,72 +57,42 @@ def held_levels(time, vctrl, shortest):
     return spans
 
 
-def level_reads(wave, period, vdd):
-    """Each held level of vctrl with its settled chains and the least swing of its stages.
+def ramp_curve(wave, period, vdd):
+    """Line delay against vctrl over vdd on the ramp after the last held level, vctrl taken at
+    each chain's first edge."""
+    time, vctrl = wave["time"], wave["v(vctrl)"]
+    spans = held_levels(time, vctrl, period)
+    if not spans:
+        raise measure.MeasureError("vctrl holds no level")
+    starts, delays = line_chains(wave, period)
+    after = starts > spans[-1][1]
+    if not after.any():
+        raise measure.MeasureError("no edge crossed the whole line on the ramp")
+    return np.interp(starts[after], time, vctrl) / vdd, delays[after]
+
+
+def joined(*curves):
+    return tuple(np.concatenate(parts) for parts in zip(*curves))
+
+
+def held_curve(wave, period, vdd):
+    """Line delay against vctrl over vdd, read only on the levels that vctrl holds.
 
     A chain counts where it runs entirely inside one level and starts at least SETTLE_CYCLES
     after the level began, or after the line's first edge on the level held from the start.
-    The swing of a stage is its differential peak-to-peak over the same window, as a share of
-    twice the level, since each output swings between 0 V and vctrl. Levels are returned in the
-    order they were held, as (fraction, delays, least swing share).
     """
     time, vctrl = wave["time"], wave["v(vctrl)"]
     starts, delays = line_chains(wave, period)
     first_edge = starts[0]
-    reads = []
+    fractions, kept = [], []
     for begin, end, level in held_levels(time, vctrl, period):
         earliest = max(begin, first_edge) + SETTLE_CYCLES * period
         inside = (starts >= earliest) & (starts + delays <= end)
-        window = (time >= earliest) & (time <= end)
-        if not window.any():
-            continue
-        swing = min(float(np.ptp(wave[f"t{k}"][window])) for k in range(5)) / (2 * level)
-        reads.append((level / vdd, delays[inside], swing))
-    if not any(read[1].size for read in reads):
-        raise measure.MeasureError("no held level gave a settled edge through the whole line")
-    return reads
-
-
-def held_curve(wave, period, vdd, full_swing_only=False):
-    """Line delay against vctrl over vdd, read only on the levels that vctrl holds, and where
-    asked only on those where every stage swings at least FULL_SWING of its full swing."""
-    fractions, kept = [], []
-    for fraction, delays, swing in level_reads(wave, period, vdd):
-        if full_swing_only and swing < FULL_SWING:
-            continue
-        fractions += [fraction] * delays.size
-        kept += list(delays)
+        fractions += [level / vdd] * int(inside.sum())
+        kept += list(delays[inside])
     if not kept:
         raise measure.MeasureError("no held level gave a settled edge through the whole line")
     return np.array(fractions), np.array(kept)
-
-
-def lowest_full_swing(reads):
-    """Lowest vctrl fraction down to which every held level kept every stage at full swing.
-
-    Levels are taken from the top down, and the first level below full swing ends the search,
-    so that a band is never credited with a level under one where it had already failed.
-    """
-    lowest = None
-    for fraction, delays, swing in sorted(reads, key=lambda read: -read[0]):
-        if swing < FULL_SWING or delays.size == 0:
-            break
-        lowest = fraction
-    if lowest is None:
-        raise measure.MeasureError("no held level kept every stage at full swing")
-    return lowest
-
-
-def vlo_trip_fraction(corner, folder=FIT_FOLDER):
-    """The vlo trip as a fraction of vdd, as the rail monitor's block deck measured it for the
-    committed fit of the corner."""
-    path = os.path.join(folder, f"{corner}.json")
-    try:
-        with open(path) as file:
-            trip = json.load(file)["railmon"]["vlo"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise measure.MeasureError(f"no vlo trip in {path}: {error}") from None
-    return measure._finite("vlo trip", trip)
 
 
 def value_at(curve, fraction):
@@ -165,15 +129,6 @@ def gain_ns_per_v(curve, low, high, vdd):
         raise measure.MeasureError(f"fewer than three vctrl values between {low} and {high} of vdd")
     slope = np.polyfit(fractions[inside] * vdd, delays[inside], 1)[0]
     return abs(slope) * 1e9
-
-
-def third_level(curve, bottom):
-    """The third vctrl fraction of a curve counted up from bottom, so that a slope at the bottom
-    of a band always rests on three levels."""
-    fractions = np.unique(curve[0][curve[0] >= bottom - WINDOW])
-    if fractions.size < 3:
-        raise measure.MeasureError(f"fewer than three levels at or above {bottom} of vdd")
-    return float(fractions[2])
 
 
 def crossing_fraction(curve, delay):
@@ -214,24 +169,22 @@ def clamp_error_ps(curves):
 def main():
     run_folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    trip = vlo_trip_fraction(os.environ["SIGNOFF_CORNER"])
-    curves, lowest, clamp_curves = {}, {}, {}
+    held, curves, clamp_curves = {}, {}, {}
     for code in BANDS:
         wave = measure.read_wrdata(os.path.join(run_folder, f"dline_{code}"))
-        reads = level_reads(wave, input_period(code), vdd)
-        lowest[code] = lowest_full_swing(reads)
-        curves[code] = held_curve(wave, input_period(code), vdd, full_swing_only=True)
+        held[code] = held_curve(wave, input_period(code), vdd)
+        curves[code] = joined(held[code], ramp_curve(wave, input_period(code), vdd))
         if code == 4:
-            # line power from the first level at or below POWER_FROM of vdd to the end
+            # line power while vctrl falls from POWER_FROM of vdd to the end of the ramp
             power = measure.mean_power_mw(
                 wave["time"], wave["line_current"], vdd, power_start(wave, vdd), wave["time"][-1])
     for code in (4,) + INVALID_CODES:
         wave = measure.read_wrdata(os.path.join(run_folder, f"dline_clamp_{code}"))
-        clamp_curves[code] = held_curve(wave, input_period(code), vdd)
+        clamp_curves[code] = tuning_curve(wave, input_period(code), vdd)
 
     ranges = {code: delay_range(curves[code]) for code in BANDS}
     longest = ranges[0][1]
-    shortest = value_at(curves[4], FRACTION_HIGH)
+    shortest = value_at(held[4], FRACTION_HIGH)
     if shortest is None:
         raise measure.MeasureError("band 4 has no point at VC_HI")
     measure.emit("f_min_mhz", 1e-6 / longest)
@@ -244,19 +197,16 @@ def main():
     # invalid codes against code 4 under the same drive
     measure.emit("clamp_error_ps", clamp_error_ps(clamp_curves))
 
-    margins = []
     for code in BANDS:
-        bottom = max(FRACTION_LOW, lowest[code])
-        measure.emit(f"kdl_b{code}_hi", gain_ns_per_v(curves[code], FRACTION_PRESET - WINDOW, FRACTION_HIGH + WINDOW, vdd))
-        measure.emit(f"kdl_b{code}_lo", gain_ns_per_v(curves[code], bottom - WINDOW, third_level(curves[code], bottom) + WINDOW, vdd))
+        fractions = curves[code][0]
+        bottom = max(FRACTION_LOW, float(fractions.min()))
+        measure.emit(f"kdl_b{code}_hi", gain_ns_per_v(held[code], FRACTION_PRESET - WINDOW, FRACTION_HIGH + WINDOW, vdd))
+        measure.emit(f"kdl_b{code}_lo", gain_ns_per_v(curves[code], bottom - WINDOW, bottom + 0.04, vdd))
         measure.emit(f"d_b{code}_hi_ps", ranges[code][0] * 1e12)
         measure.emit(f"d_b{code}_longest_ps", ranges[code][1] * 1e12)
-        measure.emit(f"lowest_full_swing_b{code}", lowest[code])
-        margins.append((trip - lowest[code]) * vdd * 1e3)
-        measure.emit(f"full_swing_margin_b{code}_mv", margins[-1])
-    measure.emit("full_swing_margin_mv", measure.most_negative(margins))
+        measure.emit(f"lowest_working_b{code}", float(fractions.min()))
 
-    preset = value_at(curves[4], FRACTION_PRESET)
+    preset = value_at(held[4], FRACTION_PRESET)
     if preset is None:
         raise measure.MeasureError("band 4 has no point at VC_PRE")
     measure.emit("d_b4_pre_ps", preset * 1e12)

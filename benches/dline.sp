@@ -6,50 +6,40 @@ amaryl-taps delay line over band code and control voltage
 .include ip/dll_interp.sp
 .include ip/dll_lanebuf.sp
 .include ip/dll_line.sp
-.include $ROOT/benches/flop_clock_pin.sp
 
 * Each band runs at its own input rate, 400 MHz in band 0 to 800 MHz in band 4, because the
-* line's delay depends on the input rate. The line starts at VC_HI, because a line started cold
-* near the bottom of the range can keep its swing collapsed.
-* vctrl holds VC_HI for six and a half cycles, because at ss_hot the first edge crosses the whole
-* line only two cycles after the clock starts, and then steps down through the levels that the
-* rows read, each reached in half a cycle and held for level_cycles less that. The replica bias
-* settles within about four cycles of a 20 mV step (replica_step bench), and each level is read on
-* the chains of edges that start two cycles after it arrives.
-* The invalid codes 5 to 7 and a second run of code 4 hold the clamp fractions under one drive.
+* line's delay depends on the input rate. The line starts at 0.70 of vdd, because a line started
+* cold near the bottom of the range stays with its swing collapsed.
+* vctrl holds 0.70, 0.68 and 0.66 of vdd for about four cycles each, and each level is read on
+* the chains of edges that start two cycles after it arrives, by which the line has settled
+* within a few ps. The first level lasts six and a half cycles, because at ss_hot the first edge
+* crosses the whole line only two cycles after the clock starts.
+* Below 0.60 of vdd the replica bias follows vctrl only over tens of ns and rings after a fast
+* step, and held levels there still moved by over 10 ps a cycle four cycles after a step of 0.02
+* of vdd. So vctrl ramps from 0.60 to 0.42 of vdd over 54 cycles, and the bottom of each band is
+* read on the ramp, with vctrl taken at each chain's first edge.
+* The invalid codes 5 to 7 and a second run of code 4 take a ramp three times faster from 0.72
+* to 0.43 of vdd, so that each invalid code meets the same drive as code 4.
 .param code = 4
 .param clamp = 0
-.param level_cycles = 5
 .param fin = {(400 + 100 * min(code, 4)) * 1e6}
 .param period = {1 / fin}
 .param t_clock = {0.5n + 4.5n * clamp}
-.param first = {t_clock + 6.5 * period}
-.param level = {level_cycles * period}
-.param slew = {0.5 * period}
 
 * supplies, the line on its own source for its power
 vsupply vdd 0 {vdd}
 vline vdd vdd_line 0
 
-* The source's value is the level length in cycles, so that the .control block reads it from
-* the params after each reset.
-vsource_cycles source_cycles 0 {level_cycles}
-
-* band schedule when clamp is 0: VC_HI, 0.68, VC_PRE, 0.55, VC_SRCH, 0.47, VC_LO and 0.40, below
-* the vlo trip, where the lowest full-swing level is read
+* control levels in periods after the clock starts, the band schedule when clamp is 0
 vband vctrl clamp_level pwl(0 {0.70*vdd*(1-clamp)}
-+ {first} {0.70*vdd*(1-clamp)} {first+slew} {0.68*vdd*(1-clamp)}
-+ {first+level} {0.68*vdd*(1-clamp)} {first+level+slew} {0.66*vdd*(1-clamp)}
-+ {first+2*level} {0.66*vdd*(1-clamp)} {first+2*level+slew} {0.55*vdd*(1-clamp)}
-+ {first+3*level} {0.55*vdd*(1-clamp)} {first+3*level+slew} {0.50*vdd*(1-clamp)}
-+ {first+4*level} {0.50*vdd*(1-clamp)} {first+4*level+slew} {0.47*vdd*(1-clamp)}
-+ {first+5*level} {0.47*vdd*(1-clamp)} {first+5*level+slew} {0.44*vdd*(1-clamp)}
-+ {first+6*level} {0.44*vdd*(1-clamp)} {first+6*level+slew} {0.40*vdd*(1-clamp)})
++ {t_clock+6.5*period} {0.70*vdd*(1-clamp)} {t_clock+7.0*period} {0.68*vdd*(1-clamp)}
++ {t_clock+11.2*period} {0.68*vdd*(1-clamp)} {t_clock+11.7*period} {0.66*vdd*(1-clamp)}
++ {t_clock+15.9*period} {0.66*vdd*(1-clamp)} {t_clock+21.9*period} {0.60*vdd*(1-clamp)}
++ {t_clock+75.9*period} {0.42*vdd*(1-clamp)})
 * and the clamp schedule when clamp is 1
-vclamp clamp_level 0 pwl(0 {0.70*vdd*clamp}
-+ {first} {0.70*vdd*clamp} {first+slew} {0.66*vdd*clamp}
-+ {first+level} {0.66*vdd*clamp} {first+level+slew} {0.55*vdd*clamp}
-+ {first+2*level} {0.55*vdd*clamp} {first+2*level+slew} {0.46*vdd*clamp})
+vclamp clamp_level 0 pwl(0 {0.72*vdd*clamp}
++ {t_clock+3*period} {0.72*vdd*clamp} {t_clock+10*period} {0.65*vdd*clamp}
++ {t_clock+15*period} {0.60*vdd*clamp} {t_clock+32*period} {0.43*vdd*clamp})
 
 * input clock through 100 ohm a side, 50 ps edges
 vclock_p clock_p 0 pulse(0.4 0.8 {t_clock} 50p 50p {period/2-50p} {period})
@@ -100,35 +90,6 @@ cwire_t3n t3n 0 15f
 cwire_t4p t4p 0 15f
 cwire_t4n t4n 0 15f
 
-* the receivers' outputs and the lanes loaded as in the loop bench: 10 fF on each receiver for the
-* detector, samplers or divider, and on each lane four flip-flop clock pins through 30 fF of wire
-cc0 c0 0 10f
-cc1 c1 0 10f
-cc2 c2 0 10f
-cc3 c3 0 10f
-cc4 c4 0 10f
-vload vload 0 {vdd}
-xff0a lane0 vload 0 flop_clock_pin
-xff0b lane0 vload 0 flop_clock_pin
-xff0c lane0 vload 0 flop_clock_pin
-xff0d lane0 vload 0 flop_clock_pin
-xff1a lane1 vload 0 flop_clock_pin
-xff1b lane1 vload 0 flop_clock_pin
-xff1c lane1 vload 0 flop_clock_pin
-xff1d lane1 vload 0 flop_clock_pin
-xff2a lane2 vload 0 flop_clock_pin
-xff2b lane2 vload 0 flop_clock_pin
-xff2c lane2 vload 0 flop_clock_pin
-xff2d lane2 vload 0 flop_clock_pin
-xff3a lane3 vload 0 flop_clock_pin
-xff3b lane3 vload 0 flop_clock_pin
-xff3c lane3 vload 0 flop_clock_pin
-xff3d lane3 vload 0 flop_clock_pin
-cwire_lane0 lane0 0 30f
-cwire_lane1 lane1 0 30f
-cwire_lane2 lane2 0 30f
-cwire_lane3 lane3 0 30f
-
 .save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(t4p) v(t4n) v(vctrl) i(vline)
 
 .control
@@ -145,9 +106,9 @@ foreach band_code 0 1 2 3 4
   alterparam code = $band_code
   alterparam clamp = 0
   reset
-  * to the end of the band schedule, 6.5 periods and seven levels after the clock at 0.5 ns
+  * to the end of the band schedule, 75.9 periods after the clock at 0.5 ns
   let step = 1 / ((400 + 100 * $band_code) * 1e6) / 50
-  let stop = 0.5e-9 + (6.5 + 7 * @vsource_cycles[dc]) / ((400 + 100 * $band_code) * 1e6)
+  let stop = 0.5e-9 + 75.9 / ((400 + 100 * $band_code) * 1e6)
   let max_step = step*max_step_scale
   tran $&step $&stop 0 $&max_step
   let t0 = v(t0p) - v(t0n)
@@ -165,9 +126,9 @@ foreach clamp_code 4 5 6 7
   alterparam code = $clamp_code
   alterparam clamp = 1
   reset
-  * to the end of the clamp schedule, 6.5 periods and three levels after the clock at 5 ns
+  * to the end of the clamp schedule, 32 periods after the clock at 5 ns
   let step = 1 / 800e6 / 50
-  let stop = 5e-9 + (6.5 + 3 * @vsource_cycles[dc]) / 800e6
+  let stop = 5e-9 + 32 / 800e6
   let max_step = step*max_step_scale
   tran $&step $&stop 0 $&max_step
   let t0 = v(t0p) - v(t0n)

@@ -19,9 +19,7 @@ from model.loop import AnalogSide, Fit, load_fit
 BANDS = range(5)
 FRACTION_TOP = 0.75
 FRACTION_BOTTOM = 0.40
-# The line starts at 0.68 of vdd and steps up to the top before it steps down, because started
-# from its operating point at the top at ff_cold in band 4 it came up with S1 stuck.
-LINE_FRACTIONS = (0.68, 0.75, 0.61, 0.575, 0.54, 0.505, 0.47, 0.435)
+LINE_FRACTIONS = (0.75, 0.68, 0.61, 0.575, 0.54, 0.505, 0.47, 0.435)
 FRACTION_KNEE = 0.60
 LINE_START = 0.2e-9
 FIRST_PERIODS = 4
@@ -123,7 +121,7 @@ def line_loads():
 
 
 def line_steps(band):
-    """vctrl fractions of the staircase, in the order held, and the input periods each is held. A
+    """vctrl fractions of the staircase, top down, and the input periods each is held. A
     level is read on its last edge, so it takes one period more than the time the delay
     needs after the step to settle within about 1 %. Runs at tt with long holds found that
     time longer below FRACTION_KNEE and in the lower bands. The first level starts from the
@@ -139,7 +137,7 @@ def line_steps(band):
 
 
 def line_deck(band, vdd):
-    """One band's tuning curve in one transient, vctrl stepping across the range with
+    """One band's tuning curve in one transient, vctrl stepping down across the range with
     the line running at the band's own input rate, as the dline bench does. The replica bias
     takes several nanoseconds to follow a step of vctrl, longest at the bottom of the range,
     and a delay read before it has settled is off by up to a fifth, so each level is held
@@ -169,7 +167,7 @@ def line_deck(band, vdd):
     if "dll_tapload" not in open(netlist).read():
         lines.append(f".include {ROOT}/ip/dll_tapload.sp")
     # The line starts from its operating point at the full supply, with the bias already
-    # at the first level, which the replica would take over 10 ns to reach from a ramp.
+    # at the top level, which the replica would take over 10 ns to reach from a ramp.
     lines += [f"vsupply vdd 0 {vdd:g}", f"vctrl vctrl 0 pwl({' '.join(points)})",
               clock(period, LINE_START)]
     lines += [f"vcode{k} code{k} 0 {vdd * ((band >> k) & 1):g}" for k in (2, 1, 0)]
@@ -183,7 +181,7 @@ def line_deck(band, vdd):
                                          for port in stage) + " dll_stage")
     lines += line_loads()
     lines += [".save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(vctrl)",
-              f".tran {period / 50:g} {stop:g} 0 {period / 25:g}",
+              f".tran {period / 50:g} {stop:g}",
               ".control", "set wr_vecnames", "set wr_singlescale", "run",
               "let t0 = v(t0p) - v(t0n)", "let t1 = v(t1p) - v(t1n)", "let t2 = v(t2p) - v(t2n)",
               f"wrdata line_{band} t0 t1 t2 v(vctrl)", "rusage all", ".endc", ".end", ""]

@@ -17,6 +17,7 @@ STEPS = (
     ("range", 0.44, 0.70, 0.0),
 )
 SMALL_STEPS = ("preset", "search")
+START_FRACTION = 0.70
 LEVEL_MATCH_V = 2e-3
 BAND_SHARE = 0.02
 MOVE_MIN_V = 1e-3
@@ -34,10 +35,14 @@ class Response(NamedTuple):
 def find_steps(time, vctrl, period, vdd):
     """Time of each step of vctrl and the end of the hold after it, by step name.
 
-    The steps are read from the six levels that vctrl holds for at least a period, which must
-    come in the order of STEPS, each within LEVEL_MATCH_V of its level.
+    The steps are read from the six levels that vctrl holds for at least a period after the
+    start at VC_HI, which must come in the order of STEPS, each within LEVEL_MATCH_V of its
+    level.
     """
     spans = dline.held_levels(time, vctrl, period)
+    # the line starts at VC_HI before the steps
+    if spans and abs(spans[0][2] - START_FRACTION * vdd) <= LEVEL_MATCH_V:
+        spans = spans[1:]
     if len(spans) != 2 * len(STEPS):
         raise measure.MeasureError(
             f"vctrl holds {len(spans)} levels where the schedule has {2 * len(STEPS)}")

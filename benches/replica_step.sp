@@ -6,25 +6,27 @@ amaryl-taps replica bias answer to steps of vctrl
 .include ip/dll_interp.sp
 .include ip/dll_lanebuf.sp
 
-* Each band runs at its own input rate, 400 MHz in band 0 and 800 MHz in band 4. vctrl holds
-* VC_PRE, steps up 20 mV, moves to VC_SRCH and steps up 20 mV, then moves to VC_LO and steps to
-* VC_HI. Every hold and step lasts a whole number of input cycles from the clock's start, so
-* each step lands on a rising input edge, and the two moves of 0.5 ns are taken out of the hold
-* that follows them. The line starts at VC_PRE from its operating point, because a line started
-* cold near the bottom of the range can keep its swing collapsed.
+* Each band runs at its own input rate, 400 MHz in band 0 and 800 MHz in band 4. vctrl starts at
+* VC_HI, holds VC_PRE, steps up 20 mV, moves to VC_SRCH and steps up 20 mV, then moves to VC_LO
+* and steps to VC_HI. Every hold and step lasts a whole number of input cycles from the clock's
+* start, so each step lands on a rising input edge, and the moves of 0.5 ns are taken out of the
+* hold that follows them. The line starts at VC_HI, because started from its operating point at
+* VC_PRE it can fail to switch at ss_hot.
 * The hold at VC_SRCH is the longest, because there the line is near the level where its swing
-* falls away and vbp still crept by 0.12 mV a cycle ten cycles after the move in band 0 at tt.
+* falls away and vbp creeps for several cycles after the move.
 * vbp slews for most of the step to VC_HI, and the hold after it lets it settle to be read.
 .param code = 4
+.param high_start = 4
 .param start_hold = 6
 .param search_hold = 16
 .param low_hold = 10
 .param small_step = 8
-.param range_step = 16
+.param range_step = 12
 .param fin = {(400 + 100 * min(code, 4)) * 1e6}
 .param period = {1 / fin}
 .param t_clock = 0.5n
-.param preset_at = {t_clock + start_hold*period}
+.param preset_from = {t_clock + high_start*period}
+.param preset_at = {preset_from + start_hold*period}
 .param search_from = {preset_at + small_step*period}
 .param search_at = {search_from + search_hold*period}
 .param low_from = {search_at + small_step*period}
@@ -35,7 +37,8 @@ vsupply vdd 0 {vdd}
 vbias vdd vdd_bias 0
 
 * control levels in cycles after the clock starts
-vcontrol vctrl 0 pwl(0 {0.66*vdd}
+vcontrol vctrl 0 pwl(0 {0.70*vdd}
++ {preset_from} {0.70*vdd} {preset_from+0.5n} {0.66*vdd}
 + {preset_at} {0.66*vdd} {preset_at+20p} {0.66*vdd+0.02}
 + {search_from} {0.66*vdd+0.02} {search_from+0.5n} {0.50*vdd}
 + {search_at} {0.50*vdd} {search_at+20p} {0.50*vdd+0.02}

@@ -339,7 +339,8 @@ Review of the line's two paths
 
 The loop as built after the search, model and CI repairs was read against the plan with step
 decks of the line and the replica on a copy of the circuits. DR-40, on the logic bench's cases,
-is taken with those cases.
+is taken with those cases. A run named here that is not built yet is listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -356,22 +357,21 @@ is taken with those cases.
        ss_hot and 800 MHz. The first edge moved 0.8 to 3.6 times the settled move, which the
        model lacks.
      - Blocks model_agreement and sets the hold of every line bench
-     - A replica whose folded-cascode amplifier drives vbp directly, with the tail gates as
-       its compensation and a tail that grows with the band (Design failures, Replica bias slow
-       to follow vctrl). The model's line with both paths, fitted from step decks.
-     - replica_step bench, rows replica_settle, replica_overshoot and replica_ringing, with the
-       first-edge ratio printed for bands 0 and 4 at VC_SRCH and VC_PRE. The model's two paths
-       are not built, listed under line_lag.
+     - A replica that brings vbp within 2 % in four cycles without ringing, and the model's line
+       with both paths, fitted from step decks.
+     - Open, listed under replica_follows_vctrl and line_lag. A folded-cascode replica met the
+       step figures in the replica_step deck at tt and ff_cold and was withdrawn, because the
+       benches then started the line with a stage stuck (Design failures, Replica bias slow to
+       follow vctrl). The replica_step bench is written and not yet in the configuration.
    * - DR-41
      - The dline bench leaves the receivers' outputs and the lanes open, and reads each band's
        long end on a ramp down to levels where the last stages drop edges.
      - A met row that stands on an unloaded bench
      - The loads of ``dll_top`` on every receiver and lane, each band read at held levels, and
        a band's long end read only where every stage switches with full swing.
-     - dline bench, which now loads the receivers' outputs and the lanes as the loop bench does,
-       reads held levels only and prints each band's lowest level at which every stage swings at
-       least half its static swing (lowest_full_swing_b0 to b4). Read so, band_overlap misses and
-       is listed. The bench still runs all five bands in one run, listed under line_held.
+     - Open, listed under line_held. A held and loaded dline deck was run with the withdrawn
+       replica, and read every stage at half its static swing or more only down to 0.55 of vdd
+       at tt and 0.66 at ss_hot.
    * - DR-42
      - The fit reads each band at one input rate, so between the bench rates the model's band
        can top out short of where the transistor loop locks.
@@ -392,18 +392,17 @@ is taken with those cases.
      - The requirement cannot be met as written
      - Four cycles only between VC_SRCH and VC_PRE at the rates at which the search selects the
        band, and from VC_LO to VC_HI only at most 10 % overshoot and no ringing.
-     - replica_step bench, which steps by 20 mV at VC_SRCH and VC_PRE in band 0 at 400 MHz and
-       band 4 at 800 MHz and from VC_LO to VC_HI in both, and prints the replica's power at tt.
+     - The replica_step bench steps by 20 mV at VC_SRCH and VC_PRE in band 0 at 400 MHz and
+       band 4 at 800 MHz and from VC_LO to VC_HI in both, and prints the replica's power. It is
+       not in the configuration yet, listed under replica_follows_vctrl.
    * - DR-45
      - The allocations count analysis time only, the dline run at ff_cold already passes 600 s,
        and the held readings add cycles.
      - No landing within 120 minutes on two cores of the slower machines
      - Allocations from each run's whole CPU, one band a dline run, levels held only where a row
        or the fit reads, and one step deck a corner.
-     - The replica steps run in a bench of their own, one run a corner, and the dline deck holds
-       its levels for five cycles, 293.5 cycles in place of 574. The allocations still count
-       analysis time and the dline bench still runs its bands in one run, listed under line_held
-       and ci_time.
+     - Open, listed under line_held and ci_time. The replica steps are written as a bench of
+       their own, one run a corner, which waits on the dline cut to fit the allocations.
    * - DR-46
      - The release check, the chained reach and the band table come from curves read at the
        bench rates, up to 260 MHz from the rates where the comparison acts.
@@ -419,5 +418,4 @@ is taken with those cases.
      - In every band and corner the loaded lowest full-swing level at least 20 mV below the
        vlo trip, held by a row, the model dropping feedback edges below it, and a logic case
        that drifts a locked loop down and expects a loss of lock.
-     - dline bench, row full_swing_margin, which misses at tt by about 250 mV and is listed. The
-       model's dropped edges and the logic case are not built and are listed with it.
+     - Open, listed under full_swing_margin, with the levels that the held deck read.

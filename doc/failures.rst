@@ -56,13 +56,14 @@ Replica short of vctrl
    the top of the range. The mirror was widened to 8 um and the tail to 60 um.
 
 Replica bias slow to follow vctrl
-   The first replica set vbp through a sink on a master diode that carried a sixth of one tail,
-   with its amplifier compensated on the sink gate. After a 20 mV step of vctrl, vbp took 6 to
-   11 input cycles to come within 2 % of its move, and 47 at ss_hot and 800 MHz. It was
-   replaced by a folded-cascode amplifier that drives vbp directly, so that the tail gates are
-   its compensation, from a resistor reference of about 15 uA. The attempts below are scratch
-   decks of the line with its input held, the replica, and four pump-source gates on vbp,
-   stepping vctrl by 20 mV at VC_PRE and at VC_SRCH and from VC_LO to VC_HI, with settling
+   The first replica sets vbp through a sink on a master diode that carries a sixth of one tail,
+   with its amplifier compensated on the sink gate. After a 20 mV step of vctrl, vbp takes 6 to
+   11 input cycles to come within 2 % of its move, and 47 at ss_hot and 800 MHz (Design review,
+   DR-39). A replica whose
+   folded-cascode amplifier drives vbp directly, so that the tail gates are its compensation,
+   from a resistor reference of about 15 uA, was designed and then withdrawn. The attempts below
+   are scratch decks of the line with its input held, the replica and four pump-source gates on
+   vbp, stepping vctrl by 20 mV at VC_PRE and at VC_SRCH and from VC_LO to VC_HI, with settling
    given in ns against the 5 ns of four cycles at 800 MHz and the 10 ns at 400 MHz.
 
    #. A fixed tail of 60 uA and fold sources of 80 uA settled without overshoot in 4.9 to
@@ -75,32 +76,31 @@ Replica bias slow to follow vctrl
       overshot by 30 % and took 8.6 and 11.8 ns. With two cells on, the replica's load gives it
       about three times the gain of band 4 and puts its node's pole about three times lower. A
       pair of 4 um, for less gate on that node, left 13 % in band 0 and slowed band 4 to 6.1 ns.
-   #. The tail now grows with the band, 30 uA a switched cell on a base of 40 uA, as the
-      replica's load does. It settled in 2.4 to 4.5 ns in band 4 and 3.7 to 8.5 ns in band 0 at
-      all three corners with at most 2.1 % overshoot and no ringing, and the replica stayed
-      within 14 mV of vctrl. Started from a supply ramp of 200 ns with vctrl at 0.66 of vdd, it
-      came up at ff_cold in bands 0 and 4, at tt in band 0 and at ss_hot in band 4. With the
-      cascode gates then joined to the fold sources' bias, which sat at the same level, runs at
-      tt in band 4 and ss_hot in band 0 moved by under 0.1 ns, and the replica drew 0.81 mW at tt
-      in band 4 at VC_PRE. This is the replica in ``ip/dll_rbias.sp``, and the replica_step bench
-      reads it with the line clocked.
+   #. A tail that grows with the band, 30 uA a switched cell on a base of 40 uA, settled in 2.4
+      to 4.5 ns in band 4 and 3.7 to 8.5 ns in band 0 at all three corners with at most 2.1 %
+      overshoot, and started from a supply ramp in the cases run. In a step bench with the line
+      clocked and loaded as in the loop, it settled in at most 3.3 cycles at tt and 3.5 at
+      ff_cold with under 0.03 % overshoot and no ringing, and the replica drew 0.81 mW at tt.
 
-   The line with two sections a stage doubles the tail gates on vbp, and these sizes settle in
-   about four cycles only for the present line, so the amplifier's current has to double with it.
+   It was withdrawn because the benches could no longer start the line. ngspice, under the
+   HSPICE-compatible behaviour that the sign-off command sets, found operating points with one
+   stage stuck: S1 of the line_fit deck of band 4 at ff_cold, started at 0.75 of vdd, and S4 of
+   the step bench in band 0 at ss_hot, started at VC_HI, where the operating point put t4p at
+   1.91 V and t4n at 2.44 V, above the supply. Neither stage switched for the whole run. Rerun
+   without that behaviour, both decks started normally. With the fit made with the new replica,
+   the interp trim at tt and 400 MHz in band 1 also started at VC_LO, 4.7 ps short of one
+   period, and its lane dropped edges. The line decks' operating points need a start that does
+   not rest on how ngspice reaches them before this replica can go back in.
 
-Line swing falls away when held low
-   Read at held levels, with the replica bias settled and the receivers' outputs and the lanes
-   loaded as in the loop, the line at tt swings about 0.7 of its static swing, twice vctrl,
-   down to 0.55 of vdd in every band, 0.46 to 0.50 at VC_SRCH, 0.33 at 0.47 of vdd and 0.2 at
-   VC_LO, where no edge crossed the whole line (dline bench at tt, schematic). Below 0.60 of vdd
-   the delay also keeps moving within a level, by 7 to 13 ps between the second and fourth cycle
-   at 0.55 of vdd and by 40 to 130 ps at VC_SRCH. The first replica, in a scratch deck of the
-   line alone held at VC_LO in band 0 at tt, gave t4 0.41 of its static swing against 0.26 with
-   the present one, so the line was already near its end there. The ramp of the earlier dline
-   deck read the long ends while the bias lagged above the level, where the line still
-   switched. The dline bench now reads a band's range only down to the lowest level at which
-   every stage swings at least half its static swing, and prints that level against the vlo trip.
-   The low end of the line is left to the stage of two sections.
+   A dline deck that held each level for five cycles, with the receivers' outputs and lanes
+   loaded as in the loop, was run with the new replica at tt and ss_hot and showed the line
+   itself running out at the bottom of the range. At tt every stage swung about 0.7 of its
+   static swing, twice vctrl, near VC_PRE, but only 0.46 to 0.50 at VC_SRCH and 0.2 at VC_LO,
+   where no edge crossed the line, and below 0.60 of vdd the delay still moved by 7 to 130 ps
+   between the second and fourth cycle of a level. At ss_hot no edge crossed the line at
+   VC_SRCH. A scratch deck of the line alone, held at VC_LO in band 0 at tt, gave t4 0.41 of its
+   static swing with the first replica against 0.26 with the new one. The dline ramp reads the
+   long ends while the first replica lags behind it. That deck waits with the replica.
 
 Kit model bins
    nfet_01v8_lvt at l = 1 with 2 um fingers, nfet_01v8 at l = 1 with 2 um fingers or four 1 um
@@ -346,16 +346,6 @@ Bench time
 The runs named here are ``signoff sim`` runs of the benches, one at a time on this machine while
 other runs shared it.
 
-Line deck stuck at the top at ff_cold
-   At ff_cold the line deck of band 4 in the line_fit bench read no delay with the new replica
-   bias, in two runs of the bench. Started from its operating point at 0.75 of vdd, which ngspice
-   reached only by source stepping after gmin stepping failed, S1 stayed at 1.44 V differential
-   for the whole run. Rerun by hand, once with the time step held to 50 ps, the same deck switched
-   on every cycle, so the stuck start depends on how ngspice reaches the operating point. The
-   line decks now start at 0.68 of vdd and step up to the top level before stepping down, which
-   came up switching in a run by hand of that deck, and they hold the time step to a
-   twenty-fifth of a period, which cost 110 s against 105 s.
-
 Interpolator trim by a ramp
    The eleven bisection trials of the interp bench were replaced by one ramp of vctrl from
    VC_HI to VC_LO over 125 ns, a 16-cycle hold at the crossing and one correction step. Read on
@@ -405,15 +395,6 @@ Delay line read at held levels
    (band 0 at 0.44 vdd read 2466 ps held against 2321 ps on the ramp at ff_cold), so read settled
    the lowest frequency at ff_cold may be nearer 405 MHz than 431, which one long-hold run has
    yet to confirm.
-
-Delay line held to the bottom
-   With the replica bias settling within a few cycles, the dline bench holds each level for five
-   input cycles, reached in half a cycle, and reads the chains that start two cycles after it
-   arrives, in place of three short levels and a 54-cycle ramp. The clamp runs hold their four
-   fractions the same way in place of a ramp. The deck runs 293.5 input cycles in place of 574.
-   At tt the chains read in the second to fifth cycle of the levels from VC_PRE to VC_HI agree
-   within 0.5 ps, and those below 0.60 of vdd move as the note Line swing falls away when held
-   low gives, so the long ends below VC_PRE carry that spread.
 
 Interpolator trim inside the sweep
    The eleven bisection trials of the interp bench were replaced by three trim points in the

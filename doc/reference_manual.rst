@@ -13,10 +13,7 @@ current-mode interpolator, in 16 steps a quadrant and 64 steps a period.
 The delay stage ``dll_stage`` is a PMOS lvt differential pair with symmetric NMOS loads. Each
 side's load is six equal cells of a diode-connected device in parallel with a device whose gate
 is vctrl, so the outputs swing between 0 V and vctrl. The replica bias ``dll_rbias`` sets the
-tail bias vbp so that a half-stage replica's high level equals vctrl. Its folded-cascode
-amplifier drives vbp directly, so the tail gates are its compensation, and its tail grows with
-the band as the replica's load does. After a 20 mV step of vctrl between VC_SRCH and VC_PRE it
-brings vbp within 2 % of its move in about four input cycles. Cells 1 and 2 are always
+tail bias vbp so that a half-stage replica's high level equals vctrl. Cells 1 and 2 are always
 on, and the band code enables cells 3 to 6, so band c has 2 + c cells and codes 5 to 7 act as 4.
 A kit resistor in series with each pair gate forms a second pole with the gate capacitance. A
 single-pole stage of this kind reaches only about 0.9 of a period over four stages before its
@@ -45,7 +42,7 @@ Blocks
      - band decoder of kit gates
    * - dll_rbias
      - vctrl b3 b4 b5 b6 vbp vdd vss
-     - replica bias, its amplifier on vbp
+     - replica bias with start-up
    * - dll_d2s
      - inp inn out vdd vss
      - line swing to CMOS, also the input receiver RX
@@ -130,19 +127,8 @@ The interp bench trims the line to one period in band 4 at 800 MHz and in band 1
 then steps one lane through the 64 codes, three input cycles a code. The first trim trial runs
 where the corner's committed fit gives one period, and each next one steps along the fit's K_DL
 and then along the slope of the last two trials, up to five trials, stopping within a 64th of
-an LSB.
-
-The dline bench runs each band at its own input rate with the receivers' outputs and the lanes
-loaded as in the loop, holds vctrl at eight levels from VC_HI down to 0.40 of vdd for five input
-cycles each and reads the chains that start two cycles into a level. A band's range is read only
-down to its lowest level at which every stage swings at least half its static swing, and the
-bench prints that level against the vlo trip of the committed fit. It holds its time step to a
-75th of a period below 0 °C, where ngspice otherwise rejects steps on the line. The replica_step
-bench steps vctrl by 20 mV at VC_PRE and at VC_SRCH and from VC_LO to VC_HI, in band 0 at
-400 MHz and band 4 at 800 MHz, with the replica bias on a supply of its own. It prints vbp's
-settling in input cycles, its overshoot and ringing, read on vbp averaged over one input period
-because the line's switching puts about 0.5 mV of ripple on it, the first edge's move over the
-settled move, and the replica's power at VC_PRE.
+an LSB. The dline bench holds its time step to a 75th of a period below 0 °C, where ngspice
+otherwise rejects steps on the line.
 
 Model
 -----

@@ -101,33 +101,32 @@ def test_clamp_error_needs_every_fraction_and_code():
         dline.clamp_error_ps({4: clamp_curve(), 5: clamp_curve(), 6: clamp_curve()})
 
 
-def stepped_wave(levels, period=1.25e-9, extra=50e-12, unsettled_cycles=2.5, collapsed=()):
+def stepped_wave(levels, period=1.25e-9, extra=50e-12, unsettled_cycles=2.5, ramp_cycles=0):
     """Taps of a line whose four-stage delay follows held vctrl levels, given as (fraction, cycles,
-    line delay), and reads extra longer for the first unsettled_cycles of each level. Each tap
-    swings between -vctrl and vctrl, and t4 only a quarter as far on the levels listed in collapsed."""
-    total = sum(cycles for _, cycles, _ in levels)
+    line delay), and reads extra longer for the first unsettled_cycles of each level, then an
+    optional ramp of vctrl down by 0.1 of vdd at the last level's delay."""
+    total = sum(cycles for _, cycles, _ in levels) + ramp_cycles
     time = np.arange(0, total * period, period / 400)
     vctrl = np.empty(time.size)
     stage = np.empty(time.size)
-    last_share = np.ones(time.size)
     begin = 0.0
     for fraction, cycles, delay in levels:
         end = begin + cycles * period
         span = (time >= begin) & (time < end)
         vctrl[span] = fraction * VDD
         stage[span] = (delay + extra * (time[span] < begin + unsettled_cycles * period)) / 4
-        if fraction in collapsed:
-            last_share[span] = 0.25
         begin = end
+    ramp = time >= begin
+    vctrl[ramp] = (levels[-1][0] - 0.1 * (time[ramp] - begin) / (ramp_cycles * period or 1)) * VDD
+    stage[ramp] = levels[-1][2] / 4
     wave = {"time": time, "v(vctrl)": vctrl}
     for k in range(5):
-        share = last_share if k == 4 else 1.0
-        wave[f"t{k}"] = share * vctrl * np.sin(2 * np.pi * (time - k * stage) / period)
+        wave[f"t{k}"] = np.sin(2 * np.pi * (time - k * stage) / period)
     return wave
 
 
-def test_held_levels_are_the_flat_spans():
-    wave = stepped_wave([(0.70, 5, 1.0e-9), (0.66, 4, 1.1e-9)])
+def test_held_levels_skip_the_ramp():
+    wave = stepped_wave([(0.70, 5, 1.0e-9), (0.66, 4, 1.1e-9)], ramp_cycles=20)
     spans = dline.held_levels(wave["time"], wave["v(vctrl)"], 1.25e-9)
     assert [round(level / VDD, 3) for _, _, level in spans] == [0.70, 0.66]
     assert spans[0][0] == 0.0
@@ -144,68 +143,20 @@ def test_held_curve_reads_each_level_after_it_settles():
 
 
 def test_held_curve_needs_a_level():
-    wave = stepped_wave([(0.70, 0.5, 1.0e-9)])
+    wave = stepped_wave([(0.70, 0.5, 1.0e-9)], ramp_cycles=30)
     with pytest.raises(measure.MeasureError):
         dline.held_curve(wave, 1.25e-9, VDD)
 
 
-def test_level_reads_give_each_level_its_least_swing():
-    levels = [(0.70, 5, 1.0e-9), (0.50, 5, 1.3e-9), (0.44, 5, 1.6e-9)]
-    reads = dline.level_reads(stepped_wave(levels, collapsed=(0.44,)), 1.25e-9, VDD)
-    assert [round(fraction, 3) for fraction, _, _ in reads] == [0.70, 0.50, 0.44]
-    assert reads[0][2] == pytest.approx(1.0, abs=0.01)
-    assert reads[1][2] == pytest.approx(1.0, abs=0.01)
-    assert reads[2][2] == pytest.approx(0.25, abs=0.01)
+def test_ramp_curve_starts_after_the_last_level():
+    wave = stepped_wave([(0.70, 5, 1.0e-9), (0.66, 4.2, 1.1e-9)], ramp_cycles=20)
+    fractions, delays = dline.ramp_curve(wave, 1.25e-9, VDD)
+    assert fractions.size >= 18
+    assert fractions.max() < 0.66 and fractions.min() > 0.56
+    assert np.allclose(delays, 1.1e-9, atol=1e-12)
 
 
-def test_held_curve_can_keep_only_full_swing_levels():
-    levels = [(0.70, 5, 1.0e-9), (0.50, 5, 1.3e-9), (0.44, 5, 1.6e-9)]
-    wave = stepped_wave(levels, collapsed=(0.44,))
-    fractions, _ = dline.held_curve(wave, 1.25e-9, VDD, full_swing_only=True)
-    assert set(np.round(fractions, 3)) == {0.70, 0.50}
-    fractions, _ = dline.held_curve(wave, 1.25e-9, VDD)
-    assert set(np.round(fractions, 3)) == {0.70, 0.50, 0.44}
-
-
-def test_lowest_full_swing_stops_at_the_first_collapsed_level():
-    down = [(0.70, 5, 1.0e-9), (0.50, 5, 1.3e-9), (0.44, 5, 1.6e-9), (0.40, 5, 1.9e-9)]
-    reads = dline.level_reads(stepped_wave(down, collapsed=(0.44,)), 1.25e-9, VDD)
-    assert dline.lowest_full_swing(reads) == pytest.approx(0.50)
-    up = list(reversed(down))
-    reads = dline.level_reads(stepped_wave(up, collapsed=(0.44,)), 1.25e-9, VDD)
-    assert dline.lowest_full_swing(reads) == pytest.approx(0.50)
-    reads = dline.level_reads(stepped_wave(down), 1.25e-9, VDD)
-    assert dline.lowest_full_swing(reads) == pytest.approx(0.40)
-
-
-def test_lowest_full_swing_needs_a_full_level():
-    levels = [(0.70, 5, 1.0e-9), (0.50, 5, 1.3e-9)]
-    reads = dline.level_reads(stepped_wave(levels, collapsed=(0.70, 0.50)), 1.25e-9, VDD)
+def test_ramp_curve_needs_a_ramp():
+    wave = stepped_wave([(0.70, 5, 1.0e-9), (0.66, 4.2, 1.1e-9)])
     with pytest.raises(measure.MeasureError):
-        dline.lowest_full_swing(reads)
-
-
-def test_vlo_trip_comes_from_the_committed_fit(tmp_path):
-    (tmp_path / "tt.json").write_text('{"railmon": {"vlo": 0.413, "vsrch": 0.501}}')
-    assert dline.vlo_trip_fraction("tt", str(tmp_path)) == pytest.approx(0.413)
-    with pytest.raises(measure.MeasureError):
-        dline.vlo_trip_fraction("no_corner", str(tmp_path))
-    (tmp_path / "ss_hot.json").write_text('{"railmon": {"vsrch": 0.501}}')
-    with pytest.raises(measure.MeasureError):
-        dline.vlo_trip_fraction("ss_hot", str(tmp_path))
-    (tmp_path / "ff_cold.json").write_text('{"railmon": ')
-    with pytest.raises(measure.MeasureError):
-        dline.vlo_trip_fraction("ff_cold", str(tmp_path))
-
-
-def test_committed_fits_give_a_vlo_trip():
-    for corner in ("tt", "ss_hot", "ff_cold"):
-        assert 0.35 < dline.vlo_trip_fraction(corner) < 0.45
-
-
-def test_third_level_counts_up_from_the_bottom():
-    curve = (np.array([0.70, 0.70, 0.66, 0.55, 0.50, 0.47]), np.zeros(6))
-    assert dline.third_level(curve, 0.50) == pytest.approx(0.66)
-    assert dline.third_level(curve, 0.47) == pytest.approx(0.55)
-    with pytest.raises(measure.MeasureError):
-        dline.third_level(curve, 0.60)
+        dline.ramp_curve(wave, 1.25e-9, VDD)

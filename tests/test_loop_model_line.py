@@ -61,8 +61,8 @@ def test_line_deck_steps_vctrl_just_before_input_edges(netlist):
     deck = loop_model.line_deck(band, VDD)
     times, levels = pwl_points(deck, "vctrl")
     steps = loop_model.line_steps(band)
-    # the line starts from its operating point at 0.68 of vdd and the full supply
-    assert levels[0] == pytest.approx(0.68 * VDD)
+    # the line starts from its operating point at the top level and the full supply
+    assert levels[0] == pytest.approx(0.75 * VDD)
     assert re.search(rf"^vsupply vdd 0 {VDD:g}$", deck, re.MULTILINE)
     edge = loop_model.LINE_START
     for k, ((fraction, periods), (following, _)) in enumerate(zip(steps, steps[1:])):

@@ -176,6 +176,20 @@ def test_find_steps_reads_the_schedule():
     assert steps["range"] == pytest.approx((T_CLOCK + 50 * PERIOD, T_CLOCK + 60 * PERIOD))
 
 
+def test_find_steps_skips_the_start_at_vc_hi():
+    points = schedule(PERIOD)
+    high = 0.70 * VDD
+    start = [(0.0, high), (4 * PERIOD, high)]
+    shifted = [(t + 4 * PERIOD + 0.5e-9, v) for t, v in points]
+    points = start + shifted
+    time = np.union1d(np.arange(0, points[-1][0], PERIOD / 50), [t for t, _ in points])
+    vctrl = np.interp(time, *zip(*points))
+    steps = replica_step.find_steps(time, vctrl, PERIOD, VDD)
+    offset = 4 * PERIOD + 0.5e-9
+    assert steps["preset"] == pytest.approx((T_CLOCK + 10 * PERIOD + offset, T_CLOCK + 20 * PERIOD + offset))
+    assert steps["range"] == pytest.approx((T_CLOCK + 50 * PERIOD + offset, T_CLOCK + 60 * PERIOD + offset))
+
+
 def test_find_steps_fails_on_another_schedule():
     points = schedule(PERIOD)
     time = np.union1d(np.arange(0, points[-1][0], PERIOD / 50), [t for t, _ in points])
