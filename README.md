@@ -161,6 +161,14 @@ times over (336 s at ss_hot against the run's `cpu_s` of 196 s), because they sh
 and ngspice's analysis time runs on across them. The noise deck now prints its time once, at
 the end. That change came after the run and alters no analysis.
 
+A second clean-clone run on two cores of this tree, in which the circuits and the analyses are those
+of the first run and only the replica step bench (`benches/replica_step.sp`, not in the
+configuration yet) and documents were added, reproduced every figure of the results tables
+exactly. It took 150 minutes: 293 tests in 3 minutes, the spec check in 131 minutes with
+15,218 s of bench CPU (the runs' `cpu_s` summed), and the faults, 3 of 3 caught, in 15 minutes.
+The reference loop at tt and 800 MHz took 580 s in it. Most runs took longer than in the first,
+up to 1.5 times for the model bench, and the line_fit runs about a tenth less.
+
 ## Commands
 
 | Command | What it does |
