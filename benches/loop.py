@@ -7,8 +7,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import measure
-from loop_model import committed_fit, cpu_seconds, header, lock_level, run_spice
-from model.loop import AnalogSide
+from loop_model import committed_fit, cpu_seconds, header, lock_level, run_spice, line_start
+from model.loop import PRESET_FRACTION, AnalogSide
 
 LOCK_CYCLES = 16
 HOLD_CYCLES = 32
@@ -120,7 +120,8 @@ def settling_deck(band, period, vdd):
     sources += [f"vpreset preset 0 pwl(0 {vdd:g} {T_RELEASE:g} {vdd:g} {T_RELEASE + 50e-12:g} 0)",
                 f"vpump_en pump_en 0 pwl(0 0 {T_RELEASE:g} 0 {T_RELEASE + 50e-12:g} {vdd:g})",
                 f"vrstb rstb 0 pwl(0 0 5n 0 5.05n {vdd:g})",
-                f"vlanes_hi lanes_hi 0 pwl(0 0 1n 0 1.05n {vdd:g})"]
+                f"vlanes_hi lanes_hi 0 pwl(0 0 1n 0 1.05n {vdd:g})",
+                line_start(vdd, PRESET_FRACTION * vdd, tap_prefix="xdut.", stage_prefix="xdut.xcore.xline.")]
     return loop_deck("amaryl-taps closed loop on transistors, released from VC_PRE", period, sources, t_stop)
 
 
@@ -155,7 +156,7 @@ def lock_deck(band, period, vdd, v_start, charge=0.0, probe=False):
                 f"vpump_en pump_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {vdd:g})",
                 f"vrstb rstb 0 pwl(0 0 1n 0 1.05n {vdd:g})",
                 f"vlanes_hi lanes_hi 0 {vdd:g}",
-                f".ic v(vctrl)={v_start:.6f}"]
+                f".ic v(vctrl)={v_start:.6f}", line_start(vdd, v_start, tap_prefix="xdut.", stage_prefix="xdut.xcore.xline.")]
     if approach:
         current = charge / APPROACH_TIME
         end = APPROACH_START + APPROACH_TIME

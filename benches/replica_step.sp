@@ -6,17 +6,15 @@ amaryl-taps replica bias answer to steps of vctrl
 .include ip/dll_interp.sp
 .include ip/dll_lanebuf.sp
 
-* Each band runs at its own input rate, 400 MHz in band 0 and 800 MHz in band 4. vctrl starts at
-* VC_HI, holds VC_PRE, steps up 20 mV, moves to VC_SRCH and steps up 20 mV, then moves to VC_LO
+* Each band runs at its own input rate, 400 MHz in band 0 and 800 MHz in band 4. vctrl holds
+* VC_PRE, steps up 20 mV, moves to VC_SRCH and steps up 20 mV, then moves to VC_LO
 * and steps to VC_HI. Every hold and step lasts a whole number of input cycles from the clock's
 * start, so each step lands on a rising input edge, and the moves of 0.5 ns are taken out of the
-* hold that follows them. The line starts at VC_HI, because started from its operating point at
-* VC_PRE it can fail to switch at ss_hot.
+* hold that follows them.
 * The hold at VC_SRCH is the longest, because there the line is near the level where its swing
 * falls away and vbp creeps for several cycles after the move.
 * vbp slews for most of the step to VC_HI, and the hold after it lets it settle to be read.
 .param code = 4
-.param high_start = 4
 .param start_hold = 6
 .param search_hold = 16
 .param low_hold = 10
@@ -25,8 +23,7 @@ amaryl-taps replica bias answer to steps of vctrl
 .param fin = {(400 + 100 * min(code, 4)) * 1e6}
 .param period = {1 / fin}
 .param t_clock = 0.5n
-.param preset_from = {t_clock + high_start*period}
-.param preset_at = {preset_from + start_hold*period}
+.param preset_at = {t_clock + start_hold*period}
 .param search_from = {preset_at + small_step*period}
 .param search_at = {search_from + search_hold*period}
 .param low_from = {search_at + small_step*period}
@@ -37,8 +34,7 @@ vsupply vdd 0 {vdd}
 vbias vdd vdd_bias 0
 
 * control levels in cycles after the clock starts
-vcontrol vctrl 0 pwl(0 {0.70*vdd}
-+ {preset_from} {0.70*vdd} {preset_from+0.5n} {0.66*vdd}
+vcontrol vctrl 0 pwl(0 {0.66*vdd}
 + {preset_at} {0.66*vdd} {preset_at+20p} {0.66*vdd+0.02}
 + {search_from} {0.66*vdd+0.02} {search_from+0.5n} {0.50*vdd}
 + {search_at} {0.50*vdd} {search_at+20p} {0.50*vdd+0.02}
@@ -117,6 +113,30 @@ cwire_t3p t3p 0 15f
 cwire_t3n t3n 0 15f
 cwire_t4p t4p 0 15f
 cwire_t4n t4n 0 15f
+
+* The line starts from the state that the input's first level sets, its taps low on p and
+* high on n and each stage's input resistors at the level of the tap before them. The
+* operating point that ngspice finds alone can leave the stages stuck above the supply,
+* where the kit's xhigh_po model turns its body term negative, and a transient keeps them
+* there.
+.ic v(t0p)={0.1*vdd} v(t0n)={0.5*vdd}
++ v(t1p)={0.1*vdd} v(t1n)={0.5*vdd}
++ v(t2p)={0.1*vdd} v(t2n)={0.5*vdd}
++ v(t3p)={0.1*vdd} v(t3n)={0.5*vdd}
++ v(t4p)={0.1*vdd} v(t4n)={0.5*vdd}
++ v(xs0.inp_middle)=0.4 v(xs0.inp_gate)=0.4
++ v(xs0.inn_middle)=0.8 v(xs0.inn_gate)=0.8
++ v(xs1.inp_middle)={0.1*vdd} v(xs1.inp_gate)={0.1*vdd}
++ v(xs1.inn_middle)={0.5*vdd} v(xs1.inn_gate)={0.5*vdd}
++ v(xs2.inp_middle)={0.1*vdd} v(xs2.inp_gate)={0.1*vdd}
++ v(xs2.inn_middle)={0.5*vdd} v(xs2.inn_gate)={0.5*vdd}
++ v(xs3.inp_middle)={0.1*vdd} v(xs3.inp_gate)={0.1*vdd}
++ v(xs3.inn_middle)={0.5*vdd} v(xs3.inn_gate)={0.5*vdd}
++ v(xs4.inp_middle)={0.1*vdd} v(xs4.inp_gate)={0.1*vdd}
++ v(xs4.inn_middle)={0.5*vdd} v(xs4.inn_gate)={0.5*vdd}
++ v(xs5.inp_middle)={0.1*vdd} v(xs5.inp_gate)={0.1*vdd}
++ v(xs5.inn_middle)={0.5*vdd} v(xs5.inn_gate)={0.5*vdd}
++ v(dummyp)={0.1*vdd} v(dummyn)={0.5*vdd}
 
 .save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(t4p) v(t4n) v(vctrl) v(vbp)
 + i(vbias)
