@@ -82,15 +82,39 @@ Replica bias slow to follow vctrl
       clocked and loaded as in the loop, it settled in at most 3.3 cycles at tt and 3.5 at
       ff_cold with under 0.03 % overshoot and no ringing, and the replica drew 0.81 mW at tt.
 
-   It was withdrawn because the benches could no longer start the line. ngspice, under the
-   HSPICE-compatible behaviour that the sign-off command sets, found operating points with one
-   stage stuck: S1 of the line_fit deck of band 4 at ff_cold, started at 0.75 of vdd, and S4 of
-   the step bench in band 0 at ss_hot, started at VC_HI, where the operating point put t4p at
-   1.91 V and t4n at 2.44 V, above the supply. Neither stage switched for the whole run. Rerun
-   without that behaviour, both decks started normally. With the fit made with the new replica,
-   the interp trim at tt and 400 MHz in band 1 also started at VC_LO, 4.7 ps short of one
-   period, and its lane dropped edges. The line decks' operating points need a start that does
-   not rest on how ngspice reaches them before this replica can go back in.
+   It was first withdrawn because the benches could no longer start the line. ngspice, under
+   the HSPICE-compatible behaviour that the sign-off command sets, found operating points with
+   one stage stuck: S1 of the line_fit deck of band 4 at ff_cold, started at 0.75 of vdd, and
+   S4 of the step bench in band 0 at ss_hot, started at VC_HI, where the operating point put
+   t4p at 1.91 V and t4n at 2.44 V, above the supply. Neither stage switched for the whole run.
+   Rerun without that behaviour, both decks started normally.
+
+   The stuck stages come from the kit's xhigh_po model, whose body term turns negative a few
+   volts outside the rails. The stage's input resistors are xhigh_po, and gmin stepping
+   reached solutions with their nodes above the supply that a transient keeps. The first
+   replica only happened to miss them. A ``.nodeset`` on the taps did not move the operating
+   point. An ``.ic`` on the taps alone started the step bench at ss_hot, but the dline bench
+   in band 1 at ss_hot left the taps at the forced levels and jumped above the supply within
+   10 ps, because the resistor nodes between the taps and the next gates were still at the
+   stuck solution. The line decks now start from the state that the input's first level sets,
+   with the taps and each stage's input resistor nodes given by ``.ic``
+   (``benches/line_start.sp``, and ``line_start`` in ``benches/loop_model.py`` for the decks
+   that the scripts write).
+
+   With that start the folded-cascode replica was tried again in single ``signoff sim`` runs.
+   The step bench, started at VC_PRE with its taps given by ``.ic``, settled in 3.31 cycles at tt, 3.01 at ss_hot and 3.50
+   at ff_cold, with at most 0.94 % overshoot and no ringing, and the replica drew 0.81 mW at
+   tt, 0.53 mW at ss_hot and 1.28 mW at ff_cold. The line_fit and model runs at the three
+   corners started with every stage switching, and the dline bench at ss_hot read a least
+   overlap of 22.8 % and 775 MHz at the top of band 4. It was withdrawn a second time because
+   the line then stops switching higher up the range. At ss_hot and 400 MHz the interp trim in
+   band 1 found no edge across the line at 0.835 V, 0.49 of vdd, where the fit gives one
+   period, and its best trial ended 32 ps long at 0.758 V. At tt and 400 MHz the fit's band 1
+   peaks at its lowest level, 0.435 of vdd, and the trim started there dropped lane edges at
+   code 0. Held at VC_LO in band 0 at tt, t4 kept 0.41 of its static swing with the first
+   replica and 0.26 with the new one (below), so the first replica gives the stages more
+   current at the bottom of the range than the new one. Why was not analysed. The next replica
+   has to keep the line switching there, or wait for the two-section stage.
 
    A dline deck that held each level for five cycles, with the receivers' outputs and lanes
    loaded as in the loop, was run with the new replica at tt and ss_hot and showed the line
@@ -99,8 +123,8 @@ Replica bias slow to follow vctrl
    where no edge crossed the line, and below 0.60 of vdd the delay still moved by 7 to 130 ps
    between the second and fourth cycle of a level. At ss_hot no edge crossed the line at
    VC_SRCH. A scratch deck of the line alone, held at VC_LO in band 0 at tt, gave t4 0.41 of its
-   static swing with the first replica against 0.26 with the new one. The dline ramp reads the
-   long ends while the first replica lags behind it. That deck waits with the replica.
+   static swing with the first replica against 0.26 with the new one. The line's low end is
+   the two-section stage's to mend, and the held deck waits for it.
 
 Kit model bins
    nfet_01v8_lvt at l = 1 with 2 um fingers, nfet_01v8 at l = 1 with 2 um fingers or four 1 um
@@ -358,6 +382,20 @@ Interpolator trim by a ramp
    The code sweep still begins 32 cycles after its approach. Begun after 16, it read a worst
    DNL of 0.73 LSB at ff_cold and 800 MHz, where the line sits at the bottom of the range,
    against 0.50 LSB.
+
+Faster dline ramp
+   With the folded-cascode replica the dline bench's ramp from 0.60 to 0.42 of vdd was run over
+   27 cycles instead of 54 at tt. The least overlap moved from 40.0 to 29.9 %, a third of its
+   margin, so the ramp reads the long ends of the bands with the line behind vctrl and was not
+   shortened.
+
+Shorter holds in the step bench
+   With the folded-cascode replica the step bench's holds were cut from 6, 8, 16, 8, 10 and 12
+   cycles to 4, 6, 12, 6, 10 and 12, for 104 cycles a run against 120. At tt and ff_cold it
+   settled in 3.21 and 3.35 cycles. At ss_hot vbp still moved 0.050 mV a cycle at the end of
+   the first hold, over the quarter of the 2 % band that the bench asks for before a step, and
+   with that hold back at 6 cycles it moved 0.080 mV a cycle at the end of the six cycles after
+   the step at VC_PRE in band 0. Neither run gave figures, and the holds were not cut.
 
 Delay line at the bottom of the range at ss_hot
    At ss_hot the last stages of the line drop edges below about 0.47 to 0.49 of vdd in bands 0

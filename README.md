@@ -32,7 +32,8 @@ every block is simulated from its hand-written SPICE netlist with junction areas
 wire capacitance, and nothing is extracted yet. A figure outside its limit is listed in
 `signoff/pending` with its reason.
 
-The figures below come from one whole clean-clone `.ci/run` of this tree on two cores. The
+The figures below come from one whole clean-clone `.ci/run` of this tree on all eight cores
+(with an empty HOME, and another bench run sharing the machine for its first 20 minutes). The
 loop bench runs its whole settling on transistors at tt and 800 MHz (schematic). At the other
 corners and rates it runs the specification's two runs: settle_cycles and the start error come
 from the model with the corner's committed fit (model), and every other loop figure comes from
@@ -45,18 +46,18 @@ flip-flop is modelled by what its clock pin drives (`benches/flop_clock_pin.sp`)
 | Settling after release at 400 MHz, cycles | at most 200 | not given | 135 (model) | not given | loop |
 | Start error at 800 MHz, line short, ps | at least 150 | 227 (schematic) | −89.6 (model) | 428 (model) | loop |
 | Start error at 400 MHz, line short, ps | at least 150 | 784 (model) | 246 (model) | 1191 (model) | loop |
-| Static phase error at 800 MHz (taps), ps | ±60 | 7.2 | 24.2 | −34.0 | loop |
-| Phase error at the detector inputs, 800 MHz, ps | | 7.6 | 0.9 | −28.1 | loop |
-| Worst in-loop spacing error at 800 MHz, ps | | 2.4 | 17.7 | −11.9 | loop |
+| Static phase error at 800 MHz (taps), ps | ±60 | 7.2 | 24.1 | −33.7 | loop |
+| Phase error at the detector inputs, 800 MHz, ps | | 7.6 | 0.8 | −27.8 | loop |
+| Worst in-loop spacing error at 800 MHz, ps | | 2.4 | 17.6 | −11.9 | loop |
 | Lane duty cycle at 800 MHz, % | 47 to 53 | 49.1 to 49.9 | 49.7 to 50.2 | 49.7 to 51.4 | loop |
-| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.65 / 0.39 | 0.80 / 0.35 | 0.81 / 1.64 | loop |
+| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.65 / 0.38 | 0.80 / 0.33 | 0.80 / 1.64 | loop |
 | Supply power at 800 MHz, four lanes, mW | at most 20 | 7.0 | 9.3 | 6.2 | loop |
-| Divider ratio at 800 / 400 MHz | 7.99 to 8.01 | 8.000 / 7.999 | 8.000 / 8.000 | 8.001 / 8.001 | loop |
+| Divider ratio at 800 / 400 MHz | 7.99 to 8.01 | 8.000 / 7.999 | 8.000 / 8.000 | 8.001 / 8.000 | loop |
 | Harmonic sampler reading lock, last 16 cycles | 1 | 1 | 1 | 1 | loop |
-| vctrl in lock at 800 MHz, V | | 0.954 | 1.213 | 0.863 | loop |
+| vctrl in lock at 800 MHz, V | | 0.954 | 1.213 | 0.862 | loop |
 | Lowest input frequency of band 0, MHz | at most 400 | 378 | 322 | 431 | dline |
 | Highest input frequency of band 4, MHz | at least 800 | 1014 | 779 | 1322 | dline |
-| Least overlap of adjacent bands, % | at least 10 | 20.3 | 13.5 | 31.3 | dline |
+| Least overlap of adjacent bands, % | at least 10 | 20.3 | 27.6 | 31.3 | dline |
 | Invalid codes against code 4, ps | at most 2 | 0.003 | 0.013 | 0.0002 | dline |
 | D(band 4, VC_PRE), ps | target 1100 | 1024 | 1319 | 781 | dline |
 | Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.59 / 0.53 | 4.33 / 0.69 | 0.50 / 1.12 | interp |
@@ -68,15 +69,16 @@ taken out. At ff_cold and 400 MHz the transistor line in band 0 reaches one peri
 detector only at 0.773 V, below the vlo trip, and started there it drops edges. That run starts
 at the level where the line still runs, about 250 ps short of lock, so its divider, samplers and
 lane phase are read out of lock, and the bench gives no settle_cycles there.
-At tt and 400 MHz the run started in lock ends where it began, with the line 13.2 ps short at
-the taps in its first and its last cycle, so it shows no correction of the right sign and the
+At tt and 400 MHz the run started in lock does not close on lock, with the line 12.7 ps short
+at the taps in its first cycle and 14.1 ps in its last, so it shows no correction of the right sign and the
 bench gives no settle_cycles there either. The cause is not analysed yet.
 
 At ss_hot the last stages drop edges below about 0.47 to 0.49 of vdd in bands 0 to 2, and the
 longest delays of those bands, and with them the lowest frequency and the overlaps, come from
-points in that region. The dline bench now reads the top of each band at held levels, which
-moved the least overlap at ss_hot from 15.4 to 13.5 %, while tt and ff_cold moved by under a
-tenth of their margins.
+points in that region. Started from a set state (Design failures, Replica bias slow to follow
+vctrl), the dline bench at ss_hot read the longest delay of band 2 74 ps longer than before,
+and the least overlap there moved from 13.5 to 27.6 %, while tt and ff_cold moved by under
+0.01 %.
 
 The figures below come from the same clean-clone run (schematic, and model for the model and
 agree benches). The model bench fits the pump, rail monitor, filter and detector timing to block
@@ -94,14 +96,14 @@ the corner.
 | Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.0077 | 0.0050 | 0.0129 | model |
 | Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.020 to 0.047 | 0.0012 to 0.031 | 0.047 to 0.078 | model |
 | Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 1.12 | 0.96 (at 750 MHz) | 0.75 | model |
-| Step response, model against transistors, % | at most 20 | 34.5 | 82.2 | 13.5 | agree |
+| Step response, model against transistors, % | at most 20 | 33.0 | 83.1 | 12.4 | agree |
 | s_sign reads 0 with the line short of T | 1 | 1 | 0 | 1 | harmonic |
 | s_harm reads 1 with the line at 2T | 1 | 0 | 0 | 0 | harmonic |
 
 The model's search now applies the sequencer's whole rule, so at ss_hot it also selects lock
 points at the flat top of a band's curve, where g falls to 0.0012.
 
-The plots in `doc/plots` come from the same two-core clean-clone run, drawn by `make plots` and
+The plots in `doc/plots` come from the two-core clean-clone run of the earlier tree, whose dline figures at tt and whole settling at tt and 800 MHz this tree's run repeated to 0.1 ps, drawn by `make plots` and
 `python3 -m model.plot_jitter`. `tuning_curves.png` is the dline bench at tt (schematic),
 `lock_transient.png` the loop bench's whole settling at tt and 800 MHz (schematic), and
 `jitter_by_source.png` the model bench's jitter estimate at tt and 800 MHz in band 4 (model,
@@ -127,15 +129,22 @@ analysis time against its allocation in `benches/bench_allocation.csv` and fails
 gives none. The allocations come from a cost per delay-cell section and simulated cycle measured
 in an earlier tree's clean-clone run, and they sum to 5,982 s.
 
-The table gives the `cpu_s` of a whole clean-clone `.ci/run` of this tree on two cores
+This tree was run whole once, in a clean clone on all eight cores, with another bench run
+sharing the machine for its first 20 minutes. It took 72 minutes: 293 tests in 3 minutes, the
+spec check in 60 minutes (20 of 36 items passed) and the faults, 3 of 3 caught, in 9 minutes.
+Its bench CPU summed to 21,257 s and the reference loop took 672 s, both raised by the shared
+machine, so they are not comparable with the two-core runs below. No two-core run of this tree
+was made.
+
+The table gives the `cpu_s` of a whole clean-clone `.ci/run` of an earlier tree on two cores
 (`taskset -c 0,1 bash .ci/run` with an empty HOME and nothing else running). The run took
 135 minutes against the 120 allowed: 265 tests in 3 minutes, the spec check in 118 minutes with
 13,587 s of bench CPU (the runs' `cpu_s` summed), and the faults, 3 of 3 caught, in 15 minutes.
 It ended SIGNOFF OPEN with 20 of 36 spec items passed and every failing item on
 `signoff/pending`. Machines of this kind differ in speed, so the loop at tt and
 800 MHz serves as the reference run: it took 567 s in this run, and 559 s run alone on the same
-machine with `make loop`. No eight-core run of this tree was made. The figures of the results
-tables are those of the two-core run.
+machine with `make loop`. The figures of the results tables are those of this tree's
+eight-core run.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -161,7 +170,7 @@ times over (336 s at ss_hot against the run's `cpu_s` of 196 s), because they sh
 and ngspice's analysis time runs on across them. The noise deck now prints its time once, at
 the end. That change came after the run and alters no analysis.
 
-A second clean-clone run on two cores of this tree, in which the circuits and the analyses are those
+A second clean-clone run on two cores of that earlier tree, in which the circuits and the analyses are those
 of the first run and only the replica step bench (`benches/replica_step.sp`, not in the
 configuration yet) and documents were added, reproduced every figure of the results tables
 exactly. It took 150 minutes: 293 tests in 3 minutes, the spec check in 131 minutes with
