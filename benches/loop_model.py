@@ -109,6 +109,7 @@ def line_start(vdd, vctrl, stages=6, tap_prefix="", stage_prefix=""):
         levels.append(f"v({stage_prefix}dummyp)={low} v({stage_prefix}dummyn)={high}")
     return ".ic " + "\n+ ".join(levels)
 
+
 def tap_load(tap, interpolators=4, output=None):
     """A tap's loads as in dll_top: a receiver, with the capacitance output on its output where
     given, its wire, and interpolator inputs, each the cell that t0 carries in the IP,
@@ -185,8 +186,8 @@ def line_deck(band, vdd):
     lines = [header(f"line delay of band {band}")]
     if "dll_tapload" not in open(netlist).read():
         lines.append(f".include {ROOT}/ip/dll_tapload.sp")
-    # The line starts from its operating point at the full supply, with the bias already
-    # at the top level, which the replica would take over 10 ns to reach from a ramp.
+    # The line starts at the full supply with the bias already at the top level, which the
+    # replica would take over 10 ns to reach from a ramp.
     lines += [f"vsupply vdd 0 {vdd:g}", f"vctrl vctrl 0 pwl({' '.join(points)})",
               clock(period, LINE_START), line_start(vdd, steps[0][0] * vdd, stages=4)]
     lines += [f"vcode{k} code{k} 0 {vdd * ((band >> k) & 1):g}" for k in (2, 1, 0)]
