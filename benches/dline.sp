@@ -8,16 +8,15 @@ amaryl-taps delay line over band code and control voltage
 .include ip/dll_line.sp
 
 * Each band runs at its own input rate, 400 MHz in band 0 to 800 MHz in band 4, because the
-* line's delay depends on the input rate. The line starts at 0.70 of vdd, because a line started
-* cold near the bottom of the range stays with its swing collapsed.
+* line's delay depends on the input rate. The line starts at 0.70 of vdd.
 * vctrl holds 0.70, 0.68 and 0.66 of vdd for about four cycles each, and each level is read on
-* the chains of edges that start two cycles after it arrives, by which the line has settled
-* within a few ps. The first level lasts six and a half cycles, because at ss_hot the first edge
-* crosses the whole line only two cycles after the clock starts.
-* Below 0.60 of vdd the replica bias follows vctrl only over tens of ns and rings after a fast
-* step, and held levels there still moved by over 10 ps a cycle four cycles after a step of 0.02
-* of vdd. So vctrl ramps from 0.60 to 0.42 of vdd over 54 cycles, and the bottom of each band is
-* read on the ramp, with vctrl taken at each chain's first edge.
+* the chains of edges that start two cycles after it arrives. The first level lasts six and a
+* half cycles, because at ss_hot the first edge crosses the whole line only two cycles after
+* the clock starts.
+* Below 0.60 of vdd vctrl ramps to 0.42 of vdd over 54 cycles, and the bottom of each band is
+* read on the ramp, with vctrl taken at each chain's first edge. The ramp was set for the first
+* replica bias, which followed vctrl only over tens of ns there, and is kept until the line is
+* read as a staircase of held levels.
 * The invalid codes 5 to 7 and a second run of code 4 take a ramp three times faster from 0.72
 * to 0.43 of vdd, so that each invalid code meets the same drive as code 4.
 .param code = 4
@@ -89,8 +88,6 @@ cwire_t3p t3p 0 15f
 cwire_t3n t3n 0 15f
 cwire_t4p t4p 0 15f
 cwire_t4n t4n 0 15f
-
-.include benches/line_start.sp
 
 .save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(t4p) v(t4n) v(vctrl) i(vline)
 

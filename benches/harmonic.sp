@@ -92,8 +92,6 @@ cwire_t3n t3n 0 15f
 cwire_t4p t4p 0 15f
 cwire_t4n t4n 0 15f
 
-.include benches/line_start.sp
-
 .save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(t4p) v(t4n) v(vctrl)
 .save v(c0) v(c0d) v(c2) v(s_sign) v(s_harm)
 

@@ -115,8 +115,6 @@ vw13 w13 0 pulse(0 {vdd} {start+14*slot} {edge} {edge} {5*slot-edge} {32*slot})
 vw14 w14 0 pulse(0 {vdd} {start+15*slot} {edge} {edge} {3*slot-edge} {32*slot})
 vw15 w15 0 pulse(0 {vdd} {start+16*slot} {edge} {edge} {1*slot-edge} {32*slot})
 
-.include benches/line_start.sp
-
 * Only the vectors that the control block and the post script read are kept: with every node
 * saved, one run takes up to 10 GB and parallel runs are killed for memory.
 .save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(t4p) v(t4n) v(mixp) v(mixn)

@@ -7,7 +7,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import measure
-from loop_model import committed_fit, cpu_seconds, header, lock_level, run_spice, line_start
+from loop_model import committed_fit, cpu_seconds, header, lock_level, run_spice
 from model.loop import PRESET_FRACTION, AnalogSide
 
 LOCK_CYCLES = 16
@@ -35,11 +35,11 @@ LOCK_OFFSET = -6e-12
 # After the clock starts, vctrl rises by about 4 mV and the line takes some 8 ns to settle,
 # so the pump is held off for LOCK_FILL_TIME, and the probe reads the last cycles of the fill.
 LOCK_FILL_TIME = 12e-9
-# From an operating point at the lock levels of band 0, the longest, the stages come up stuck
-# and the edges die out along the line (tt and ff_cold, 400 MHz). There vctrl starts at
+# On the one-section line, from an operating point at the lock levels of band 0, the longest,
+# the stages came up stuck and the edges died out along the line (tt and ff_cold, 400 MHz).
+# The approach is kept for the two-section line, where it was not tried without. vctrl starts at
 # APPROACH_FRACTION of vdd, where the line runs, and a bench current ramps it down over
-# APPROACH_TIME. The line then swings by up to 150 ps for some 25 ns (tt), so the fill is
-# longer.
+# APPROACH_TIME, and the fill is longer.
 APPROACH_BANDS = (0,)
 APPROACH_FRACTION = 0.66
 APPROACH_START = 2.5e-9
@@ -120,8 +120,7 @@ def settling_deck(band, period, vdd):
     sources += [f"vpreset preset 0 pwl(0 {vdd:g} {T_RELEASE:g} {vdd:g} {T_RELEASE + 50e-12:g} 0)",
                 f"vpump_en pump_en 0 pwl(0 0 {T_RELEASE:g} 0 {T_RELEASE + 50e-12:g} {vdd:g})",
                 f"vrstb rstb 0 pwl(0 0 5n 0 5.05n {vdd:g})",
-                f"vlanes_hi lanes_hi 0 pwl(0 0 1n 0 1.05n {vdd:g})",
-                line_start(vdd, PRESET_FRACTION * vdd, tap_prefix="xdut.", stage_prefix="xdut.xcore.xline.")]
+                f"vlanes_hi lanes_hi 0 pwl(0 0 1n 0 1.05n {vdd:g})"]
     return loop_deck("amaryl-taps closed loop on transistors, released from VC_PRE", period, sources, t_stop)
 
 
@@ -156,7 +155,7 @@ def lock_deck(band, period, vdd, v_start, charge=0.0, probe=False):
                 f"vpump_en pump_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {vdd:g})",
                 f"vrstb rstb 0 pwl(0 0 1n 0 1.05n {vdd:g})",
                 f"vlanes_hi lanes_hi 0 {vdd:g}",
-                f".ic v(vctrl)={v_start:.6f}", line_start(vdd, v_start, tap_prefix="xdut.", stage_prefix="xdut.xcore.xline.")]
+                f".ic v(vctrl)={v_start:.6f}"]
     if approach:
         current = charge / APPROACH_TIME
         end = APPROACH_START + APPROACH_TIME

@@ -90,26 +90,6 @@ def clock(period, start):
             "rclock_p clock_p inp 100\nrclock_n clock_n inn 100\n")
 
 
-def line_start(vdd, vctrl, stages=6, tap_prefix="", stage_prefix=""):
-    """Initial conditions that start the line from the state that the input's first level
-    sets, vctrl being a level or the name of a parameter: the taps low on p and high on n, and
-    each stage's input resistors at the level of the tap before them. The operating point that
-    ngspice finds alone can leave the stages stuck above the supply, where the kit's xhigh_po
-    model turns its body term negative, and a transient keeps them there. A line of six
-    stages has the dummy stage, whose outputs start as a tap's."""
-    low = f"{0.1 * vdd:.4f}"
-    high = f"{{0.8*{vctrl}}}" if isinstance(vctrl, str) else f"{0.8 * vctrl:.4f}"
-    levels = [f"v({tap_prefix}t{tap}p)={low} v({tap_prefix}t{tap}n)={high}" for tap in range(min(stages, 5))]
-    for stage in range(stages):
-        positive, negative = ("0.4", "0.8") if stage == 0 else (low, high)
-        for side, level in (("p", positive), ("n", negative)):
-            levels.append(f"v({stage_prefix}xs{stage}.in{side}_middle)={level} "
-                          f"v({stage_prefix}xs{stage}.in{side}_gate)={level}")
-    if stages == 6:
-        levels.append(f"v({stage_prefix}dummyp)={low} v({stage_prefix}dummyn)={high}")
-    return ".ic " + "\n+ ".join(levels)
-
-
 def tap_load(tap, interpolators=4, output=None):
     """A tap's loads as in dll_top: a receiver, with the capacitance output on its output where
     given, its wire, and interpolator inputs, each the cell that t0 carries in the IP,
@@ -189,7 +169,7 @@ def line_deck(band, vdd):
     # The line starts at the full supply with the bias already at the top level, which the
     # replica would take over 10 ns to reach from a ramp.
     lines += [f"vsupply vdd 0 {vdd:g}", f"vctrl vctrl 0 pwl({' '.join(points)})",
-              clock(period, LINE_START), line_start(vdd, steps[0][0] * vdd, stages=4)]
+              clock(period, LINE_START)]
     lines += [f"vcode{k} code{k} 0 {vdd * ((band >> k) & 1):g}" for k in (2, 1, 0)]
     lines += ["xbandec code2 code1 code0 b3 b4 b5 b6 vdd 0 dll_bandec",
               "xrbias vctrl b3 b4 b5 b6 vbp vdd 0 dll_rbias",
@@ -349,12 +329,13 @@ def lane_circuit(band, vdd, vctrl, period):
     lines = []
     if "dll_tapload" not in open(netlist).read():
         lines.append(f".include {ROOT}/ip/dll_tapload.sp")
-    # vctrl comes down to the lock level from near VC_HI, as after a release, because from an
-    # operating point at the lock level the stages came up stuck at ff_cold in band 2.
+    # vctrl comes down to the lock level from near VC_HI, as after a release, because on the
+    # one-section line an operating point at the lock level left the stages stuck at ff_cold in
+    # band 2.
     approach = APPROACH_FRACTION * vdd
     lines += [buffer_probe(), flip_flop(), f"vsupply vdd 0 {vdd:g}",
               f"vctrl vctrl 0 pwl(0 {approach:.5f} {APPROACH_START:g} {approach:.5f} {APPROACH_END:g} {vctrl:.5f})",
-              clock(period, 0.2e-9), line_start(vdd, approach, stages=3)]
+              clock(period, 0.2e-9)]
     lines += [f"vcode{k} code{k} 0 {vdd * ((band >> k) & 1):g}" for k in (2, 1, 0)]
     lines += ["xbandec code2 code1 code0 b3 b4 b5 b6 vdd 0 dll_bandec",
               "xrbias vctrl b3 b4 b5 b6 vbp vdd 0 dll_rbias",
@@ -685,7 +666,6 @@ def agree_deck(fit, vdd, kicked=True):
     lines = [header("loop on transistors, kick of vctrl", solver="klu"), flip_flop()]
     lines += [f".include {ROOT}/ip/{cell}.sp" for cell in ("dll_line", "dll_core", "dll_top")]
     lines.append(clock_source(period))
-    lines.append(line_start(vdd, "v_start", tap_prefix="xdut.", stage_prefix="xdut.xcore.xline."))
     lines.append(f".param fin_mhz = {AGREE_FIN_MHZ:g}")
     lines.append(f".param period = {period:.6e}")
     band_override = os.environ.get("SIGNOFF_BAND")

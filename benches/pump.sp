@@ -2,6 +2,7 @@ amaryl-taps charge pump currents in every band
 .include ip/dll_bandec.sp
 .include ip/dll_rbias.sp
 .include ip/dll_cp.sp
+.include ip/dll_stage.sp
 
 .param code = 4
 * Each current is held 300 ns, because at VC_LO in band 0 at ss_hot the pump needs more
@@ -21,6 +22,15 @@ vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
 xbandec code2 code1 code0 b3 b4 b5 b6 vdd 0 dll_bandec
 xrbias vctrl b3 b4 b5 b6 vbp vdd 0 dll_rbias
 cwire_vbp vbp 0 15f
+
+* The section tails of the line load vbp as in the IP, where they are the replica amplifier's
+* compensation. Each stage's input is held at its high level.
+xs0 vctrl 0 s0p s0n vctrl vbp b3 b4 b5 b6 vdd 0 dll_stage
+xs1 vctrl 0 s1p s1n vctrl vbp b3 b4 b5 b6 vdd 0 dll_stage
+xs2 vctrl 0 s2p s2n vctrl vbp b3 b4 b5 b6 vdd 0 dll_stage
+xs3 vctrl 0 s3p s3n vctrl vbp b3 b4 b5 b6 vdd 0 dll_stage
+xs4 vctrl 0 s4p s4n vctrl vbp b3 b4 b5 b6 vdd 0 dll_stage
+xs5 vctrl 0 s5p s5n vctrl vbp b3 b4 b5 b6 vdd 0 dll_stage
 
 * vctrl held at VC_LO, VC_SRCH, mid-window, VC_PRE and VC_HI, then at mid-window with en low
 vhold vhold 0 pwl(0 {0.44*vdd}

@@ -111,15 +111,6 @@ cwire_t3n t3n 0 15f
 cwire_t4p t4p 0 15f
 cwire_t4n t4n 0 15f
 
-* Without these the operating point can settle with the line's gate resistors several volts
-* outside the rails, where the kit's resistor model passes almost no current, and the line then
-* never switches. Every stage input starts low on its true side, as the clock leaves it.
-.nodeset v(xline.xs0.inp_middle)=0.4 v(xline.xs0.inp_gate)=0.4 v(xline.xs0.inn_middle)=0.8 v(xline.xs0.inn_gate)=0.8
-.nodeset v(xline.xs1.inp_middle)=0 v(xline.xs1.inp_gate)=0 v(xline.xs1.inn_middle)={0.9*ramp_top} v(xline.xs1.inn_gate)={0.9*ramp_top}
-.nodeset v(xline.xs2.inp_middle)=0 v(xline.xs2.inp_gate)=0 v(xline.xs2.inn_middle)={0.9*ramp_top} v(xline.xs2.inn_gate)={0.9*ramp_top}
-.nodeset v(xline.xs3.inp_middle)=0 v(xline.xs3.inp_gate)=0 v(xline.xs3.inn_middle)={0.9*ramp_top} v(xline.xs3.inn_gate)={0.9*ramp_top}
-.nodeset v(xline.xs4.inp_middle)=0 v(xline.xs4.inp_gate)=0 v(xline.xs4.inn_middle)={0.9*ramp_top} v(xline.xs4.inn_gate)={0.9*ramp_top}
-.nodeset v(xline.xs5.inp_middle)=0 v(xline.xs5.inp_gate)=0 v(xline.xs5.inn_middle)={0.9*ramp_top} v(xline.xs5.inn_gate)={0.9*ramp_top}
 .nodeset v(t0p)=0 v(t0n)={0.9*ramp_top} v(t1p)=0 v(t1n)={0.9*ramp_top} v(t2p)=0 v(t2n)={0.9*ramp_top}
 .nodeset v(t3p)=0 v(t3n)={0.9*ramp_top} v(t4p)=0 v(t4n)={0.9*ramp_top}
 

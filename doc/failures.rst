@@ -126,6 +126,47 @@ Replica bias slow to follow vctrl
    static swing with the first replica against 0.26 with the new one. The line's low end is
    the two-section stage's to mend, and the held deck waits for it.
 
+Two-section stage and its replica sized together
+   Each attempt below is a scratch deck of the line of two-section stages, its replica and four
+   pump-source gates on vbp, with the receivers, interpolators and lane buffers loaded as in
+   ``dll_top``, started from ngspice's own operating point at one vctrl level, held 12 input
+   cycles and stepped by 20 mV. Delays are t0 to t4 over the last cycles before the step, tail
+   margins are the section tail's drain-source voltage less its saturation voltage, and
+   settling is that of vbp's one-period mean to 2 % of its move. No stage was stuck at start
+   in any of the 33 runs.
+
+   #. Two sections of the one-section cell (tail 60/0.5 um, pair 20/0.35 um, load devices
+      0.84/0.5 um) with the first replica's folded-cascode amplifier gave band 4 at 0.70 of
+      vdd 1.30 ns at ss_hot, 190 ps too slow for the 920 MHz aimed at, and a tail margin of
+      -0.08 V at ff_cold. vbp took 8 to 11 cycles.
+   #. An lvt tail of 84/0.35 um, the same gate area, raised the margin at ff_cold to 0.02 V but
+      left band 4 at 1.28 ns at ss_hot. In band 0 at 0.46 of vdd at ss_hot the lvt tails
+      leaked enough at 125 C that the replica sat 173 mV above vctrl with vbp at 1.45 V, the
+      amplifier's ceiling. The tail went back to the standard device.
+   #. A standard tail of 84/0.35 um, load devices at 0.4 um length, and the
+      amplifier's currents and widths 2.5 times those of the trials gave band 4 1.12 ns at 0.70
+      and 1.23 ns at 0.66 of vdd at ss_hot, band 0 2.86 ns at 0.46 of vdd at ff_cold, and vbp
+      settled in 3 to 6 cycles. The margin at ff_cold was -0.034 V.
+   #. A tail of 120/0.35 um and load devices of 0.84/0.35 um gave band 4 1.02 ns at 0.70 and
+      1.12 ns at 0.66 of vdd at ss_hot, band 0 2.56 ns at 0.46 of vdd at ff_cold, and 1.04 ns in
+      band 4 at 0.56 of vdd at tt for 8.5 mW of line power. vbp settled in 2 to 4 cycles, and
+      in 7 at 0.70 of vdd at ff_cold, with at most 4.1 % overshoot. The tail margin was 0.10 V
+      at ss_hot but -0.021 V at ff_cold, where the line draws 32.6 mW at 0.70 of vdd and the
+      pair's triode drop is 0.27 V at 1.41 mA. This is the stage in ``ip/``.
+   #. A tail of 144 um and a pair of 28 um brought the margin at ff_cold to 0.098 V (0.091 V in
+      the replica) but slowed band 4 at ss_hot to 1.10 ns at 0.70 and 1.20 ns at 0.66 of vdd,
+      which leaves the release at VC_PRE 50 ps short of one period at 800 MHz. Not kept.
+
+   The margin at ff_cold and the top of the range therefore stays open. Lowering VC_HI and
+   VC_PRE would give it back, but band 4 at ss_hot has no speed to spare at VC_PRE.
+
+Pump bench without the line's tails
+   With the new replica the pump bench first read 5.1 to 6.1 % mismatch at tt and ss_hot, and
+   3.8 to 5.4 % with units of half the current. The bench loaded vbp with the replica and the
+   pump units only, while the folded-cascode amplifier is compensated by the section tails on
+   vbp, so vbp was not steady there. With the six stages on vbp, their inputs held, the same
+   pump read 0.44, 0.18 and 1.08 % at tt, ss_hot and ff_cold.
+
 Kit model bins
    nfet_01v8_lvt at l = 1 with 2 um fingers, nfet_01v8 at l = 1 with 2 um fingers or four 1 um
    fingers, and pfet_01v8_lvt with six 1 um fingers at l = 1 stop BSIM4 with a negative Vsat or

@@ -10,18 +10,26 @@ delay from tap t0 to tap t4 equals one period of the forwarded clock, 400 to 800
 to t4 then lie 90 degrees apart, and each of four lanes blends two adjacent taps in a
 current-mode interpolator, in 16 steps a quadrant and 64 steps a period.
 
-The delay stage ``dll_stage`` is a PMOS lvt differential pair with symmetric NMOS loads. Each
-side's load is six equal cells of a diode-connected device in parallel with a device whose gate
-is vctrl, so the outputs swing between 0 V and vctrl. The replica bias ``dll_rbias`` sets the
-tail bias vbp so that a half-stage replica's high level equals vctrl. Cells 1 and 2 are always
-on, and the band code enables cells 3 to 6, so band c has 2 + c cells and codes 5 to 7 act as 4.
-A kit resistor in series with each pair gate forms a second pole with the gate capacitance. A
-single-pole stage of this kind reaches only about 0.9 of a period over four stages before its
-swing collapses, and the second pole lets the line reach one period at both ends of the
-frequency range. Bands 0 to 2 use 6 kohm and bands 3 and 4 about 2.7 kohm, switched by b5.
+The delay stage ``dll_stage`` is two sections of the delay cell in series. A section is a
+PMOS lvt differential pair with symmetric NMOS loads. Each side's load is six equal cells of a
+diode-connected device in parallel with a device whose gate is vctrl, so the outputs swing
+between 0 V and vctrl. Cells 1 and 2 are always on, and the band code enables cells 3 to 6
+through one switch a side for each cell, so band c has 2 + c cells and codes 5 to 7 act as 4.
+A section has one pole, and a line of single-pole stages reaches a quarter period a stage only
+as its swing goes to zero. Two sections give each stage two poles of about 45 degrees at lock,
+and both scale with the cells on and with vctrl, so every band keeps its swing at one period
+without a resistor in the signal path. Separate switches on each side keep a disabled cell from
+joining outp to outn.
+
+The replica bias ``dll_rbias`` holds a half section with the same cells on, its pair input hard
+on, and a folded-cascode amplifier drives vbp until the replica's high level equals vctrl. The
+amplifier drives vbp directly, so the twelve section tails on vbp are its compensation, and its
+tail grows with the band as the replica's load does. vbp follows a 20 mV step of vctrl within
+four input cycles between VC_SRCH and VC_PRE. The amplifier is stable only with the line's
+tails on vbp, so every bench of the bias loads vbp with the six stages.
 
 The loop is first order. The detector ``dll_pfd`` compares c0 with c4, the receiver outputs of
-t0 and t4, and the pump ``dll_cp`` mirrors a quarter of a stage's tail current onto the MIM
+t0 and t4, and the pump ``dll_cp`` mirrors a quarter of a section's tail current onto the MIM
 filter ``dll_lf``, so the loop gain follows the stage's overdrive and not the band. Delay falls
 as vctrl rises, and UP raises vctrl.
 
@@ -36,13 +44,13 @@ Blocks
      - Function
    * - dll_stage
      - inp inn outp outn vctrl vbp b3 b4 b5 b6 vdd vss
-     - delay stage, outp follows inp
+     - delay stage of two sections, outp follows inp
    * - dll_bandec
      - code2 code1 code0 b3 b4 b5 b6 vdd vss
      - band decoder of kit gates
    * - dll_rbias
      - vctrl b3 b4 b5 b6 vbp vdd vss
-     - replica bias with start-up
+     - replica bias, a half section and a folded-cascode amplifier on vbp
    * - dll_d2s
      - inp inn out vdd vss
      - line swing to CMOS, also the input receiver RX

@@ -41,14 +41,14 @@ xsteer_dn_n1 steer_dn dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xsteer_dn_n2 steer_dn enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pump units
-* Each unit copies one 5 um finger of the stage tail, so three units give a quarter of the
+* Each unit copies one 10 um finger of a section tail, so three units give a quarter of the
 * twelve-finger tail. Change the pump current by repeating whole units, never by m or nf.
 * The switches are transmission gates: the nfet conducts at the bottom of the control range
 * and the pfet at the top, where a single device would leave the source without headroom.
 * The band lines b3 to b6 stay unused, because vbp from the replica bias already follows the band.
 * unit 1
-* source: one stage tail finger, same length so the mirror tracks
-xsource1 source1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* source: one section tail finger, same length so the mirror tracks
+xsource1 source1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * switch: about 0.15 V drop at the top of the range, so the source keeps the tail's headroom
 xup_on1_p vctrl steer_upb source1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * switch: small, it carries the current only at the bottom of the range
@@ -68,8 +68,8 @@ xdn_off1_p dummy steer_dn sink1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 * sink: wide enough that its gate stays below the amplifier's ceiling at ff_cold
 xsink1 sink1 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * unit 2
-* source: one stage tail finger, same length so the mirror tracks
-xsource2 source2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* source: one section tail finger, same length so the mirror tracks
+xsource2 source2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * switch: about 0.15 V drop at the top of the range, so the source keeps the tail's headroom
 xup_on2_p vctrl steer_upb source2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * switch: small, it carries the current only at the bottom of the range
@@ -89,8 +89,8 @@ xdn_off2_p dummy steer_dn sink2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 * sink: wide enough that its gate stays below the amplifier's ceiling at ff_cold
 xsink2 sink2 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * unit 3
-* source: one stage tail finger, same length so the mirror tracks
-xsource3 source3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* source: one section tail finger, same length so the mirror tracks
+xsource3 source3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * switch: about 0.15 V drop at the top of the range, so the source keeps the tail's headroom
 xup_on3_p vctrl steer_upb source3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * switch: small, it carries the current only at the bottom of the range
@@ -112,7 +112,7 @@ xsink3 sink3 sink_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 
 * replica unit, both switches on, its midpoint held at vctrl
 * replica source: one unit
-xreplica_source replica_source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xreplica_source replica_source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * replica switch: same as a unit switch
 xreplica_up_p replica vss replica_source vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * replica switch: same as a unit switch

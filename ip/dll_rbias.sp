@@ -1,72 +1,64 @@
 .subckt dll_rbias vctrl b3 b4 b5 b6 vbp vdd vss
 
-* half-width replica of one stage side, its pair input hard on
-* replica tail: half the stage tail at the same finger width
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-* replica pair: half the stage pair at the same finger width
+* half section, its pair input hard on
+* tail: half a section tail at the same finger
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* pair: half a section pair at the same finger
 xpair replica vss tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* replica diode: one finger of the stage load cell
-xdiode1 replica replica vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica control: one finger of the stage load cell
-xcontrol1 replica vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica diode: one finger of the stage load cell
-xdiode2 replica replica vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica control: one finger of the stage load cell
-xcontrol2 replica vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica diode: one finger of the stage load cell
-xdiode3 replica replica cell3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica control: one finger of the stage load cell
-xcontrol3 replica vctrl cell3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica diode: one finger of the stage load cell
-xdiode4 replica replica cell4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica control: one finger of the stage load cell
-xcontrol4 replica vctrl cell4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica diode: one finger of the stage load cell
-xdiode5 replica replica cell5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica control: one finger of the stage load cell
-xcontrol5 replica vctrl cell5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica diode: one finger of the stage load cell
-xdiode6 replica replica cell6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica control: one finger of the stage load cell
-xcontrol6 replica vctrl cell6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica switch: half the stage switch, same drop
+* load cell: one finger of a section's load cell
+xdiode1 replica replica vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcontrol1 replica vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode2 replica replica vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcontrol2 replica vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode3 replica replica cell3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcontrol3 replica vctrl cell3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode4 replica replica cell4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcontrol4 replica vctrl cell4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode5 replica replica cell5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcontrol5 replica vctrl cell5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode6 replica replica cell6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcontrol6 replica vctrl cell6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* band switch: half a section switch, same drop
 xswitch3 cell3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* replica switch: half the stage switch, same drop
 xswitch4 cell4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* replica switch: half the stage switch, same drop
 xswitch5 cell5 b5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* replica switch: half the stage switch, same drop
 xswitch6 cell6 b6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* error amplifier, replica high level against vctrl
-* amplifier tail: biased by vctrl, so the loop speeds up with the line
-xamp_tail amp_tail vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* amplifier pair: lvt for headroom at the bottom of the control range
-xamp_replica sink_gate replica amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* amplifier pair: lvt for headroom at the bottom of the control range
-xamp_control amp_mirror vctrl amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* amplifier mirror: long for gain
-xamp_diode amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58
-* amplifier mirror: long for gain
-xamp_load sink_gate amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58
-
-* bias master
-* sink: keeps its gate above the amplifier's floor at the top of the range
-xsink vbp sink_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* master: two tail fingers, so each stage tail mirrors it six to one
-xmaster vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=1.45 pd=21.16 ps=10.58
-
-* compensation
-* compensation zero: cancels the vbp pole
-xzero sink_gate comp vss sky130_fd_pr__res_high_po w=0.35 l=5.5
-* compensation cap
-xcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-
-* start-up, pulls vbp down while the replica carries no current
-* start-up pull-up: about 1 uA, loses to the sense device once the replica is up
-xstart_pull start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* start-up sense: on well below the bottom of the control range
-xstart_sense start replica vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* start-up kick: a few uA, enough to open the tails
-xstart_kick vbp start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* amplifier, replica high level against vctrl
+* The folded cascode drives vbp directly, so the section tails on vbp (about 2.5 to 3 pF) are
+* its only compensation and the loop has no second slow node. Its transconductance, about
+* 2 mS in band 4, brings vbp within 2 % of a 20 mV step in four input cycles.
+* reference: about 15 uA at tt, so the amplifier's bias holds at the bottom of the range
+xreference_resistor vdd reference vss sky130_fd_pr__res_high_po w=0.35 l=60
+* reference diode: long, for the mirror ratios below
+xreference_diode reference reference vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pmos bias leg: one reference current
+xpbias_leg pbias reference vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pmos bias diode: gates the fold sources and the cascodes, which need the same level
+xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The tail grows with the band, as the replica's load does. In band 0 the replica's two cells give
+* it three times the gain of band 4 and its node a pole three times lower, and a fixed tail rang there.
+* base tail: five reference currents, enough for band 0
+xamplifier_tail amplifier_tail reference vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* band tail: 3.75 reference currents a switched cell, its switch at minimum length for a small drop
+xamplifier_tail3 amplifier_tail reference tail_switch3 vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16
+xtail_switch3 tail_switch3 b3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xamplifier_tail4 amplifier_tail reference tail_switch4 vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16
+xtail_switch4 tail_switch4 b4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xamplifier_tail5 amplifier_tail reference tail_switch5 vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16
+xtail_switch5 tail_switch5 b5 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xamplifier_tail6 amplifier_tail reference tail_switch6 vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=2 ad=1.087 as=2.175 pd=8.08 ps=16.16
+xtail_switch6 tail_switch6 b6 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* pair: lvt for headroom at the bottom of the range
+xamplifier_replica fold_replica replica amplifier_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xamplifier_control fold_control vctrl amplifier_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* fold source: 21 reference currents, above the largest tail
+xfold_replica fold_replica pbias vdd vdd sky130_fd_pr__pfet_01v8 w=42.5 l=1 nf=2 ad=6.162 as=12.32 pd=43.08 ps=86.16
+xfold_control fold_control pbias vdd vdd sky130_fd_pr__pfet_01v8 w=42.5 l=1 nf=2 ad=6.162 as=12.32 pd=43.08 ps=86.16
+* cascode: keeps the output's swing off the pair's drains
+xcascode_replica mirror pbias fold_replica vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xcascode_control vbp pbias fold_control vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* mirror: short, since a longer one put a pole near the loop's unity gain
+xmirror_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmirror_out vbp mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends dll_rbias

@@ -24,8 +24,8 @@ def above_every_band_mhz(fit, margin=1.1):
 
 
 def with_band_gap(fit, band, gap_ps=150.0):
-    """A copy of the fit in which `band` and every shorter band lose delay, so that
-    D(band − 1, VC_PRE) lies gap_ps above D(band, VC_SRCH) instead of below it.
+    """A copy of the fit in which `band` and every shorter band lose delay in proportion, so
+    that D(band − 1, VC_PRE) lies gap_ps above D(band, VC_SRCH) instead of below it.
 
     Returns the fit and an input rate inside the gap, which no band locks.
     """
@@ -36,9 +36,13 @@ def with_band_gap(fit, band, gap_ps=150.0):
     preset_level = PRESET_FRACTION * fit.vdd
     longer_short_end = fit.delay(band - 1, preset_level)
     shorter_long_end = fit.delay(band, search_level)
-    shift = (shorter_long_end - longer_short_end) * 1e12 + gap_ps
+    # The shorter bands are scaled rather than shifted, because a shift as large as the
+    # overlap of the two-section line's bands leaves band 4 negative at the top.
+    scale = (longer_short_end - gap_ps * 1e-12) / shorter_long_end
+    if scale <= 0:
+        raise ValueError(f"band {band - 1} at VC_PRE is shorter than the gap of {gap_ps} ps")
     for shorter in range(band, 5):
-        data["line"]["delay_ps"][shorter] = [d - shift for d in data["line"]["delay_ps"][shorter]]
+        data["line"]["delay_ps"][shorter] = [d * scale for d in data["line"]["delay_ps"][shorter]]
     changed = Fit(data)
     middle = (changed.delay(band, search_level) + changed.delay(band - 1, preset_level)) / 2
     return changed, 1e-6 / middle

@@ -174,6 +174,16 @@ def test_band_gap_is_not_locked():
     assert search.run_search(gapped, inside).outcome == "FAIL_GAP"
 
 
+def test_band_gap_lies_where_asked_and_keeps_every_delay_positive():
+    fit = linear_fit()
+    gapped, _ = cases.with_band_gap(fit, 2, gap_ps=150.0)
+    search_level, preset_level = fit.trip("vsrch"), cases.PRESET_FRACTION * fit.vdd
+    gap = gapped.delay(1, preset_level) - gapped.delay(2, search_level)
+    assert gap == pytest.approx(150e-12)
+    assert gapped.delay(1, preset_level) == fit.delay(1, preset_level)
+    assert min(min(row) for row in gapped.data["line"]["delay_ps"]) > 0
+
+
 def test_input_stopped_then_restarted_relocks():
     fit = linear_fit()
     analog = AnalogSide(fit, fin_mhz=700.0)

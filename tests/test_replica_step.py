@@ -137,6 +137,17 @@ def test_first_edge_ratio_known_answer(first, settled, ratio):
     assert replica_step.first_edge_ratio(starts, delays, PERIOD, t_step, t_end) == pytest.approx(ratio)
 
 
+def test_chain_across_the_step_stays_out_of_the_mean_before():
+    starts, delays = chains([0.6e-9] * 3, 0.66e-9, [0.62e-9] * 6 + [0.64e-9] * 2)
+    t_step, t_end = 20 * PERIOD, 29 * PERIOD
+    across_start = t_step - 0.3e-9
+    starts = np.append(starts, across_start)
+    delays = np.append(delays, 0.9e-9)
+    order = np.argsort(starts)
+    ratio = replica_step.first_edge_ratio(starts[order], delays[order], PERIOD, t_step, t_end)
+    assert ratio == pytest.approx(1.5)
+
+
 def test_first_edge_ratio_needs_a_delay_move():
     starts, delays = chains([0.6e-9] * 3, 0.6e-9, [0.6e-9] * 8)
     with pytest.raises(measure.MeasureError):
