@@ -22,7 +22,7 @@ run that covers it. A run named here that is not built yet is listed in ``signof
      - Every tap has the same D2S. Both samplers take c2. s_sign is clocked by c0 and s_harm
        by c0 delayed by the fixed dll_tdelay, so the receiver delays cancel.
      - loop bench, figures s_sign_high_share, s_harm_high_share and samplers_in_lock, and the
-       harmonic bench, rows harmonic_detected and short_reads_sign (in ``signoff/pending``).
+       harmonic bench, rows harmonic_detected (in ``signoff/pending``) and short_reads_sign.
    * - DR-02
      - A fixed 50 uA pump gives g from 0.04 to 0.43 over bands and corners, so the bandwidth
        reaches 0.09 f_in at ff_cold, 400 MHz, band 4.
@@ -113,13 +113,13 @@ changed.
        temperature coefficient cancel at ss_hot and ff_cold and show only at the crossings.
      - Blocks range_low, range_high and band_overlap
      - One resistor section a band, so the second pole scales with the cells on.
-     - dline bench at every corner. One resistor section a band was tried and dropped (``doc/failures.rst``, Corner trial). range_low and range_high are in ``signoff/pending``, and the crossing runs (make crossings) have not been run.
+     - dline bench at every corner. One resistor section a band was tried and dropped (``doc/failures.rst``, Corner trial), and the two-section stage of DR-25 has no resistor in the signal path. The crossing runs (make crossings) have not been run.
    * - DR-12
      - At ff_cold the search keeps band 3 at 800 MHz, which locks below VC_LO with g near
        0.011 and needs about 210 cycles.
      - Blocks lock at ff_cold, lock_time and loop_bandwidth
      - VC_SRCH near 0.50 vdd with a third comparator, and pump units switched by band.
-     - railmon bench, rows railmon_flags and search_margin, and the logic bench's search. Band-switched pump units were tried and dropped. loop_bandwidth and lock_time are in ``signoff/pending``.
+     - railmon bench, rows railmon_flags and search_margin, and the logic bench's search. Band-switched pump units were tried and dropped. lock_time is in ``signoff/pending``.
    * - DR-13
      - The interpolator bench trimmed the line in a band that cannot reach one period at 400 MHz
        and never read its trim error.
@@ -140,7 +140,7 @@ changed.
        218 mV less headroom than at tt, which gave 4.28 LSB of DNL.
      - Blocks interp_dnl at ss_hot
      - Band 4 reaches 1.25 ns at vctrl at most 1.0 V at ss_hot.
-     - Not met, listed under range_high and interp_dnl in ``signoff/pending``.
+     - Not met. The loop bench locks band 4 at 1.06 V at ss_hot and 800 MHz, and interp_dnl is in ``signoff/pending``.
    * - DR-16
      - A band that locks just past the vlo trip with a small positive static error holds s_sign
        at 1, so a search that needs s_sign = 0 to move on times out and reports failure although
@@ -175,13 +175,13 @@ changed.
      - Blocks lock at 400 MHz at ff_cold and lock_time
      - 50 ps between bands for the preset error and copy spread, and 150 ps only for the bands
        selected at 400 and 800 MHz.
-     - Confirmed on the schematic by the corner trial. range_low, lock and lock_time are in ``signoff/pending``.
+     - Confirmed on the schematic by the corner trial. lock_time is in ``signoff/pending``.
    * - DR-21
      - At ff_cold a 400 MHz input settles in band 0 between the vlo trip and VC_SRCH, where the
        search neither locks nor reports failure, while f_min read at VC_LO calls it in range.
      - Blocks lock at 400 MHz and search_failure_reported
      - In band 0 vsrch or vlo reports FAIL_LOW, and f_min is read at VC_SRCH.
-     - logic bench, case band_0_between_trips, and row search_failure_reported. The dline bench still reads f_min at VC_LO, listed with range_low.
+     - logic bench, case band_0_between_trips, and row search_failure_reported. The dline bench still reads f_min at VC_LO, not at VC_SRCH, and the model's FAIL_LOW at ff_cold is listed under lock_time.
    * - DR-22
      - Bypass gates copied onto every tap and resistor sections shorted in series add 20 to
        100 ps and four pass gates to band 4's path at ss_hot.
@@ -227,14 +227,15 @@ committed fits.
        bands crowd and every band turns over near one period.
      - Blocks range_low, range_high, lock and lock_time
      - Each stage becomes two sections of the delay cell with no gate resistor.
-     - Not built. The dline bench at every corner will cover it, and range_low and range_high
-       are in ``signoff/pending``.
+     - dline bench at every corner, rows range_low, range_high, band_overlap and band_clamp,
+       and the loop bench, row lock, at both rates and every corner.
    * - DR-26
      - Shared band switches join outp and outn through every disabled cell, which costs 27 % of
        the swing in band 0 at tt.
      - Loses swing in the long bands
      - One band switch a side.
-     - Not built. The dline bench is to print the tap swing at both ends of every band.
+     - Built in ``dll_stage``. No configured bench prints the tap swing yet, listed under
+       swing_at_lock.
    * - DR-27
      - With a line that follows C/gm, band 0 at VC_SRCH at ff_cold falls short of 2.5 ns.
      - Blocks range_low and lock at 400 MHz at ff_cold
@@ -249,7 +250,9 @@ committed fits.
      - The replica tail has too little headroom at VC_HI at ss_hot and reads 26 mV short.
      - Minor
      - Replica and stage tails sized for the two-section line.
-     - Not built. The dline bench is to print the replica's error at VC_HI.
+     - Open, listed under tail_margin. Scratch held decks of the stage in ``ip/`` gave the
+       replica within 3.1 mV of vctrl at 0.70 of vdd at ss_hot and ff_cold (Design failures, Two-section
+       stage and its replica sized together), but no configured bench prints it.
    * - DR-30
      - Lock was declared on time alone and a loss cleared the retry, so at ss_hot and 598 MHz
        the search locked and lost 15 times in 3000 cycles and never reported.
@@ -273,9 +276,9 @@ committed fits.
      - A lag with overshoot between vctrl and the line delay, fitted from kicks of the line.
      - Open, listed under line_lag in ``signoff/pending``. A lag fitted from open-loop kicks made
        the agreement worse and was dropped (``doc/failures.rst``, Loop model). The line answers
-       vctrl at once through the load gates and later through the replica bias, which takes
-       tens of cycles at the bottom of the range, so the lag is to be fitted once the replica
-       follows vctrl within a few cycles. model_agreement is in ``signoff/pending``.
+       vctrl at once through the load gates and later through the replica bias. The replica of
+       the two-section line settles within about three cycles (replica_step bench), and the
+       two-path line is not in the model yet. model_agreement is in ``signoff/pending``.
    * - DR-33
      - The agree kick lands before either loop has settled, and the deck has more than one
        operating point.
@@ -283,9 +286,9 @@ committed fits.
      - Kick and no-kick decks from one fixed state, each trajectory about its own end point.
      - agree bench, which runs kick and no-kick decks from one state, checks that they part by
        under 0.2 ps before the kick and compares each response about its own run, and
-       ``tests/test_model_bench.py``. In the two-core clean-clone run it read 34.5 % at tt,
-       82.2 % at ss_hot and 13.5 % at ff_cold, and model_agreement is in ``signoff/pending``
-       with what each corner shows.
+       ``tests/test_model_bench.py``. In the clean-clone run of the two-section line it read
+       33.2 % at tt, 42.6 % at ss_hot and 34.8 % at ff_cold, and model_agreement is in
+       ``signoff/pending``.
    * - DR-34
      - Three slips in the RTL left the logic bench printing the same misses as the clean tree.
      - The bench cannot catch these slips
@@ -359,10 +362,9 @@ is taken with those cases. A run named here that is not built yet is listed in
      - Blocks model_agreement and sets the hold of every line bench
      - A replica that brings vbp within 2 % in four cycles without ringing, and the model's line
        with both paths, fitted from step decks.
-     - Open, listed under replica_follows_vctrl and line_lag. A folded-cascode replica met the
-       step figures in the replica_step deck at tt and ff_cold and was withdrawn, because the
-       benches then started the line with a stage stuck (Design failures, Replica bias slow to
-       follow vctrl). The replica_step bench is written and not yet in the configuration.
+     - replica_step bench at every corner, rows replica_settling, replica_overshoot and
+       replica_rings, with the first-edge ratios printed. The model's two paths are open, listed
+       under line_lag.
    * - DR-41
      - The dline bench leaves the receivers' outputs and the lanes open, and reads each band's
        long end on a ramp down to levels where the last stages drop edges.
@@ -393,16 +395,18 @@ is taken with those cases. A run named here that is not built yet is listed in
      - Four cycles only between VC_SRCH and VC_PRE at the rates at which the search selects the
        band, and from VC_LO to VC_HI only at most 10 % overshoot and no ringing.
      - The replica_step bench steps by 20 mV at VC_SRCH and VC_PRE in band 0 at 400 MHz and
-       band 4 at 800 MHz and from VC_LO to VC_HI in both, and prints the replica's power. It is
-       not in the configuration yet, listed under replica_follows_vctrl.
+       band 4 at 800 MHz and from VC_LO to VC_HI in both, and prints the replica's power, with
+       rows replica_settling, replica_overshoot and replica_rings. The other rates at which the
+       search selects a band are listed under replica_rates.
    * - DR-45
      - The allocations count analysis time only, the dline run at ff_cold already passes 600 s,
        and the held readings add cycles.
      - No landing within 120 minutes on two cores of the slower machines
      - Allocations from each run's whole CPU, one band a dline run, levels held only where a row
        or the fit reads, and one step deck a corner.
-     - Open, listed under line_held and ci_time. The replica steps are written as a bench of
-       their own, one run a corner, which waits on the dline cut to fit the allocations.
+     - Open, listed under line_held and ci_time. The replica steps run as a bench of their
+       own, one run a corner. Every run's allocation is now its whole cpu_s, cut by one share to
+       fit 6,000 s, and no deck is cut yet.
    * - DR-46
      - The release check, the chained reach and the band table come from curves read at the
        bench rates, up to 260 MHz from the rates where the comparison acts.
@@ -418,4 +422,91 @@ is taken with those cases. A run named here that is not built yet is listed in
      - In every band and corner the loaded lowest full-swing level at least 20 mV below the
        vlo trip, held by a row, the model dropping feedback edges below it, and a logic case
        that drifts a locked loop down and expects a loss of lock.
-     - Open, listed under full_swing_margin, with the levels that the held deck read.
+     - Replaced by the fix of DR-50, listed under swing_at_lock and line_reach.
+
+Review of the replica trials
+----------------------------
+
+The tree after the replica trials was read with a scratch line of two-section stages and the
+folded-cascode replica. The fixes below were taken into the stage and the replica of ``ip/``. A
+run named here that is not built yet is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-48
+     - The replica was designed on a line about to change, and held at its levels the
+       one-section line lost its swing at the bottom of the range.
+     - Blocks the replica, the held line reading, agree and CI time
+     - The two-section stage and its replica designed together, the line first.
+     - ``dll_stage`` and ``dll_rbias``, dline and replica_step benches at every corner. The
+       band ends are still read on a ramp, listed under line_held.
+   * - DR-49
+     - The top of the range is headroom-bound, and where the tails leave saturation the
+       replica stops regulating and vbp settles slowly.
+     - Blocks the replica's settling, power and the top of the range
+     - The replica within 5 mV of vctrl and every tail 100 mV above saturation from the vlo
+       trip to the vhi trip, the line sized to the range, VC_PRE and VC_HI lowered where the
+       fast end has margin.
+     - Open, listed under tail_margin. The margin is 0.10 V at ss_hot and -0.021 V at ff_cold
+       at 0.70 of vdd in scratch held decks, and band 4 at ss_hot has no speed to spare for a
+       lower VC_HI.
+   * - DR-50
+     - A line driven at a fixed rate loses swing once its delay passes T, so DR-47's level
+       follows the lock point and its margin cannot be met.
+     - The row of DR-47 could not be met
+     - The swing at D = T at every lock point the search can select, at least 0.8 of the
+       static swing, and the model dropping feedback edges where the swing falls away.
+     - Open, listed under swing_at_lock and line_reach.
+   * - DR-51
+     - The step decks read overshoot only past 100 % of the move and took an edge that the
+       step had already moved into the mean before it.
+     - The figures of DR-39 overstated what was read
+     - Overshoot on vbp's mean over one input period, and the delay before a step from chains
+       that end before it.
+     - replica_step bench, and ``tests/test_replica_step.py`` (a known overshoot and ringing,
+       and a chain across the step kept out of the mean before it).
+   * - DR-52
+     - Twelve wider tails put about four times the one-section line's gate on vbp, so the
+       trial replica took 9 to 18 cycles.
+     - Blocks the replica row, the g ceiling and one pump ratio
+     - The amplifier's transconductance sized to the vbp capacitance, the tails no larger than
+       the range needs.
+     - replica_step bench, row replica_settling. The tail gates on vbp came to 2.1 to 3.3 pF in
+       the scratch decks (Design failures, Two-section stage and its replica sized together).
+       No configured bench prints vbp's capacitance.
+   * - DR-53
+     - The swing row of DR-50 is read where the loop does not sit, at T and not T plus the
+       static phase error, and above lock points that the loop can hold.
+     - The swing at lock unguarded where the loop can hold
+     - The swing read with the line 20 ps longer than T down to the vlo trip, and printed by
+       the loop bench in lock.
+     - Open, listed under swing_at_lock.
+   * - DR-54
+     - Separate decks for the replica steps, the held levels and the hand-over pairs outgrow
+       the CPU budget.
+     - No landing on two cores
+     - One staircase a band and corner, each held level ending in a 20 mV step, with
+       provisional search levels and band table.
+     - Open, listed under line_held and ci_time.
+   * - DR-55
+     - Nothing measures where feedback edges go missing, so the false-lock cases rest on a
+       guess.
+     - The false-lock cases test a behaviour the line may not have
+     - The dline bench steps the line past D = T until the receivers stop, the model drops
+       edges there, and the harmonic row says from that figure where 2T is out of reach.
+     - Open, listed under line_reach and harmonic_detected.
+   * - DR-56
+     - DR-49's wording put the pair's source a |Vgs| above vctrl, while the conducting pair
+       device is in triode.
+     - A wrong rule for the designers
+     - The margin is vdd - VC_HI - the pair's drop, at least the tail's saturation voltage plus
+       100 mV, measured by the dline bench.
+     - Open, listed under tail_margin. The scratch decks read the pair's triode drop (0.27 V at
+       ff_cold, 1.41 mA) and the tail margin from the operating point.
