@@ -167,7 +167,7 @@ def line_deck(band, vdd):
     if "dll_tapload" not in open(netlist).read():
         lines.append(f".include {ROOT}/ip/dll_tapload.sp")
     # The line starts at the full supply with the bias already at the top level, which the
-    # replica would take over 10 ns to reach from a ramp.
+    # first replica took over 10 ns to reach from a ramp.
     lines += [f"vsupply vdd 0 {vdd:g}", f"vctrl vctrl 0 pwl({' '.join(points)})",
               clock(period, LINE_START)]
     lines += [f"vcode{k} code{k} 0 {vdd * ((band >> k) & 1):g}" for k in (2, 1, 0)]

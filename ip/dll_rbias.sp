@@ -25,10 +25,10 @@ xswitch5 cell5 b5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 xswitch6 cell6 b6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * amplifier, replica high level against vctrl
-* The folded cascode drives vbp directly, so the section tails on vbp (about 2.5 to 3 pF) are
-* its only compensation and the loop has no second slow node. Its transconductance, about
-* 2 mS in band 4, brings vbp within 2 % of a 20 mV step in four input cycles.
-* reference: about 15 uA at tt, so the amplifier's bias holds at the bottom of the range
+* The folded cascode drives vbp directly, so the section tails on vbp (2.1 to 3.3 pF) are its
+* only compensation and the loop has no second slow node. Without those tails the pump bench
+* read 5 to 6 % mismatch, so every bench of the bias carries the line's stages.
+* reference: about 20 uA at tt from the resistor (est.), so the amplifier's bias holds at the bottom of the range
 xreference_resistor vdd reference vss sky130_fd_pr__res_high_po w=0.35 l=60
 * reference diode: long, for the mirror ratios below
 xreference_diode reference reference vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -4,9 +4,9 @@
 * poles scale with the cells on and with vctrl, which a resistor pole would not.
 
 * first section
-* tail: twelve fingers of short length, for 0.1 V of saturation margin with little gate on vbp
+* tail: twelve fingers at short length, 0.1 V above saturation at the top at ss_hot with little gate on vbp
 xfirst_tail first_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-* pair: lvt at the 7 um2 matching area, wide enough to drop about 0.2 V in triode at the top
+* pair: lvt at the 7 um2 matching area, 0.27 V across it in triode at the top at ff_cold
 xfirst_pair_p middlep inn first_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xfirst_pair_n middlen inp first_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * load cell: a diode and a vctrl-gated device of equal size, so the load is symmetric about

@@ -121,6 +121,11 @@ ff_cold, and an input below every band reports FAIL_LOW at every corner. Three s
 kept as patches in `tests/slips`, are each caught by the bench. The reset bench finds no unknown
 output.
 
+`make mismatch` ran the loop at tt and 800 MHz with its whole settling on transistors under five
+fixed mismatch seeds, outside CI, on this tree (schematic, `doc/mismatch_loop.txt`). Every sample
+settled, in 45 to 76 cycles, with static phase errors from −22.5 to 38.8 ps, in-loop spacing
+errors within ±14.5 ps and lane phase errors of 0.18 to 2.03 LSB.
+
 The plots in `doc/plots` are drawn by `make plots` from the same run: `tuning_curves.png` is the
 dline bench at tt (schematic) and `lock_transient.png` the loop bench's whole settling at tt and
 800 MHz (schematic). `jitter_by_source.png`, drawn by `python3 -m model.plot_jitter`, is still
