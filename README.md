@@ -126,6 +126,14 @@ fixed mismatch seeds, outside CI, on this tree (schematic, `doc/mismatch_loop.tx
 settled, in 45 to 76 cycles, with static phase errors from −22.5 to 38.8 ps, in-loop spacing
 errors within ±14.5 ps and lane phase errors of 0.18 to 2.03 LSB.
 
+`make crossings` ran the dline, interp, loop (800 MHz), pump, railmon and harmonic benches at the
+crossings of the ranges on this tree, outside CI (schematic, `doc/crossings.txt`). At ss and
+−40 °C the pump's currents at VC_LO differ by 95 % in band 0 and 49 % in band 1, the loop's lane
+duty falls to 46.7 %, and the dline bench's clamp run finds no edge through the line at 0.46 of
+vdd in code 4. The interp runs fail at every crossing, because the bench trims from a committed
+fit and no crossing has one. ff at 125 °C and 1.71 V and tt with the passives at either end met
+the rows of every bench that ran. `signoff/pending` lists these under crossings.
+
 The plots in `doc/plots` are drawn by `make plots` from the same run: `tuning_curves.png` is the
 dline bench at tt (schematic) and `lock_transient.png` the loop bench's whole settling at tt and
 800 MHz (schematic). `jitter_by_source.png`, drawn by `python3 -m model.plot_jitter`, is still
