@@ -38,8 +38,9 @@ block is simulated from its hand-written SPICE netlist with junction areas and e
 capacitance, and nothing is extracted yet. A figure outside its limit is listed in
 `signoff/pending` with its reason.
 
-The figures below come from one whole clean-clone `.ci/run` of this tree on all eight cores with
-an empty HOME and nothing else running. The loop bench runs its whole settling on transistors at
+The figures below come from a whole clean-clone `.ci/run` of these circuits and benches on all
+eight cores with an empty HOME and nothing else running, and the clean-clone run of this tree
+under CPU time repeated every one of them. The loop bench runs its whole settling on transistors at
 tt and 800 MHz (schematic). At the other corners and rates it runs the specification's two runs:
 settle_cycles and the start error come from the model with the corner's committed fit (model),
 and every other loop figure comes from transistor cycles started in lock (schematic), each of
@@ -147,27 +148,29 @@ allocation or over 600 s, and fails on a run that gives none. The allocations ar
 whole `cpu_s` in single `signoff sim` runs of this tree, cut by one share (0.51) to fit the
 6,000 s of all runs, and no deck is cut yet.
 
-The clean-clone run of this tree took 39 minutes on eight cores: 295 tests in 2 minutes, the
-spec check in 31 minutes (27 of 39 items passed, every failing item on `signoff/pending`) and the
+The clean-clone run of this tree took 37 minutes on eight cores: 295 tests in 2 minutes, the
+spec check in 29 minutes (27 of 39 items passed, every failing item on `signoff/pending`) and the
 faults, 3 of 3 caught, in 6 minutes. It ended SIGNOFF OPEN. The bench runs' `cpu_s` summed to
-12,233 s against the 6,000 s allocated, and the reference run, the loop at tt and 800 MHz with
-its whole settling on transistors, took 500 s. No two-core run of this tree was made.
+11,507 s against the 6,000 s allocated, and the reference run, the loop at tt and 800 MHz with
+its whole settling on transistors, took 412 s. The results tables above come from an earlier clean-clone run of the same circuits
+and benches, made before the documents and comments were last changed, and this run gave every
+one of their figures to the last digit. No two-core run of this tree was made.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz | 500 s (whole settling, 46 cycles) | 135 s | 331 s |
-| loop, 400 MHz | 206 s | 159 s | 452 s |
-| interp, 800 / 400 MHz | 676 / 606 s | 680 / 575 s | 655 / 598 s |
-| dline | 796 s | 787 s | 1825 s |
-| replica_step | 140 s | 141 s | 425 s |
-| line_fit | 231 s | 223 s | 265 s |
-| model | 154 s | 207 s | 271 s |
-| agree | 197 s | 175 s | 323 s |
-| harmonic | 39 s | 32 s | 94 s |
-| pump, railmon | 106, 7 s | 99, 8 s | 109, 8 s |
+| loop, 800 MHz | 412 s (whole settling, 46 cycles) | 136 s | 288 s |
+| loop, 400 MHz | 175 s | 145 s | 404 s |
+| interp, 800 / 400 MHz | 656 / 599 s | 616 / 585 s | 570 / 573 s |
+| dline | 794 s | 732 s | 1728 s |
+| replica_step | 167 s | 155 s | 415 s |
+| line_fit | 260 s | 216 s | 271 s |
+| model | 132 s | 167 s | 180 s |
+| agree | 173 s | 166 s | 320 s |
+| harmonic | 53 s | 35 s | 91 s |
+| pump, railmon | 99, 7 s | 83, 7 s | 89, 9 s |
 
-The logic bench took 29 s. Seven runs are over 600 s, the dline runs at the
-three corners and four of the six interp runs.
+The logic bench took 41 s. Five runs are over 600 s, the dline runs at the three corners and the
+interp runs at 800 MHz at tt and ss_hot.
 
 ## Commands
 
