@@ -155,8 +155,8 @@ fit, and holds the rest of its fit to the committed one. The line decks are most
 CPU time, and apart from the model bench they are not rerun by a planted fault in another block. The agree bench runs the whole IP on transistors
 twice from one state, with and without a charge kick on vctrl, and compares each response, the
 kicked run less the other, with the model's response to the same kick. The line deck holds each vctrl level until the
-replica bias has settled and reads the level's last edge, because the bias needs 3 to 10 ns to
-follow a step. The jitter figure is an estimate, because ngspice devices are silent in a
+replica bias has settled and reads the level's last edge, because the bias needs up to about
+three input cycles to follow a step (replica_step bench). The jitter figure is an estimate, because ngspice devices are silent in a
 transient.
 
 The model reads the line's settled delay at the present vctrl. The transistor line answers a
