@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -100,14 +101,113 @@ def band_levels(band, vdd):
     return {f"code{k}": vdd * ((band >> k) & 1) for k in (2, 1, 0)}
 
 
+# The loop decks write dll_top, dll_core and dll_line with each block's supply pin on a zero-volt
+# source of its own, so that the power in lock can be read block by block.
+SENSED_CELLS = (("dll_line", "xdut.xcore.xline", ()), ("dll_core", "xdut.xcore", ("xline",)),
+                ("dll_top", "xdut", ("xcore",)))
+POWER_GROUPS = (
+    ("line", r"xdut\.xcore\.xline\.xs\d"),
+    ("replica_bias", r"xdut\.xcore\.xline\.xrbias"),
+    ("band_decoder", r"xdut\.xcore\.xline\.xbandec"),
+    ("tap_receivers", r"xdut\.xcore\.xd2s\d"),
+    ("detector", r"xdut\.xcore\.(xpfd|xtdelay|xtdelay_dummy|xsign|xsign_dummy|xharm)"),
+    ("pump", r"xdut\.xcore\.xcp"),
+    ("filter_and_monitor", r"xdut\.xcore\.(xlf|xladder|xrailmon)"),
+    ("input_receiver_and_divider", r"xdut\.(xrx|xdiv)"),
+    ("interpolators", r"xdut\.xinterp\d"),
+    ("lane_buffers", r"xdut\.xlanebuf\d"),
+)
+
+
+def logical_lines(text):
+    """The lines of a netlist with each continuation joined to the line it continues."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def sensed_cell(text, cell, keep=()):
+    """The cell's netlist with the vdd pin of each instance, other than those in keep, on a
+    zero-volt source vsense_<instance>, and the names of those instances."""
+    lines, names, inside = [], [], False
+    for line in logical_lines(text):
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].lower().startswith("x") and words[0] not in keep \
+                and "vdd" in words[1:-1]:
+            name = words[0]
+            nodes = [f"vdd_{name}" if node == "vdd" else node for node in words[1:-1]]
+            lines += [f"vsense_{name} vdd vdd_{name} 0", " ".join([name] + nodes + words[-1:])]
+            names.append(name)
+            continue
+        lines.append(line)
+    if not names:
+        raise measure.MeasureError(f"no instance of {cell} has a vdd pin")
+    return "\n".join(lines), names
+
+
+def sensed_netlists():
+    """The three cells' netlists with their senses, and the current vector of each sensed
+    instance by its path from the bench's top."""
+    texts, currents = [], {}
+    for cell, path, keep in SENSED_CELLS:
+        text, names = sensed_cell(open(os.path.join(ROOT, "ip", f"{cell}.sp")).read(), cell, keep)
+        texts.append(text)
+        for name in names:
+            currents[f"{path}.{name}"] = f"i(v.{path}.vsense_{name})"
+    return texts, currents
+
+
+def power_group(path):
+    for group, pattern in POWER_GROUPS:
+        if re.fullmatch(pattern, path):
+            return group
+    raise measure.MeasureError(f"the sensed instance {path} belongs to no power group")
+
+
 def loop_deck(title, period, sources, t_stop):
+    texts, currents = sensed_netlists()
     lines = [header(title, solver="klu")]
-    lines += [f".include {ROOT}/ip/{name}.sp" for name in ("dll_line", "dll_core", "dll_top")]
+    lines += texts
     lines.append(f".include {ROOT}/benches/flop_clock_pin.sp")
     lines += [f".param period = {period:.6e}", f".param t_stop = {t_stop:.6e}"]
     lines += sources
-    lines.append(open(os.path.join(ROOT, "benches", "loop.sp")).read())
+    deck = open(os.path.join(ROOT, "benches", "loop.sp")).read()
+    columns = " v(vhi) supply\n"
+    if columns not in deck:
+        raise measure.MeasureError("the loop deck's wrdata does not end in v(vhi) supply")
+    deck = deck.replace(columns, " v(vhi) supply " + " ".join(currents.values()) + "\n")
+    lines.append(".save " + " ".join(currents.values()))
+    lines.append(deck)
     return "\n".join(lines)
+
+
+# A block that only leaks, such as the dummy sampler, can read a few nW below zero.
+LEAKAGE_MW = 1e-3
+
+
+def block_power_mw(wave, vdd, start, stop):
+    """Mean power of each power group over start to stop, in mW. Each sense runs from vdd into
+    its block, so its current is the negative of a supply's. A block that gives more than
+    LEAKAGE_MW back to the supply raises MeasureError, since the sense would then be wired the
+    wrong way round."""
+    _, currents = sensed_netlists()
+    power = {group: 0.0 for group, _ in POWER_GROUPS}
+    for path, vector in currents.items():
+        if vector not in wave:
+            raise measure.MeasureError(f"the loop run wrote no {vector}")
+        block = vdd * measure._window_mean(wave["time"], wave[vector], start, stop) * 1e3
+        if block < -LEAKAGE_MW:
+            raise measure.MeasureError(f"{path} gives {-block:.4g} mW back to the supply")
+        power[power_group(path)] += block
+    return power
 
 
 def settling_deck(band, period, vdd):
@@ -321,6 +421,15 @@ def start_level(v_probe, gain, probe_error_ps, skew_ps, offset=LOCK_OFFSET):
     return v_probe + (wanted - probe_error_ps) * 1e-12 / gain
 
 
+def tap_swing(wave, start, stop):
+    """Least peak-to-peak swing of the five taps from start to stop, over twice vctrl's mean."""
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    if inside.sum() < 2:
+        raise measure.MeasureError(f"no samples from {start:g} to {stop:g}")
+    vctrl = float(wave["v(vctrl)"][inside].mean())
+    return min(float(np.ptp(wave[f"t{k}"][inside])) for k in range(5)) / (2 * vctrl)
+
+
 def lock_rows(wave, vdd, period, starts, delays, taps, c0, c4, logic_start):
     """Every figure of the last LOCK_CYCLES reference cycles of a transistor run."""
     time = wave["time"]
@@ -366,9 +475,16 @@ def lock_rows(wave, vdd, period, starts, delays, taps, c0, c4, logic_start):
     except measure.MeasureError as error:
         print(f"loop: no lane phase: {error}", file=sys.stderr)
 
-    # supply power in lock
-    measure.emit("power_mw", measure.mean_power_mw(
-        time, wave["supply"], vdd, window_start, window_stop))
+    # tap swing in lock over 2 vctrl, as the dline bench reads it at the lowest lock points
+    measure.emit("swing_in_lock_min", tap_swing(wave, window_start, window_stop))
+
+    # supply power in lock, and by block
+    power = measure.mean_power_mw(time, wave["supply"], vdd, window_start, window_stop)
+    measure.emit("power_mw", power)
+    blocks = block_power_mw(wave, vdd, window_start, window_stop)
+    for group, value in blocks.items():
+        measure.emit(f"power_{group}_mw", value)
+    measure.emit("power_unassigned_mw", power - sum(blocks.values()))
 
     # logic clock
     logic_edges = measure.crossings(time, wave["v(clk_logic)"], vdd / 2, "rise")

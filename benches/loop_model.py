@@ -22,6 +22,8 @@ FRACTION_BOTTOM = 0.40
 LINE_FRACTIONS = (0.75, 0.68, 0.61, 0.575, 0.54, 0.505, 0.47, 0.435)
 FRACTION_KNEE = 0.60
 LINE_START = 0.2e-9
+LINE_PERIOD_SHORTEST = 1 / 800e6
+LINE_PERIOD_LONGEST = 1 / 400e6
 FIRST_PERIODS = 4
 LEAST_PERIODS = 3
 UPPER_SETTLE = (6e-9, 5e-9, 4e-9, 3e-9, 3e-9)
@@ -120,30 +122,53 @@ def line_loads():
     return lines
 
 
-def line_steps(band):
-    """vctrl fractions of the staircase, top down, and the input periods each is held. A
-    level is read on its last edge, so it takes one period more than the time the delay
-    needs after the step to settle within about 1 %. Runs at tt with long holds found that
-    time longer below FRACTION_KNEE and in the lower bands. The first level starts from the
-    operating point and needs only the line's own settling. The levels are closer below
-    FRACTION_KNEE, where the curves bend and the loop locks at most input rates."""
-    period = 1e-6 / band_frequency_mhz(band)
+def line_periods(fit, band, vdd):
+    """Input period of each level of the staircase: the committed fit's delay there, so that
+    the line is read where it locks, held within the input rates of 400 to 800 MHz. Read at
+    one rate a band, the line below that rate's lock level ran 18 % longer at 400 MHz than the
+    fit made at 600 MHz gave (tt, band 2, 0.44 of vdd)."""
+    return [min(max(fit.delay(band, fraction * vdd), LINE_PERIOD_SHORTEST), LINE_PERIOD_LONGEST)
+            for fraction in LINE_FRACTIONS]
+
+
+def line_steps(band, periods):
+    """vctrl fractions of the staircase, top down, each with its input period and the
+    periods it is held. A level is read on its last edge, so it takes one period more than
+    the time the delay needs after the step to settle within about 1 %. Runs at tt with long
+    holds found that time longer below FRACTION_KNEE and in the lower bands. The first level
+    starts from the operating point and needs only the line's own settling. The levels are
+    closer below FRACTION_KNEE, where the curves bend and the loop locks at most input rates."""
     steps = []
-    for index, fraction in enumerate(LINE_FRACTIONS):
+    for index, (fraction, period) in enumerate(zip(LINE_FRACTIONS, periods)):
         settle = (UPPER_SETTLE if fraction >= FRACTION_KNEE else LOWER_SETTLE)[band]
-        periods = 1 + int(np.ceil(settle / period - 1e-6))
-        steps.append((fraction, FIRST_PERIODS if index == 0 else max(periods, LEAST_PERIODS)))
+        cycles = 1 + int(np.ceil(settle / period - 1e-6))
+        steps.append((fraction, period, FIRST_PERIODS if index == 0 else max(cycles, LEAST_PERIODS)))
     return steps
 
 
-def line_deck(band, vdd):
+def line_clock(steps):
+    """The input clock of the staircase, edge by edge, each level at its own period, with
+    50 ps edges."""
+    points, edge = [(0.0, 0.4)], LINE_START
+    for _, period, cycles in steps:
+        for _ in range(cycles):
+            points += [(edge, 0.4), (edge + 50e-12, 0.8), (edge + period / 2, 0.8),
+                       (edge + period / 2 + 50e-12, 0.4)]
+            edge += period
+    positive = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    negative = " ".join(f"{time:.6e} {1.2 - value:g}" for time, value in points)
+    return (f"vclock_p clock_p 0 pwl({positive})\nvclock_n clock_n 0 pwl({negative})\n"
+            "rclock_p clock_p inp 100\nrclock_n clock_n inn 100\n")
+
+
+def line_deck(band, vdd, fit):
     """One band's tuning curve in one transient, vctrl stepping down across the range with
-    the line running at the band's own input rate, as the dline bench does. The replica bias
-    takes several nanoseconds to follow a step of vctrl, longest at the bottom of the range,
-    and a delay read before it has settled is off by up to a fifth, so each level is held
-    for the times of line_steps and read on its last edge. Each step falls within STEP_LEAD
-    before an input edge, after the edge before it has left S2. A ramp instead of steps
-    would read every delay with the bias lagging behind vctrl.
+    the input at each level's own period (line_periods). The replica bias takes several
+    nanoseconds to follow a step of vctrl, longest at the bottom of the range, and a delay read
+    before it has settled is off by up to a fifth, so each level is held for the times of
+    line_steps and read on its last edge. Each step falls within STEP_LEAD before an input
+    edge, after the edge before it has left S2. A ramp instead of steps would read every delay
+    with the bias lagging behind vctrl.
 
     Four stages of the line stand for the five. S0 takes the input clock, whose swing is
     not the line's, which makes S1 slower than the stages after it, so S1 is measured on its
@@ -151,17 +176,17 @@ def line_deck(band, vdd):
     D = (t1 − t0) + 3 (t2 − t1). The taps carry the loads of the IP (line_loads).
     """
     netlist = os.environ["SIGNOFF_NETLIST"]
-    period = 1e-6 / band_frequency_mhz(band)
-    steps = line_steps(band)
+    steps = line_steps(band, line_periods(fit, band, vdd))
     points = [f"0 {steps[0][0] * vdd:.5f}"]
     edge = LINE_START
-    for (fraction, periods), (following, _) in zip(steps, steps[1:]):
-        edge += periods * period
+    for (fraction, period, cycles), (following, _, _) in zip(steps, steps[1:]):
+        edge += cycles * period
         points += [f"{edge - STEP_LEAD:.6e} {fraction * vdd:.5f}",
                    f"{edge - STEP_LEAD + STEP_TIME:.6e} {following * vdd:.5f}"]
     # The run ends STEP_LEAD before the input edge that would open another level, well off
     # the falling edges, on which ngspice once stopped with a time step too small.
-    stop = edge + steps[-1][1] * period - STEP_LEAD
+    stop = edge + steps[-1][2] * steps[-1][1] - STEP_LEAD
+    shortest = min(period for _, period, _ in steps)
     stage = subcircuit_ports(netlist, "dll_stage")
     lines = [header(f"line delay of band {band}")]
     if "dll_tapload" not in open(netlist).read():
@@ -169,7 +194,7 @@ def line_deck(band, vdd):
     # The line starts at the full supply with the bias already at the top level, which the
     # first replica took over 10 ns to reach from a ramp.
     lines += [f"vsupply vdd 0 {vdd:g}", f"vctrl vctrl 0 pwl({' '.join(points)})",
-              clock(period, LINE_START)]
+              line_clock(steps)]
     lines += [f"vcode{k} code{k} 0 {vdd * ((band >> k) & 1):g}" for k in (2, 1, 0)]
     lines += ["xbandec code2 code1 code0 b3 b4 b5 b6 vdd 0 dll_bandec",
               "xrbias vctrl b3 b4 b5 b6 vbp vdd 0 dll_rbias",
@@ -181,7 +206,7 @@ def line_deck(band, vdd):
                                          for port in stage) + " dll_stage")
     lines += line_loads()
     lines += [".save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(vctrl)",
-              f".tran {period / 50:g} {stop:g}",
+              f".tran {shortest / 50:g} {stop:g}",
               ".control", "set wr_vecnames", "set wr_singlescale", "run",
               "let t0 = v(t0p) - v(t0n)", "let t1 = v(t1p) - v(t1n)", "let t2 = v(t2p) - v(t2n)",
               f"wrdata line_{band} t0 t1 t2 v(vctrl)", "rusage all", ".endc", ".end", ""]
@@ -827,9 +852,13 @@ def agree_rows(run_folder, vdd, fit):
     measure.emit("step_error_pct", 100 * worst / (STEP_PS * 1e-12))
 
 
-def measure_line(run_folder, vdd):
+def measure_line(run_folder, corner, vdd):
+    fit = committed_fit(corner, vdd)
+    periods = {band: line_periods(fit, band, vdd) for band in BANDS}
+    with open(os.path.join(run_folder, "line_periods.json"), "w") as file:
+        json.dump({str(band): periods[band] for band in BANDS}, file)
     for band in BANDS:
-        run_spice(run_folder, f"line_{band}", line_deck(band, vdd))
+        run_spice(run_folder, f"line_{band}", line_deck(band, vdd, fit))
 
 
 def measure_blocks(run_folder, vdd):
@@ -902,7 +931,7 @@ def main():
         model_rows(fit, corner)
         jitter_rows(run_folder, vdd, Fit(fit))
     elif sys.argv[1] == "line_fit":
-        measure_line(run_folder, vdd)
+        measure_line(run_folder, corner, vdd)
         line_rows(run_folder, corner, vdd)
     else:
         agree_rows(run_folder, vdd, committed_fit(corner, vdd))

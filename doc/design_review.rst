@@ -277,7 +277,7 @@ committed fits.
      - Open, listed under line_lag in ``signoff/pending``. A lag fitted from open-loop kicks made
        the agreement worse and was dropped (``doc/failures.rst``, Loop model). The line answers
        vctrl at once through the load gates and later through the replica bias. The replica of
-       the two-section line settles within about three cycles (replica_step bench), and the
+       the two-section line settles within about three cycles (dline bench), and the
        two-path line is not in the model yet. model_agreement is in ``signoff/pending``.
    * - DR-33
      - The agree kick lands before either loop has settled, and the deck has more than one
@@ -362,25 +362,29 @@ is taken with those cases. A run named here that is not built yet is listed in
      - Blocks model_agreement and sets the hold of every line bench
      - A replica that brings vbp within 2 % in four cycles without ringing, and the model's line
        with both paths, fitted from step decks.
-     - replica_step bench at every corner, rows replica_settling, replica_overshoot and
-       replica_rings, with the first-edge ratios printed. The model's two paths are open, listed
-       under line_lag.
+     - dline bench at every corner, whose held levels each end in a 20 mV step, rows
+       replica_settling, replica_overshoot and replica_rings, with the first-edge ratios
+       printed. The model's two paths are open, listed under line_lag.
    * - DR-41
      - The dline bench leaves the receivers' outputs and the lanes open, and reads each band's
        long end on a ramp down to levels where the last stages drop edges.
      - A met row that stands on an unloaded bench
      - The loads of ``dll_top`` on every receiver and lane, each band read at held levels, and
        a band's long end read only where every stage switches with full swing.
-     - Open, listed under line_held. A held and loaded dline deck was run with the withdrawn
-       replica, and read every stage at half its static swing or more only down to 0.55 of vdd
-       at tt and 0.66 at ss_hot.
+     - dline bench, which loads every receiver, interpolator and lane buffer as ``dll_top``
+       does and reads each band only at held levels. Below a band's lock level at 400 MHz the
+       line is read at VC_LO only, for the range rows, and the swing row reads the band at its
+       lowest lock point (DR-50).
    * - DR-42
      - The fit reads each band at one input rate, so between the bench rates the model's band
        can top out short of where the transistor loop locks.
      - Moves the model's search and lock points
      - Each band fitted at both ends of the rates at which the search selects it and
        interpolated in the period, or a shown move of under 10 ps across them.
-     - Not built, listed under line_rate.
+     - Partly built. The line decks of the line_fit bench read each level at the period at
+       which the committed fit says the line locks there, within 400 to 800 MHz, and the fits
+       were made again until they agreed with a further run. The line away from lock, as the
+       search meets it at VC_SRCH and VC_PRE, is not fitted, listed under line_rate.
    * - DR-43
      - One pump ratio spreads g by about 7 over the lock points while 0.04 to the ceiling allows
        about 4, and a ceiling taken from Icp K_f/C would be too low.
@@ -394,26 +398,28 @@ is taken with those cases. A run named here that is not built yet is listed in
      - The requirement cannot be met as written
      - Four cycles only between VC_SRCH and VC_PRE at the rates at which the search selects the
        band, and from VC_LO to VC_HI only at most 10 % overshoot and no ringing.
-     - The replica_step bench steps by 20 mV at VC_SRCH and VC_PRE in band 0 at 400 MHz and
-       band 4 at 800 MHz and from VC_LO to VC_HI in both, and prints the replica's power, with
-       rows replica_settling, replica_overshoot and replica_rings. The other rates at which the
-       search selects a band are listed under replica_rates.
+     - The dline bench steps by 20 mV at VC_PRE in every band at the rate at which the search
+       hands over to it and at VC_SRCH at the rate at which it hands over from it, the two ends
+       of the rates at which the search selects the band, and moves from the lowest lock point
+       to VC_HI in bands 0 to 3, with rows replica_settling, replica_overshoot and
+       replica_rings.
    * - DR-45
      - The allocations count analysis time only, the dline run at ff_cold already passes 600 s,
        and the held readings add cycles.
      - No landing within 120 minutes on two cores of the slower machines
      - Allocations from each run's whole CPU, one band a dline run, levels held only where a row
        or the fit reads, and one step deck a corner.
-     - Open, listed under line_held and ci_time. The replica steps run as a bench of their
-       own, one run a corner. Every run's allocation is now its whole cpu_s, cut by one share to
-       fit 6,000 s, and no deck is cut yet.
+     - The dline bench runs one ngspice run a band, a clamp code and the start, none over
+       600 s, with the replica steps in its staircase, and its time step is cut as recorded in
+       ``doc/failures.rst``. The whole run is still over 6,000 s, listed under ci_time.
    * - DR-46
      - The release check, the chained reach and the band table come from curves read at the
        bench rates, up to 260 MHz from the rates where the comparison acts.
      - Risks lock_start and wrong-edge pairing between the bench rates
      - Each band pair read at its own hand-over rate, its margin held by a row, and the band
        table built from the rate-interpolated fit.
-     - Not built, listed under handover_margin.
+     - dline bench, row handover_margin, each pair read at the rate at which the committed fit
+       hands over. The band table is not built, listed under band_table.
    * - DR-47
      - A lock accepted just above VC_SRCH that drifts down as the die cools can reach the
        level where the last stages drop edges above the vlo trip, and then the loop dithers
@@ -422,7 +428,7 @@ is taken with those cases. A run named here that is not built yet is listed in
      - In every band and corner the loaded lowest full-swing level at least 20 mV below the
        vlo trip, held by a row, the model dropping feedback edges below it, and a logic case
        that drifts a locked loop down and expects a loss of lock.
-     - Replaced by the fix of DR-50, listed under swing_at_lock and line_reach.
+     - Replaced by the fix of DR-50, rows swing_at_lock and line_reach of the dline bench.
 
 Review of the replica trials
 ----------------------------
@@ -445,8 +451,7 @@ run named here that is not built yet is listed in ``signoff/pending``.
        one-section line lost its swing at the bottom of the range.
      - Blocks the replica, the held line reading, agree and CI time
      - The two-section stage and its replica designed together, the line first.
-     - ``dll_stage`` and ``dll_rbias``, dline and replica_step benches at every corner. The
-       band ends are still read on a ramp, listed under line_held.
+     - ``dll_stage`` and ``dll_rbias``, dline bench at every corner, held and loaded.
    * - DR-49
      - The top of the range is headroom-bound, and where the tails leave saturation the
        replica stops regulating and vbp settles slowly.
@@ -454,59 +459,64 @@ run named here that is not built yet is listed in ``signoff/pending``.
      - The replica within 5 mV of vctrl and every tail 100 mV above saturation from the vlo
        trip to the vhi trip, the line sized to the range, VC_PRE and VC_HI lowered where the
        fast end has margin.
-     - Open, listed under tail_margin. The margin is 0.10 V at ss_hot and -0.021 V at ff_cold
-       at 0.70 of vdd in scratch held decks, and band 4 at ss_hot has no speed to spare for a
-       lower VC_HI.
+     - dline bench, rows tail_margin and replica_error, read at the operating point at VC_HI
+       and at the end of every held level. Both are missed and listed in ``signoff/pending``.
    * - DR-50
      - A line driven at a fixed rate loses swing once its delay passes T, so DR-47's level
        follows the lock point and its margin cannot be met.
      - The row of DR-47 could not be met
      - The swing at D = T at every lock point the search can select, at least 0.8 of the
        static swing, and the model dropping feedback edges where the swing falls away.
-     - Open, listed under swing_at_lock and line_reach.
+     - dline bench, rows swing_at_lock and line_reach. The model does not drop feedback edges
+       yet, listed under reach_model.
    * - DR-51
      - The step decks read overshoot only past 100 % of the move and took an edge that the
        step had already moved into the mean before it.
      - The figures of DR-39 overstated what was read
      - Overshoot on vbp's mean over one input period, and the delay before a step from chains
        that end before it.
-     - replica_step bench, and ``tests/test_replica_step.py`` (a known overshoot and ringing,
-       and a chain across the step kept out of the mean before it).
+     - dline bench, and ``tests/test_settling.py`` (a known overshoot and ringing, and a chain
+       across the step kept out of the mean before it).
    * - DR-52
      - Twelve wider tails put about four times the one-section line's gate on vbp, so the
        trial replica took 9 to 18 cycles.
      - Blocks the replica row, the g ceiling and one pump ratio
      - The amplifier's transconductance sized to the vbp capacitance, the tails no larger than
        the range needs.
-     - replica_step bench, row replica_settling. The tail gates on vbp came to 2.1 to 3.3 pF in
-       the scratch decks (Design failures, Two-section stage and its replica sized together).
-       No configured bench prints vbp's capacitance.
+     - dline bench, row replica_settling, and the gate capacitance on vbp printed from the
+       operating point in band 4 (vbp_capacitance_pf).
    * - DR-53
      - The swing row of DR-50 is read where the loop does not sit, at T and not T plus the
        static phase error, and above lock points that the loop can hold.
      - The swing at lock unguarded where the loop can hold
      - The swing read with the line 20 ps longer than T down to the vlo trip, and printed by
        the loop bench in lock.
-     - Open, listed under swing_at_lock.
+     - dline bench, row swing_at_lock, each band at the vlo trip or at 400 MHz with the line
+       about 20 ps longer than T, and the loop bench's swing_in_lock_min.
    * - DR-54
      - Separate decks for the replica steps, the held levels and the hand-over pairs outgrow
        the CPU budget.
      - No landing on two cores
      - One staircase a band and corner, each held level ending in a 20 mV step, with
        provisional search levels and band table.
-     - Open, listed under line_held and ci_time.
+     - dline bench, and the allocation table against each run's cpu_s. The search levels and
+       band table are still those of the decks, listed under band_table. The whole run is over
+       6,000 s, listed under ci_time.
    * - DR-55
      - Nothing measures where feedback edges go missing, so the false-lock cases rest on a
        guess.
      - The false-lock cases test a behaviour the line may not have
      - The dline bench steps the line past D = T until the receivers stop, the model drops
        edges there, and the harmonic row says from that figure where 2T is out of reach.
-     - Open, listed under line_reach and harmonic_detected.
+     - dline bench, row line_reach, in band 4 at every corner. The model's edge drop and the
+       logic case past the reach are listed under reach_model, and harmonic_detected gives the
+       reach in its reason.
    * - DR-56
      - DR-49's wording put the pair's source a |Vgs| above vctrl, while the conducting pair
        device is in triode.
      - A wrong rule for the designers
      - The margin is vdd - VC_HI - the pair's drop, at least the tail's saturation voltage plus
        100 mV, measured by the dline bench.
-     - Open, listed under tail_margin. The scratch decks read the pair's triode drop (0.27 V at
-       ff_cold, 1.41 mA) and the tail margin from the operating point.
+     - dline bench, row tail_margin, from the operating point at VC_HI with one side of every
+       pair conducting, and the margin at the vhi trip printed beside it. Missed and listed in
+       ``signoff/pending``.

@@ -332,6 +332,30 @@ Bench readings
    turn-over near 0.52 vdd. Reading the end of held levels cures the lag but costs CPU. Receiver
    outputs left open tripled the solver's iterations at ff_cold, so benches load them.
 
+Line read at one rate a band
+   The line decks of the line_fit bench read each band at one input rate, 400 MHz in band 0 to
+   800 MHz in band 4. Below that rate's lock level the line runs longer than one period, its
+   swing falls and its delay reads short. Held at 0.796 V and driven at 400 MHz, band 2 at tt
+   read 2.95 ns where the fit read at 600 MHz gave 2.52 ns, so a level taken from that fit as a
+   lock point sat at D = 1.18 T. Each level of the line decks is now driven at the period at
+   which the committed fit says the line locks there, held within 400 to 800 MHz, and the fits
+   were made again twice, until a third line_fit run stayed within the fit row's 3 % of the
+   second.
+
+VC_LO held without a step
+   The dline bench first ended every held level, VC_LO too, in a 20 mV step. At VC_LO at ss_hot,
+   in bands 1 and 2, where the fit's delay put the line past one period, vbp still moved by
+   0.1 mV a cycle after ten cycles, over the quarter of the 2 % band that the step reading asks
+   for before a step, and the bench gave no figures. VC_LO is read without a step. No row reads
+   the replica's settling there.
+
+Invalid codes read in sequence
+   The dline bench's clamp run first held code 4 at each level and then codes 5, 6 and 7 for
+   three cycles each. Near one period the held line's delay drifts on by about 10 ps a cycle
+   after ten cycles with vbp at rest (band 2 at tt at VC_SRCH), and the codes read up to
+   12.9 ps apart at tt, against the 0.003 ps of separate runs. Each invalid code is now read
+   between two spans of code 4 and against their mean.
+
 Model against transistors
    The model's line deck read the trial line 70 to 85 ps longer than the closed loop at the same
    vctrl, and the step response then disagreed by 63 % at tt. A step of the input period
@@ -430,6 +454,21 @@ Faster dline ramp
    margin, so the ramp reads the long ends of the bands with the line behind vctrl and was not
    shortened.
 
+Interpolator time step
+   The interp bench was run at tt and 800 MHz with its time step a fiftieth of a period in
+   place of a hundredth. It took 318 s against 656 s, its worst DNL moved from 0.346 to
+   0.334 LSB and its INL and duty by under 0.002 LSB and 0.05 %, but single steps moved by up
+   to 0.10 LSB, and 12 of the 64 by more than a tenth of their margin. Not kept.
+
+Shorter time step of the held line
+   The dline bench's band runs take their time step as a thirtieth of the shortest period of
+   the run, in place of a fiftieth. Band 2 at tt ran in 132 s against 187 s, its delays moved
+   by at most 4.4 ps (at VC_HI, 1.9 % of the margin of the highest frequency), its swings by
+   0.005 and its replica errors and settling not at all. Below 0 C a longer step costs more,
+   because ngspice rejects steps on the line. Band 0 at ff_cold took 464 s with a forty-fifth
+   of a period, 420 s with a sixtieth, 308 s with a seventy-fifth and 283 s with a hundredth,
+   its delays within 1.1 ps of each other, and the bench keeps a hundredth there.
+
 Shorter holds in the step bench
    With the folded-cascode replica the step bench's holds were cut from 6, 8, 16, 8, 10 and 12
    cycles to 4, 6, 12, 6, 10 and 12, for 104 cycles a run against 120. At tt and ff_cold it
@@ -522,7 +561,7 @@ Time step below 0 C
    At ff_cold the clamp run of code 4 took 187 s with the dline bench's step of a fiftieth of a
    period, with 197 of 2780 steps rejected and eleven iterations a point. A limit of a 75th took
    129 s with none rejected, a 100th 137 s and a 150th 180 s, while at tt a 100th took 157 s
-   against 70 s. The dline bench now holds its step to a 75th below 0 C. Its whole run at
+   against 70 s. The dline bench then held its step to a 75th below 0 C. Its whole run at
    ff_cold took 3004 s against 4181 s in the eight-core clean-clone run, and its figures moved
    by under a tenth of their margins: the lowest frequency from 431.17 to 431.16 MHz, the
    highest from 1321.0 to 1321.9 MHz, the least overlap from 31.21 to 31.28 % and D(band 4,

@@ -128,15 +128,34 @@ comes from the model with the corner's committed fit and gives settle_cycles and
 start_error_ps. A transistor run then fills the line with the pump off to read the detector
 error and the receiver skew, and the loop is started from there with the line 6 ps short at the
 detector and run for 36 cycles at 800 MHz or 18 at 400 MHz. That run gives the static phase
-error, duty, power, divider, samplers and lane phase, and shows the correction's sign. Where the
+error, duty, power, divider, samplers, lane phase and the least tap swing, and shows the
+correction's sign. The loop deck puts the supply pin of every block of ``dll_top``,
+``dll_core`` and ``dll_line`` on a zero-volt source of its own, so that the power in lock is
+also printed block by block. Where the
 transistor line cannot start in lock, the bench gives no settle_cycles.
 
 The interp bench trims the line to one period in band 4 at 800 MHz and in band 1 at 400 MHz,
 then steps one lane through the 64 codes, three input cycles a code. The first trim trial runs
 where the corner's committed fit gives one period, and each next one steps along the fit's K_DL
 and then along the slope of the last two trials, up to five trials, stopping within a 64th of
-an LSB. The dline bench holds its time step to a 75th of a period below 0 °C, where ngspice
-otherwise rejects steps on the line.
+an LSB.
+
+The dline bench reads the line held, one ngspice run a band. The line carries the receivers,
+interpolators and lane buffers of ``dll_top``, the four pump sources on vbp, and the line and
+the replica bias each on a supply of their own. vctrl steps down through VC_HI, VC_PRE,
+VC_SRCH, VC_LO and the band's lowest lock point, and each level except VC_LO ends in a 20 mV
+step into the matched range. Each level is driven at the period at which the committed fit says
+the band locks there. VC_PRE is driven at the rate at which the search hands over from the next
+shorter band, and in band 4 at 800 MHz. The lowest lock point is the vlo trip, or the level
+where the band locks at 400 MHz if that lies higher, with the line 20 ps longer than the
+period. From each level the bench reads the delay, the least tap swing and the replica's error
+over its last two cycles, and vbp's settling, overshoot and ringing after its step. The
+operating points at VC_HI and at the vhi trip give every tail's margin above saturation and
+the gate capacitance on vbp. Band 4 then steps down by 20 mV at a time until c4, c2 or c0 stops,
+which gives the line's reach. Codes 4 to 7 each run once under the same drive for the clamp
+row, and band 0 starts once from a supply ramp of 200 ns with the input clock still. The time
+step is a 30th of the shortest period of a run, and a 100th below 0 °C, where a longer step
+makes ngspice reject steps on the line.
 
 Model
 -----
@@ -149,14 +168,16 @@ lock time, and ``model.jitter`` weights device noise from ``.noise`` runs by an 
 sensitivity from charge kicks to estimate the random jitter. The fits in ``model/fits`` are made
 by ``python3 -m model.fit`` from the block decks of the model and line_fit benches at each
 corner, and the logic bench and the agree bench run against them. The line_fit bench runs the
-five line decks and holds their tuning curves to the committed fit within 3 %. The model bench
+five line decks and holds their tuning curves to the committed fit within 3 %. Each level of a
+line deck is driven at the period at which the committed fit says the band locks there, within
+400 to 800 MHz, so the fitted curve is the line's delay in lock. The model bench
 runs the pump, rail monitor, filter, timing and jitter decks, takes the line from the committed
 fit, and holds the rest of its fit to the committed one. The line decks are most of the model's
 CPU time, and apart from the model bench they are not rerun by a planted fault in another block. The agree bench runs the whole IP on transistors
 twice from one state, with and without a charge kick on vctrl, and compares each response, the
 kicked run less the other, with the model's response to the same kick. The line deck holds each vctrl level until the
 replica bias has settled and reads the level's last edge, because the bias needs up to about
-three input cycles to follow a step (replica_step bench). The jitter figure is an estimate, because ngspice devices are silent in a
+three input cycles to follow a step (dline bench). The jitter figure is an estimate, because ngspice devices are silent in a
 transient.
 
 The model reads the line's settled delay at the present vctrl. The transistor line answers a

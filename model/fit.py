@@ -200,15 +200,25 @@ def run_conditions(run_folder):
 
 
 def line_section(line_folder, vdd):
-    """The line's tuning curves from the line decks of one corner."""
+    """The line's tuning curves from the line decks of one corner, with the input period each
+    level was read at, from line_periods.json. The decks read every level at the period at
+    which the line locks there, within 400 to 800 MHz, so edges are chained within half of the
+    longest period."""
+    path = os.path.join(line_folder, "line_periods.json")
+    try:
+        periods = json.load(open(path))
+        periods = [[float(value) for value in periods[str(band)]] for band in BANDS]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise measure.MeasureError(f"cannot read the line's periods from {path}: {error!r}") from None
     rows, grid = [], None
     for band in BANDS:
-        period = 1e-6 / (400.0 + 100.0 * band)
-        grid, row = line_curve(os.path.join(line_folder, f"line_{band}"), period, vdd)
+        grid, row = line_curve(os.path.join(line_folder, f"line_{band}"), max(periods[band]), vdd)
+        if len(periods[band]) != row.size:
+            raise measure.MeasureError(f"band {band} has {len(periods[band])} periods for {row.size} levels")
         rows.append(row)
     return {"vctrl_v": [round(v, 5) for v in grid],
             "delay_ps": [[round(d * 1e12, 2) for d in row] for row in rows],
-            "fin_mhz": [400.0 + 100.0 * band for band in BANDS]}
+            "period_ps": [[round(p * 1e12, 1) for p in reversed(band_periods)] for band_periods in periods]}
 
 
 def build(run_folder, corner, vdd, temp, line=None):

@@ -61,7 +61,10 @@ def test_main_prints_the_table(monkeypatch, capsys):
 def test_committed_table_loads():
     allocation = bench_times.read_allocation()
     assert sum(allocation.values()) <= bench_times.TOTAL_LIMIT_S
-    assert "dline/ff_cold" in allocation
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        runs = [f"dline/{corner}/band_{band}" for band in range(5)]
+        runs += [f"dline/{corner}/clamp_{code}" for code in range(4, 8)] + [f"dline/{corner}/start_0"]
+        assert all(run in allocation for run in runs)
 
 
 def test_run_over_the_limit_of_one_run_is_marked():

@@ -291,3 +291,73 @@ def test_model_settling_stands_only_behind_a_lock_of_the_right_sign():
     assert "start in lock" in loop.settle_withheld(True, 1)
     assert "right sign" in loop.settle_withheld(False, 0)
     assert "start in lock" in loop.settle_withheld(True, 0)
+
+
+CELL = """.subckt blocks a b vdd vss
+* a block whose ports run on
+xone a b
++ vdd vss one
+xtwo b vdd vss two
+xkept a vdd vss three
+rfeed vdd a 1k
+.ends blocks
+"""
+
+
+def test_sensed_cell_moves_each_supply_pin_onto_a_source():
+    text, names = loop.sensed_cell(CELL, "blocks", keep=("xkept",))
+    assert names == ["xone", "xtwo"]
+    lines = text.splitlines()
+    assert "vsense_xone vdd vdd_xone 0" in lines
+    assert "xone a b vdd_xone vss one" in lines
+    assert "xtwo b vdd_xtwo vss two" in lines
+    assert "xkept a vdd vss three" in lines
+    assert "rfeed vdd a 1k" in lines
+
+
+def test_sensed_cell_needs_a_supply_pin():
+    with pytest.raises(measure.MeasureError):
+        loop.sensed_cell(CELL, "other")
+
+
+def test_every_sensed_block_has_a_power_group():
+    _, currents = loop.sensed_netlists()
+    assert len(currents) == 33
+    groups = {loop.power_group(path) for path in currents}
+    assert groups == {group for group, _ in loop.POWER_GROUPS}
+    with pytest.raises(measure.MeasureError):
+        loop.power_group("xdut.xnew")
+
+
+def test_block_power_known_answer():
+    _, currents = loop.sensed_netlists()
+    time = np.linspace(0, 10e-9, 101)
+    wave = {"time": time}
+    for path, vector in currents.items():
+        # 1 mA into each stage, 0.5 mA into each other block
+        wave[vector] = np.full_like(time, 1e-3 if ".xline.xs" in path else 0.5e-3)
+    power = loop.block_power_mw(wave, 1.8, 2e-9, 8e-9)
+    assert power["line"] == pytest.approx(6 * 1.8)
+    assert power["interpolators"] == pytest.approx(4 * 0.9)
+    assert power["pump"] == pytest.approx(0.9)
+    # a leak of a few nW the wrong way is kept, a sense wired backwards is not
+    wave[currents["xdut.xcore.xsign_dummy"]] = np.full_like(time, -2e-10)
+    assert loop.block_power_mw(wave, 1.8, 2e-9, 8e-9)["detector"] == pytest.approx(5 * 0.9, abs=1e-6)
+    wave[currents["xdut.xcore.xsign_dummy"]] = np.full_like(time, -1e-3)
+    with pytest.raises(measure.MeasureError):
+        loop.block_power_mw(wave, 1.8, 2e-9, 8e-9)
+    del wave[currents["xdut.xcore.xcp"]]
+    with pytest.raises(measure.MeasureError):
+        loop.block_power_mw(wave, 1.8, 2e-9, 8e-9)
+
+
+def test_tap_swing_is_the_least_tap_over_twice_vctrl():
+    time = np.linspace(0, 10e-9, 2001)
+    wave = {"time": time, "v(vctrl)": np.full_like(time, 1.2)}
+    for k, share in enumerate((0.95, 0.9, 0.75, 0.9, 0.95)):
+        wave[f"t{k}"] = share * 1.2 * np.sin(2 * np.pi * time / 1.25e-9 + k)
+    assert loop.tap_swing(wave, 2e-9, 8e-9) == pytest.approx(0.75, abs=2e-3)
+    wave["t0"] = 0.5 * wave["t0"]
+    assert loop.tap_swing(wave, 2e-9, 8e-9) == pytest.approx(0.95 / 2, abs=2e-3)
+    with pytest.raises(measure.MeasureError):
+        loop.tap_swing(wave, 20e-9, 21e-9)

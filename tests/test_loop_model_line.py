@@ -33,20 +33,47 @@ def netlist(tmp_path, monkeypatch):
     return path
 
 
+class FlatFit:
+    """A fitted line of one delay at every level of every band."""
+
+    def __init__(self, delay):
+        self.delay_s = delay
+
+    def delay(self, band, vctrl):
+        return self.delay_s
+
+
+class SlopedFit:
+    """A fitted line whose delay falls from 3 ns at 0.7 V by 4 ns a volt, in every band."""
+
+    def delay(self, band, vctrl):
+        return 3e-9 - (vctrl - 0.7) * 4e-9
+
+
 def test_each_level_is_read_after_its_settling_time():
     for band in range(5):
         period = 1e-6 / loop_model.band_frequency_mhz(band)
-        steps = loop_model.line_steps(band)
-        assert [fraction for fraction, _ in steps] == list(loop_model.LINE_FRACTIONS)
-        for index, (fraction, periods) in enumerate(steps[1:], start=1):
+        steps = loop_model.line_steps(band, [period] * len(loop_model.LINE_FRACTIONS))
+        assert [fraction for fraction, _, _ in steps] == list(loop_model.LINE_FRACTIONS)
+        for index, (fraction, _, periods) in enumerate(steps[1:], start=1):
             lower = fraction < loop_model.FRACTION_KNEE
             settle = (loop_model.LOWER_SETTLE if lower else loop_model.UPPER_SETTLE)[band]
             # the last edge of a level enters the line (periods − 1) periods after its step
             assert (periods - 1) * period >= settle - 1e-15
             assert (periods - 2) * period < settle
     # band 4 at 800 MHz: 6.5 ns below the knee is six periods, and the read edge a seventh
-    assert [periods for _, periods in loop_model.line_steps(4)] == [4, 4, 4, 7, 7, 7, 7, 7]
-    assert [periods for _, periods in loop_model.line_steps(0)] == [4, 4, 4, 5, 5, 5, 5, 5]
+    fractions = len(loop_model.LINE_FRACTIONS)
+    assert [cycles for _, _, cycles in loop_model.line_steps(4, [1.25e-9] * fractions)] == [4, 4, 4, 7, 7, 7, 7, 7]
+    assert [cycles for _, _, cycles in loop_model.line_steps(0, [2.5e-9] * fractions)] == [4, 4, 4, 5, 5, 5, 5, 5]
+
+
+def test_line_periods_follow_the_fit_within_the_input_rates():
+    periods = loop_model.line_periods(SlopedFit(), 2, VDD)
+    expected = [min(max(3e-9 - (fraction * VDD - 0.7) * 4e-9, 1.25e-9), 2.5e-9)
+                for fraction in loop_model.LINE_FRACTIONS]
+    assert periods == pytest.approx(expected)
+    assert periods[0] == pytest.approx(1.25e-9) and periods[-1] == pytest.approx(2.5e-9)
+    assert any(1.25e-9 < period < 2.5e-9 for period in periods)
 
 
 def pwl_points(deck, source):
@@ -58,14 +85,15 @@ def pwl_points(deck, source):
 def test_line_deck_steps_vctrl_just_before_input_edges(netlist):
     band = 4
     period = 1.25e-9
-    deck = loop_model.line_deck(band, VDD)
+    fit = FlatFit(period)
+    deck = loop_model.line_deck(band, VDD, fit)
     times, levels = pwl_points(deck, "vctrl")
-    steps = loop_model.line_steps(band)
+    steps = loop_model.line_steps(band, loop_model.line_periods(fit, band, VDD))
     # the line starts from its operating point at the top level and the full supply
     assert levels[0] == pytest.approx(0.75 * VDD)
     assert re.search(rf"^vsupply vdd 0 {VDD:g}$", deck, re.MULTILINE)
     edge = loop_model.LINE_START
-    for k, ((fraction, periods), (following, _)) in enumerate(zip(steps, steps[1:])):
+    for k, ((fraction, _, periods), (following, _, _)) in enumerate(zip(steps, steps[1:])):
         edge += periods * period
         start, end = times[1 + 2 * k], times[2 + 2 * k]
         assert levels[1 + 2 * k] == pytest.approx(fraction * VDD, abs=1e-5)
@@ -73,8 +101,24 @@ def test_line_deck_steps_vctrl_just_before_input_edges(netlist):
         # each step ends before the input edge that opens the next level
         assert edge - 100e-12 < start < end < edge
     stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.MULTILINE).group(1))
-    assert edge + steps[-1][1] * period - 100e-12 < stop < edge + steps[-1][1] * period
+    assert edge + steps[-1][2] * period - 100e-12 < stop < edge + steps[-1][2] * period
     assert "dll_interp_static" not in deck
+
+
+def test_line_deck_clock_takes_each_level_period(netlist):
+    fit = SlopedFit()
+    deck = loop_model.line_deck(2, VDD, fit)
+    steps = loop_model.line_steps(2, loop_model.line_periods(fit, 2, VDD))
+    times, values = pwl_points(deck, "vclock_p")
+    grid = np.arange(0, times[-1], 1e-12)
+    rises = measure.crossings(grid, np.interp(grid, times, values), 0.6, "rise")
+    expected = np.concatenate([np.full(cycles, period) for _, period, cycles in steps])
+    assert rises.size == expected.size
+    assert np.diff(rises) == pytest.approx(expected[:-1], abs=2e-12)
+    negative_times, negative = pwl_points(deck, "vclock_n")
+    assert negative == pytest.approx(1.2 - values)
+    step = float(re.search(r"^\.tran (\S+)", deck, re.MULTILINE).group(1))
+    assert step == pytest.approx(min(period for _, period, _ in steps) / 50, rel=1e-3)
 
 
 def settling_line(path, period, levels, true_delay, early_error):

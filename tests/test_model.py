@@ -256,9 +256,11 @@ def make_run_folder(path):
     20 + 100 (vctrl - 0.72) uA up and 10 % less down, trips at 0.42, 0.5 and 0.72 of vdd,
     2 pF, detector pulses of 150 ps and δ = 300 ps."""
     os.makedirs(path)
+    periods = {}
     for band in range(5):
         period = 1e-6 / (400 + 100 * band)
         levels = np.arange(0.76, 0.39, -0.03) * VDD
+        periods[str(band)] = [period] * levels.size
         time = np.arange(0, 3 * period * (levels.size + 1), period / 40)
         step = np.minimum((time // (3 * period)).astype(int), levels.size - 1)
         vctrl = levels[step]
@@ -273,6 +275,8 @@ def make_run_folder(path):
             current = sign * scale * (20 + 100 * (sweep - 0.72)) * 1e-6
             write_columns(os.path.join(path, f"pump_{band}_{side}"),
                           ["v-sweep", "v(vctrl)", "pump_current"], [sweep, sweep, current])
+    with open(os.path.join(path, "line_periods.json"), "w") as file:
+        json.dump(periods, file)
     sweep = np.arange(0.3, 0.85, 0.002) * VDD
     flags = [VDD * (sweep < 0.42 * VDD), VDD * (sweep < 0.5 * VDD), VDD * (sweep > 0.72 * VDD)]
     names = ["v-sweep", "v(vctrl)", "v(vlo)", "v(vsrch)", "v(vhi)"]
@@ -385,3 +389,16 @@ def test_a_failed_search_counts_as_the_failure_time():
     fit = linear_fit()
     worst = search.worst_lock_time(fit, [700.0, cases.below_every_band_mhz(fit)])
     assert worst.time_us == search.FAILED_US
+
+
+def test_line_section_needs_the_periods_of_its_levels(tmp_path):
+    make_run_folder(tmp_path / "run")
+    line = model_fit.line_section(str(tmp_path / "run"), VDD)
+    assert line["period_ps"][4] == pytest.approx([1250.0] * len(line["vctrl_v"]))
+    periods = tmp_path / "run" / "line_periods.json"
+    periods.write_text(json.dumps({str(band): [2.5e-9] * 3 for band in range(5)}))
+    with pytest.raises(measure.MeasureError):
+        model_fit.line_section(str(tmp_path / "run"), VDD)
+    periods.unlink()
+    with pytest.raises(measure.MeasureError):
+        model_fit.line_section(str(tmp_path / "run"), VDD)

@@ -1,4 +1,5 @@
 import csv
+import json
 import os
 import sys
 
@@ -14,14 +15,20 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 RUNS = os.path.join(HERE, "..", "..", "build", "signoff", "dll", "spec")
 
 
-def tuning_curves(run_folder, vdd, title):
-    rows = list(csv.DictReader(open(os.path.join(run_folder, "dline.csv"))))
+def tuning_curves(line_folder, dline_folder, vdd, title):
+    """The line_fit bench's curves, each level read at the period at which it locks, with the
+    dline bench's held levels marked on them."""
+    line = json.load(open(os.path.join(line_folder, "line.json")))
+    rows = list(csv.DictReader(open(os.path.join(dline_folder, "dline.csv"))))
     figure, axes = plot.subplots(figsize=(6, 4), dpi=100)
     for code in range(5):
-        points = [(float(row["vctrl_v"]), float(row["delay_ps"])) for row in rows if int(row["code"]) == code]
-        points.sort()
-        axes.plot([p[0] for p in points], [p[1] / 1000 for p in points], label=f"band {code}")
-    for fraction in (0.44, 0.66, 0.70):
+        color = f"C{code}"
+        axes.plot(line["vctrl_v"], [delay / 1000 for delay in line["delay_ps"][code]], color=color,
+                  label=f"band {code}")
+        held = [(float(row["vctrl_v"]), float(row["delay_ps"])) for row in rows if int(row["code"]) == code]
+        axes.plot([p[0] for p in held], [p[1] / 1000 for p in held], linestyle="none", marker="o",
+                  markersize=3, color=color)
+    for fraction in (0.44, 0.50, 0.66, 0.70):
         axes.axvline(fraction * vdd, color="grey", linewidth=0.6, linestyle=":")
     for period, label in ((1.25, "800 MHz"), (2.5, "400 MHz")):
         axes.axhline(period, color="black", linewidth=0.6, linestyle="--")
@@ -57,8 +64,8 @@ def lock_transient(run_folder, vdd, period, title):
 
 def main():
     runs = sys.argv[1] if len(sys.argv) > 1 else RUNS
-    tuning_curves(os.path.join(runs, "dline", "tt"), 1.8,
-                  "dline bench at tt, schematic: line delay against vctrl by band")
+    tuning_curves(os.path.join(runs, "line_fit", "tt"), os.path.join(runs, "dline", "tt"), 1.8,
+                  "line_fit (lines) and dline (held levels, dots) at tt, schematic")
     lock_transient(os.path.join(runs, "loop", "tt_fin_mhz_800"), 1.8, 1.25e-9,
                    "loop bench at tt, 800 MHz, schematic: release from VC_PRE to lock")
 

@@ -5,20 +5,8 @@ from typing import NamedTuple
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import dline
 import measure
 
-BANDS = (0, 4)
-SMALL_STEP_V = 0.02
-# name, vctrl before and after the step as fractions of vdd, and volts added after it
-STEPS = (
-    ("preset", 0.66, 0.66, SMALL_STEP_V),
-    ("search", 0.50, 0.50, SMALL_STEP_V),
-    ("range", 0.44, 0.70, 0.0),
-)
-SMALL_STEPS = ("preset", "search")
-START_FRACTION = 0.70
-LEVEL_MATCH_V = 2e-3
 BAND_SHARE = 0.02
 MOVE_MIN_V = 1e-3
 DELAY_MOVE_MIN_S = 1e-12
@@ -30,31 +18,6 @@ class Response(NamedTuple):
     settle_cycles: float
     overshoot_pct: float
     rings: int
-
-
-def find_steps(time, vctrl, period, vdd):
-    """Time of each step of vctrl and the end of the hold after it, by step name.
-
-    The steps are read from the six levels that vctrl holds for at least a period after the
-    start at VC_HI, which must come in the order of STEPS, each within LEVEL_MATCH_V of its
-    level.
-    """
-    spans = dline.held_levels(time, vctrl, period)
-    # the line starts at VC_HI before the steps
-    if spans and abs(spans[0][2] - START_FRACTION * vdd) <= LEVEL_MATCH_V:
-        spans = spans[1:]
-    if len(spans) != 2 * len(STEPS):
-        raise measure.MeasureError(
-            f"vctrl holds {len(spans)} levels where the schedule has {2 * len(STEPS)}")
-    steps = {}
-    for index, (name, before, after, offset) in enumerate(STEPS):
-        held_before, held_after = spans[2 * index], spans[2 * index + 1]
-        for span, level in ((held_before, before * vdd), (held_after, after * vdd + offset)):
-            if abs(span[2] - level) > LEVEL_MATCH_V:
-                raise measure.MeasureError(
-                    f"vctrl holds {span[2]:.4f} V where the {name} step needs {level:.4f} V")
-        steps[name] = (held_before[1], held_after[1])
-    return steps
 
 
 def cumulative_area(time, value):
@@ -141,65 +104,3 @@ def first_edge_ratio(starts, delays, period, t_step, t_end):
             f"the line delay moves {(d_settled - d_before) * 1e12:.3f} ps after the step at "
             f"{t_step:g}, too little to read")
     return float((d_first - d_before) / (d_settled - d_before))
-
-
-def run_figures(wave, period, vdd):
-    """Response of each step by name, and the first-edge ratio of each small step."""
-    time = wave["time"]
-    steps = find_steps(time, wave["v(vctrl)"], period, vdd)
-    responses = {name: step_response(time, wave["v(vbp)"], period, *steps[name]) for name in steps}
-    starts, delays = dline.line_chains(wave, period)
-    ratios = {name: first_edge_ratio(starts, delays, period, *steps[name]) for name in SMALL_STEPS}
-    return steps, responses, ratios
-
-
-def emit_figures(responses, ratios):
-    """Print the figures of every run, keyed by band code and step name, and their worst."""
-    for (code, name), response in responses.items():
-        measure.emit(f"move_b{code}_{name}_mv", response.move_v * 1e3)
-    for (code, name), response in responses.items():
-        measure.emit(f"settle_b{code}_{name}_cycles", response.settle_cycles)
-    measure.emit("settle_cycles_max", measure.most_positive(
-        [response.settle_cycles for (_, name), response in responses.items() if name in SMALL_STEPS]))
-    for (code, name), response in responses.items():
-        measure.emit(f"overshoot_b{code}_{name}_pct", response.overshoot_pct)
-    measure.emit("overshoot_pct_max", measure.most_positive(
-        [response.overshoot_pct for response in responses.values()]))
-    measure.emit("rings", sum(response.rings for response in responses.values()))
-    dropped = 0
-    for (code, name), ratio in ratios.items():
-        if ratio is None:
-            print(f"first_edge_ratio_b{code}_{name}: not read, no edge crossed the whole line "
-                  f"before, after or at the end of the step", flush=True)
-            dropped += 1
-        else:
-            measure.emit(f"first_edge_ratio_b{code}_{name}", ratio)
-    measure.emit("steps_with_dropped_edges", dropped)
-
-
-def main():
-    run_folder = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    responses, ratios = {}, {}
-    for code in BANDS:
-        wave = measure.read_wrdata(os.path.join(run_folder, f"replica_step_{code}"))
-        period = dline.input_period(code)
-        steps, run_responses, run_ratios = run_figures(wave, period, vdd)
-        responses.update({(code, name): value for name, value in run_responses.items()})
-        ratios.update({(code, name): value for name, value in run_ratios.items()})
-        if code == 4:
-            # replica power over the last two cycles at VC_PRE before the first step
-            t_step = steps["preset"][0]
-            power = measure.mean_power_mw(
-                wave["time"], wave["replica_current"], vdd, t_step - 2 * period, t_step)
-    emit_figures(responses, ratios)
-    measure.emit("replica_power_mw", power)
-    measure.emit("cpu_s", measure.analysis_seconds(run_folder))
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, OSError) as error:
-        print(f"replica_step: {error}", file=sys.stderr)
-        sys.exit(1)
