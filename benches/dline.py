@@ -22,6 +22,7 @@ CLAMP_FRACTIONS = (FRACTION_HIGH, FRACTION_PRESET, 0.55, FRACTION_LOW + 0.02)
 PERIOD_SHORTEST = 1 / 800e6
 PERIOD_LONGEST = 1 / 400e6
 STEP_V = 0.02
+LOW_PERIOD_SHARE = 1.5
 LOCK_ERROR_S = 20e-12
 HANDOVER_MARGIN_S = 50e-12
 REACH_BAND = 4
@@ -100,6 +101,16 @@ def lock_low(fit, band):
     return max(lock_level(fit, band, period, LOCK_ERROR_S), trip), period
 
 
+def low_period(fit, band, volts):
+    """Input period at VC_LO. Where the fit's delay there is beyond 400 MHz the fit comes from
+    line decks driven at 400 MHz, past the line's reach, and it reads short: in band 0 at ss_hot
+    it gave 4.38 ns where the line read 6.0 ns, and with a replica that meets vctrl more
+    closely no edge crossed the line at 4.38 ns. The level is then driven LOW_PERIOD_SHARE
+    times slower, since it serves only the range rows and no loop locks there."""
+    delay = held_period(fit.delay(band, volts))
+    return delay * LOW_PERIOD_SHARE if delay > PERIOD_LONGEST else delay
+
+
 def hold_cycles(move_v):
     """Cycles held after a move of vctrl before the level's step. vbp follows a move of 270 mV
     within about six cycles. After a move of 50 mV to VC_PRE in band 4 at ss_hot it came back
@@ -125,7 +136,7 @@ def band_schedule(fit, band, vdd):
         ("high", high, held_period(fit.delay(band, high)), -STEP_V),
         ("preset", preset, handover, -STEP_V),
         ("search", search, held_period(fit.delay(band, search)), STEP_V),
-        ("low", low, held_period(fit.delay(band, low)), 0.0),
+        ("low", low, low_period(fit, band, low), 0.0),
         ("lock_low", lowest, lowest_period, STEP_V),
     ], key=lambda item: -item[1])
     levels, value = [], None

@@ -160,6 +160,56 @@ Two-section stage and its replica sized together
    The margin at ff_cold and the top of the range therefore stays open. Lowering VC_HI and
    VC_PRE would give it back, but band 4 at ss_hot has no speed to spare at VC_PRE.
 
+Replica's high level off vctrl
+   The dline runs of the first two-section tree read the replica's high level up to 6.4 mV
+   below vctrl at VC_HI at tt and 9.5 mV at ff_cold, and 8.9 mV above it at VC_LO at ss_hot,
+   each worst in band 0. The amplifier's mirror carried what the fixed fold sources left over
+   from half the tail, 18.5 reference currents in band 0, and the output device of the mirror
+   sits at vbp while its diode sits near 0.8 V, so the difference in their drain voltages
+   offsets the amplifier by a fraction of the mirror's current over the pair's
+   transconductance. The fold sources were also in triode, since the standard-threshold
+   cascodes above them share their gate.
+
+   The first four attempts are scratch DC sweeps of ``dll_rbias`` alone with the railmon
+   bench's corner header, vctrl from 0.42 to 0.725 of vdd, giving the worst replica error in
+   band 0 at tt, ss_hot and ff_cold. The same sweep of the design before them gave -7.0, -9.2
+   and +5.0 mV, so the sweep and the bench differ by up to about 4 mV at ss_hot and ff_cold,
+   and each design was judged in the bench's decks. The last three are the dline bench's
+   decks for bands 0 and 4 on a copy of the circuits, cut after their first three levels,
+   each level ending in the bench's 20 mV step.
+
+   #. A base tail of ten reference currents gave -3.1, -4.2 and +3.3 mV.
+   #. The same with lvt cascodes, which bring the fold sources into saturation, gave -4.2,
+      -4.7 and -3.6 mV, and the sources then carry their whole current, so the bias supply at
+      tt rose from 0.58 to 0.80 mA in band 0.
+   #. Lvt cascodes with a base tail of twenty reference currents gave -1.3, -1.5 and +1.1 mV,
+      and at most 1.5 mV in band 4. In the whole dline bench it read at most 2.8 mV in the
+      levels it read, but vbp overshot the steps by up to 23 % and rang in every band at
+      every corner, and in band 4 at tt it had not settled six cycles after the steps at VC_HI
+      and VC_PRE. A larger tail raises the pair's transconductance and with it the loop's
+      crossover, towards the pole of the replica's node.
+   #. Fold sources cut to eighteen reference currents with a base tail of sixteen lowered the
+      supply, but in band 4 at ss_hot above 0.66 of vdd the tail took more than the fold and
+      the replica rose 262 mV above vctrl.
+   #. The old tail of five reference currents with lvt cascodes and a pmos bias leg that grows
+      with the band, so that the fold sources carry three quarters of the tail and the mirror
+      a quarter, kept the error within 1.7 mV, but vbp overshot by up to 14.5 % and rang at tt
+      and ss_hot. Fold sources carrying the whole tail overshot by up to 11.8 % and rang once.
+   #. The same with the amplifier's pair halved to 10/0.5 um, which takes half its gate off the
+      replica's node, overshot by at most 6.8 % without ringing, but in band 0 at VC_HI at
+      ss_hot vbp still moved 0.04 mV a cycle six cycles after the step, a third of the band it
+      has to settle in.
+   #. The same with the base tail cut to 3.75 reference currents, the size of a band cell,
+      overshot by at most 1.4 % in band 0, settled in at most 2.45 cycles and kept the error
+      within 1.4 mV there. This is the replica in ``ip/``, and its figures in the bench are
+      in the README.
+
+   With this replica the dline bench at ss_hot found no edge through band 0 at VC_LO, where it
+   drove the line at the committed fit's delay of 4.38 ns. The fit there comes from line decks
+   driven at 400 MHz, past the line's reach, and reads short. VC_LO is now driven half as long
+   again wherever the fit's delay there is beyond 400 MHz, and the line then read 7.8 ns at
+   6.15 ns (scratch run of the dline bench at ss_hot).
+
 Pump bench without the line's tails
    With the new replica the pump bench first read 5.1 to 6.1 % mismatch at tt and ss_hot, and
    3.8 to 5.4 % with units of half the current. The bench loaded vbp with the replica and the

@@ -24,9 +24,12 @@ joining outp to outn.
 The replica bias ``dll_rbias`` holds a half section with the same cells on, its pair input hard
 on, and a folded-cascode amplifier drives vbp until the replica's high level equals vctrl. The
 amplifier drives vbp directly, so the twelve section tails on vbp are its compensation, and its
-tail grows with the band as the replica's load does. vbp follows a 20 mV step of vctrl within
-four input cycles between VC_SRCH and VC_PRE. The amplifier is stable only with the line's
-tails on vbp, so every bench of the bias loads vbp with the six stages.
+tail grows with the band as the replica's load does. The leg that biases the fold sources grows
+with the band too, so that the fold sources carry about the tail's current and the amplifier's
+mirror only a small remainder, since the mirror's current sets the amplifier's offset. The
+cascodes are lvt to keep the fold sources, which share their gate, in saturation. vbp follows a
+20 mV step of vctrl within four input cycles between VC_SRCH and VC_PRE. The amplifier is stable
+only with the line's tails on vbp, so every bench of the bias loads vbp with the six stages.
 
 The loop is first order. The detector ``dll_pfd`` compares c0 with c4, the receiver outputs of
 t0 and t4, and the pump ``dll_cp`` mirrors a quarter of a section's tail current onto the MIM

@@ -48,6 +48,9 @@ def test_band_schedule_rates_and_extra_levels():
     by_name = {level.name: level for level in band4}
     assert by_name["preset"].period == pytest.approx(1.25e-9)
     assert by_name["low"].period == pytest.approx(fit.delay(4, 0.44 * VDD))
+    # band 2 at VC_LO is past 400 MHz in the fit, so it is driven half as long again
+    assert {level.name: level for level in band2}["low"].period == \
+        pytest.approx(1.5 * fit.delay(2, 0.44 * VDD))
     # below band 4 VC_PRE runs at the hand-over rate from the next shorter band
     band3 = {level.name: level for level in dline.band_schedule(fit, 3, VDD)}
     assert band3["preset"].period == pytest.approx(fit.delay(4, 0.5 * VDD))
