@@ -145,20 +145,22 @@ an LSB.
 
 The dline bench reads the line held, one ngspice run a band. The line carries the receivers,
 interpolators and lane buffers of ``dll_top``, the four pump sources on vbp, and the line and
-the replica bias each on a supply of their own. vctrl steps down through VC_HI, VC_PRE,
-VC_SRCH, VC_LO and the band's lowest lock point, and each level except VC_LO ends in a 20 mV
-step into the matched range. Each level is driven at the period at which the committed fit says
-the band locks there. VC_PRE is driven at the rate at which the search hands over from the next
-shorter band, and in band 4 at 800 MHz. The lowest lock point is the vlo trip, or the level
-where the band locks at 400 MHz if that lies higher, with the line 20 ps longer than the
-period. From each level the bench reads the delay, the least tap swing and the replica's error
-over its last two cycles, and vbp's settling, overshoot and ringing after its step. The
-operating points at VC_HI and at the vhi trip give every tail's margin above saturation and
-the gate capacitance on vbp. Band 4 then steps down by 20 mV at a time until c4, c2 or c0 stops,
-which gives the line's reach. Codes 4 to 7 each run once under the same drive for the clamp
-row, and band 0 starts once from a supply ramp of 200 ns with the input clock still. The time
-step is a 30th of the shortest period of a run, and a 100th below 0 °C, where a longer step
-makes ngspice reject steps on the line.
+the replica bias each on a supply of their own. vctrl steps down through VC_HI, VC_PRE, VC_SRCH,
+VC_LO and the band's lowest lock point, and each level except VC_LO ends in a 20 mV step into
+the matched range. Each level is driven at the period at which the committed fit says the band
+locks there. Where the fit's delay at VC_LO is beyond 400 MHz, VC_LO is driven half as long
+again, because the fit there comes from line decks driven at 400 MHz past the line's reach and
+reads short. VC_PRE is driven at the rate at which the search hands over from the next shorter
+band, and in band 4 at 800 MHz. The lowest lock point is the vlo trip, or the level where the
+band locks at 400 MHz if that lies higher, with the line 20 ps longer than the period. From each
+level the bench reads the delay, the least tap swing and the replica's error over its last two
+cycles, and vbp's settling, overshoot and ringing after its step. The operating points at VC_HI
+and at the vhi trip give every tail's margin above saturation and the gate capacitance on vbp.
+Band 4 then steps down by 20 mV at a time until c4, c2 or c0 stops, which gives the line's
+reach. Codes 4 to 7 each run once under the same drive for the clamp row, and band 0 starts once
+from a supply ramp of 200 ns with the input clock still. The time step is a 30th of the shortest
+period of a run, and a 100th below 0 °C, where a longer step makes ngspice reject steps on the
+line.
 
 Model
 -----
