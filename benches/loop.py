@@ -36,16 +36,10 @@ LOCK_OFFSET = -6e-12
 # After the clock starts, vctrl rises by about 4 mV and the line takes some 8 ns to settle,
 # so the pump is held off for LOCK_FILL_TIME, and the probe reads the last cycles of the fill.
 LOCK_FILL_TIME = 12e-9
-# On the one-section line, from an operating point at the lock levels of band 0, the longest,
-# the stages came up stuck and the edges died out along the line (tt and ff_cold, 400 MHz).
-# The approach is kept for the two-section line, where it was not tried without. vctrl starts at
-# APPROACH_FRACTION of vdd, where the line runs, and a bench current ramps it down over
-# APPROACH_TIME, and the fill is longer.
-APPROACH_BANDS = (0,)
-APPROACH_FRACTION = 0.66
-APPROACH_START = 2.5e-9
-APPROACH_TIME = 6e-9
-APPROACH_FILL_TIME = 40e-9
+# Every band starts from an operating point at its lock level. An approach from 0.66 of vdd
+# in band 0 was dropped, because there ngspice's operating point fails its gmin and source
+# stepping with this replica bias, and its transient operating point then either never ends
+# (tt) or ends with vctrl far from its .ic (0.56 V at ss_hot).
 PROBE_CYCLES = 2
 DIVIDER_START_CYCLES = 2
 CORRECTION_SKIP = 2
@@ -224,29 +218,28 @@ def settling_deck(band, period, vdd):
     return loop_deck("amaryl-taps closed loop on transistors, released from VC_PRE", period, sources, t_stop)
 
 
-def lock_cycles(period, approach=False):
+def lock_cycles(period):
     """Input edges before the pump is enabled, and after it. The rows at 400 MHz read only the
     count and the samplers, so the slower runs stop sooner."""
-    fill = int(np.ceil((APPROACH_FILL_TIME if approach else LOCK_FILL_TIME) / period - 1e-6))
+    fill = int(np.ceil(LOCK_FILL_TIME / period - 1e-6))
     return fill, (LOCK_RUN_CYCLES if period < 1e-6 / 600 else LOCK_RUN_CYCLES_LOW)
 
 
-def lock_times(period, approach=False):
+def lock_times(period):
     """Pump enable and stop of the run started in lock. The enable falls half a period before
     the first input edge after the fill, and the run ends after the run's edges and the line
     and receiver delays of the last."""
-    fill, run = lock_cycles(period, approach)
+    fill, run = lock_cycles(period)
     enable = LOCK_CLOCK + (fill - 0.5) * period
     stop = LOCK_CLOCK + (fill + run + 2) * period
     return enable, stop
 
 
-def lock_deck(band, period, vdd, v_start, charge=0.0, probe=False):
+def lock_deck(band, period, vdd, v_start, probe=False):
     """The IP from one fixed state with no preset, vctrl at v_start, and the pump held off
-    until the line has filled. A charge is taken from vctrl over the approach ramp. The probe
-    run stops at the end of the fill, with the pump never enabled."""
-    approach = charge != 0
-    enable, t_stop = lock_times(period, approach)
+    until the line has filled. The probe run stops at the end of the fill, with the pump never
+    enabled."""
+    enable, t_stop = lock_times(period)
     if probe:
         enable, t_stop = 2 * t_stop, enable + 1.5 * period
     sources = [clock_source(period, LOCK_CLOCK)]
@@ -256,11 +249,6 @@ def lock_deck(band, period, vdd, v_start, charge=0.0, probe=False):
                 f"vrstb rstb 0 pwl(0 0 1n 0 1.05n {vdd:g})",
                 f"vlanes_hi lanes_hi 0 {vdd:g}",
                 f".ic v(vctrl)={v_start:.6f}"]
-    if approach:
-        current = charge / APPROACH_TIME
-        end = APPROACH_START + APPROACH_TIME
-        sources.append(f"iapproach vctrl 0 pwl(0 0 {APPROACH_START:g} 0 {APPROACH_START + 50e-12:g} {current:.6e} "
-                       f"{end - 50e-12:g} {current:.6e} {end:g} 0)")
     title = "amaryl-taps loop on transistors, line filled at a fixed vctrl" if probe else \
         "amaryl-taps closed loop on transistors, started in lock"
     return loop_deck(title, period, sources, t_stop)
@@ -400,10 +388,10 @@ def tap_errors(wave, vdd, period, start, least=LOCK_CYCLES + 1):
     return starts, delays, taps, c0, c4
 
 
-def probe_errors(wave, vdd, period, approach=False):
+def probe_errors(wave, vdd, period):
     """Tap error and receiver skew (detector error less tap error) in ps, each the mean of
     the last PROBE_CYCLES whole cycles of the probe run, and vctrl over those cycles."""
-    enable, _ = lock_times(period, approach)
+    enable, _ = lock_times(period)
     starts, delays, _, c0, c4 = tap_errors(wave, vdd, period, enable - PROBE_CYCLES * period, least=PROBE_CYCLES)
     starts, delays = starts[-PROBE_CYCLES:], delays[-PROBE_CYCLES:]
     detector = detector_delays(starts, starts + delays, c0, c4, period)
@@ -556,17 +544,12 @@ def two_runs(run_folder, corner, band, fin_mhz, vdd):
 
     # line and receivers at the fit's lock level
     v_fit = lock_level(fit, band, period)
-    approach = band in APPROACH_BANDS
-    v_high = APPROACH_FRACTION * vdd
-    charge = fit.capacitance * (v_high - v_fit) if approach else 0.0
-    wave = run_deck(run_folder, lock_deck(band, period, vdd, v_high if approach else v_fit, charge, probe=True),
-                    "probe")
+    wave = run_deck(run_folder, lock_deck(band, period, vdd, v_fit, probe=True), "probe")
     try:
-        probe_error, skew, v_probe = probe_errors(wave, vdd, period, approach)
+        probe_error, skew, v_probe = probe_errors(wave, vdd, period)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"the line started at {v_fit:.4f} V in band {band} does not run: {error}") from None
     measure.emit("band", band)
-    measure.emit("approach", approach)
     measure.emit("probe_v", v_probe)
     measure.emit("probe_error_ps", probe_error)
     measure.emit("receiver_skew_ps", skew)
@@ -589,14 +572,8 @@ def two_runs(run_folder, corner, band, fin_mhz, vdd):
     else:
         print(f"loop: the other figures come from {lock_cycles(period)[1]} transistor cycles started in lock, "
               f"vctrl at {v_start:.4f} V where the detector should see the line {-LOCK_OFFSET * 1e12:.1f} ps short")
-    # The approach takes the charge that moved vctrl to the probe's level, scaled, because the
-    # filter node carries more than the fit's filter capacitance.
-    if approach:
-        text = lock_deck(band, period, vdd, v_high, charge * (v_high - v_start) / (v_high - v_probe))
-    else:
-        text = lock_deck(band, period, vdd, v_fit + v_start - v_probe)
-    wave = run_deck(run_folder, text)
-    enable, _ = lock_times(period, approach)
+    wave = run_deck(run_folder, lock_deck(band, period, vdd, v_fit + v_start - v_probe))
+    enable, _ = lock_times(period)
     try:
         starts, delays, taps, c0, c4 = tap_errors(wave, vdd, period, enable)
     except measure.MeasureError as error:

@@ -305,6 +305,18 @@ Interpolator bench started cold
    its swing just below one period and the bisection settled on a point where it did not switch.
    The bench now starts each trial at VC_HI and ramps to the trial's vctrl, as a release does.
 
+Loop bench started from VC_PRE in band 0
+   On the one-section line the loop bench started band 0 at 0.66 of vdd and drew vctrl down to
+   its lock level with a bench current, because from an operating point at the lock level the
+   stages came up stuck. With the replica bias whose fold grows with the band, the operating
+   point of the whole IP in band 0 at 0.66 of vdd fails gmin and source stepping at tt and
+   ss_hot. ngspice then falls back on its transient operating point, which ran for 25 minutes
+   without an end at tt and at ss_hot ended with vctrl at 0.56 V against its ``.ic`` of
+   1.13 V, so that no edge crossed the line. At tt band 4 at the same level and band 0 at 1.0 V each
+   found their operating point by gmin stepping. The two-section line started at its lock level
+   in band 0 at 400 MHz came up running at all three corners (scratch loop runs), so the bench
+   starts every band at its lock level and the approach is gone.
+
 Corner trial
 ------------
 

@@ -202,12 +202,11 @@ def test_lock_deck_starts_in_a_fixed_state(monkeypatch, tmp_path):
     assert ".param t_stop = 6.200000e-08" in text
     text = loop.lock_deck(4, 1.25e-9, 1.8, 0.9712, probe=True)
     assert ".param t_stop = 1.575000e-08" in text
-    assert "iapproach" not in text
-    # 0.6 pC taken over 6 ns, and a fill of 40 ns at 400 MHz
-    text = loop.lock_deck(0, 2.5e-9, 1.8, 1.188, 0.6e-12)
-    assert ".ic v(vctrl)=1.188000" in text
-    assert "2.55e-09 1.000000e-04 8.45e-09 1.000000e-04 8.5e-09 0)" in text
-    assert ".param t_stop = 9.200000e-08" in text
+    # band 0 at 400 MHz starts at its lock level too, after a fill of five cycles
+    text = loop.lock_deck(0, 2.5e-9, 1.8, 0.945)
+    assert ".ic v(vctrl)=0.945000" in text
+    assert "vcode2 code2 0 0" in text
+    assert ".param t_stop = 6.450000e-08" in text
     enable, stop = loop.lock_times(1.25e-9)
     assert enable == pytest.approx(2e-9 + 9.5 * 1.25e-9)
     assert stop - enable == pytest.approx((loop.LOCK_RUN_CYCLES + 2.5) * 1.25e-9)
