@@ -460,7 +460,8 @@ run named here that is not built yet is listed in ``signoff/pending``.
        trip to the vhi trip, the line sized to the range, VC_PRE and VC_HI lowered where the
        fast end has margin.
      - dline bench, rows tail_margin and replica_error, read at the operating point at VC_HI
-       and at the end of every held level. Both are missed and listed in ``signoff/pending``.
+       and at the end of every held level. replica_error is met at the three corners, and
+       tail_margin is missed and listed in ``signoff/pending``.
    * - DR-50
      - A line driven at a fixed rate loses swing once its delay passes T, so DR-47's level
        follows the lock point and its margin cannot be met.
