@@ -315,7 +315,9 @@ Loop bench started from VC_PRE in band 0
    1.13 V, so that no edge crossed the line. At tt band 4 at the same level and band 0 at 1.0 V each
    found their operating point by gmin stepping. The two-section line started at its lock level
    in band 0 at 400 MHz came up running at all three corners (scratch loop runs), so the bench
-   starts every band at its lock level and the approach is gone.
+   starts every band at its lock level and the approach is gone. The whole settling from
+   VC_PRE in band 4 meets the same failure at ss and -40 °C (make crossings), where the transient
+   operating point stops on a time step too small, and that is not mended.
 
 Corner trial
 ------------

@@ -175,14 +175,15 @@ by ``python3 -m model.fit`` from the block decks of the model and line_fit bench
 corner, and the logic bench and the agree bench run against them. The line_fit bench runs the
 five line decks and holds their tuning curves to the committed fit within 3 %. Each level of a
 line deck is driven at the period at which the committed fit says the band locks there, within
-400 to 800 MHz, so the fitted curve is the line's delay in lock. The model bench
-runs the pump, rail monitor, filter, timing and jitter decks, takes the line from the committed
-fit, and holds the rest of its fit to the committed one. The line decks are most of the model's
-CPU time, and apart from the model bench they are not rerun by a planted fault in another block. The agree bench runs the whole IP on transistors
-twice from one state, with and without a charge kick on vctrl, and compares each response, the
-kicked run less the other, with the model's response to the same kick. The line deck holds each vctrl level until the
-replica bias has settled and reads the level's last edge, because the bias needs up to about
-three input cycles to follow a step (dline bench). The jitter figure is an estimate, because ngspice devices are silent in a
+400 to 800 MHz, so the fitted curve is the line's delay in lock. The model bench runs the pump,
+rail monitor, filter, timing and jitter decks, takes the line from the committed fit, and holds
+the rest of its fit to the committed one. The line decks are most of the model's CPU time, and
+apart from the model bench they are not rerun by a planted fault in another block. The agree
+bench runs the whole IP on transistors twice from one state, with and without a charge kick on
+vctrl, and compares each response, the kicked run less the other, with the model's response to
+the same kick. The line deck holds each vctrl level until the replica bias has settled and reads
+the level's last edge, because the bias needs up to about three input cycles to follow a step
+(dline bench). The jitter figure is an estimate, because ngspice devices are silent in a
 transient.
 
 The model reads the line's settled delay at the present vctrl. The transistor line answers a

@@ -14,7 +14,8 @@ a line of single-pole stages reaches a quarter period a stage only as its swing 
 each stage takes two sections of about 45 degrees at lock. Both poles scale with the cells on
 and with vctrl, so no resistor sits in the signal path. The replica bias is a half section
 whose folded-cascode amplifier drives vbp directly, with the twelve section tails as its
-compensation, so vbp follows a step of vctrl within a few input cycles. Every other block is
+compensation, so vbp follows a step of vctrl within a few input cycles. The amplifier's tail and
+its fold current grow with the band, as the current it sets does. Every other block is
 plain: a tristate phase detector, a charge pump mirrored from a section's tail current, a kit
 MIM capacitor as the loop filter, samplers that watch the taps for harmonic lock, and a
 current-mode interpolator and lane buffer for each lane.
@@ -32,16 +33,15 @@ current-mode interpolator and lane buffer for each lane.
 
 ## Results
 
-The line is that of two-section stages and the folded-cascode replica bias; every other analog
-block is that of the first transistor loop. All figures are schematic or model figures: every
-block is simulated from its hand-written SPICE netlist with junction areas and estimated wire
-capacitance, and nothing is extracted yet. A figure outside its limit is listed in
-`signoff/pending` with its reason.
+The line is that of two-section stages and the folded-cascode replica bias whose fold current
+grows with the band; every other analog block is that of the first transistor loop. All figures
+are schematic or model figures: every block is simulated from its hand-written SPICE netlist with
+junction areas and estimated wire capacitance, and nothing is extracted yet. A figure outside its
+limit is listed in `signoff/pending` with its reason.
 
-The figures below come from a whole clean-clone `.ci/run` of these circuits and benches on all
-eight cores with an empty HOME and nothing else running, and the clean-clone run of this tree
-under CPU time repeated every one of them. The loop bench runs its whole settling on transistors at
-tt and 800 MHz (schematic). At the other corners and rates it runs the specification's two runs:
+The figures below come from a whole clean-clone `.ci/run` of this tree on all eight cores with an
+empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
+and 800 MHz (schematic). At the other corners and rates it runs the specification's two runs:
 settle_cycles and the start error come from the model with the corner's committed fit (model),
 and every other loop figure comes from transistor cycles started in lock (schematic), each of
 which showed a correction of the right sign. In the loop, agree and interp benches each lane
@@ -49,52 +49,69 @@ flip-flop is modelled by what its clock pin drives (`benches/flop_clock_pin.sp`)
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Settling after release at 800 MHz, cycles | at most 200 | 46 (schematic) | 42 (model) | 31 (model) | loop |
-| Settling after release at 400 MHz, cycles | at most 200 | 56 (model) | 67 (model) | 44 (model) | loop |
-| Start error at 800 MHz, line short, ps | at least 150 | 491 (schematic) | 118.6 (model) | 648 (model) | loop |
-| Start error at 400 MHz, line short, ps | at least 150 | 950 (model) | 299 (model) | 1435 (model) | loop |
+| Settling after release at 800 MHz, cycles | at most 200 | 47 (schematic) | 38 (model) | 33 (model) | loop |
+| Settling after release at 400 MHz, cycles | at most 200 | 49 (model) | 55 (model) | 40 (model) | loop |
+| Start error at 800 MHz, line short, ps | at least 150 | 491 (schematic) | 114.6 (model) | 652 (model) | loop |
+| Start error at 400 MHz, line short, ps | at least 150 | 1126 (model) | 390 (model) | 1519 (model) | loop |
 | Band selected at 800 / 400 MHz | | 4 / 0 | 4 / 0 | 3 / 0 | loop |
-| Static phase error at 800 MHz (taps), ps | ±60 | 0.6 | −13.3 | −1.9 | loop |
-| Static phase error at 400 MHz (taps), ps | | −21.5 | −19.8 | −23.0 | loop |
-| Phase error at the detector inputs, 800 MHz, ps | | 4.8 | −8.5 | 4.7 | loop |
+| Static phase error at 800 MHz (taps), ps | ±60 | 0.6 | −13.4 | −1.9 | loop |
+| Static phase error at 400 MHz (taps), ps | | −9.7 | −22.0 | 0.2 | loop |
+| Phase error at the detector inputs, 800 MHz, ps | | 4.8 | −8.6 | 4.7 | loop |
 | Worst in-loop spacing error at 800 MHz, ps | | −3.3 | −6.8 | −4.0 | loop |
 | Lane duty cycle at 800 MHz, % | 47 to 53 | 49.0 to 49.9 | 49.2 to 50.3 | 49.2 to 50.0 | loop |
-| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.61 / 0.25 | 1.07 / 0.35 | 0.41 / 0.35 | loop |
+| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.61 / 0.25 | 1.07 / 0.32 | 0.41 / 0.20 | loop |
+| Least tap swing in lock at 800 / 400 MHz, of 2·vctrl | | 0.88 / 0.83 | 0.81 / 0.76 | 0.92 / 0.87 | loop |
 | Supply power at 800 MHz, four lanes, mW | at most 20 | 11.4 | 12.7 | 11.8 | loop |
-| Divider ratio at 800 / 400 MHz | 7.99 to 8.01 | 8.000 / 7.999 | 8.000 / 8.000 | 8.000 / 8.000 | loop |
+| Divider ratio at 800 / 400 MHz | 7.99 to 8.01 | 8.000 / 8.000 | 8.000 / 8.000 | 8.000 / 7.997 | loop |
 | Harmonic sampler reading lock, last 16 cycles, 800 and 400 MHz | 1 | 1 | 1 | 1 | loop |
-| vctrl in lock at 800 / 400 MHz, V | | 0.934 / 0.946 | 1.062 / 1.046 | 0.897 / 0.881 | loop |
-| Lowest input frequency of band 0, MHz | at most 400 | 252 | 237 | 333 | dline |
-| Highest input frequency of band 4, MHz | at least 800 | 1465 | 985 | 2144 | dline |
-| Least overlap of adjacent bands, % | at least 10 | 86.6 | 80.6 | 88.2 | dline |
-| Invalid codes against code 4, ps | at most 2 | 0.003 | 0.037 | 0.007 | dline |
-| D(band 4, VC_PRE), ps | target 1100 | 759 | 1118 | 521 | dline |
-| Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.35 / −0.39 | 1.66 / 0.44 | −0.33 / 0.48 | interp |
-| Lane duty cycle over the 64 codes at 800 / 400 MHz, % | 47 to 53 at 800 MHz | 48.9 to 50.1 / 49.2 to 49.9 | 49.3 to 50.6 / 49.5 to 50.2 | 49.2 to 50.2 / 49.4 to 50.1 | interp |
+| vctrl in lock at 800 / 400 MHz, V | | 0.934 / 0.943 | 1.063 / 1.046 | 0.897 / 0.875 | loop |
+| Lowest input frequency of band 0, MHz | at most 400 | 172 | 128 | 280 | dline |
+| Highest input frequency of band 4, MHz | at least 800 | 1453 | 982 | 2151 | dline |
+| Least overlap of adjacent bands, % | at least 10 | 94.3 | 93.0 | 90.8 | dline |
+| Invalid codes against code 4, ps | at most 2 | 0.186 | 0.052 | 0.076 | dline |
+| D(band 4, VC_PRE), ps | target 1100 | 764 | 1121 | 520 | dline |
+| Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.35 / −0.39 | 1.66 / 0.44 | −0.33 / 0.54 | interp |
+| Lane duty cycle over the 64 codes at 800 / 400 MHz, % | 47 to 53 at 800 MHz | 48.9 to 50.1 / 49.2 to 49.9 | 49.3 to 50.6 / 49.5 to 50.2 | 49.2 to 50.2 / 49.4 to 50.0 | interp |
 | Interpolator monotonic at 800 and 400 MHz | 1 | 1 | 1 | 1 | interp |
 
 The lane phase errors are those of lanes at codes 8, 24, 40 and 56 with the lanes' common latency
 taken out. The interp bench trims band 4 at 800 MHz and band 1 at 400 MHz, not the band that the
-search selects at 400 MHz. The dline bench still reads the bottom of each band on a ramp of
-vctrl, so its lowest frequencies are those of a line behind vctrl and not of levels at which the
-line holds lock.
+search selects at 400 MHz. The dline bench reads each band at levels held long enough for the
+line to settle, each at the rate at which the committed fit says the band locks there, so its
+band ends are levels at which the line holds lock.
 
-The replica bias and the line's share of the power come from the replica_step and dline benches
-of the same run (schematic). The replica_step bench steps vctrl by 20 mV at VC_PRE and at
-VC_SRCH in band 0 at 400 MHz and in band 4 at 800 MHz, and moves it from VC_LO to VC_HI, with the
-line clocked and loaded as in the loop. Settling is the input cycles until vbp's mean over one
-period stays within 2 % of its move, and the first-edge ratio is the line's delay change at the
-first edge after a small step over its settled change.
+The replica bias and the line's share of the power come from the dline bench of the same run
+(schematic). The bench holds vctrl at VC_HI, VC_PRE, VC_SRCH and the band's lowest lock point
+in each band, with the line clocked and loaded as in the IP, and ends each of these levels in a
+20 mV step. Settling is the input cycles until vbp's mean over one period stays within 2 % of
+its move after the step, and the replica's error is its high level less vctrl at the end of
+each held level. The tail margin is the least drain-source voltage of a section tail above its
+saturation voltage at the operating point at VC_HI, with one side of every pair conducting, and
+the hand-over margin is D(b + 1, VC_SRCH) less 50 ps less D(b, VC_PRE). The swing at lock is
+the least tap swing, over twice vctrl, at each band's lowest lock point with the line about
+20 ps longer than the period. The reach is D/T at the lowest 20 mV step below band 4's lowest
+lock point at which c4, c2 and c0 still toggle, and the start swing is the least tap swing
+after band 0 starts from a supply ramp of 200 ns.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| vbp settling after a 20 mV step, worst, cycles | at most 4 | 1.87 | 3.06 | 1.97 | replica_step |
-| vbp overshoot, worst over every step, % | at most 10 | 1.7 | 2.6 | 0.8 | replica_step |
-| Steps after which vbp rings | 0 | 0 | 0 | 0 | replica_step |
-| First-edge ratio, band 0 / band 4, at VC_SRCH | | 1.08 / 1.12 | 1.09 / 1.62 | 1.01 / 0.95 | replica_step |
-| First-edge ratio, band 0 / band 4, at VC_PRE | | 0.75 / 0.76 | 0.79 / 0.90 | 0.66 / 0.67 | replica_step |
-| Replica bias supply at VC_PRE in band 4, mW | budget 1.5 (est.) | 1.44 | 0.97 | 2.15 | replica_step |
-| Line supply in band 4 from 0.59 of vdd to the end of the ramp, mW | | 6.6 | 3.9 | 11.4 | dline |
+| vbp settling after a 20 mV step, worst, cycles | at most 4 | 1.60 | 2.43 | 1.76 | dline |
+| vbp overshoot, worst over every step, % | at most 10 | 1.7 | 3.8 | 1.1 | dline |
+| Steps after which vbp rings | 0 | 0 | 0 | 0 | dline |
+| Replica high level against vctrl, worst, mV | at most 5 | 1.69 | 3.36 | 2.65 | dline |
+| Tail margin above saturation at VC_HI, least, V | at least 0.1 | 0.025 | 0.066 | −0.027 | dline |
+| Tail margin above saturation at the vhi trip, least, V | | −0.071 | −0.013 | −0.152 | dline |
+| Hand-over margin, least over the four hand-overs, ps | at least 0 | 545 | 899 | 329 | dline |
+| Tap swing at the lowest lock points, least, of 2·vctrl | at least 0.8 | 0.817 | 0.748 | 0.851 | dline |
+| Reach in band 4, D/T | at least 1.1 | 1.63 | 0.99 | 1.45 | dline |
+| Tap swing after a supply ramp in band 0, least, of 2·vctrl | at least 0.8 | 0.952 | 0.896 | 0.972 | dline |
+| Gate capacitance on vbp in band 4, pF | | 3.16 | 2.89 | 3.39 | dline |
+| Replica bias supply at VC_PRE in band 4, 800 MHz, mW | budget 1.5 (est.) | 1.50 | 1.00 | 2.24 | dline |
+| Line supply at VC_PRE in band 4, 800 MHz, mW | | 15.8 | 8.9 | 27.0 | dline |
+
+At ss_hot band 4 held at its 400 MHz lock level reads D/T 0.99, and c4, c2 or c0 stops at the
+first step below it, so the reach there is the level itself. The tail margin is missed in band 4
+at every corner, where the conducting pair device drops most.
 
 The figures below come from the same run (schematic, and model for the model and agree benches).
 The model bench fits the pump, rail monitor, filter and detector timing to block decks of its own
@@ -107,70 +124,74 @@ holds to the run's own line decks. The agree bench runs the committed fit of the
 | vlo / vsrch / vhi trip, fraction of vdd | | 0.4119 / 0.4995 / 0.7310 | 0.4128 / 0.4999 / 0.7315 | 0.4116 / 0.4994 / 0.7307 | railmon |
 | vsrch trip above the vlo trip, mV | at least 80 | 157.6 | 149.0 | 165.9 | railmon |
 | Flag readings against vctrl, errors | 0 | 0 | 0 | 0 | railmon |
-| Lock time, worst from 400 to 800 MHz, µs | at most 10 | 1.88 (at 400 MHz) | 1.92 (at 400 MHz) | search fails below about 488 MHz | model |
-| Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.019 | 0.014 | 0.027 | model |
-| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.083 to 0.111 | 0.059 to 0.087 | 0.120 to 0.153 | model |
-| Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 2.64 | 2.45 | 3.66 | model |
-| Step response, model against transistors, % | at most 20 | 33.2 | 42.6 | 34.8 | agree |
+| Lock time, worst from 400 to 800 MHz, µs | at most 10 | 1.88 (at 400 MHz) | 1.32 (at 400 MHz) | search fails below about 525 MHz | model |
+| Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.026 | 0.022 | 0.030 | model |
+| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.102 to 0.152 | 0.073 to 0.129 | 0.125 to 0.169 | model |
+| Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 2.77 | 1.85 | 2.32 | model |
+| Step response, model against transistors, % | at most 20 | 41.5 | 42.0 | 61.0 | agree |
 | s_sign reads 0 with the line short of T | 1 | 1 | 1 | 1 | harmonic |
 | s_harm reads 1 with the line at 2T | 1 | 0 | 0 | 0 | harmonic |
 
-At ff_cold band 0 reaches only 2.05 ns at VC_SRCH, 0.50 of vdd, so the model's search reports
-FAIL_LOW at 400 MHz. The logic bench runs the RTL in Icarus against the committed model fits of
-the three corners: 81 cases, 3 of them listed misses that follow from that short band 0 at
-ff_cold, and an input below every band reports FAIL_LOW at every corner. Three slips of the RTL,
-kept as patches in `tests/slips`, are each caught by the bench. The reset bench finds no unknown
-output.
+At ff_cold band 0 reaches only 1.90 ns at VC_SRCH, 0.50 of vdd, so the model's search reports
+FAIL_LOW at 400 MHz. The agree bench's worst edge is the first after the kick at every corner,
+where the transistor line moved 23.4, 23.2 and 15.6 ps against the model's 40 ps, because the
+model's line follows vctrl at once. The logic bench runs the RTL in Icarus against the committed
+model fits of the three corners: 81 cases, 3 of them listed misses that follow from that short
+band 0 at ff_cold, and an input below every band reports FAIL_LOW at every corner. Three slips of
+the RTL, kept as patches in `tests/slips`, are each caught by the bench. The reset bench finds no
+unknown output.
 
 `make mismatch` ran the loop at tt and 800 MHz with its whole settling on transistors under five
 fixed mismatch seeds, outside CI, on this tree (schematic, `doc/mismatch_loop.txt`). Every sample
-settled, in 45 to 76 cycles, with static phase errors from −22.5 to 38.8 ps, in-loop spacing
-errors within ±14.5 ps and lane phase errors of 0.18 to 2.03 LSB.
+settled, in 46 to 62 cycles. The static phase error at the taps read −66.5 to 47.3 ps, outside
+the ±60 ps limit in one sample, while the detector inputs read −22.5 to 18.1 ps, so the c0 and c4
+receivers carry most of it. In-loop spacing errors reached −20.1 ps and lane phase errors 0.45 to
+3.46 LSB. `signoff/pending` lists these under d2s_matching and lane_phase.
 
 `make crossings` ran the dline, interp, loop (800 MHz), pump, railmon and harmonic benches at the
 crossings of the ranges on this tree, outside CI (schematic, `doc/crossings.txt`). At ss and
-−40 °C the pump's currents at VC_LO differ by 95 % in band 0 and 49 % in band 1, the loop's lane
-duty falls to 46.7 %, and the dline bench's clamp run finds no edge through the line at 0.46 of
-vdd in code 4. The interp runs fail at every crossing, because the bench trims from a committed
+−40 °C the pump's currents at VC_LO differ by 5.4 % in band 0, and the loop gave no figure, because
+ngspice found no operating point of the whole IP at VC_PRE in band 4 there. The dline and interp
+runs fail at every crossing, because these benches take their rates and trims from a committed
 fit and no crossing has one. ff at 125 °C and 1.71 V and tt with the passives at either end met
-the rows of every bench that ran. `signoff/pending` lists these under crossings.
+the rows of every bench that ran, apart from the harmonic row that no corner meets.
+`signoff/pending` lists these under crossings.
 
-The plots in `doc/plots` are drawn by `make plots` from the same run: `tuning_curves.png` is the
-dline bench at tt (schematic) and `lock_transient.png` the loop bench's whole settling at tt and
-800 MHz (schematic). `jitter_by_source.png`, drawn by `python3 -m model.plot_jitter`, is still
-that of the one-section line and was not redrawn.
+The plots in `doc/plots` are drawn from the same run: `tuning_curves.png` (`make plots`) is the
+line_fit bench's curves at tt with the dline bench's held levels marked on them (schematic),
+`lock_transient.png` (`make plots`) the loop bench's whole settling at tt and 800 MHz
+(schematic), and `jitter_by_source.png` (`python3 -m model.plot_jitter` on the model bench's run
+at tt) the model's estimate of random jitter by source.
 
 ### CPU time
 
 Each bench run prints its whole CPU time (`cpu_s`), and `make test` lists every ngspice run's
 CPU time against its allocation in `benches/bench_allocation.csv`, marking a run over its
 allocation or over 600 s, and fails on a run that gives none. The allocations are each run's
-whole `cpu_s` in single `signoff sim` runs of this tree, cut by one share (0.51) to fit the
+whole `cpu_s` in single `signoff sim` runs of an earlier tree, cut by one share (0.51) to fit the
 6,000 s of all runs, and no deck is cut yet.
 
-The clean-clone run of this tree took 37 minutes on eight cores: 295 tests in 2 minutes, the
-spec check in 29 minutes (27 of 39 items passed, every failing item on `signoff/pending`) and the
-faults, 3 of 3 caught, in 6 minutes. It ended SIGNOFF OPEN. The bench runs' `cpu_s` summed to
-11,507 s against the 6,000 s allocated, and the reference run, the loop at tt and 800 MHz with
-its whole settling on transistors, took 412 s. The results tables above come from an earlier clean-clone run of the same circuits
-and benches, made before the documents and comments were last changed, and this run gave every
-one of their figures to the last digit. No two-core run of this tree was made.
+The clean-clone run of this tree took 38 minutes on eight cores: 295 tests in 1 minute, the spec
+check in 33 minutes (30 of 45 items passed, every failing item on `signoff/pending`) and the
+faults, 3 of 3 caught, in 4 minutes. It ended SIGNOFF OPEN. The bench runs' `cpu_s` summed to
+11,669 s against the 6,000 s allocated, and the reference run, the loop at tt and 800 MHz with
+its whole settling on transistors, took 420 s. No two-core run of this tree was made.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz | 412 s (whole settling, 46 cycles) | 136 s | 288 s |
-| loop, 400 MHz | 175 s | 145 s | 404 s |
-| interp, 800 / 400 MHz | 656 / 599 s | 616 / 585 s | 570 / 573 s |
-| dline | 794 s | 732 s | 1728 s |
-| replica_step | 167 s | 155 s | 415 s |
-| line_fit | 260 s | 216 s | 271 s |
-| model | 132 s | 167 s | 180 s |
-| agree | 173 s | 166 s | 320 s |
-| harmonic | 53 s | 35 s | 91 s |
-| pump, railmon | 99, 7 s | 83, 7 s | 89, 9 s |
+| loop, 800 MHz | 420 s (whole settling, 47 cycles) | 128 s | 281 s |
+| loop, 400 MHz | 126 s | 116 s | 290 s |
+| interp, 800 / 400 MHz | 624 / 614 s | 670 / 657 s | 732 / 602 s |
+| dline, ten ngspice runs | 1173 s | 1124 s | 1932 s |
+| line_fit | 214 s | 188 s | 230 s |
+| model | 119 s | 115 s | 185 s |
+| agree | 174 s | 170 s | 320 s |
+| harmonic | 54 s | 38 s | 102 s |
+| pump, railmon | 88, 5 s | 78, 6 s | 86, 5 s |
 
-The logic bench took 41 s. Five runs are over 600 s, the dline runs at the three corners and the
-interp runs at 800 MHz at tt and ss_hot.
+The logic bench's RTL run took 22 s. The six interp runs are over 600 s. The dline bench runs
+each band, each clamp code and the start as an ngspice run of its own, and the longest of them,
+band 0 at ff_cold, took 414 s.
 
 ## Commands
 
