@@ -137,11 +137,7 @@ set gain_value = "$&v(gain_probe)"
 setplot const
 let period = $period_value
 let total = $start_value + 65*$slot_value
-* The time step is 25 ps, a 50th of a period at 800 MHz and a 100th at 400 MHz. At 800 MHz it
-* moved the worst step by 0.012 LSB and the duty by under 0.05 % against a 100th of a period
-* at tt, and took 31 % less CPU time. A 50th of a period at 400 MHz moved the worst step by
-* up to 0.28 LSB at ff_cold, so the step is fixed in time rather than in periods.
-let step = 25e-12
+let step = period/100
 let approach_cycles = ceil(15e-9/period)
 let trim_stop = 15e-9 + 16*period
 let measured_edge = approach_cycles + 13

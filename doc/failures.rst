@@ -635,6 +635,15 @@ Time step below 0 C
    at ff_cold cut 620 s to 470 s but moved the agreement from 12.8 to 15.5 %, over a tenth of
    its margin, so those decks keep a fiftieth.
 
+Interp time step of 25 ps
+   The interp deck integrates at a 100th of a period. A 50th cut the run at tt and 800 MHz from
+   433 to 298 s and moved its worst step by 0.012 LSB and its duty by under 0.05 %, within a
+   tenth of their margins. In a clean-clone run the same 50th at 400 MHz moved the worst step
+   from 0.54 to 0.82 LSB at ff_cold and from 0.39 to 0.52 LSB at tt. At 800 MHz, where a 50th
+   is 25 ps, the same run moved the worst step at ff_cold from 0.33 to 0.44 LSB, over a tenth of
+   its margin, so a fixed step of 25 ps fails there too. The deck keeps a 100th of a period, and
+   the interp runs stay over 600 s.
+
 Line decks in a bench of their own
    The filter fault must move a row of the model, so it reran the whole model bench at every
    corner, and the five line decks were most of it (359 of 559 s at tt and 799 of 1054 s at
