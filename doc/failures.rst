@@ -641,8 +641,7 @@ Interp time step of 25 ps
    tenth of their margins. In a clean-clone run the same 50th at 400 MHz moved the worst step
    from 0.54 to 0.82 LSB at ff_cold and from 0.39 to 0.52 LSB at tt. At 800 MHz, where a 50th
    is 25 ps, the same run moved the worst step at ff_cold from 0.33 to 0.44 LSB, over a tenth of
-   its margin, so a fixed step of 25 ps fails there too. The deck keeps a 100th of a period, and
-   the interp runs stay over 600 s.
+   its margin, so a fixed step of 25 ps fails there too. The deck keeps a 100th of a period.
 
 Line decks in a bench of their own
    The filter fault must move a row of the model, so it reran the whole model bench at every

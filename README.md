@@ -34,8 +34,8 @@ current-mode interpolator and lane buffer for each lane.
 ## Results
 
 The line is that of two-section stages and the folded-cascode replica bias whose fold current
-grows with the band; every other analog block is that of the first transistor loop. All figures
-are schematic or model figures: every block is simulated from its hand-written SPICE netlist with
+grows with the band. Every other analog block is that of the first transistor loop. All figures
+are schematic or model figures. Every block is simulated from its hand-written SPICE netlist with
 junction areas and estimated wire capacitance, and nothing is extracted yet. A figure outside its
 limit is listed in `signoff/pending` with its reason.
 
@@ -81,9 +81,9 @@ line to settle, each at the rate at which the committed fit says the band locks 
 band ends are levels at which the line holds lock.
 
 The replica bias and the line's share of the power come from the dline bench of the same run
-(schematic). The bench holds vctrl at VC_HI, VC_PRE, VC_SRCH and the band's lowest lock point
-in each band, with the line clocked and loaded as in the IP, and ends each of these levels in a
-20 mV step. Settling is the input cycles until vbp's mean over one period stays within 2 % of
+(schematic). The bench holds vctrl at VC_HI, VC_PRE, VC_SRCH, VC_LO and the band's lowest lock
+point in each band, with the line clocked and loaded as in the IP, and ends each of these levels
+except VC_LO in a 20 mV step. Settling is the input cycles until vbp's mean over one period stays within 2 % of
 its move after the step, and the replica's error is its high level less vctrl at the end of
 each held level. The tail margin is the least drain-source voltage of a section tail above its
 saturation voltage at the operating point at VC_HI, with one side of every pair conducting, and
@@ -110,8 +110,9 @@ after band 0 starts from a supply ramp of 200 ns.
 | Line supply at VC_PRE in band 4, 800 MHz, mW | | 15.8 | 8.9 | 27.0 | dline |
 
 At ss_hot band 4 held at its 400 MHz lock level reads D/T 0.99, and c4, c2 or c0 stops at the
-first step below it, so the reach there is the level itself. The tail margin is missed in band 4
-at every corner, where the conducting pair device drops most.
+first step below it, so the reach there is the level itself. The tail margin falls band by band
+to its least in band 4, where the conducting pair device drops most, and it is under 0.1 V in
+band 4 at ss_hot, in bands 3 and 4 at tt and in bands 2 to 4 at ff_cold.
 
 The figures below come from the same run (schematic, and model for the model and agree benches).
 The model bench fits the pump, rail monitor, filter and detector timing to block decks of its own
@@ -171,27 +172,30 @@ allocation or over 600 s, and fails on a run that gives none. The allocations ar
 whole `cpu_s` in single `signoff sim` runs of an earlier tree, cut by one share (0.51) to fit the
 6,000 s of all runs, and no deck is cut yet.
 
-The clean-clone run of this tree took 38 minutes on eight cores: 295 tests in 1 minute, the spec
-check in 33 minutes (30 of 45 items passed, every failing item on `signoff/pending`) and the
+The clean-clone run of this tree took 33 minutes on eight cores: 295 tests in 1 minute, the spec
+check in 29 minutes (30 of 45 items passed, every failing item on `signoff/pending`) and the
 faults, 3 of 3 caught, in 4 minutes. It ended SIGNOFF OPEN. The bench runs' `cpu_s` summed to
-11,669 s against the 6,000 s allocated, and the reference run, the loop at tt and 800 MHz with
-its whole settling on transistors, took 420 s. No two-core run of this tree was made.
+10,033 s against the 6,000 s allocated, and the reference run, the loop at tt and 800 MHz with
+its whole settling on transistors, took 380 s. An earlier clean-clone run of the same circuits
+and benches, whose figures the results tables repeat to the last digit, summed to 11,669 s with
+the reference run at 420 s, so the sum moves by about a seventh from run to run on this machine.
+No two-core run of this tree was made.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz | 420 s (whole settling, 47 cycles) | 128 s | 281 s |
-| loop, 400 MHz | 126 s | 116 s | 290 s |
-| interp, 800 / 400 MHz | 624 / 614 s | 670 / 657 s | 732 / 602 s |
-| dline, ten ngspice runs | 1173 s | 1124 s | 1932 s |
-| line_fit | 214 s | 188 s | 230 s |
-| model | 119 s | 115 s | 185 s |
-| agree | 174 s | 170 s | 320 s |
-| harmonic | 54 s | 38 s | 102 s |
-| pump, railmon | 88, 5 s | 78, 6 s | 86, 5 s |
+| loop, 800 MHz | 380 s (whole settling, 47 cycles) | 113 s | 245 s |
+| loop, 400 MHz | 115 s | 105 s | 250 s |
+| interp, 800 / 400 MHz | 491 / 521 s | 517 / 531 s | 613 / 486 s |
+| dline, ten ngspice runs | 935 s | 933 s | 1694 s |
+| line_fit | 252 s | 234 s | 273 s |
+| model | 92 s | 84 s | 123 s |
+| agree | 149 s | 150 s | 298 s |
+| harmonic | 42 s | 31 s | 99 s |
+| pump, railmon | 91, 6 s | 81, 5 s | 89, 5 s |
 
-The logic bench's RTL run took 22 s. The six interp runs are over 600 s. The dline bench runs
-each band, each clamp code and the start as an ngspice run of its own, and the longest of them,
-band 0 at ff_cold, took 414 s.
+The logic bench's RTL run took 21 s. One run is over 600 s, the interp run at ff_cold and
+800 MHz. The dline bench runs each band, each clamp code and the start as an ngspice run of its
+own, and the longest of them, band 0 at ff_cold, took 329 s.
 
 ## Commands
 
