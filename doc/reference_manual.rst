@@ -27,9 +27,10 @@ amplifier drives vbp directly, so the twelve section tails on vbp are its compen
 tail grows with the band as the replica's load does. The leg that biases the fold sources grows
 with the band too, so that the fold sources carry about the tail's current and the amplifier's
 mirror only a small remainder, since the mirror's current sets the amplifier's offset. The
-cascodes are lvt to keep the fold sources, which share their gate, in saturation. vbp follows a
-20 mV step of vctrl within four input cycles between VC_SRCH and VC_PRE. The amplifier is stable
-only with the line's tails on vbp, so every bench of the bias loads vbp with the six stages.
+cascodes are lvt to keep the fold sources, which share their gate, in saturation. vbp comes
+within 2 % of a 20 mV step of vctrl in 1.60 to 2.43 input cycles at the three corners (dline
+bench in the README's clean-clone run, schematic). The amplifier is stable only with the line's
+tails on vbp, so every bench of the bias loads vbp with the six stages.
 
 The loop is first order. The detector ``dll_pfd`` compares c0 with c4, the receiver outputs of
 t0 and t4, and the pump ``dll_cp`` mirrors a quarter of a section's tail current onto the MIM
@@ -102,7 +103,8 @@ The matched range of vctrl is 0.44 vdd to 0.70 vdd, VC_PRE is 0.66 vdd and the s
 threshold VC_SRCH is 0.50 vdd. The rail monitor trips 50 mV outside the range at 1.8 V, and its
 third comparator raises vsrch while vctrl is below VC_SRCH. All of these are taps of
 ``dll_ladder`` on vdd, so they move with the supply. The railmon bench measures the trips at
-each corner, and VC_SRCH sits 149 to 166 mV above the vlo trip, so a lock that the search
+each corner, and VC_SRCH sits 149 to 166 mV above the vlo trip (railmon bench in the README's
+clean-clone run, schematic), so a lock that the search
 accepts stays clear of vlo through a supply step within 5 %.
 
 Operation
@@ -182,9 +184,9 @@ apart from the model bench they are not rerun by a planted fault in another bloc
 bench runs the whole IP on transistors twice from one state, with and without a charge kick on
 vctrl, and compares each response, the kicked run less the other, with the model's response to
 the same kick. The line deck holds each vctrl level until the replica bias has settled and reads
-the level's last edge, because the bias needs up to about three input cycles to follow a step
-(dline bench). The jitter figure is an estimate, because ngspice devices are silent in a
-transient.
+the level's last edge, because the bias needs up to about two and a half input cycles to follow
+a step (dline bench, schematic). The jitter figure is an estimate, because ngspice devices are
+silent in a transient.
 
 The model reads the line's settled delay at the present vctrl. The transistor line answers a
 step of vctrl at once through the load gates and again as the replica bias follows it, so the
