@@ -17,11 +17,10 @@ interp bench: line trimmed to one period, one lane interpolator and buffer stepp
 .param period={1e-6/fin_mhz}
 .param slot_cycles=3
 .param slot={slot_cycles*period}
-* The line approaches its trimmed control voltage from VC_HI, as it does after a release,
-* because started cold near one period it can come up with its swing collapsed.
-.param approach_start=5n
-.param approach_end=15n
-.param start={approach_end + 32.5*period}
+* Every run starts from ngspice's operating point at its trial level, where the line's delay
+* settles within 0.1 ps by the fourth edge. After an approach from VC_HI the lane's edge at
+* code 0 moved 2.3 ps between the first and the last slot at ss_hot and 800 MHz.
+.param start={12.5*period}
 .param vtrim={trim_guess}
 .param edge=50p
 vperiod period_probe 0 {period}
@@ -40,7 +39,7 @@ vdd vdd 0 {vdd}
 vdd_interp vdd_interp 0 {vdd}
 vdd_lane vdd_lane 0 {vdd}
 vdd_load vdd_load 0 {vdd}
-vctrl vctrl 0 pwl(0 {0.70*vdd} {approach_start} {0.70*vdd} {approach_end} {vtrim})
+vctrl vctrl 0 {vtrim}
 
 * input clock through 100 ohm a side
 vclkp clkp 0 pulse(0.4 0.8 0 {edge} {edge} {period/2-edge} {period})
@@ -138,9 +137,8 @@ setplot const
 let period = $period_value
 let total = $start_value + 65*$slot_value
 let step = period/100
-let approach_cycles = ceil(15e-9/period)
-let trim_stop = 15e-9 + 16*period
-let measured_edge = approach_cycles + 13
+let trim_stop = 10*period
+let measured_edge = 7
 let vlow = 0.44*$vdd_value
 let vhigh = 0.70*$vdd_value
 let vtrial = $guess_value
@@ -157,8 +155,7 @@ let trials = 0
 * after that. The trim stops within a 64th of an LSB, at a rail it has met twice, or after five
 * trials. A stop at 0.3 ps took all five trials at tt and 400 MHz in band 0 and still ended
 * 0.5 ps off.
-* The line settles within 16 cycles after vctrl comes down from VC_HI, so each trial runs 16
-* cycles after the approach and measures near the end.
+* Each trial runs 10 cycles from the operating point and measures the seventh edge.
 * D is t4 less t0 for the same input edge, found tap by tap as the first edge after the
 * previous tap's, so that no stage delay near half a period can pair the wrong edges. A line
 * that no longer switches in the second half of the run reads as too long, so that no measure
