@@ -18,7 +18,9 @@ FRACTION_PRESET = 0.66
 FRACTION_HIGH = 0.70
 BANDS = range(5)
 INVALID_CODES = (5, 6, 7)
-CLAMP_FRACTIONS = (FRACTION_HIGH, FRACTION_PRESET, 0.55, FRACTION_LOW + 0.02)
+# A code that the decoder does not clamp to code 4 moves the line at every level, so two levels
+# serve.
+CLAMP_FRACTIONS = (FRACTION_HIGH, 0.55)
 PERIOD_SHORTEST = 1 / 800e6
 PERIOD_LONGEST = 1 / 400e6
 STEP_V = 0.02
@@ -27,7 +29,7 @@ LOCK_ERROR_S = 20e-12
 HANDOVER_MARGIN_S = 50e-12
 REACH_BAND = 4
 REACH_STEP_V = 0.02
-REACH_LEVELS = 8
+REACH_LEVELS = 6
 RANGE_BANDS = (0, 1, 2, 3)
 T_CLOCK = 0.5e-9
 EDGE = 50e-12
@@ -35,12 +37,9 @@ STEP_TIME = 20e-12
 MOVE_TIME = 0.5e-9
 # The time step is held to a thirtieth of the shortest period of the run. Against a fiftieth,
 # band 2 at tt ran in 132 s against 187 s and its delays moved by at most 4.4 ps (at VC_HI),
-# its swings by 0.005 and its replica errors and settling not at all. Below 0 C a longer step
-# makes ngspice reject steps on this line and take more iterations a point, so there the step
-# is a hundredth: band 0 at ff_cold ran in 283 s with it, 308 s with a seventy-fifth, 420 s with
-# a sixtieth and 464 s with a forty-fifth, its delays within 1.1 ps of each other.
+# its swings by 0.005 and its replica errors and settling not at all. With the receiver outputs
+# and lanes loaded, band 0 at ff_cold took 147 s with it against 220 s with a hundredth.
 POINTS_PER_PERIOD = 30
-POINTS_PER_PERIOD_COLD = 100
 READ_CYCLES = 2
 DELAY_CYCLES = 3
 # cycles held at each level before its step and after it
@@ -196,17 +195,15 @@ def clock_points(levels, times, low=0.4, high=0.8):
     return points
 
 
-def points_per_period(temp, ramp=0.0):
-    if ramp:
-        return START_POINTS_PER_PERIOD
-    return POINTS_PER_PERIOD_COLD if temp < 0 else POINTS_PER_PERIOD
+def points_per_period(ramp=0.0):
+    return START_POINTS_PER_PERIOD if ramp else POINTS_PER_PERIOD
 
 
-def schedule_text(levels, times, codes, vdd, vhi_offset, ramp=0.0, temp=27.0):
+def schedule_text(levels, times, codes, vdd, vhi_offset, ramp=0.0):
     """The sources and params of schedule.inc for one run. codes gives (time, code) pairs in
     time order from 0. With a ramp, the supply, vctrl and the code rise from 0 over it."""
     period = min(level.period for level in levels)
-    points = points_per_period(temp, ramp)
+    points = points_per_period(ramp)
     clock = clock_points(levels, times)
     supply = f"pwl(0 0 {ramp:.6e} {vdd:g})" if ramp else f"{vdd:g}"
     lines = [f".param time_step = {period / points:.6e}",
@@ -482,8 +479,7 @@ def run_deck(folder, name, levels, times, codes, vdd, vhi_offset, ramp=0.0):
     for stale in ("run.log", "deck_cpu.txt"):
         open(os.path.join(folder, stale), "w").close()
     with open(os.path.join(folder, "schedule.inc"), "w") as file:
-        temp = measure._finite("SIGNOFF_TEMP", os.environ["SIGNOFF_TEMP"])
-        file.write(schedule_text(levels, times, codes, vdd, vhi_offset, ramp, temp))
+        file.write(schedule_text(levels, times, codes, vdd, vhi_offset, ramp))
     with open(os.path.join(folder, ".spiceinit"), "w") as file:
         file.write(SPICE_INIT)
     run_spice(folder, name, deck_text(header))

@@ -67,6 +67,18 @@ xlanebuf0 mix0p mix0n t0p t0n 0 lane0 vdd 0 dll_lanebuf
 xlanebuf1 mix1p mix1n t0p t0n 0 lane1 vdd 0 dll_lanebuf
 xlanebuf2 mix2p mix2n t0p t0n 0 lane2 vdd 0 dll_lanebuf
 xlanebuf3 mix3p mix3n t0p t0n 0 lane3 vdd 0 dll_lanebuf
+* Each receiver output carries 10 fF for the detector or a sampler and each lane 37 fF for its
+* four flip-flops and wire. Left open, their fast edges doubled ngspice's Newton iterations a
+* point at ff_cold.
+cload_c0 c0 0 10f
+cload_c1 c1 0 10f
+cload_c2 c2 0 10f
+cload_c3 c3 0 10f
+cload_c4 c4 0 10f
+cload_lane0 lane0 0 37f
+cload_lane1 lane1 0 37f
+cload_lane2 lane2 0 37f
+cload_lane3 lane3 0 37f
 cwire_t0p t0p 0 15f
 cwire_t0n t0n 0 15f
 cwire_t1p t1p 0 15f

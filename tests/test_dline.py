@@ -44,7 +44,7 @@ def test_band_schedule_rates_and_extra_levels():
     assert [level.name for level in band2] == ["high", "preset", "lock_low", "search", "low", "range"]
     band4 = dline.band_schedule(fit, 4, VDD)
     assert [level.name for level in band4[:5]] == ["high", "preset", "search", "low", "lock_low"]
-    assert [level.name for level in band4[5:]] == [f"reach{index}" for index in range(1, 9)]
+    assert [level.name for level in band4[5:]] == [f"reach{index}" for index in range(1, dline.REACH_LEVELS + 1)]
     by_name = {level.name: level for level in band4}
     assert by_name["preset"].period == pytest.approx(1.25e-9)
     assert by_name["low"].period == pytest.approx(fit.delay(4, 0.44 * VDD))
@@ -63,7 +63,7 @@ def test_band_schedule_rates_and_extra_levels():
     move = by_name["search"].volts - (by_name["preset"].volts - 0.02)
     assert by_name["search"].hold == dline.hold_cycles(move) == 12
     reach = [level.volts for level in band4[4:]]
-    assert np.diff(reach) == pytest.approx([-0.02] * 8)
+    assert np.diff(reach) == pytest.approx([-0.02] * dline.REACH_LEVELS)
 
 
 def levels_two():
@@ -258,7 +258,7 @@ def test_overlap_pct_both_orders_and_gap():
 
 def clamp_delays(offsets_ps=None):
     delays = {}
-    for fraction, base in zip(dline.CLAMP_FRACTIONS, (760e-12, 785e-12, 920e-12, 1170e-12)):
+    for fraction, base in zip(dline.CLAMP_FRACTIONS, (760e-12, 920e-12)):
         delays[(4, fraction)] = base
         for code in dline.INVALID_CODES:
             delays[(code, fraction)] = base + (offsets_ps or {}).get((code, fraction), 0.0) * 1e-12
@@ -266,7 +266,7 @@ def clamp_delays(offsets_ps=None):
 
 
 def test_clamp_error_is_the_largest_difference_from_code_4():
-    high, low = dline.CLAMP_FRACTIONS[0], dline.CLAMP_FRACTIONS[3]
+    high, low = dline.CLAMP_FRACTIONS
     assert dline.clamp_error_ps(clamp_delays({(5, high): 1.5, (7, low): -0.5})) == pytest.approx(1.5)
     assert dline.clamp_error_ps(clamp_delays({(5, high): 0.5, (7, low): -3.0})) == pytest.approx(3.0)
     delays = clamp_delays()
