@@ -21,7 +21,8 @@ SETTLING_CORNER = "tt"
 SETTLING_FIN_MHZ = 800.0
 T_CLOCK = 10e-9
 T_RELEASE = 40e-9
-SETTLING_CYCLES = 170
+# The run confirms a settling of up to 88 cycles, and a longer one stops the bench.
+SETTLING_CYCLES = 120
 
 # the settling run on the model
 MODEL_CYCLES = 600

@@ -29,6 +29,7 @@ LEAST_PERIODS = 3
 UPPER_SETTLE = (6e-9, 5e-9, 4e-9, 3e-9, 3e-9)
 LOWER_SETTLE = (10e-9, 9e-9, 8e-9, 7e-9, 6.5e-9)
 STEP_LEAD = 60e-12
+LINE_POINTS_PER_PERIOD = 30
 STEP_TIME = 50e-12
 PUMP_STEP = 0.015
 
@@ -206,7 +207,7 @@ def line_deck(band, vdd, fit):
                                          for port in stage) + " dll_stage")
     lines += line_loads()
     lines += [".save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(vctrl)",
-              f".tran {shortest / 50:g} {stop:g}",
+              f".tran {shortest / LINE_POINTS_PER_PERIOD:g} {stop:g}",
               ".control", "set wr_vecnames", "set wr_singlescale", "run",
               "let t0 = v(t0p) - v(t0n)", "let t1 = v(t1p) - v(t1n)", "let t2 = v(t2p) - v(t2n)",
               f"wrdata line_{band} t0 t1 t2 v(vctrl)", "rusage all", ".endc", ".end", ""]
@@ -630,7 +631,10 @@ AGREE_FIN_MHZ = 800.0
 STEP_PS = 40.0
 FILL_CYCLES = 6
 BEFORE_STEP_CYCLES = 4
-AFTER_STEP_CYCLES = 26
+# The largest difference of the two responses lies at the first edge after the kick at every
+# corner, and 16 cycles after it the transistor response still carries a quarter to two fifths
+# of its peak.
+AFTER_STEP_CYCLES = 16
 KICK_DELAY = 0.1e-9
 KICK_WIDTH_AGREE = 350e-12
 # Before the kick the two decks must give the same detector errors, to well under a picosecond.

@@ -33,6 +33,9 @@ xsign_dummy vss c4 sign_dummy vdd vss dll_sampler
 cwire_c0 c0 vss 8f
 cwire_c4 c4 vss 8f
 cwire_c2 c2 vss 6f
+* c1 and c3 drive no block, and each ends in a wire like c4's so that the five receivers carry one load
+cwire_c1 c1 vss 8f
+cwire_c3 c3 vss 8f
 cwire_c0d c0d vss 3f
 cwire_c4d c4d vss 3f
 cwire_vctrl vctrl vss 15f

@@ -118,7 +118,7 @@ def test_line_deck_clock_takes_each_level_period(netlist):
     negative_times, negative = pwl_points(deck, "vclock_n")
     assert negative == pytest.approx(1.2 - values)
     step = float(re.search(r"^\.tran (\S+)", deck, re.MULTILINE).group(1))
-    assert step == pytest.approx(min(period for _, period, _ in steps) / 50, rel=1e-3)
+    assert step == pytest.approx(min(period for _, period, _ in steps) / 30, rel=1e-3)
 
 
 def settling_line(path, period, levels, true_delay, early_error):

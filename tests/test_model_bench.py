@@ -170,7 +170,7 @@ def test_model_kick_response_is_the_kicked_run_less_the_still_one():
     assert all(kicked[k] == still[k] for k in still if k <= step_edge)
     assert sum(k <= step_edge for k in still) >= step_edge - 2
     g = fit.loop_gain(4, loop_model.lock_level(fit, 4, PERIOD))
-    response = np.array([kicked[k] - still[k] for k in range(step_edge + 1, step_edge + 20)])
+    response = np.array([kicked[k] - still[k] for k in range(step_edge + 1, step_edge + loop_model.AFTER_STEP_CYCLES)])
     # the kick shortens the line by STEP_PS at once, and the first-order loop takes it back
     assert response[0] == pytest.approx(-loop_model.STEP_PS * 1e-12, rel=0.02)
     assert response[10] / response[0] == pytest.approx((1 - g) ** 10, rel=0.03)
