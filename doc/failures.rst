@@ -709,3 +709,45 @@ Noise analyses counted several times
    the list of ``make test``, which sums every printed time, counted the deck several times over.
    In the two-core clean-clone run the model run at ss_hot was listed at 336 s against its own
    ``cpu_s`` of 196 s. The deck now prints its time once, after the last analysis.
+
+Bench time on the two-section line
+   The clean-clone run of the first two-section tree summed 10,033 s of bench CPU against
+   6,000 s. The runs below are ``signoff sim`` runs of a copy of the tree with up to ten ngspice
+   runs sharing the eight cores, compared with that clean-clone run.
+
+   #. The interp deck's trials and sweep now start from ngspice's operating point at the
+      trial's level instead of an approach from VC_HI. Held there at ss_hot and 800 MHz, the
+      line's delay came within 0.1 ps of its final value by the fourth edge, so a trial runs 10
+      cycles and reads the seventh edge, and the sweep begins after 12.5 cycles. The six runs
+      took 257 to 452 s against 486 to 613 s. The worst step moved by 0.006 LSB at tt and
+      800 MHz and by under 0.005 LSB at tt and ss_hot at 400 MHz and at ff_cold at 800 MHz.
+      At ff_cold and 400 MHz, where band 1 ends 133 ps short of one period at the bottom of the
+      trim range, the wrap step moved by 0.015 LSB. At ss_hot and 800 MHz the trim ended
+      3.7 mV lower and the wrap step fell from 1.66 to 1.19 LSB. After the old approach the
+      lane's edge at code 0 moved 2.3 ps between the first and the last slot there, and from
+      the operating point 0.2 ps.
+   #. The dline deck now carries 10 fF on each receiver output and 37 fF on each lane, in place
+      of open outputs, and its time step is a 30th of the shortest period at every corner. In
+      band 0 at ff_cold the run took 220 s with a 100th and 147 s with a 30th against 278 s
+      open, its delays within 3.7 ps and its swings within 0.005. With the flip-flop clock-pin
+      models on the lanes it took 314 s, and with KLU 241 s. The whole bench took 884, 826 and
+      1167 s at tt, ss_hot and ff_cold against 934, 933 and 1694 s, with its delays within
+      5.8 ps, its swings within 0.008 and its reach within 0.007 of the clean-clone figures.
+      Band 4 now steps six levels below its lowest lock point in place of eight, since c4, c2
+      or c0 stopped by the fifth at every corner.
+   #. Holds of five cycles plus one a 60 mV move, in place of seven plus one, were tried in the
+      same runs. vbp passed its drift check before every step, but the line's delay still
+      moved after it: D(band 3) at the lowest lock point at ss_hot read 2575.6 ps against
+      2531.5 ps, and the swing there fell from 0.818 to 0.797. Not kept.
+   #. The agree decks compare 16 cycles after the kick in place of 26, since the largest
+      difference lies at the first edge after it at every corner, and ``dll_core`` gives c1
+      and c3 a wire like c4's. The run at tt took 118.5 s against 154.1 s with the same
+      step_error_pct of 41.46 %, and at ff_cold 182 s against 302 s, with 62.2 % against
+      61.0 % and the transistor's peak response 23.7 ps against 25.4 ps. The whole settling run
+      of the loop bench stops 120 cycles after release in place of 170, and at tt and 800 MHz
+      it took 291 s against 383 s with its figures unchanged, apart from 0.044 mW more in the
+      tap receivers for the two wires.
+   #. The line decks of the line_fit bench integrate at a 30th of their shortest period in
+      place of a 50th. At tt they took 172 s against 259 s, and the curves moved by at most
+      4.4 ps, and by 9.9 ps, 0.22 %, at the lowest level of band 0, against the 3 % of
+      line_fit_current. The committed fits were made again from them.

@@ -128,7 +128,7 @@ clock that stopped and came back locks again without rstn. ``rtl/README.md`` giv
 timing and registers.
 
 The loop bench runs the whole IP on transistors from VC_PRE through its settling at tt and
-800 MHz. At the other corners and rates it runs the specification's two runs. The settling
+800 MHz, for 120 cycles after release, which confirms a settling of up to 88 cycles. At the other corners and rates it runs the specification's two runs. The settling
 comes from the model with the corner's committed fit and gives settle_cycles and
 start_error_ps. A transistor run then starts from an operating point at the fit's lock level
 and fills the line with the pump off to read the detector error and the receiver skew. The loop
@@ -143,11 +143,13 @@ The interp bench trims the line to one period in band 4 at 800 MHz and in band 1
 then steps one lane through the 64 codes, three input cycles a code. The first trim trial runs
 where the corner's committed fit gives one period, and each next one steps along the fit's K_DL
 and then along the slope of the last two trials, up to five trials, stopping within a 64th of
-an LSB.
+an LSB. Each trial and the sweep start from ngspice's operating point at the trial's level,
+where the line's delay settles within 0.1 ps by the fourth edge, and a trial runs 10 cycles.
 
 The dline bench reads the line held, one ngspice run a band. The line carries the receivers,
 interpolators and lane buffers of ``dll_top``, the four pump sources on vbp, and the line and
-the replica bias each on a supply of their own. vctrl steps down through VC_HI, VC_PRE, VC_SRCH,
+the replica bias each on a supply of their own. Each receiver output carries 10 fF and each
+lane 37 fF for what ``dll_top`` hangs on them. vctrl steps down through VC_HI, VC_PRE, VC_SRCH,
 VC_LO and the band's lowest lock point, and each level except VC_LO ends in a 20 mV step into
 the matched range. Each level is driven at the period at which the committed fit says the band
 locks there. Where the fit's delay at VC_LO is beyond 400 MHz, VC_LO is driven half as long
@@ -159,10 +161,9 @@ level the bench reads the delay, the least tap swing and the replica's error ove
 cycles, and vbp's settling, overshoot and ringing after its step. The operating points at VC_HI
 and at the vhi trip give every tail's margin above saturation and the gate capacitance on vbp.
 Band 4 then steps down by 20 mV at a time until c4, c2 or c0 stops, which gives the line's
-reach. Codes 4 to 7 each run once under the same drive for the clamp row, and band 0 starts once
-from a supply ramp of 200 ns with the input clock still. The time step is a 30th of the shortest
-period of a run, and a 100th below 0 °C, where a longer step makes ngspice reject steps on the
-line.
+reach. Codes 4 to 7 each run once under the same drive, held at VC_HI and at 0.55 vdd, for the
+clamp row, and band 0 starts once from a supply ramp of 200 ns with the input clock still. The
+time step is a 30th of the shortest period of a run.
 
 Model
 -----
@@ -183,7 +184,7 @@ the rest of its fit to the committed one. The line decks are most of the model's
 apart from the model bench they are not rerun by a planted fault in another block. The agree
 bench runs the whole IP on transistors twice from one state, with and without a charge kick on
 vctrl, and compares each response, the kicked run less the other, with the model's response to
-the same kick. The line deck holds each vctrl level until the replica bias has settled and reads
+the same kick over the 16 cycles after it. The line deck holds each vctrl level until the replica bias has settled and reads
 the level's last edge, because the bias needs up to about two and a half input cycles to follow
 a step (dline bench, schematic). The jitter figure is an estimate, because ngspice devices are
 silent in a transient.
