@@ -146,8 +146,9 @@ def band_schedule(fit, band, vdd):
     if band in RANGE_BANDS:
         levels.append(Level("range", high, lowest_period, RANGE_HOLD, 0.0, 0))
     if band == REACH_BAND:
-        bottom = min(level.volts for level in levels)
-        levels += [Level(f"reach{index}", bottom - index * REACH_STEP_V, lowest_period, REACH_HOLD, 0.0, 0)
+        # The steps start from the lowest lock point, not from VC_LO where that lies lower, since
+        # a step below VC_LO at the lock rate ran the line past its reach at once (ss_hot).
+        levels += [Level(f"reach{index}", lowest - index * REACH_STEP_V, lowest_period, REACH_HOLD, 0.0, 0)
                    for index in range(1, REACH_LEVELS + 1)]
     return levels
 

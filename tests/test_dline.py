@@ -66,6 +66,20 @@ def test_band_schedule_rates_and_extra_levels():
     assert np.diff(reach) == pytest.approx([-0.02] * dline.REACH_LEVELS)
 
 
+def test_reach_steps_start_below_the_lowest_lock_point():
+    class SlowFit(LineFit):
+        def delay(self, band, vctrl):
+            return 1.5 * super().delay(band, vctrl)
+
+    band4 = dline.band_schedule(SlowFit(), 4, VDD)
+    by_name = {level.name: level for level in band4}
+    assert by_name["low"].volts < by_name["lock_low"].volts
+    reach = [level for level in band4 if level.name.startswith("reach")]
+    assert len(reach) == dline.REACH_LEVELS
+    assert reach[0].volts == pytest.approx(by_name["lock_low"].volts - dline.REACH_STEP_V)
+    assert all(level.period == by_name["lock_low"].period for level in reach)
+
+
 def levels_two():
     return [dline.Level("high", 1.26, 1.25e-9, 4, -0.02, 3),
             dline.Level("preset", 1.188, 2.0e-9, 2, -0.02, 2)]
