@@ -157,8 +157,63 @@ Two-section stage and its replica sized together
       the replica) but slowed band 4 at ss_hot to 1.10 ns at 0.70 and 1.20 ns at 0.66 of vdd,
       which leaves the release at VC_PRE 50 ps short of one period at 800 MHz. Not kept.
 
+   #. The stage in ``ip/`` with VC_HI moved down, VC_PRE left at 0.66 of vdd. The operating
+      points of the dline deck in band 4 gave the least tail margin below, and held runs of
+      band 4 at ss_hot at 800 MHz the delay there.
+
+      ============  =======  =========  ==========  =================
+      VC_HI         tt       ss_hot     ff_cold     band 4 at ss_hot
+      ============  =======  =========  ==========  =================
+      0.70 of vdd   0.025 V  0.066 V    -0.027 V    1018 ps, 982 MHz
+      0.68 of vdd   0.085 V  0.119 V    0.043 V     1067 ps, 937 MHz
+      0.67 of vdd   0.110 V  0.146 V    0.075 V     1093 ps, 915 MHz
+      0.66 of vdd   0.128 V  0.169 V    0.103 V     1120 ps, 893 MHz
+      ============  =======  =========  ==========  =================
+
+      The margin holds at every corner only with VC_HI at VC_PRE, and band 4 at ss_hot then
+      reaches 893 MHz, under the 920 MHz that the drawn line needs. VC_HI stays at 0.70 of vdd
+      until the ladder is moved with VC_SRCH (DR-27).
+
    The margin at ff_cold and the top of the range therefore stays open. Lowering VC_HI and
    VC_PRE would give it back, but band 4 at ss_hot has no speed to spare at VC_PRE.
+
+Unequal poles of the two sections
+   With both sections alike, the dline bench read the swing at the lowest lock points at ss_hot
+   as 0.748, 0.779 and 0.798 in bands 0 to 2, against 0.8. The runs below are scratch decks cut
+   from the dline bench's band decks, with the same loads and time step, each level held from
+   ngspice's operating point until the line had settled, at 400 MHz with the line 13 to 14 ps
+   longer than the period. In stage 2 the input-to-middle delay was 260 to 270 ps and the
+   middle-to-tap delay 361 to 369 ps in every band, a ratio of 1.34 to 1.42, and the middle node
+   kept 0.88 to 0.94 of its swing where the tap kept 0.75 to 0.84. The tap carries the next
+   stage's pair, a receiver, four interpolator inputs and wire, the middle node only the second
+   section's pair, so the tap's pole is the slower one in every band. Band 0 has least to spare
+   because it locks highest, at 1.04 V against 0.83 V in band 4, where the load's current
+   bends less towards both rails (DC sweep of the load cell).
+
+   ==========================================  ==========  =========  =========  =========
+   ss_hot unless named                         alike       4/3        1.5        1.5, tails
+                                                                                 4/3 wider
+   ==========================================  ==========  =========  =========  =========
+   swing at lock, band 0                       0.746       0.809      0.823      0.816
+   swing at lock, band 1                       0.786       0.846      0.855      0.849
+   swing at lock, band 2                       0.809       0.863      0.871      0.865
+   D(band 4) at 0.66 of vdd, ps                1120.6      1077.6     1093.5     1083.2
+   D(band 4) at 0.70 of vdd, ps                1018.4      981.8      997.3      988.7
+   D(band 0) at 0.50 of vdd at ff_cold, ps     1862.8      1812.6     1809.3     1783.4
+   least tail margin at VC_HI at ff_cold, V    -0.027      -0.034     -0.027     0.014
+   line power at VC_PRE in band 4 at tt, mW    15.76       18.37      19.70      19.70
+   vbp capacitance in band 4, pF               2.89        3.34       3.57       4.60
+   vbp settling after 20 mV in band 0, cycles  1.55        not run    2.24       3.18
+   ==========================================  ==========  =========  =========  =========
+
+   #. The second section at 4/3 of the first, with the same finger counts, so its load fingers
+      are 0.56 um wide against the replica's 0.42 um and carry a little more current a micron.
+   #. The second section at 1.5 times the first in fingers of the same size, with the pair and
+      tail wider by the same share. The middle-to-tap delay came within 2 to 6 % of the
+      input-to-middle delay. This is the stage in ``ip/``.
+   #. The second, with every tail and the replica's tail 4/3 wider. It alone kept a positive
+      tail margin at ff_cold, but it cost band 0 at ff_cold 80 ps and twice the replica's
+      settling. Not kept.
 
 Replica's high level off vctrl
    The dline runs of the first two-section tree read the replica's high level up to 6.4 mV
@@ -395,6 +450,15 @@ Bench readings
    tuning curve read band 4 at tt 146 ps short near VC_SRCH against a 50 ns hold, with a false
    turn-over near 0.52 vdd. Reading the end of held levels cures the lag but costs CPU. Receiver
    outputs left open tripled the solver's iterations at ff_cold, so benches load them.
+
+Reach read from VC_LO
+   The dline bench started band 4's reach steps 20 mV below the lowest level of its schedule. At
+   ss_hot that level is VC_LO, 0.752 V, driven at 5.04 ns, below the lowest lock point at
+   0.827 V, so the first step went to 0.732 V with the input period at 2.5 ns, and the edges in
+   the line ran together and stopped within the hold. The bench printed the lock point's D/T of
+   0.994 as the reach. Stepped down 20 mV at a time from the lock point, the same line carried
+   edges down to 0.725 V, at D/T 1.49 (scratch decks cut from the bench's band 4 deck). The steps
+   now start from the lowest lock point.
 
 Line read at one rate a band
    The line decks of the line_fit bench read each band at one input rate, 400 MHz in band 0 to

@@ -18,7 +18,11 @@ through one switch a side for each cell, so band c has 2 + c cells and codes 5 t
 A section has one pole, and a line of single-pole stages reaches a quarter period a stage only
 as its swing goes to zero. Two sections give each stage two poles of about 45 degrees at lock,
 and both scale with the cells on and with vctrl, so every band keeps its swing at one period
-without a resistor in the signal path. Separate switches on each side keep a disabled cell from
+without a resistor in the signal path. The second section is the first at one and a half times,
+in fingers of the same size, since its output, the tap, also carries a receiver, four
+interpolator inputs and wire. With both sections alike the tap's pole was the slower, and the
+low bands kept only 0.75 to 0.80 of their swing at lock at ss_hot (Design failures, Unequal
+poles of the two sections). Separate switches on each side keep a disabled cell from
 joining outp to outn.
 
 The replica bias ``dll_rbias`` holds a half section with the same cells on, its pair input hard

@@ -11,8 +11,10 @@ outputs swing between 0 V and the control voltage, and sized for the most transc
 unit of output capacitance. Its load is split into six equal cells, and a three-bit band code
 enables two to six of them through one switch a side for each cell. A section has one pole, and
 a line of single-pole stages reaches a quarter period a stage only as its swing goes to zero, so
-each stage takes two sections of about 45 degrees at lock. Both poles scale with the cells on
-and with vctrl, so no resistor sits in the signal path. The replica bias is a half section
+each stage takes two sections of about 45 degrees at lock. The second section is the first at
+one and a half times its width, because the tap it drives carries the receiver, interpolator and
+wire loads that the middle node does not, and equal poles keep the most swing at lock. Both
+poles scale with the cells on and with vctrl, so no resistor sits in the signal path. The replica bias is a half section
 whose folded-cascode amplifier drives vbp directly, with the twelve section tails as its
 compensation, so vbp follows a step of vctrl within a few input cycles. The amplifier's tail and
 its fold current grow with the band, as the current it sets does. Every other block is
