@@ -49,6 +49,9 @@ FIRST_HOLD = 8
 HOLD_BASE = 7
 HOLD_V_PER_CYCLE = 0.06
 AFTER_STEP = 6
+# At VC_HI the tails have the least headroom and vbp settles slowest: in band 4 at ff_cold it
+# still moved 0.066 mV a cycle six cycles after the step, over a quarter of its 2 % band.
+AFTER_STEP_HIGH = 8
 RANGE_HOLD = 8
 REACH_HOLD = 5
 # The start run is made in band 0, whose tails carry the least current, where the first
@@ -141,7 +144,8 @@ def band_schedule(fit, band, vdd):
     levels, value = [], None
     for name, volts, period, step in order:
         hold = FIRST_HOLD if value is None else hold_cycles(volts - value)
-        levels.append(Level(name, volts, period, hold, step, AFTER_STEP if step else 0))
+        after = (AFTER_STEP_HIGH if name == "high" else AFTER_STEP) if step else 0
+        levels.append(Level(name, volts, period, hold, step, after))
         value = volts + step
     if band in RANGE_BANDS:
         levels.append(Level("range", high, lowest_period, RANGE_HOLD, 0.0, 0))

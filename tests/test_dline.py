@@ -58,6 +58,8 @@ def test_band_schedule_rates_and_extra_levels():
     assert [band3[name].step_v for name in ("high", "preset", "search", "low", "lock_low")] == \
         [-0.02, -0.02, 0.02, 0.0, 0.02]
     assert band3["low"].after == 0
+    assert band3["high"].after == dline.AFTER_STEP_HIGH
+    assert band3["preset"].after == dline.AFTER_STEP
     # each hold after the first grows with the move that opens it
     assert band4[0].hold == dline.FIRST_HOLD
     move = by_name["search"].volts - (by_name["preset"].volts - 0.02)
