@@ -29,6 +29,7 @@ MODEL_CYCLES = 600
 
 # reference cycles on transistors started in lock
 LOCK_CLOCK = 2e-9
+HOLD_RELEASE = 1e-9
 LOCK_RUN_CYCLES = 36
 LOCK_RUN_CYCLES_LOW = 18
 # The line starts short at the detector, because a start 64 ps long there ran the line away
@@ -248,8 +249,14 @@ def lock_deck(band, period, vdd, v_start, probe=False):
     sources += ["vpreset preset 0 0",
                 f"vpump_en pump_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {vdd:g})",
                 f"vrstb rstb 0 pwl(0 0 1n 0 1.05n {vdd:g})",
-                f"vlanes_hi lanes_hi 0 {vdd:g}",
-                f".ic v(vctrl)={v_start:.6f}"]
+                f"vlanes_hi lanes_hi 0 {vdd:g}"]
+    # A source holds vctrl through the operating point and lets go before the clock starts. With
+    # an .ic in its place the operating point failed in band 0 at ss_hot, and ngspice's transient
+    # operating point then left vctrl at 0.55 V and the line stuck.
+    sources += [f"vhold vctrl_hold 0 {v_start:.6f}",
+                "shold vctrl_hold vctrl hold_control 0 hold_switch",
+                f"vhold_control hold_control 0 pwl(0 1 {HOLD_RELEASE:.6e} 1 {HOLD_RELEASE + 50e-12:.6e} 0)",
+                ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12"]
     title = "amaryl-taps loop on transistors, line filled at a fixed vctrl" if probe else \
         "amaryl-taps closed loop on transistors, started in lock"
     return loop_deck(title, period, sources, t_stop)

@@ -196,7 +196,10 @@ def test_lock_deck_starts_in_a_fixed_state(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path / name.lower()))
     text = loop.lock_deck(4, 1.25e-9, 1.8, 0.9712)
-    assert ".ic v(vctrl)=0.971200" in text
+    assert "vhold vctrl_hold 0 0.971200" in text
+    assert ".ic v(vctrl)" not in text
+    # the hold lets go of vctrl before the first input edge
+    assert loop.HOLD_RELEASE + 50e-12 < loop.LOCK_CLOCK
     assert "vpreset preset 0 0" in text
     assert "vcode2 code2 0 1.8" in text and "vcode0 code0 0 0" in text
     assert ".param t_stop = 6.200000e-08" in text
@@ -204,7 +207,7 @@ def test_lock_deck_starts_in_a_fixed_state(monkeypatch, tmp_path):
     assert ".param t_stop = 1.575000e-08" in text
     # band 0 at 400 MHz starts at its lock level too, after a fill of five cycles
     text = loop.lock_deck(0, 2.5e-9, 1.8, 0.945)
-    assert ".ic v(vctrl)=0.945000" in text
+    assert "vhold vctrl_hold 0 0.945000" in text
     assert "vcode2 code2 0 0" in text
     assert ".param t_stop = 6.450000e-08" in text
     enable, stop = loop.lock_times(1.25e-9)
