@@ -237,7 +237,7 @@ def lock_times(period):
     return enable, stop
 
 
-def lock_deck(band, period, vdd, v_start, probe=False):
+def lock_deck(band, period, vdd, v_start, probe=False, hold=False):
     """The IP from one fixed state with no preset, vctrl at v_start, and the pump held off
     until the line has filled. The probe run stops at the end of the fill, with the pump never
     enabled."""
@@ -250,13 +250,13 @@ def lock_deck(band, period, vdd, v_start, probe=False):
                 f"vpump_en pump_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {vdd:g})",
                 f"vrstb rstb 0 pwl(0 0 1n 0 1.05n {vdd:g})",
                 f"vlanes_hi lanes_hi 0 {vdd:g}"]
-    # A source holds vctrl through the operating point and lets go before the clock starts. With
-    # an .ic in its place the operating point failed in band 0 at ss_hot, and ngspice's transient
-    # operating point then left vctrl at 0.55 V and the line stuck.
-    sources += [f"vhold vctrl_hold 0 {v_start:.6f}",
-                "shold vctrl_hold vctrl hold_control 0 hold_switch",
-                f"vhold_control hold_control 0 pwl(0 1 {HOLD_RELEASE:.6e} 1 {HOLD_RELEASE + 50e-12:.6e} 0)",
-                ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12"]
+    if hold:
+        sources += [f"vhold vctrl_hold 0 {v_start:.6f}",
+                    "shold vctrl_hold vctrl hold_control 0 hold_switch",
+                    f"vhold_control hold_control 0 pwl(0 1 {HOLD_RELEASE:.6e} 1 {HOLD_RELEASE + 50e-12:.6e} 0)",
+                    ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12"]
+    else:
+        sources.append(f".ic v(vctrl)={v_start:.6f}")
     title = "amaryl-taps loop on transistors, line filled at a fixed vctrl" if probe else \
         "amaryl-taps closed loop on transistors, started in lock"
     return loop_deck(title, period, sources, t_stop)
@@ -535,6 +535,25 @@ def settle_withheld(outside, right):
     return None
 
 
+def started_run(run_folder, name, deck, read, what):
+    """Run a deck started in a fixed state and read it. The start is first an .ic on vctrl. Where
+    that line does not run, the deck runs again with a source holding vctrl through the operating
+    point: with the .ic the operating point in band 0 at ss_hot failed gmin and source stepping,
+    and ngspice's transient operating point left vctrl at 0.55 V and the line stuck. The source
+    is not the first choice, because with it the operating point at ff_cold and 800 MHz failed
+    in the same way and its transient operating point did not end."""
+    try:
+        wave = run_deck(run_folder, deck(False), name)
+        return wave, read(wave)
+    except measure.MeasureError as error:
+        print(f"loop: {what} does not run from an .ic ({error}), so vctrl is held by a source")
+    wave = run_deck(run_folder, deck(True), name)
+    try:
+        return wave, read(wave)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{what} does not run: {error}") from None
+
+
 def two_runs(run_folder, corner, band, fin_mhz, vdd):
     period = 1e-6 / fin_mhz
     fit = committed_fit(corner, vdd)
@@ -552,11 +571,9 @@ def two_runs(run_folder, corner, band, fin_mhz, vdd):
 
     # line and receivers at the fit's lock level
     v_fit = lock_level(fit, band, period)
-    wave = run_deck(run_folder, lock_deck(band, period, vdd, v_fit, probe=True), "probe")
-    try:
-        probe_error, skew, v_probe = probe_errors(wave, vdd, period)
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"the line started at {v_fit:.4f} V in band {band} does not run: {error}") from None
+    wave, (probe_error, skew, v_probe) = started_run(
+        run_folder, "probe", lambda hold: lock_deck(band, period, vdd, v_fit, probe=True, hold=hold),
+        lambda wave: probe_errors(wave, vdd, period), f"the line started at {v_fit:.4f} V in band {band}")
     measure.emit("band", band)
     measure.emit("probe_v", v_probe)
     measure.emit("probe_error_ps", probe_error)
@@ -580,12 +597,10 @@ def two_runs(run_folder, corner, band, fin_mhz, vdd):
     else:
         print(f"loop: the other figures come from {lock_cycles(period)[1]} transistor cycles started in lock, "
               f"vctrl at {v_start:.4f} V where the detector should see the line {-LOCK_OFFSET * 1e12:.1f} ps short")
-    wave = run_deck(run_folder, lock_deck(band, period, vdd, v_fit + v_start - v_probe))
     enable, _ = lock_times(period)
-    try:
-        starts, delays, taps, c0, c4 = tap_errors(wave, vdd, period, enable)
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"the line started at {v_start:.4f} V in band {band} does not run: {error}") from None
+    wave, (starts, delays, taps, c0, c4) = started_run(
+        run_folder, "loop", lambda hold: lock_deck(band, period, vdd, v_fit + v_start - v_probe, hold=hold),
+        lambda wave: tap_errors(wave, vdd, period, enable), f"the line started at {v_start:.4f} V in band {band}")
     measure.emit("lock_start_v", v_start)
     start_detector = detector_delays(starts[:1], starts[:1] + delays[:1], c0, c4, period)[0] - period
     measure.emit("lock_start_detector_error_ps", start_detector * 1e12)

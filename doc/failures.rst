@@ -374,6 +374,19 @@ Loop bench started from VC_PRE in band 0
    VC_PRE in band 4 meets the same failure at ss and -40 °C (make crossings), where the transient
    operating point stops on a time step too small, and that is not mended.
 
+Loop held at its start by an .ic
+   With the wider second section, the run started in lock in band 0 at ss_hot and 400 MHz
+   failed in the clean-clone run: the operating point of the whole IP with ``.ic`` at 1.029 V
+   failed gmin and source stepping, and ngspice's transient operating point ended with vctrl at
+   0.547 V and every tap at -0.534 V, so no edge crossed the line. With a source holding vctrl
+   at the start level through a switch that opens 1 ns into the run, before the first input
+   edge, the same run found its operating point by gmin stepping, ran, and showed its
+   correction (``signoff sim`` of the loop bench at ss_hot and 400 MHz on the schematic). In
+   the next clean-clone run the same source at ff_cold and 800 MHz failed gmin and source
+   stepping, and its transient operating point ran 22 CPU minutes without an end. The bench
+   therefore starts from the ``.ic``, and runs a deck again with the source only where its line
+   does not run.
+
 Corner trial
 ------------
 
@@ -815,3 +828,8 @@ Bench time on the two-section line
       place of a 50th. At tt they took 172 s against 259 s, and the curves moved by at most
       4.4 ps, and by 9.9 ps, 0.22 %, at the lowest level of band 0, against the 3 % of
       line_fit_current. The committed fits were made again from them.
+   #. With the second section at one and a half times the first, the clean-clone run found vbp
+      at VC_HI in band 4 at ff_cold still moving 0.066 mV a cycle six cycles after the step,
+      over the quarter of its 2 % band that the bench asks for, so the dline bench stopped. Its
+      drift a cycle fell by about two thirds from one cycle to the next there, and the bench now
+      holds eight cycles after the step at VC_HI.

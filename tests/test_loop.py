@@ -196,8 +196,9 @@ def test_lock_deck_starts_in_a_fixed_state(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path / name.lower()))
     text = loop.lock_deck(4, 1.25e-9, 1.8, 0.9712)
-    assert "vhold vctrl_hold 0 0.971200" in text
-    assert ".ic v(vctrl)" not in text
+    assert ".ic v(vctrl)=0.971200" in text and "vhold" not in text
+    held = loop.lock_deck(4, 1.25e-9, 1.8, 0.9712, hold=True)
+    assert "vhold vctrl_hold 0 0.971200" in held and ".ic v(vctrl)" not in held
     # the hold lets go of vctrl before the first input edge
     assert loop.HOLD_RELEASE + 50e-12 < loop.LOCK_CLOCK
     assert "vpreset preset 0 0" in text
@@ -207,7 +208,7 @@ def test_lock_deck_starts_in_a_fixed_state(monkeypatch, tmp_path):
     assert ".param t_stop = 1.575000e-08" in text
     # band 0 at 400 MHz starts at its lock level too, after a fill of five cycles
     text = loop.lock_deck(0, 2.5e-9, 1.8, 0.945)
-    assert "vhold vctrl_hold 0 0.945000" in text
+    assert ".ic v(vctrl)=0.945000" in text
     assert "vcode2 code2 0 0" in text
     assert ".param t_stop = 6.450000e-08" in text
     enable, stop = loop.lock_times(1.25e-9)
@@ -363,3 +364,21 @@ def test_tap_swing_is_the_least_tap_over_twice_vctrl():
     assert loop.tap_swing(wave, 2e-9, 8e-9) == pytest.approx(0.95 / 2, abs=2e-3)
     with pytest.raises(measure.MeasureError):
         loop.tap_swing(wave, 20e-9, 21e-9)
+
+
+def test_started_run_holds_vctrl_only_where_the_ic_start_does_not_run(monkeypatch):
+    decks = []
+    monkeypatch.setattr(loop, "run_deck", lambda folder, text, name="loop": decks.append(text) or text)
+
+    def read(wave):
+        if "held" not in wave:
+            raise measure.MeasureError("0 reference cycles after release")
+        return "figures"
+
+    wave, figures = loop.started_run("folder", "loop", lambda hold: "held" if hold else "ic", read, "the line")
+    assert (wave, figures) == ("held", "figures") and decks == ["ic", "held"]
+    decks.clear()
+    assert loop.started_run("folder", "loop", lambda hold: "held ic", read, "the line")[1] == "figures"
+    assert decks == ["held ic"]
+    with pytest.raises(measure.MeasureError):
+        loop.started_run("folder", "loop", lambda hold: "ic", read, "the line")
