@@ -96,9 +96,32 @@ def report(times, allocation):
     return lines
 
 
+def allocation_rows(times, source):
+    """Rows of an allocation table that gives each run the same share of its measured cpu_s,
+    the largest share in thousandths that keeps all runs within the limit of all runs."""
+    if not times:
+        raise measure.MeasureError("no run to allocate")
+    total = sum(times.values())
+    share = min(1.0, math.floor(TOTAL_LIMIT_S / total * 1000) / 1000)
+    note = (f"written by benches/bench_times.py --allocate from the whole cpu_s of the run in {source}; "
+            "cycles is the share of that run which the limit of all runs leaves")
+    return [COLUMNS] + [[run, "1", f"{share:g}", f"{times[run]:.1f}", note] for run in sorted(times)]
+
+
 def main():
+    if len(sys.argv) == 5 and sys.argv[1] == "--allocate":
+        try:
+            times = bench_times(sys.argv[2])
+            rows = allocation_rows(times, sys.argv[3])
+        except measure.MeasureError as error:
+            print(f"bench_times: {error}", file=sys.stderr)
+            return 1
+        with open(sys.argv[4], "w", newline="") as file:
+            csv.writer(file, lineterminator="\n").writerows(rows)
+        return 0
     if len(sys.argv) not in (2, 3):
-        print("usage: bench_times.py RUN_FOLDER [ALLOCATION]", file=sys.stderr)
+        print("usage: bench_times.py RUN_FOLDER [ALLOCATION]\n"
+              "       bench_times.py --allocate RUN_FOLDER SOURCE ALLOCATION", file=sys.stderr)
         return 1
     folder = sys.argv[1]
     if not os.path.isdir(folder):

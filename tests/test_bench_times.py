@@ -123,3 +123,24 @@ def test_missing_folder_fails(tmp_path, monkeypatch):
 
 def test_folder_without_runs_fails(tmp_path, monkeypatch):
     assert run_main(monkeypatch, str(tmp_path), table("loop_over")) == 1
+
+
+def test_allocation_rows_give_every_run_one_share_within_the_limit(monkeypatch):
+    rows = bench_times.allocation_rows({"dline/tt": 6000.0, "loop/tt": 2000.0}, "a run")
+    assert rows[0] == bench_times.COLUMNS
+    assert [row[0] for row in rows[1:]] == ["dline/tt", "loop/tt"]
+    assert [row[2] for row in rows[1:]] == ["0.75", "0.75"]
+    assert [row[3] for row in rows[1:]] == ["6000.0", "2000.0"]
+    assert "--allocate" in rows[1][4]
+    # a whole run within the limit keeps its measured time
+    assert bench_times.allocation_rows({"loop/tt": 300.0}, "a run")[1][2] == "1"
+    with pytest.raises(measure.MeasureError):
+        bench_times.allocation_rows({}, "a run")
+
+
+def test_main_writes_an_allocation_that_loads(monkeypatch, tmp_path):
+    path = tmp_path / "allocation.csv"
+    assert run_main(monkeypatch, "--allocate", RUNS, "a run", str(path)) == 0
+    assert bench_times.read_allocation(str(path)) == {"dline/tt": pytest.approx(120.5),
+                                                      LOOP: pytest.approx(300.0)}
+    assert run_main(monkeypatch, "--allocate", str(tmp_path / "none"), "a run", str(path)) == 1
