@@ -461,15 +461,19 @@ run named here that is not built yet is listed in ``signoff/pending``.
        fast end has margin.
      - dline bench, rows tail_margin and replica_error, read at the operating point at VC_HI
        and at the end of every held level. replica_error is met at the three corners, and
-       tail_margin is missed and listed in ``signoff/pending``.
+       tail_margin is missed and listed in ``signoff/pending``. VC_HI moved down to 0.66 to
+       0.68 of vdd was tried on the operating points of the dline deck (Design failures,
+       Two-section stage and its replica sized together).
    * - DR-50
      - A line driven at a fixed rate loses swing once its delay passes T, so DR-47's level
        follows the lock point and its margin cannot be met.
      - The row of DR-47 could not be met
      - The swing at D = T at every lock point the search can select, at least 0.8 of the
        static swing, and the model dropping feedback edges where the swing falls away.
-     - dline bench, rows swing_at_lock and line_reach. The model does not drop feedback edges
-       yet, listed under reach_model.
+     - dline bench, rows swing_at_lock and line_reach, both met at the three corners in the
+       clean-clone run of this tree once the second section was made one and a half times the
+       first (Design failures, Unequal poles of the two sections). The model does not drop
+       feedback edges yet, listed under reach_model.
    * - DR-51
      - The step decks read overshoot only past 100 % of the move and took an edge that the
        step had already moved into the mean before it.
@@ -509,11 +513,12 @@ run named here that is not built yet is listed in ``signoff/pending``.
      - The false-lock cases test a behaviour the line may not have
      - The dline bench steps the line past D = T until the receivers stop, the model drops
        edges there, and the harmonic row says from that figure where 2T is out of reach.
-     - dline bench, row line_reach, in band 4 at every corner. The model's edge drop and the
+     - dline bench, row line_reach, in band 4 at every corner, stepping down from the band's
+       lowest lock point (Design failures, Reach read from VC_LO). The model's edge drop and the
        logic case past the reach are listed under reach_model, and harmonic_detected gives the
        reach in its reason.
    * - DR-56
-     - DR-49's wording put the pair's source a |Vgs| above vctrl, while the conducting pair
+     - DR-49's wording put the pair's source a \|Vgs\| above vctrl, while the conducting pair
        device is in triode.
      - A wrong rule for the designers
      - The margin is vdd - VC_HI - the pair's drop, at least the tail's saturation voltage plus

@@ -131,17 +131,19 @@ failure keeps its STATUS bit, holds preset and retries the search every 1024 log
 clock that stopped and came back locks again without rstn. ``rtl/README.md`` gives its ports,
 timing and registers.
 
-The loop bench runs the whole IP on transistors from VC_PRE through its settling at tt and
-800 MHz, for 120 cycles after release, which confirms a settling of up to 88 cycles. At the other corners and rates it runs the specification's two runs. The settling
-comes from the model with the corner's committed fit and gives settle_cycles and
-start_error_ps. A transistor run then starts from an operating point at the fit's lock level
-and fills the line with the pump off to read the detector error and the receiver skew. The loop
-is started from there with the line 6 ps short at the detector and run for 36 cycles at 800 MHz
-or 18 at 400 MHz. That run gives the static phase error, duty, power, divider, samplers, lane
-phase and the least tap swing, and shows the correction's sign. The loop deck puts the supply
-pin of every block of ``dll_top``, ``dll_core`` and ``dll_line`` on a zero-volt source of its
-own, so that the power in lock is also printed block by block. Where the transistor line cannot
-start in lock, the bench gives no settle_cycles.
+The loop bench runs the whole IP on transistors from VC_PRE through its settling at tt and 800
+MHz, for 120 cycles after release, which confirms a settling of up to 88 cycles. At the other
+corners and rates it runs the specification's two runs. The settling comes from the model with
+the corner's committed fit and gives settle_cycles and start_error_ps. A transistor run then
+starts from an operating point at the fit's lock level and fills the line with the pump off to
+read the detector error and the receiver skew. The loop is started from there with the line 6 ps
+short at the detector and run for 36 cycles at 800 MHz or 18 at 400 MHz. Each of these runs
+starts from an ``.ic`` on vctrl, and where that line does not run, again with vctrl held by a
+source through the operating point. The run started in lock gives the static phase error, duty,
+power, divider, samplers, lane phase and the least tap swing, and shows the correction's sign.
+The loop deck puts the supply pin of every block of ``dll_top``, ``dll_core`` and ``dll_line``
+on a zero-volt source of its own, so that the power in lock is also printed block by block.
+Where the transistor line cannot start in lock, the bench gives no settle_cycles.
 
 The interp bench trims the line to one period in band 4 at 800 MHz and in band 1 at 400 MHz,
 then steps one lane through the 64 codes, three input cycles a code. The first trim trial runs
