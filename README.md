@@ -42,8 +42,8 @@ simulated from its hand-written SPICE netlist with junction areas and estimated 
 capacitance, and nothing is extracted yet. A figure outside its
 limit is listed in `signoff/pending` with its reason.
 
-The figures below come from a whole clean-clone `.ci/run` of this tree on all eight cores with an
-empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
+The figures below come from a whole clean-clone `.ci/run` of 79a995e, whose circuits and benches
+this tree keeps, on all eight cores with an empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
 and 800 MHz (schematic). At the other corners and rates it runs the specification's two runs:
 settle_cycles and the start error come from the model with the corner's committed fit (model),
 and every other loop figure comes from transistor cycles started in lock (schematic), each of
@@ -150,25 +150,25 @@ unknown output.
 
 `make mismatch` ran the loop at tt and 800 MHz with its whole settling on transistors under five
 fixed mismatch seeds, outside CI, on this tree (schematic, `doc/mismatch_loop.txt`). Every sample
-settled, in 46 to 62 cycles. The static phase error at the taps read −66.5 to 47.3 ps, outside
-the ±60 ps limit in one sample, while the detector inputs read −22.5 to 18.1 ps, so the c0 and c4
-receivers carry most of it. In-loop spacing errors reached −20.1 ps and lane phase errors 0.45 to
-3.46 LSB. `signoff/pending` lists these under d2s_matching and lane_phase.
+settled, in 44 to 53 cycles. The static phase error at the taps read −64.5 to 47.4 ps, outside
+the ±60 ps limit in one sample, while the detector inputs read −24.3 to 9.9 ps, so the c0 and c4
+receivers carry most of it. In-loop spacing errors reached −19.5 ps and lane phase errors 0.45 to
+3.35 LSB. `signoff/pending` lists these under d2s_matching and lane_phase.
 
 `make crossings` ran the dline, interp, loop (800 MHz), pump, railmon and harmonic benches at the
 crossings of the ranges on this tree, outside CI (schematic, `doc/crossings.txt`). At ss and
-−40 °C the pump's currents at VC_LO differ by 5.4 % in band 0, and the loop gave no figure, because
-ngspice found no operating point of the whole IP at VC_PRE in band 4 there. The dline and interp
-runs fail at every crossing, because these benches take their rates and trims from a committed
-fit and no crossing has one. ff at 125 °C and 1.71 V and tt with the passives at either end met
-the rows of every bench that ran, apart from the harmonic row that no corner meets.
-`signoff/pending` lists these under crossings.
+−40 °C the pump's currents at VC_LO differ by 5.3 % in band 0, and the loop, which found its
+operating point there and settled in 47 cycles, gave a lane duty of 46.6 to 48.7 % and a lane
+phase error of 1.23 LSB. The dline and interp runs fail at every crossing, because these benches
+take their rates and trims from a committed fit and no crossing has one. ff at 125 °C and 1.71 V
+and tt with the passives at either end met the rows of every bench that ran, apart from the
+harmonic row that no corner meets. `signoff/pending` lists these under crossings.
 
-The plots in `doc/plots` are drawn from the same run: `tuning_curves.png` (`make plots`) is the
-line_fit bench's curves at tt with the dline bench's held levels marked on them (schematic),
-`lock_transient.png` (`make plots`) the loop bench's whole settling at tt and 800 MHz
-(schematic), and `jitter_by_source.png` (`python3 -m model.plot_jitter` on the model bench's run
-at tt) the model's estimate of random jitter by source.
+The plots in `doc/plots` are drawn from the clean-clone run of 79a995e: `tuning_curves.png`
+(`make plots`) is the line_fit bench's curves at tt with the dline bench's held levels marked on
+them (schematic), `lock_transient.png` (`make plots`) the loop bench's whole settling at tt and
+800 MHz (schematic), and `jitter_by_source.png` (`python3 -m model.plot_jitter` on the model
+bench's run at tt) the model's estimate of random jitter by source.
 
 ### CPU time
 
