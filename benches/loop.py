@@ -541,9 +541,10 @@ def started_run(run_folder, name, deck, read, what):
     point: with the .ic the operating point in band 0 at ss_hot failed gmin and source stepping,
     and ngspice's transient operating point left vctrl at 0.55 V and the line stuck. The source
     is not the first choice, because with it the operating point at ff_cold and 800 MHz failed
-    in the same way and its transient operating point did not end."""
+    in the same way and its transient operating point did not end. A run that ngspice itself
+    fails is not run again."""
+    wave = run_deck(run_folder, deck(False), name)
     try:
-        wave = run_deck(run_folder, deck(False), name)
         return wave, read(wave)
     except measure.MeasureError as error:
         print(f"loop: {what} does not run from an .ic ({error}), so vctrl is held by a source")

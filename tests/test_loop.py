@@ -382,3 +382,17 @@ def test_started_run_holds_vctrl_only_where_the_ic_start_does_not_run(monkeypatc
     assert decks == ["held ic"]
     with pytest.raises(measure.MeasureError):
         loop.started_run("folder", "loop", lambda hold: "ic", read, "the line")
+
+
+def test_started_run_does_not_run_again_a_deck_that_ngspice_fails(monkeypatch):
+    from loop_model import SimulationError
+    decks = []
+
+    def failing(folder, text, name="loop"):
+        decks.append(text)
+        raise SimulationError("ngspice failed")
+
+    monkeypatch.setattr(loop, "run_deck", failing)
+    with pytest.raises(SimulationError):
+        loop.started_run("folder", "loop", lambda hold: "held" if hold else "ic", lambda wave: wave, "the line")
+    assert decks == ["ic"]
