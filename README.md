@@ -42,7 +42,7 @@ simulated from its hand-written SPICE netlist with junction areas and estimated 
 capacitance, and nothing is extracted yet. A figure outside its
 limit is listed in `signoff/pending` with its reason.
 
-The figures below come from a whole clean-clone `.ci/run` of 79a995e, whose circuits and benches
+The figures below come from a whole clean-clone `.ci/run` of c3a2841, whose circuits and benches
 this tree keeps, on all eight cores with an empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
 and 800 MHz (schematic). At the other corners and rates it runs the specification's two runs:
 settle_cycles and the start error come from the model with the corner's committed fit (model),
@@ -131,7 +131,7 @@ holds to the run's own line decks. The agree bench runs the committed fit of the
 | vlo / vsrch / vhi trip, fraction of vdd | | 0.4119 / 0.4995 / 0.7310 | 0.4128 / 0.4999 / 0.7315 | 0.4116 / 0.4994 / 0.7307 | railmon |
 | vsrch trip above the vlo trip, mV | at least 80 | 157.6 | 149.0 | 165.9 | railmon |
 | Flag readings against vctrl, errors | 0 | 0 | 0 | 0 | railmon |
-| Lock time, worst from 400 to 800 MHz, µs | at most 10 | 1.86 (at 400 MHz) | 1.57 (at 414 MHz) | search fails below about 550 MHz | model |
+| Lock time, worst from 400 to 800 MHz, µs | at most 10 | 1.86 (at 400 MHz) | 1.57 (at 414 MHz) | search fails below about FAILMHZ | model |
 | Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.025 | 0.020 | 0.029 | model |
 | Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.103 to 0.143 | 0.081 to 0.117 | 0.117 to 0.168 | model |
 | Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 2.40 | 3.96 | 1.07 | model |
@@ -164,7 +164,7 @@ take their rates and trims from a committed fit and no crossing has one. ff at 1
 and tt with the passives at either end met the rows of every bench that ran, apart from the
 harmonic row that no corner meets. `signoff/pending` lists these under crossings.
 
-The plots in `doc/plots` are drawn from the clean-clone run of 79a995e: `tuning_curves.png`
+The plots in `doc/plots` are drawn from the clean-clone run of c3a2841: `tuning_curves.png`
 (`make plots`) is the line_fit bench's curves at tt with the dline bench's held levels marked on
 them (schematic), `lock_transient.png` (`make plots`) the loop bench's whole settling at tt and
 800 MHz (schematic), and `jitter_by_source.png` (`python3 -m model.plot_jitter` on the model
@@ -176,29 +176,29 @@ Each bench run prints its whole CPU time (`cpu_s`), and `make test` lists every 
 CPU time against its allocation in `benches/bench_allocation.csv`, marking a run over its
 allocation or over 600 s, and fails on a run that gives none. The allocations are written by
 `python3 benches/bench_times.py --allocate` from each run's whole `cpu_s` in the clean-clone run
-below, each cut by one share (0.707) so that all runs fit 6,000 s.
+below, each cut by one share (0.701) so that all runs fit 6,000 s.
 
-The clean-clone run of 79a995e, whose circuits and benches this tree keeps, took 30 minutes on
-eight cores with an empty HOME: 297 tests in 1 minute, the spec check in 22 minutes with nothing
-else running, and the faults, 3 of 3 caught, in 7 minutes while two other runs shared the
-machine. Its spec check failed only on the two pending rows swing_at_lock and line_reach, which
-it met and which this tree removes. The bench runs' `cpu_s` summed to 8,480 s against the
-6,000 s allocated, and the reference run, the loop at tt and 800 MHz with its whole settling on
-transistors, took 278 s. No run was over 600 s. An earlier clean-clone run of the same circuits
-summed to 9,164 s, with one interp run at 689 s, so the sum moves by about a tenth from run to
-run on this machine. No two-core run of this tree was made.
+The clean-clone run of c3a2841, whose circuits and benches this tree keeps, took 27 minutes on
+all eight cores with an empty HOME and nothing else running: 300 tests in 1 minute, the spec
+check in 22 minutes (32 of 45 items passed, every failing item on `signoff/pending`) and the
+faults, 3 of 3 caught, in 3 minutes. It ended SIGNOFF OPEN. The bench runs' `cpu_s` summed to
+8,559 s, over the 6,000 s that lets CI fit two cores of the slower machines, and
+`signoff/pending` lists it under ci_time. The reference run, the loop at tt and 800 MHz with its
+whole settling on transistors, took 287 s. No run was over 600 s. Two earlier clean-clone runs
+of the same circuits summed to 8,480 s and 9,388 s, so the sum moves by about a tenth from run
+to run on this machine. No two-core run of this tree was made.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz | 278 s (whole settling, 53 cycles) | 111 s | 204 s |
-| loop, 400 MHz | 118 s | 221 s (two starts) | 196 s |
-| interp, 800 / 400 MHz | 427 / 422 s | 379 / 423 s | 440 / 475 s |
-| dline, ten ngspice runs | 979 s | 925 s | 1288 s |
-| line_fit | 146 s | 139 s | 188 s |
-| model | 89 s | 95 s | 151 s |
-| agree | 117 s | 114 s | 171 s |
-| harmonic | 46 s | 35 s | 85 s |
-| pump, railmon | 70, 5 s | 65, 4 s | 70, 5 s |
+| loop, 800 MHz | 287 s (whole settling) | 118 s | 215 s |
+| loop, 400 MHz | 121 s | 224 s (two starts) | 203 s |
+| interp, 800 / 400 MHz | 397 / 393 s | 363 / 356 s | 434 / 419 s |
+| dline, ten ngspice runs | 983 s | 925 s | 1312 s |
+| line_fit | 194 s | 154 s | 213 s |
+| model | 95 s | 118 s | 142 s |
+| agree | 120 s | 116 s | 189 s |
+| harmonic | 48 s | 38 s | 107 s |
+| pump, railmon | 90, 5 s | 82, 5 s | 88, 6 s |
 
 Against the clean-clone run of the first two-section tree (10,033 s) the interp trials start
 from the operating point, the dline deck loads its receiver outputs and lanes and takes one time
