@@ -1,3 +1,9 @@
+* kit cells from their extracted layouts (make kit)
+.include build/extracted/sky130_fd_sc_hd__or3_1.spice
+.include build/extracted/sky130_fd_sc_hd__or2_1.spice
+.include build/extracted/sky130_fd_sc_hd__a21o_1.spice
+.include build/extracted/sky130_fd_sc_hd__buf_1.spice
+
 .subckt dll_bandec code2 code1 code0 b3 b4 b5 b6 vdd vss
 
 * code c enables 2 + c cells, and codes 5 to 7 set every output like code 4

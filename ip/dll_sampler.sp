@@ -1,3 +1,7 @@
+* kit cells from their extracted layouts (make kit)
+.include build/extracted/sky130_fd_sc_hd__inv_1.spice
+.include build/extracted/sky130_fd_sc_hd__nand2_1.spice
+
 .subckt dll_sampler d clk q vdd vss
 
 * data and its inverse

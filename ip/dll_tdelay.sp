@@ -1,3 +1,6 @@
+* kit cells from their extracted layouts (make kit)
+.include build/extracted/sky130_fd_sc_hd__clkdlybuf4s18_1.spice
+
 .subckt dll_tdelay in out vdd vss
 
 * two equal delay buffers
