@@ -21,19 +21,19 @@ BLOCK_BENCHES = ["pump", "railmon", "harmonic"]
 SUMMARY = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 
 
-def crossing_config(folder):
-    """The project's configuration with the crossing corners in place of the locked ones."""
+def crossing_config(folder, corners=CROSSINGS, name="crossings.toml"):
+    """The project's configuration with the given corners in place of the locked ones."""
     with open(CONFIG, "rb") as file:
         config = tomllib.load(file)
     lines = ['kind = "models"', 'kit = "sky130"', "", "[models]",
              'no_liberty = "crossing runs of the block benches, outside sign-off"']
-    for corner in CROSSINGS:
+    for corner in corners:
         lines += ["", "[[corner]]"] + [f"{key} = {value!r}".replace("'", '"') for key, value in corner.items()]
     lines += ["", "[library]"] + [f"{key} = {toml_value(value)}" for key, value in config["library"].items()]
     lines += ["", "[spice]"] + [f"{key} = {toml_value(value)}" for key, value in config["spice"].items()]
     for bench in config["bench"]:
         lines += ["", "[[bench]]"] + [f"{key} = {toml_value(value)}" for key, value in bench.items()]
-    path = os.path.join(folder, "crossings.toml")
+    path = os.path.join(folder, name)
     os.makedirs(folder, exist_ok=True)
     with open(path, "w") as file:
         file.write("\n".join(lines) + "\n")

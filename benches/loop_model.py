@@ -275,14 +275,14 @@ def railmon_deck(vdd):
         "rusage all", ".endc", ".end", ""])
 
 
-# detector reset and harmonic sampler delay
+# detector reset and harmonic sampler instant
 
 def timing_deck(vdd):
-    """ref and fb from two receivers on one clock at 800 MHz, so the detector's up and down
-    pulses give its reset time, and c0 through dll_tdelay into a sampler clock gives δ."""
+    """ref and fb from two receivers on one clock at 800 MHz, so that the detector's up and
+    down pulses give its reset time."""
     period = 1.25e-9
     stop = 20 * period
-    return (header("detector reset and sampler delay")
+    return (header("detector reset")
             + f"vdd vdd 0 {vdd:g}\n" + clock(period, 2e-9)
             + "xrx_ref inp inn c0 vdd 0 dll_d2s\nxrx_fb inp inn c4 vdd 0 dll_d2s\n"
             + "cwire_c0 c0 0 8f\ncwire_c4 c4 0 8f\n"
@@ -293,11 +293,20 @@ def timing_deck(vdd):
             + "xrbias vctrl b3 b4 b5 b6 vbp vdd 0 dll_rbias\n"
             + f"vctrl vctrl 0 {0.6 * vdd:g}\n"
             + "xpump up upb dn dnb en vbp b3 b4 b5 b6 vctrl vdd 0 dll_cp\n"
-            + "xtdelay c0 c0d vdd 0 dll_tdelay\nxharm c4 c0d s_harm vdd 0 dll_sampler\n"
-            + "cwire_c0d c0d 0 3f\n"
             + f".tran {period / 100:g} {stop:g}\n"
             + ".control\nset wr_vecnames\nset wr_singlescale\nrun\n"
-            + "wrdata timing v(c0) v(c0d) v(up) v(dn)\nrusage all\n.endc\n.end\n")
+            + "wrdata timing v(up) v(dn)\nrusage all\n.endc\n.end\n")
+
+
+def sampler_deck():
+    """The sampler bench's deck at the fit's rate, with the run's models and cells."""
+    lines = open(os.path.join(ROOT, "benches", "sampler.sp")).read().splitlines()
+    rate = [k for k, line in enumerate(lines) if re.match(r"\.param fin_mhz\s*=", line)]
+    if len(rate) != 1 or not any(line.startswith("wrdata sampler ") for line in lines):
+        raise measure.MeasureError("the sampler deck sets no single fin_mhz or writes no sampler file")
+    lines[rate[0]] = f".param fin_mhz = {model_fit.SAMPLER_FIN_MHZ:g}"
+    body = [line for line in lines[1:] if not line.startswith(".include ip/")]
+    return header(lines[0]) + "\n".join(body) + "\n"
 
 
 # jitter: impulse sensitivity and device noise
@@ -869,6 +878,7 @@ def measure_blocks(run_folder, vdd):
     run_spice(run_folder, "pump", pump_deck(vdd))
     run_spice(run_folder, "railmon", railmon_deck(vdd))
     run_spice(run_folder, "timing", timing_deck(vdd))
+    run_spice(run_folder, "sampler", sampler_deck())
 
 
 def cpu_seconds():

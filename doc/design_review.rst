@@ -526,3 +526,24 @@ run named here that is not built yet is listed in ``signoff/pending``.
      - dline bench, row tail_margin, from the operating point at VC_HI with one side of every
        pair conducting, and the margin at the vhi trip printed beside it. Missed and listed in
        ``signoff/pending``.
+
+Faults found in simulation
+--------------------------
+
+The fault below was found by bench runs after the reviews, not by a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SF-01
+     - With extracted kit cells, two delay buffers put s_harm's instant past c2's true-lock
+       rise at ss and 800 MHz.
+     - Blocks samplers_in_lock and lock_time
+     - Four minimum inverters, the instant near T/4.
+     - sampler bench rows harmonic_reads_lock and harmonic_margin, and make sampler_crossings.

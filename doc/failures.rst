@@ -343,6 +343,40 @@ Interpolator headroom
    A full-current replica left 0.3 V for the unit sources at 1.0 V of vctrl and gave 3 LSB of DNL.
    The replica runs at half current into half the load.
 
+Harmonic sampler's instant past half a period
+   With the kit's cells simulated from their extracted layouts, ``dll_tdelay``'s two
+   sky130_fd_sc_hd__clkdlybuf4s18_1 delayed c0d 432 ps after c0 at tt and 582 ps at ss_hot in
+   the sampler bench. The harmonic bench had read 303 and 399 ps from the kit's plain netlists,
+   which carry no junction areas or wiring. The instant, which also takes in the sense
+   amplifier's decision and the receivers' skew, came 43 to 133 ps after c0d. At 800 MHz it lay
+   673 ps after t0 at ss_hot and 732 ps at ss, 1.71 V and -40 °C, after c2's rise in true lock
+   at 625 ps, so s_harm read a false lock with c2 where true lock puts it (sampler bench, rows
+   harmonic_reads_lock and harmonic_margin). The model's δ came from the plain netlists too,
+   with c0 on a receiver of the input clock, so its search could not see it.
+
+   Each chain below ran in the sampler bench at 800 MHz at the twelve ends of the supply,
+   temperature and process ranges, in a scratch configuration of those corners. The margin is
+   the least time from the instant to an edge of c2, in true lock or with the line at two
+   periods.
+
+   =====================================  =================  ==============  ==================
+   chain                                  instant after t0   least margin    where least
+   =====================================  =================  ==============  ==================
+   two clkdlybuf4s18_1                    380 to 761 ps      -136 ps         ss, 1.71 V, -40 °C
+   one clkdlybuf4s18_1                    224 to 488 ps      137 ps          ss, 1.71 V, -40 °C
+   one clkdlybuf4s15_1                    224 to 468 ps      157 ps          ss, 1.71 V, -40 °C
+   one clkdlybuf4s25_1                    263 to 566 ps      59 ps           ss, 1.71 V, -40 °C
+   one dlygate4sd1_1                      224 to 488 ps      137 ps          ss, 1.71 V, -40 °C
+   two buf_1                              224 to 468 ps      157 ps          ss, 1.71 V, -40 °C
+   three buf_1 or three clkbuf_1          283 to 605 ps      20 ps           ss, 1.71 V, -40 °C
+   four buf_1                             341 to 722 ps      -97 ps          ss, 1.71 V, -40 °C
+   four inv_1                             205 to 410 ps      205 ps          ff, 1.89 V, -40 °C
+   =====================================  =================  ==============  ==================
+
+   Four minimum inverters put the instant nearest a quarter of the period at both ends and are
+   the chain in ``ip/``. The model's instant is now fitted from the sampler deck, with c0 on a
+   receiver of a tap-like clock and loaded as in ``dll_core``.
+
 Loop
 ----
 

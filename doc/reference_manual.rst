@@ -41,6 +41,21 @@ t0 and t4, and the pump ``dll_cp`` mirrors a quarter of a section's tail current
 filter ``dll_lf``, so the loop gain follows the stage's overdrive and not the band. Delay falls
 as vctrl rises, and UP raises vctrl.
 
+Two samplers ``dll_sampler`` watch c2, the receiver output of t2. s_sign is clocked by c0 and
+reads 0 while the line is short of one period. s_harm is clocked by c0 through ``dll_tdelay``,
+four minimum kit inverters, and must read 0 in true lock, where c2 rises half a period after
+c0, and 1 with the line at two periods, where c2 rises with c0. Both readings hold while the
+harmonic sampler's instant lies inside the first half period after t0, and the inverters put
+it near a quarter of the shortest period. Over every end of the supply, temperature and process
+ranges it lies 205 to 410 ps after t0 at 800 MHz, at least 205 ps from either edge of c2 in
+true lock and with the line at two periods (``make sampler_crossings`` on this tree,
+``doc/sampler_crossings.txt``, schematic).
+
+The kit's standard cells in the IP, the band decoder's gates, the fixed delay's inverters and
+the samplers' input inverter and output latch, are simulated from netlists that ``make kit``
+extracts from the kit's own cell layouts with ``signoff extract``, because the kit's plain
+netlists carry no junction areas or wiring.
+
 Blocks
 ------
 
@@ -79,7 +94,7 @@ Blocks
      - three comparators, vlo and vhi 50 mV outside the range, vsrch below VC_SRCH
    * - dll_tdelay
      - in out vdd vss
-     - fixed delay of kit cells for the harmonic sampler
+     - four kit inverters that set the harmonic sampler's instant
    * - dll_sampler
      - d clk q vdd vss
      - sampling latch with an SR output
@@ -145,6 +160,14 @@ The loop deck puts the supply pin of every block of ``dll_top``, ``dll_core`` an
 on a zero-volt source of its own, so that the power in lock is also printed block by block.
 Where the transistor line cannot start in lock, the bench gives no settle_cycles.
 
+The sampler bench drives the receivers of t0 and t2, loaded as in ``dll_core``, from two
+clocks that swing from 0 V to 0.6 vdd with edges of a fifth of a period. t2's clock is 65
+periods long for every 64 of t0's, so its edges walk a period and a quarter past the samplers'
+instants in steps of a 64th of a period. Where s_harm's reading changes as t2's rising and
+falling crossings walk past is its instant, read to within half a step. The bench gives the
+margins in true lock and with the line at two periods, and the readings with t2 rising half a
+period after t0 and with it, at 800 MHz at each corner at -40 and 125 C.
+
 The interp bench trims the line to one period in band 4 at 800 MHz and in band 1 at 400 MHz,
 then steps one lane through the 64 codes, three input cycles a code. The first trim trial runs
 where the corner's committed fit gives one period, and each next one steps along the fit's K_DL
@@ -177,7 +200,8 @@ Model
 ``model/`` is an edge-by-edge model of the loop. Each reference edge it takes the line delay
 D(band, vctrl) from fitted tuning curves, pairs the detector's edges as the circuit does at
 release, moves vctrl by the pump's up and down charge on the filter capacitance, and reads the
-rail monitor and sampler thresholds. ``model.search`` runs the sequencer's rule on it for the
+rail monitor and the samplers. s_harm reads c2 at the harmonic sampler's instant, which the
+model bench fits from the sampler deck at 800 MHz. ``model.search`` runs the sequencer's rule on it for the
 lock time, and ``model.jitter`` weights device noise from ``.noise`` runs by an impulse
 sensitivity from charge kicks to estimate the random jitter. The fits in ``model/fits`` are made
 by ``python3 -m model.fit`` from the block decks of the model and line_fit benches at each

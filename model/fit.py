@@ -9,7 +9,7 @@ temperature come from the runs' header.spice.
 
 A fresh fit agrees with the committed one when every line delay is within 3 %, every pump
 current within 5 % or 2 uA, every rail trip within 10 mV, the filter capacitance within 3 %,
-and the detector reset and the sampler delay δ within 20 ps each (TOLERANCE).
+and the detector reset and the harmonic sampler's instant δ within 20 ps each (TOLERANCE).
 """
 
 import argparse
@@ -23,12 +23,14 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure
+import sampler
 
 BANDS = range(5)
 LEVEL_TOLERANCE = 1e-3
 STEP_MARGIN = 50e-12
 HYSTERESIS = 0.1
 GENERATOR = "python3 -m model.fit RUN_FOLDER, from the block decks of benches/loop_model.py"
+SAMPLER_FIN_MHZ = 800.0
 DEFAULT_TRIPS = {"vlo": 0.44, "vsrch": 0.50, "vhi": 0.70}
 TRIP_OFFSETS_V = {"vlo": -0.05, "vsrch": 0.0, "vhi": 0.05}
 
@@ -40,7 +42,7 @@ TOLERANCE = {
     "trip_mv": 10.0,
     "filter_pct": 3.0,
     "reset_ps": 20.0,
-    "tdelay_ps": 20.0,
+    "sampler_instant_ps": 20.0,
 }
 
 
@@ -161,9 +163,9 @@ def filter_capacitance_pf(run_folder):
     return value
 
 
-def timing(run_folder, vdd):
-    """Detector pulse width with ref and fb together (its reset time), and c0 to the
-    harmonic sampler's clock (δ), over the second half of the run."""
+def reset_time(run_folder, vdd):
+    """Detector pulse width with ref and fb together, its reset time, over the second half of
+    the run."""
     wave = measure.read_wrdata(os.path.join(run_folder, "timing"))
     half = wave["time"][-1] / 2
     widths = []
@@ -177,12 +179,16 @@ def timing(run_folder, vdd):
                 widths.append(after[0] - rise)
     if len(widths) < 4:
         raise measure.MeasureError("the detector gave fewer than four pulses")
-    clock = measure.crossings(wave["time"], wave["v(c0)"], vdd / 2, "rise")
-    delayed = measure.crossings(wave["time"], wave["v(c0d)"], vdd / 2, "rise")
-    starts, gaps = measure.following_edges(clock[clock > half], delayed, 1e-9)
-    if gaps.size < 3:
-        raise measure.MeasureError("fewer than three edges through dll_tdelay")
-    return float(np.mean(widths)) * 1e12, float(np.mean(gaps)) * 1e12
+    return float(np.mean(widths)) * 1e12
+
+
+def sampler_instant(run_folder, vdd):
+    """The harmonic sampler's instant δ after t0, as t2's rising crossing sees it, from the
+    sampler deck at SAMPLER_FIN_MHZ."""
+    period = 1e-6 / SAMPLER_FIN_MHZ
+    wave = measure.read_wrdata(os.path.join(run_folder, "sampler"))
+    rise, _ = sampler.instants(*sampler.decisions(wave, vdd, period), period)
+    return rise * 1e12
 
 
 def run_conditions(run_folder):
@@ -228,7 +234,8 @@ def build(run_folder, corner, vdd, temp, line=None):
         line = line_section(run_folder, vdd)
     pump_grid, up, down = pump_curves(run_folder)
     trips, measured = trip_fractions(run_folder, vdd)
-    reset_ps, tdelay_ps = timing(run_folder, vdd)
+    reset_ps = reset_time(run_folder, vdd)
+    instant_ps = sampler_instant(run_folder, vdd)
     return {
         "generated": GENERATOR,
         "corner": corner,
@@ -242,7 +249,7 @@ def build(run_folder, corner, vdd, temp, line=None):
                     "measured": measured},
         "filter_pf": round(filter_capacitance_pf(run_folder), 4),
         "reset_ps": round(reset_ps, 2),
-        "tdelay_ps": round(tdelay_ps, 2),
+        "sampler_instant_ps": round(instant_ps, 2),
     }
 
 
@@ -288,7 +295,8 @@ def compare(fresh, committed):
                 differences.append(f"{name} trip moved {shift:.1f} mV")
         if _relative(fresh["filter_pf"], committed["filter_pf"]) * 100 > TOLERANCE["filter_pct"]:
             differences.append("filter capacitance differs")
-        for key, limit in (("reset_ps", TOLERANCE["reset_ps"]), ("tdelay_ps", TOLERANCE["tdelay_ps"])):
+        for key, limit in (("reset_ps", TOLERANCE["reset_ps"]),
+                           ("sampler_instant_ps", TOLERANCE["sampler_instant_ps"])):
             if abs(fresh[key] - committed[key]) > limit:
                 differences.append(f"{key} differs by {abs(fresh[key] - committed[key]):.1f} ps")
     except (KeyError, TypeError, ValueError) as error:

@@ -15,8 +15,8 @@ loop runs to D = T. Released with T < D < 2T the first feedback edge it sees is 
 which it pairs with ref(n + 1), and the loop runs towards D = 2T.
 
 Both samplers take c2, which lags c0 by D/2. s_sign samples it at the rising edge of c0 and
-reads 0 for D < T and 1 for T < D < 2T. s_harm samples it δ later (the dll_tdelay delay) and
-reads 0 for 2δ < D < 2δ + T and 1 near D = 2T. The rail monitor compares vctrl with taps of
+reads 0 for D < T and 1 for T < D < 2T. s_harm samples it at its instant δ, the time after t0
+at which a t2 edge changes its reading, and reads 0 for 2δ < D < 2δ + T and 1 near D = 2T. The rail monitor compares vctrl with taps of
 the ladder on vdd, so its trips move with the supply. vlo and vhi sit 50 mV outside the
 matched range and vsrch at VC_SRCH.
 """
@@ -54,7 +54,7 @@ class Fit:
             self.trips = {name: float(data["railmon"][name]) for name in ("vlo", "vsrch", "vhi")}
             self.capacitance = float(data["filter_pf"]) * 1e-12
             self.reset = float(data["reset_ps"]) * 1e-12
-            self.sampler_delay = float(data["tdelay_ps"]) * 1e-12
+            self.sampler_instant = float(data["sampler_instant_ps"]) * 1e-12
         except (KeyError, TypeError, ValueError) as error:
             raise ValueError(f"fit is incomplete or garbled: {error!r}") from None
         if (self.line_delay.shape != (5, self.line_vctrl.size)
@@ -274,7 +274,7 @@ class AnalogSide:
 
         # samplers read c2, which lags c0 by D/2
         self.s_sign = int(math.fmod(delay / 2, self.period) >= self.period / 2)
-        lag = math.fmod(delay / 2 - self.fit.sampler_delay, self.period)
+        lag = math.fmod(delay / 2 - self.fit.sampler_instant, self.period)
         if lag < 0:
             lag += self.period
         self.s_harm = int(lag >= self.period / 2)

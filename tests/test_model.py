@@ -11,6 +11,7 @@ sys.path.insert(0, ROOT)
 import measure
 from model import AnalogSide, Fit, bandwidth_ratio, load_fit
 from model import cases, fit as model_fit, search
+from sampler_waves import walk_wave
 
 VDD = 1.8
 CAPACITANCE_PF = 2.0
@@ -37,7 +38,7 @@ def linear_fit(current_ua=CURRENT_UA, gain_ns_per_v=GAIN_NS_PER_V, reset_ps=0.0,
         "railmon": {"vlo": 0.44 - 0.05 / VDD, "vsrch": 0.50, "vhi": 0.70 + 0.05 / VDD},
         "filter_pf": CAPACITANCE_PF,
         "reset_ps": reset_ps,
-        "tdelay_ps": 300.0,
+        "sampler_instant_ps": 300.0,
     })
 
 
@@ -254,7 +255,7 @@ def line_delay_ps(band, vctrl):
 def make_run_folder(path):
     """Bench results of known value: the line delays of line_delay_ps, pump currents of
     20 + 100 (vctrl - 0.72) uA up and 10 % less down, trips at 0.42, 0.5 and 0.72 of vdd,
-    2 pF, detector pulses of 150 ps and δ = 300 ps."""
+    2 pF, detector pulses of 150 ps and a sampler instant of 300 ps."""
     os.makedirs(path)
     periods = {}
     for band in range(5):
@@ -287,12 +288,10 @@ def make_run_folder(path):
         file.write("capacitance = 2.000e-12\n")
     period = 1.25e-9
     time = np.arange(0, 20 * period, 5e-12)
-    phase = np.mod(time, period)
-    clock = VDD * (phase < period / 2)
-    delayed = VDD * (np.mod(time - 300e-12, period) < period / 2)
-    pulse = VDD * (phase < 150e-12)
-    write_columns(os.path.join(path, "timing"), ["time", "v(c0)", "v(c0d)", "v(up)", "v(dn)"],
-                  [time, clock, delayed, pulse, pulse])
+    pulse = VDD * (np.mod(time, period) < 150e-12)
+    write_columns(os.path.join(path, "timing"), ["time", "v(up)", "v(dn)"], [time, pulse, pulse])
+    wave = walk_wave(300e-12, 340e-12)
+    write_columns(os.path.join(path, "sampler"), list(wave), list(wave.values()))
 
 
 def test_fit_reads_bench_results_of_known_value(tmp_path):
@@ -309,7 +308,7 @@ def test_fit_reads_bench_results_of_known_value(tmp_path):
     assert fit.trip("vhi") == pytest.approx(0.72 * VDD, abs=0.005)
     assert fit.capacitance == pytest.approx(2e-12)
     assert fit.reset == pytest.approx(150e-12, abs=6e-12)
-    assert fit.sampler_delay == pytest.approx(300e-12, abs=6e-12)
+    assert fit.sampler_instant == pytest.approx(300e-12, abs=10e-12)
 
 
 def test_fit_from_missing_or_garbled_bench_results_fails(tmp_path):

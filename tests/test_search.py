@@ -31,7 +31,7 @@ def fit_of(rows):
         "railmon": {"vlo": 0.44 - 0.05 / VDD, "vsrch": 0.50, "vhi": 0.70 + 0.05 / VDD},
         "filter_pf": 2.0,
         "reset_ps": 0.0,
-        "tdelay_ps": 300.0,
+        "sampler_instant_ps": 300.0,
         "line_lag": {"vctrl_v": [float(GRID[0]), float(GRID[-1])], "natural_mhz": [20000.0, 20000.0],
                      "damping": [1.0, 1.0], "direct": [1.0, 1.0]},
     })
