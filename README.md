@@ -37,9 +37,11 @@ current-mode interpolator and lane buffer for each lane.
 
 The line is that of two-section stages, the second section one and a half times the first, and
 the folded-cascode replica bias whose fold current grows with the band. Every other analog block
-is that of the first transistor loop. All figures are schematic or model figures. Every block is
-simulated from its hand-written SPICE netlist with junction areas and estimated wire
-capacitance, and nothing is extracted yet. A figure outside its
+is that of the first transistor loop, and the fixed delay ahead of the harmonic sampler is four
+minimum kit inverters. All figures are schematic or model figures. Every block is simulated from
+its hand-written SPICE netlist with junction areas and estimated wire capacitance. The kit's
+standard cells in the blocks are simulated from netlists that `make kit` extracts from the
+kit's own cell layouts, and nothing of the project's own is drawn yet. A figure outside its
 limit is listed in `signoff/pending` with its reason.
 
 The figures below come from a whole clean-clone `.ci/run` of c3a2841, whose circuits and benches
@@ -121,8 +123,8 @@ drops most, and it is under 0.1 V in bands 3 and 4 at tt, in band 4 at ss_hot an
 4 is the top of its range at the corner, and in lock at 800 MHz the line draws 6.6 to 8.5 mW.
 
 The figures below come from the same run (schematic, and model for the model and agree benches).
-The model bench fits the pump, rail monitor, filter and detector timing to block decks of its own
-at the corner and takes the line's tuning curves from the committed fit, which the line_fit bench
+The model bench fits the pump, rail monitor, filter, detector reset and the harmonic sampler's
+instant to block decks of its own at the corner and takes the line's tuning curves from the committed fit, which the line_fit bench
 holds to the run's own line decks. The agree bench runs the committed fit of the corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
@@ -138,7 +140,12 @@ holds to the run's own line decks. The agree bench runs the committed fit of the
 | Step response, model against transistors, % | at most 20 | 30.7 | 30.2 | 53.7 | agree |
 | s_sign reads 0 with the line short of T | 1 | 1 | 1 | 1 | harmonic |
 | s_harm reads 1 with the line at 2T | 1 | 0 | 0 | 0 | harmonic |
+| Harmonic sampler's instant after t0 at 800 MHz, −40 / 125 °C, ps | | 263 to 293 / 244 to 273 | 361 to 410 / 341 to 371 | 205 to 234 / 224 to 234 | sampler |
+| Least time from that instant to an edge of c2, in true lock or at 2T, −40 / 125 °C, ps | at least 150 | 263 / 244 | 215 / 254 | 205 / 224 | sampler |
+| s_harm reads lock with t2 rising half a period after t0, −40 / 125 °C | 1 | 1 / 1 | 1 / 1 | 1 / 1 | sampler |
 
+The sampler bench reads the harmonic sampler's instant at each corner's process and supply at
+−40 and 125 °C, as t2's rising and falling crossings see it (reference manual, Operation).
 At ff_cold band 0 reaches only 1.82 ns at VC_SRCH, 0.50 of vdd, so the model's search reports
 FAIL_LOW below about 550 MHz. The agree bench's worst edge is the first after the kick at every
 corner, where the transistor line moved 25.8, 19.4 and 18.5 ps against the model's 38.1, 31.5
@@ -150,19 +157,30 @@ unknown output.
 
 `make mismatch` ran the loop at tt and 800 MHz with its whole settling on transistors under five
 fixed mismatch seeds, outside CI, on this tree (schematic, `doc/mismatch_loop.txt`). Every sample
-settled, in 44 to 53 cycles. The static phase error at the taps read −64.5 to 47.4 ps, outside
-the ±60 ps limit in one sample, while the detector inputs read −24.3 to 9.9 ps, so the c0 and c4
-receivers carry most of it. In-loop spacing errors reached −19.5 ps and lane phase errors 0.45 to
-3.35 LSB. `signoff/pending` lists these under d2s_matching and lane_phase.
+settled, in 44 to 60 cycles. The static phase error at the taps read −65.4 to 46.1 ps, outside
+the ±60 ps limit in one sample, while the detector inputs read −24.4 to 9.3 ps, so the c0 and c4
+receivers carry most of it. In-loop spacing errors reached −19.8 ps and lane phase errors 0.87 to
+3.92 LSB. `signoff/pending` lists these under d2s_matching and lane_phase.
 
 `make crossings` ran the dline, interp, loop (800 MHz), pump, railmon and harmonic benches at the
 crossings of the ranges on this tree, outside CI (schematic, `doc/crossings.txt`). At ss and
 −40 °C the pump's currents at VC_LO differ by 5.3 % in band 0, and the loop, which found its
-operating point there and settled in 47 cycles, gave a lane duty of 46.6 to 48.7 % and a lane
-phase error of 1.23 LSB. The dline and interp runs fail at every crossing, because these benches
-take their rates and trims from a committed fit and no crossing has one. ff at 125 °C and 1.71 V
-and tt with the passives at either end met the rows of every bench that ran, apart from the
-harmonic row that no corner meets. `signoff/pending` lists these under crossings.
+operating point there and settled in 46 cycles, gave a lane duty of 46.6 to 48.6 % and a lane
+phase error of 1.22 LSB, with the harmonic sampler reading lock. At tt with the passives high the
+loop found no operating point. ngspice's gmin and source stepping failed, and its transient
+operating point had run 16 CPU minutes without an end when the run was stopped. A scratch
+operating point of the same deck converged with the band decoder's gates from the kit's plain
+netlists and failed with them extracted. The dline and interp runs fail at every crossing,
+because these benches take their rates and trims from a committed fit and no crossing has one.
+ff at 125 °C and 1.71 V and tt with the passives low met the rows of every bench that ran, apart
+from the harmonic row that no corner meets. `signoff/pending` lists these under crossings.
+
+`make sampler_crossings` ran the sampler bench at the twelve ends of the supply, temperature and
+process ranges and at four corners with the passives at the other end, at 400 and 800 MHz,
+outside CI, on this tree (schematic, `doc/sampler_crossings.txt`). The harmonic sampler's
+instant lay 205 to 410 ps after t0 at 800 MHz and 214 to 429 ps at 400 MHz, at least 205 ps
+from an edge of c2 in true lock and with the line at two periods, and s_harm read lock and a
+harmonic where it should at all 32 points.
 
 The plots in `doc/plots` are drawn from the clean-clone run of c3a2841: `tuning_curves.png`
 (`make plots`) is the line_fit bench's curves at tt with the dline bench's held levels marked on
@@ -214,6 +232,8 @@ time on the two-section line).
 | `make fits` | runs the model and line_fit benches at the three corners and writes the committed fits in `model/fits` |
 | `make mismatch` | runs the loop at tt and 800 MHz under five fixed mismatch seeds, into `doc/mismatch_loop.txt` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, into `doc/crossings.txt` |
+| `make sampler_crossings` | runs the sampler bench at every end of the ranges at 400 and 800 MHz, into `doc/sampler_crossings.txt` |
+| `make kit` | extracts the kit's cells that the blocks use from their layouts into `build/extracted`, which every simulation target does first |
 | `make plots` | redraws the plots in `doc/plots` from the last whole run |
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
