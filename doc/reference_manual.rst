@@ -32,7 +32,7 @@ tail grows with the band as the replica's load does. The leg that biases the fol
 with the band too, so that the fold sources carry about the tail's current and the amplifier's
 mirror only a small remainder, since the mirror's current sets the amplifier's offset. The
 cascodes are lvt to keep the fold sources, which share their gate, in saturation. vbp comes
-within 2 % of a 20 mV step of vctrl in 1.60 to 2.43 input cycles at the three corners (dline
+within 2 % of a 20 mV step of vctrl in 1.32 to 2.54 input cycles at the three corners (dline
 bench in the README's clean-clone run, schematic). The amplifier is stable only with the line's
 tails on vbp, so every bench of the bias loads vbp with the six stages.
 

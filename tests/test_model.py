@@ -326,6 +326,10 @@ def test_fit_from_missing_or_garbled_bench_results_fails(tmp_path):
     (tmp_path / "third" / "line_3").write_text("time t0 t1\n0 1\n")
     with pytest.raises(measure.MeasureError):
         model_fit.build(str(tmp_path / "third"), "tt", VDD, 27.0)
+    make_run_folder(tmp_path / "fourth")
+    os.remove(tmp_path / "fourth" / "sampler")
+    with pytest.raises(measure.MeasureError):
+        model_fit.build(str(tmp_path / "fourth"), "tt", VDD, 27.0)
 
 
 def test_fit_comparison_finds_a_moved_curve():

@@ -44,12 +44,12 @@ standard cells in the blocks are simulated from netlists that `make kit` extract
 kit's own cell layouts, and nothing of the project's own is drawn yet. A figure outside its
 limit is listed in `signoff/pending` with its reason.
 
-The figures below come from a whole clean-clone `.ci/run` of c3a2841, whose circuits and benches
+The figures below come from a whole clean-clone `.ci/run` of b1492b6, whose circuits and benches
 this tree keeps, on all eight cores with an empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
 and 800 MHz (schematic). At the other corners and rates it runs the specification's two runs:
 settle_cycles and the start error come from the model with the corner's committed fit (model),
 and every other loop figure comes from transistor cycles started in lock (schematic), each of
-which showed a correction of the right sign. In band 0 at ss_hot and 400 MHz the line started
+which showed a correction of the right sign. In band 0 at ff_cold and 400 MHz the line started
 from an `.ic` on vctrl did not run, and that run started again with vctrl held by a source. In
 the loop, agree and interp benches each lane flip-flop is modelled by what its clock pin drives
 (`benches/flop_clock_pin.sp`).
@@ -57,25 +57,25 @@ the loop, agree and interp benches each lane flip-flop is modelled by what its c
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Settling after release at 800 MHz, cycles | at most 200 | 53 (schematic) | 48 (model) | 36 (model) | loop |
-| Settling after release at 400 MHz, cycles | at most 200 | 49 (model) | 58 (model) | 37 (model) | loop |
-| Start error at 800 MHz, line short, ps | at least 150 | 512.4 (schematic) | 143.7 (model) | 668.7 (model) | loop |
-| Start error at 400 MHz, line short, ps | at least 150 | 1170 (model) | 458 (model) | 1552 (model) | loop |
+| Settling after release at 400 MHz, cycles | at most 200 | 49 (model) | 57 (model) | 37 (model) | loop |
+| Start error at 800 MHz, line short, ps | at least 150 | 512.4 (schematic) | 143.9 (model) | 668.7 (model) | loop |
+| Start error at 400 MHz, line short, ps | at least 150 | 1171 (model) | 461 (model) | 1552 (model) | loop |
 | Band selected at 800 / 400 MHz | | 4 / 0 | 4 / 0 | 3 / 0 | loop |
-| Static phase error at 800 MHz (taps), ps | ±60 | 4.5 | −12.3 | 10.4 | loop |
-| Static phase error at 400 MHz (taps), ps | | −5.4 | −15.3 | 14.3 | loop |
-| Phase error at the detector inputs, 800 MHz, ps | | 8.3 | −9.0 | 13.5 | loop |
-| Worst in-loop spacing error at 800 MHz, ps | | 2.0 | −4.6 | 3.6 | loop |
+| Static phase error at 800 MHz (taps), ps | ±60 | 5.8 | −11.4 | 11.1 | loop |
+| Static phase error at 400 MHz (taps), ps | | −5.4 | −14.7 | 10.2 | loop |
+| Phase error at the detector inputs, 800 MHz, ps | | 9.9 | −8.4 | 14.1 | loop |
+| Worst in-loop spacing error at 800 MHz, ps | | 2.3 | −4.3 | 3.8 | loop |
 | Lane duty cycle at 800 MHz, % | 47 to 53 | 48.9 to 49.9 | 49.1 to 50.3 | 49.2 to 50.2 | loop |
-| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.62 / 0.20 | 1.02 / 0.39 | 0.45 / 0.24 | loop |
-| Least tap swing in lock at 800 / 400 MHz, of 2·vctrl | | 0.94 / 0.91 | 0.87 / 0.83 | 0.98 / 0.95 | loop |
+| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.62 / 0.41 | 1.02 / 0.39 | 0.45 / 0.29 | loop |
+| Least tap swing in lock at 800 / 400 MHz, of 2·vctrl | | 0.94 / 0.91 | 0.87 / 0.83 | 0.98 / 0.96 | loop |
 | Supply power at 800 MHz, four lanes, mW | at most 20 | 12.3 | 13.9 | 12.6 | loop |
-| Divider ratio at 800 / 400 MHz | 7.99 to 8.01 | 8.000 / 8.001 | 8.000 / 8.001 | 8.000 / 8.000 | loop |
+| Divider ratio at 800 / 400 MHz | 7.99 to 8.01 | 8.000 / 8.000 | 8.000 / 8.001 | 8.000 / 7.998 | loop |
 | Harmonic sampler reading lock, last 16 cycles, 800 and 400 MHz | 1 | 1 | 1 | 1 | loop |
-| vctrl in lock at 800 / 400 MHz, V | | 0.919 / 0.930 | 1.046 / 1.028 | 0.884 / 0.870 | loop |
+| vctrl in lock at 800 / 400 MHz, V | | 0.919 / 0.930 | 1.045 / 1.028 | 0.884 / 0.870 | loop |
 | Lowest input frequency of band 0, MHz | at most 400 | 185 | 128 | 293 | dline |
 | Highest input frequency of band 4, MHz | at least 800 | 1493 | 1003 | 2167 | dline |
 | Least overlap of adjacent bands, % | at least 10 | 93.8 | 92.9 | 90.9 | dline |
-| Invalid codes against code 4, ps | at most 2 | 0.091 | 0.026 | 0.168 | dline |
+| Invalid codes against code 4, ps | at most 2 | 0.290 | 0.044 | 0.094 | dline |
 | D(band 4, VC_PRE), ps | target 1100 | 740 | 1093 | 510 | dline |
 | Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.42 / 0.54 | 0.90 / 0.37 | 0.36 / 0.84 | interp |
 | Lane duty cycle over the 64 codes at 800 / 400 MHz, % | 47 to 53 at 800 MHz | 48.9 to 50.0 / 49.2 to 49.9 | 49.3 to 50.5 / 49.5 to 50.2 | 49.1 to 50.2 / 49.4 to 50.0 | interp |
@@ -102,20 +102,20 @@ after band 0 starts from a supply ramp of 200 ns.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| vbp settling after a 20 mV step, worst, cycles | at most 4 | 2.24 | 2.33 | 2.53 | dline |
+| vbp settling after a 20 mV step, worst, cycles | at most 4 | 2.24 | 2.33 | 2.54 | dline |
 | vbp overshoot, worst over every step, % | at most 10 | 0.07 | 0.81 | 0.03 | dline |
 | Steps after which vbp rings | 0 | 0 | 0 | 0 | dline |
 | Replica high level against vctrl, worst, mV | at most 5 | 1.69 | 3.36 | 2.64 | dline |
 | Tail margin above saturation at VC_HI, least, V | at least 0.1 | 0.025 | 0.066 | −0.027 | dline |
 | Tail margin above saturation at the vhi trip, least, V | | −0.071 | −0.013 | −0.152 | dline |
 | Hand-over margin, least over the four hand-overs, ps | at least 0 | 499 | 819 | 302 | dline |
-| Tap swing at the lowest lock points, least, of 2·vctrl | at least 0.8 | 0.901 | 0.825 | 0.944 | dline |
-| Reach in band 4, D/T | at least 1.1 | 1.33 | 1.53 | 1.50 | dline |
+| Tap swing at the lowest lock points, least, of 2·vctrl | at least 0.8 | 0.900 | 0.823 | 0.944 | dline |
+| Reach in band 4, D/T | at least 1.1 | 1.29 | 1.53 | 1.50 | dline |
 | Tap swing after a supply ramp in band 0, least, of 2·vctrl | at least 0.8 | 0.980 | 0.931 | 0.999 | dline |
 | Gate capacitance on vbp in band 4, pF | | 3.90 | 3.57 | 4.18 | dline |
 | Replica bias supply at VC_PRE in band 4, 800 MHz, mW | budget 1.5 (est.) | 1.50 | 1.00 | 2.24 | dline |
 | Line supply at VC_PRE in band 4, 800 MHz, mW | | 19.7 | 11.2 | 33.8 | dline |
-| Line and replica bias supply in lock at 800 MHz, mW | | 6.90 and 1.08 | 8.54 and 0.91 | 6.59 and 1.16 | loop |
+| Line and replica bias supply in lock at 800 MHz, mW | | 6.89 and 1.08 | 8.53 and 0.91 | 6.59 and 1.16 | loop |
 
 The tail margin falls band by band to its least in band 4, where the conducting pair device
 drops most, and it is under 0.1 V in bands 3 and 4 at tt, in band 4 at ss_hot and in bands 2 to
@@ -124,8 +124,9 @@ drops most, and it is under 0.1 V in bands 3 and 4 at tt, in band 4 at ss_hot an
 
 The figures below come from the same run (schematic, and model for the model and agree benches).
 The model bench fits the pump, rail monitor, filter, detector reset and the harmonic sampler's
-instant to block decks of its own at the corner and takes the line's tuning curves from the committed fit, which the line_fit bench
-holds to the run's own line decks. The agree bench runs the committed fit of the corner.
+instant to block decks of its own at the corner and takes the line's tuning curves from the
+committed fit, which the line_fit bench holds to the run's own line decks. The agree bench runs
+the committed fit of the corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -133,11 +134,11 @@ holds to the run's own line decks. The agree bench runs the committed fit of the
 | vlo / vsrch / vhi trip, fraction of vdd | | 0.4119 / 0.4995 / 0.7310 | 0.4128 / 0.4999 / 0.7315 | 0.4116 / 0.4994 / 0.7307 | railmon |
 | vsrch trip above the vlo trip, mV | at least 80 | 157.6 | 149.0 | 165.9 | railmon |
 | Flag readings against vctrl, errors | 0 | 0 | 0 | 0 | railmon |
-| Lock time, worst from 400 to 800 MHz, µs | at most 10 | 1.86 (at 400 MHz) | 1.57 (at 414 MHz) | search fails below about FAILMHZ | model |
+| Lock time, worst from 400 to 800 MHz, µs | at most 10 | 1.86 (at 400 MHz) | 1.57 (at 414 MHz) | search fails below about 550 MHz | model |
 | Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.025 | 0.020 | 0.029 | model |
-| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.103 to 0.143 | 0.081 to 0.117 | 0.117 to 0.168 | model |
-| Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 2.40 | 3.96 | 1.07 | model |
-| Step response, model against transistors, % | at most 20 | 30.7 | 30.2 | 53.7 | agree |
+| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.104 to 0.143 | 0.081 to 0.117 | 0.115 to 0.168 | model |
+| Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 2.39 | 4.12 | 1.16 | model |
+| Step response, model against transistors, % | at most 20 | 29.3 | 29.6 | 52.4 | agree |
 | s_sign reads 0 with the line short of T | 1 | 1 | 1 | 1 | harmonic |
 | s_harm reads 1 with the line at 2T | 1 | 0 | 0 | 0 | harmonic |
 | Harmonic sampler's instant after t0 at 800 MHz, −40 / 125 °C, ps | | 263 to 293 / 244 to 273 | 361 to 410 / 341 to 371 | 205 to 234 / 224 to 234 | sampler |
@@ -148,7 +149,7 @@ The sampler bench reads the harmonic sampler's instant at each corner's process 
 −40 and 125 °C, as t2's rising and falling crossings see it (reference manual, Operation).
 At ff_cold band 0 reaches only 1.82 ns at VC_SRCH, 0.50 of vdd, so the model's search reports
 FAIL_LOW below about 550 MHz. The agree bench's worst edge is the first after the kick at every
-corner, where the transistor line moved 25.8, 19.4 and 18.5 ps against the model's 38.1, 31.5
+corner, where the transistor line moved 26.1, 19.4 and 19.1 ps against the model's 37.8, 31.3
 and 40.0 ps, because the model's line follows vctrl at once. The logic bench runs the RTL in Icarus against the committed
 model fits of the three corners: 81 cases, 3 of them listed misses that follow from that short
 band 0 at ff_cold, and an input below every band reports FAIL_LOW at every corner. Three slips of
@@ -182,7 +183,7 @@ instant lay 205 to 410 ps after t0 at 800 MHz and 214 to 429 ps at 400 MHz, at l
 from an edge of c2 in true lock and with the line at two periods, and s_harm read lock and a
 harmonic where it should at all 32 points.
 
-The plots in `doc/plots` are drawn from the clean-clone run of c3a2841: `tuning_curves.png`
+The plots in `doc/plots` are drawn from the clean-clone run of b1492b6: `tuning_curves.png`
 (`make plots`) is the line_fit bench's curves at tt with the dline bench's held levels marked on
 them (schematic), `lock_transient.png` (`make plots`) the loop bench's whole settling at tt and
 800 MHz (schematic), and `jitter_by_source.png` (`python3 -m model.plot_jitter` on the model
@@ -194,29 +195,31 @@ Each bench run prints its whole CPU time (`cpu_s`), and `make test` lists every 
 CPU time against its allocation in `benches/bench_allocation.csv`, marking a run over its
 allocation or over 600 s, and fails on a run that gives none. The allocations are written by
 `python3 benches/bench_times.py --allocate` from each run's whole `cpu_s` in the clean-clone run
-below, each cut by one share (0.701) so that all runs fit 6,000 s.
+below, each cut by one share (0.852) so that all runs fit 6,000 s.
 
-The clean-clone run of c3a2841, whose circuits and benches this tree keeps, took 27 minutes on
-all eight cores with an empty HOME and nothing else running: 300 tests in 1 minute, the spec
-check in 22 minutes (32 of 45 items passed, every failing item on `signoff/pending`) and the
-faults, 3 of 3 caught, in 3 minutes. It ended SIGNOFF OPEN. The bench runs' `cpu_s` summed to
-8,559 s, over the 6,000 s that lets CI fit two cores of the slower machines, and
+The clean-clone run of b1492b6, whose circuits and benches this tree keeps, took 24 minutes on
+all eight cores with an empty HOME and nothing else running: 318 tests in 1 minute, the spec
+check in 18 minutes (34 of 47 items passed, every failing item on `signoff/pending`) and the
+faults, 3 of 3 caught, in 5 minutes. It ended SIGNOFF OPEN. The bench runs' `cpu_s` summed to
+7,036 s, over the 6,000 s that lets CI fit two cores of the slower machines, and
 `signoff/pending` lists it under ci_time. The reference run, the loop at tt and 800 MHz with its
-whole settling on transistors, took 287 s. No run was over 600 s. Two earlier clean-clone runs
-of the same circuits summed to 8,480 s and 9,388 s, so the sum moves by about a tenth from run
-to run on this machine. No two-core run of this tree was made.
+whole settling on transistors, took 237 s. No run was over 600 s. Three clean-clone runs of the
+tree before, with the kit's plain cell netlists and two delay buffers in the fixed delay, summed
+to 8,480 to 9,388 s, and no run of both trees on one machine was made, so the lower sum is not
+put down to either change. No two-core run of this tree was made.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz | 287 s (whole settling) | 118 s | 215 s |
-| loop, 400 MHz | 121 s | 224 s (two starts) | 203 s |
-| interp, 800 / 400 MHz | 397 / 393 s | 363 / 356 s | 434 / 419 s |
-| dline, ten ngspice runs | 983 s | 925 s | 1312 s |
-| line_fit | 194 s | 154 s | 213 s |
-| model | 95 s | 118 s | 142 s |
-| agree | 120 s | 116 s | 189 s |
-| harmonic | 48 s | 38 s | 107 s |
-| pump, railmon | 90, 5 s | 82, 5 s | 88, 6 s |
+| loop, 800 MHz | 237 s (whole settling) | 82 s | 149 s |
+| loop, 400 MHz | 119 s | 82 s | 393 s (two starts) |
+| interp, 800 / 400 MHz | 311 / 304 s | 272 / 284 s | 305 / 324 s |
+| dline, ten ngspice runs | 764 s | 683 s | 1059 s |
+| line_fit | 145 s | 129 s | 183 s |
+| model | 108 s | 117 s | 172 s |
+| agree | 98 s | 100 s | 166 s |
+| harmonic | 26 s | 21 s | 61 s |
+| sampler, −40 / 125 °C | 14 / 14 s | 13 / 12 s | 15 / 12 s |
+| pump, railmon | 85, 7 s | 78, 6 s | 82, 7 s |
 
 Against the clean-clone run of the first two-section tree (10,033 s) the interp trials start
 from the operating point, the dline deck loads its receiver outputs and lanes and takes one time
