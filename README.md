@@ -147,7 +147,7 @@ the committed fit of the corner.
 
 The sampler bench reads the harmonic sampler's instant at each corner's process and supply at
 −40 and 125 °C, as t2's rising and falling crossings see it (reference manual, Operation).
-At ff_cold band 0 reaches only 1.82 ns at VC_SRCH, 0.50 of vdd, so the model's search reports
+At ff_cold band 0 reaches only 1.83 ns at VC_SRCH, 0.50 of vdd, so the model's search reports
 FAIL_LOW below about 550 MHz. The agree bench's worst edge is the first after the kick at every
 corner, where the transistor line moved 26.1, 19.4 and 19.1 ps against the model's 37.8, 31.3
 and 40.0 ps, because the model's line follows vctrl at once. The logic bench runs the RTL in Icarus against the committed
