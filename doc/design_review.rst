@@ -530,7 +530,7 @@ run named here that is not built yet is listed in ``signoff/pending``.
 Faults found in simulation
 --------------------------
 
-The fault below was found by bench runs after the reviews, not by a review.
+The faults below were found by bench runs after the reviews, not by a review.
 
 .. list-table::
    :header-rows: 1
@@ -547,3 +547,9 @@ The fault below was found by bench runs after the reviews, not by a review.
      - Blocks samplers_in_lock and lock_time
      - Four minimum inverters, the instant near T/4.
      - sampler bench rows harmonic_reads_lock and harmonic_margin, and make sampler_crossings.
+   * - SF-02
+     - Under kit mismatch, small mirrors, a floating bypass source and the interpolator's offset
+       put lane duty at 24.6 to 63.2 % at 800 MHz.
+     - Blocks duty_low and duty_high
+     - Capacitor-coupled inputs, a preamplifier, larger amplifiers, bypass gates held off.
+     - lanes bench rows lane_toggles and lane_duty_mismatch, 50 samples at tt and ss_hot.

@@ -343,6 +343,51 @@ Interpolator headroom
    A full-current replica left 0.3 V for the unit sources at 1.0 V of vctrl and gave 3 LSB of DNL.
    The replica runs at half current into half the load.
 
+Lane buffer under mismatch
+   The lanes bench runs the four lanes of ``dll_top`` at 800 MHz with vctrl held at the lock
+   level, under 50 fixed mismatch seeds at tt and at ss_hot. With the first lane buffer, a
+   1 by 0.15 um pair on a tail in triode into 0.5 by 0.15 um mirrors, the lanes read 31.1 to
+   60.0 % duty at tt and 24.6 to 63.2 % at ss_hot. A scratch bench of 24 buffers driven by the
+   nominal interpolator outputs of each corner showed three causes. The output crosses the
+   restoring trip as the mirror and pair currents part, so the small mirrors' mismatch set the
+   duty. A bypass pair whose tail is off coupled t0 into the amplifiers through its floating
+   source and moved the nominal duty by up to 5 % with the code. In the lanes bench the
+   interpolator's own mismatch added up to 80 mV of differential offset and 0.2 V of
+   common-mode spread on its outputs.
+
+   #. Mirrors of 2 by 0.5 um, a 4 by 0.3 um pair in a well on its own source, tails four times
+      wider from a reference four times wider, restoring inverters and output buffer twice
+      minimum, and the bypass pair's gates taken through transmission gates and held at vdd
+      while the lane is selected. The scratch bench read a duty sigma of 0.5 to 0.6 % at tt and
+      ss_hot, but the lanes bench at tt still read 31.4 to 66.9 %, from the interpolator's
+      offset and common mode.
+   #. Both inputs coupled through 100 fF onto a bias at a quarter of vdd through about 50 kOhm,
+      then 20 kOhm. Neither had settled ten cycles after the clock started. At tt the nominal
+      duty read 65.6 % there against 51.5 % after thirty cycles with 50 kOhm, and 52.8 against
+      50.9 % with 20 kOhm.
+   #. The coupling through about 10 kOhm, which settles within 0.2 % of duty in ten cycles, and
+      the output buffer's pfet trimmed to 1.45 um. The 50 samples read 45.3 to 52.6 % at tt,
+      11 of them outside 47 to 53 %, and 48.2 to 53.7 % at ss_hot, one outside. The nominal
+      duty at tt lay 1.7 % below that at ss_hot, 49.0 against 50.7 %, so no trim of the
+      buffer centres both. A bias at 0.20 or 0.33 of vdd in place of 0.25 left that spread at
+      2 % or widened it to 2.8 %. The model bench's jitter estimate at tt rose from 2.39 to
+      6.27 ps, because the bias divider of about 22 kOhm let the inputs' common mode settle
+      over tens of nanoseconds, so the lane still drifted while the kicks ran. A divider of
+      about 5 kOhm brought it to 1.36 ps. With the first divider the interp bench's worst step
+      at ss_hot and 800 MHz rose from 0.90 to 1.88 LSB, at the steps after each quadrant turn,
+      where the amplifiers' delay follows the interpolator's amplitude.
+   #. A preamplifier with 12 kOhm loads between the coupling and the amplifiers. With loads of
+      0.35 by 12 um the interp bench's worst step at 800 MHz fell to 0.41 LSB at ss_hot and
+      0.19 LSB at tt, the model's jitter estimate at tt read 1.97 ps, and 16 samples at tt read
+      46.7 to 52.8 %, one outside. Loads of 0.69 by 24 um for matching gave 46.8 to 52.9 %, one
+      outside, and a nominal duty of 49.7 % at tt, 51.0 % at ss_hot and 49.6 % at ff_cold. In
+      the worst of those samples the preamplifier's output already lay up to 2 % from the
+      coupled input's 50.1 to 50.3 %, and each amplifier with its restoring inverter added up
+      to 3 %.
+
+   The fourth is the buffer in ``ip/``. Every lane toggled in every sample of every attempt.
+   ``signoff/pending`` lists lane_duty_mismatch with the figures of the clean-clone run.
+
 Harmonic sampler's instant past half a period
    With the kit's cells simulated from their extracted layouts, ``dll_tdelay``'s two
    sky130_fd_sc_hd__clkdlybuf4s18_1 delayed c0d 432 ps after c0 at tt and 582 ps at ss_hot in

@@ -51,6 +51,18 @@ ranges it lies 205 to 410 ps after t0 at 800 MHz, at least 205 ps from either ed
 true lock and with the line at two periods (``make sampler_crossings`` on this tree,
 ``doc/sampler_crossings.txt``, schematic).
 
+Each lane's buffer ``dll_lanebuf`` couples the interpolator's outputs through 100 fF capacitors
+onto a bias at a quarter of vdd through about 10 kOhm, so its amplifiers see neither the
+interpolator's differential offset nor its common mode. A resistor-loaded preamplifier then
+switches two PMOS amplifiers with NMOS mirror loads fully at every code, so that the lane's
+delay does not follow the interpolator's amplitude. The amplifiers take the preamplifier's
+outputs, one of them swapped, and restoring inverters and weak
+cross-coupled inverters pull their outputs into antiphase, so each lane edge is the mean of a
+rising and a falling amplifier edge. A buffer trimmed for duty and a driver for four flip-flop
+clock pins and 30 fF follow. The coupling settles within about ten cycles at 800 MHz after the
+input clock starts. In bypass each amplifier switches its tail to a second pair whose gates take
+t0 through transmission gates, and while the lane is selected those gates are held at vdd.
+
 The kit's standard cells in the IP, the band decoder's gates, the fixed delay's inverters and
 the samplers' input inverter and output latch, are simulated from netlists that ``make kit``
 extracts from the kit's own cell layouts with ``signoff extract``, because the kit's plain
@@ -103,7 +115,7 @@ Blocks
      - current-mode interpolator
    * - dll_lanebuf
      - inp inn refp refn byp out vdd vss
-     - lane receiver with the bypass select
+     - lane receiver with capacitor-coupled inputs and the bypass select
    * - dll_div8
      - in rstb out vdd vss
      - TSPC divide-by-8 for the logic clock
@@ -167,6 +179,11 @@ instants in steps of a 64th of a period. Where s_harm's reading changes as t2's 
 falling crossings walk past is its instant, read to within half a step. The bench gives the
 margins in true lock and with the line at two periods, and the readings with t2 rising half a
 period after t0 and with it, at 800 MHz at each corner at -40 and 125 C.
+
+The lanes bench runs ``dll_top`` at 800 MHz with the pump off and vctrl held by a source at the
+committed fit's lock level, in band 4 at tt and ss_hot, with the lanes at codes 8, 24, 40 and 56,
+each loaded as in the loop bench. After ten cycles it reads each lane over five more, whether
+it rises once in every cycle and its duty, under 50 fixed mismatch seeds at each corner.
 
 The interp bench trims the line to one period in band 4 at 800 MHz and in band 1 at 400 MHz,
 then steps one lane through the 64 codes, three input cycles a code. The first trim trial runs

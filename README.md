@@ -195,7 +195,7 @@ Each bench run prints its whole CPU time (`cpu_s`), and `make test` lists every 
 CPU time against its allocation in `benches/bench_allocation.csv`, marking a run over its
 allocation or over 600 s, and fails on a run that gives none. The allocations are written by
 `python3 benches/bench_times.py --allocate` from each run's whole `cpu_s` in the clean-clone run
-below, and those of the lanes bench from its signoff sim runs on this tree at tt and ss_hot, each cut by one share (0.655) so that all runs fit 6,000 s.
+below, and those of the lanes bench from its signoff sim runs on this tree at tt and ss_hot, each cut by one share (0.577) so that all runs fit 6,000 s.
 
 The clean-clone run of b1492b6, whose circuits and benches this tree keeps, took 24 minutes on
 all eight cores with an empty HOME and nothing else running: 318 tests in 1 minute, the spec
