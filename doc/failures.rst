@@ -384,8 +384,14 @@ Lane buffer under mismatch
       the worst of those samples the preamplifier's output already lay up to 2 % from the
       coupled input's 50.1 to 50.3 %, and each amplifier with its restoring inverter added up
       to 3 %.
+   #. The preamplifier's tail doubled into loads of about 6 kOhm, and the amplifiers' tails
+      doubled. The nominal duty read 50.0 % at tt, 50.8 % at ss_hot and 49.9 % at ff_cold, and
+      16 samples at tt 47.3 to 53.0 %, none outside. In the worst of them the preamplifier
+      still moved the duty by up to 2.5 % from the coupled input. A preamplifier pair of 16 by
+      0.5 um behind 200 fF couplings, tried next, had not settled ten cycles after the clock
+      started, reading 55.1 % at tt, and one lane stopped at ss_hot. It was not kept.
 
-   The fourth is the buffer in ``ip/``. Every lane toggled in every sample of every attempt.
+   The fifth is the buffer in ``ip/``. Every lane toggled in every sample of every attempt.
    ``signoff/pending`` lists lane_duty_mismatch with the figures of the clean-clone run.
 
 Harmonic sampler's instant past half a period

@@ -43,18 +43,18 @@ xdivide_bottom vbias vss vss sky130_fd_pr__res_high_po w=0.35 l=6
 * preamplifier
 * A resistor-loaded preamplifier switches the amplifiers fully at every code, so that the lane's
 * delay does not follow the interpolator's amplitude, which changes with the code.
-* tail: four references
-xpre_tail ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail: eight references, for fast edges into the loads
+xpre_tail ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * pair: lvt, since its inputs sit at a quarter of vdd
 xpre_p qn cp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpre_n qp cn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* load: about 12 kOhm, wide for matching
-xpre_lp qp vss vss sky130_fd_pr__res_high_po w=0.69 l=24
-xpre_ln qn vss vss sky130_fd_pr__res_high_po w=0.69 l=24
+* load: about 6 kOhm, wide for matching
+xpre_lp qp vss vss sky130_fd_pr__res_high_po w=0.69 l=12
+xpre_ln qn vss vss sky130_fd_pr__res_high_po w=0.69 l=12
 
 * amplifier a, output follows the selected positive input
-* tail: three references
-xtail_a sa pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tail: six references
+xtail_a sa pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * switch: wide so that it takes little of the tail's headroom
 xswitch_ai ia byp sa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * switch: same as the lane switch
@@ -82,7 +82,7 @@ xinv_an xa oa vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=
 xinv_ap xa oa vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * amplifier b, inputs swapped, each device as in amplifier a
-xtail_b sb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtail_b sb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xswitch_bi ib byp sb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswitch_br rb bypn sb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * each input sees one diode-side and one output-side gate, so both sides load equally
