@@ -390,6 +390,11 @@ Lane buffer under mismatch
       still moved the duty by up to 2.5 % from the coupled input. A preamplifier pair of 16 by
       0.5 um behind 200 fF couplings, tried next, had not settled ten cycles after the clock
       started, reading 55.1 % at tt, and one lane stopped at ss_hot. It was not kept.
+      With every pair's body on its own source the whole IP found no operating point at tt in
+      the loop bench, gmin and source stepping both failing, and ngspice's transient operating
+      point ran on. With the bodies on vdd source stepping finds it in 13 s, against 6 s with
+      the first lane buffer, and the lanes read 50.2, 51.0 and 50.1 % nominal and 47.8 to
+      53.1 % over the first 16 samples at tt, one outside.
 
    The fifth is the buffer in ``ip/``. Every lane toggled in every sample of every attempt.
    ``signoff/pending`` lists lane_duty_mismatch with the figures of the clean-clone run.

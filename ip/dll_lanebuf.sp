@@ -59,17 +59,17 @@ xtail_a sa pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=4
 xswitch_ai ia byp sa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * switch: same as the lane switch
 xswitch_ar ra bypn sa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Each pair sits in a well on its own source, so that body effect does not raise its threshold.
-* The amplifier output can rise only to that source, about one gate-source drop above the lower
-* input, so the pair is standard threshold.
+* The amplifier output can rise only to the pair's source, about one gate-source drop above the
+* lower input, so the pair is standard threshold, its body on vdd. With bodies on their sources the
+* whole IP found no operating point by gmin or source stepping at tt.
 * pair: 1.2 um2 of gate for matching
-xpair_aid da qp ia ia sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_aid da qp ia vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pair: equal to its partner
-xpair_aio oa qn ia ia sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_aio oa qn ia vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bypass pair: same as the lane pair, so that both paths have the same delay
-xpair_ard da gp ra ra sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_ard da gp ra vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bypass pair: same as the lane pair
-xpair_aro oa gn ra ra sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_aro oa gn ra vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The output crosses the restoring trip as the mirror and pair currents part, so the mirror's
 * mismatch sets the duty.
 * mirror: long and wide for matching, fast enough at the tail current
@@ -86,10 +86,10 @@ xtail_b sb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=4
 xswitch_bi ib byp sb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswitch_br rb bypn sb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * each input sees one diode-side and one output-side gate, so both sides load equally
-xpair_bid db qn ib ib sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpair_bio ob qp ib ib sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpair_brd db gn rb rb sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpair_bro ob gp rb rb sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_bid db qn ib vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_bio ob qp ib vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_brd db gn rb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_bro ob gp rb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_bd db db vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_bo ob db vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv_bn xb ob vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
