@@ -14,10 +14,9 @@ DECK = os.path.join(ROOT, "benches", "lanes.sp")
 # cells of the deck that are built of library cells and so are not in the run's netlist
 COMPOSITES = ("dll_line", "dll_core", "dll_top")
 LANES = 4
-# The lane buffers' input coupling settles within about ten cycles of the first input edge at
-# 800 MHz, so the lanes are read over the cycles after that. At tt the duty read after ten cycles
-# lay within 0.2 % of that read after thirty.
-FILL_CYCLES = 10
+# From the operating point the line and the lanes settle within about two cycles of the first
+# input edge, so the lanes are read over the cycles after that.
+FILL_CYCLES = 3
 READ_CYCLES = 5
 # A lane toggles every cycle when each of its rising edges follows the one before by a period
 # within this share of it.

@@ -551,5 +551,6 @@ The faults below were found by bench runs after the reviews, not by a review.
      - Under kit mismatch, small mirrors, a floating bypass source and the interpolator's offset
        put lane duty at 24.6 to 63.2 % at 800 MHz.
      - Blocks duty_low and duty_high
-     - Capacitor-coupled inputs, a preamplifier, larger amplifiers, bypass gates held off.
+     - Open. Coupled inputs and a preamplifier brought 16 samples at tt within 47 to 53 % but
+       made the loop bench up to nine times slower, so were not kept.
      - lanes bench rows lane_toggles and lane_duty_mismatch, 50 samples at tt and ss_hot.

@@ -396,8 +396,15 @@ Lane buffer under mismatch
       the first lane buffer, and the lanes read 50.2, 51.0 and 50.1 % nominal and 47.8 to
       53.1 % over the first 16 samples at tt, one outside.
 
-   The fifth is the buffer in ``ip/``. Every lane toggled in every sample of every attempt.
-   ``signoff/pending`` lists lane_duty_mismatch with the figures of the clean-clone run.
+   The loop bench of a clean-clone run with the fifth attempt then ran far slower. Its probe
+   deck at ss_hot and 800 MHz took 715 s of CPU, against 82 s for that whole run with the first
+   lane buffer, and the probe decks at 400 MHz at the three corners and the settling run at tt
+   had each run 8 to 14 CPU minutes when the run was stopped, against 82 to 393 s and 237 s. A
+   50 kOhm leak from each input to its coupled node made the operating point at tt fail outright.
+   The coupled inputs sit exactly at one bias at DC, so the chain behind them rests at its
+   balanced point, which is the likely cause of the slow operating points and was not shown. The
+   attempts were not kept, and the buffer in ``ip/`` is the first one. Every lane toggled in
+   every sample of every attempt. ``signoff/pending`` lists lane_duty_mismatch.
 
 Harmonic sampler's instant past half a period
    With the kit's cells simulated from their extracted layouts, ``dll_tdelay``'s two

@@ -48,20 +48,9 @@ c0, and 1 with the line at two periods, where c2 rises with c0. Both readings ho
 harmonic sampler's instant lies inside the first half period after t0, and the inverters put
 it near a quarter of the shortest period. Over every end of the supply, temperature and process
 ranges it lies 205 to 410 ps after t0 at 800 MHz, at least 205 ps from either edge of c2 in
-true lock and with the line at two periods (``make sampler_crossings`` on this tree,
+true lock and with the line at two periods (``make sampler_crossings`` on b1492b6, whose sampler
+bench and the circuits in it this tree keeps,
 ``doc/sampler_crossings.txt``, schematic).
-
-Each lane's buffer ``dll_lanebuf`` couples the interpolator's outputs through 100 fF capacitors
-onto a bias at a quarter of vdd through about 10 kOhm, so its amplifiers see neither the
-interpolator's differential offset nor its common mode. A resistor-loaded preamplifier then
-switches two PMOS amplifiers with NMOS mirror loads fully at every code, so that the lane's
-delay does not follow the interpolator's amplitude. The amplifiers take the preamplifier's
-outputs, one of them swapped, and restoring inverters and weak
-cross-coupled inverters pull their outputs into antiphase, so each lane edge is the mean of a
-rising and a falling amplifier edge. A buffer trimmed for duty and a driver for four flip-flop
-clock pins and 30 fF follow. The coupling settles within about ten cycles at 800 MHz after the
-input clock starts. In bypass each amplifier switches its tail to a second pair whose gates take
-t0 through transmission gates, and while the lane is selected those gates are held at vdd.
 
 The kit's standard cells in the IP, the band decoder's gates, the fixed delay's inverters and
 the samplers' input inverter and output latch, are simulated from netlists that ``make kit``
@@ -115,7 +104,7 @@ Blocks
      - current-mode interpolator
    * - dll_lanebuf
      - inp inn refp refn byp out vdd vss
-     - lane receiver with capacitor-coupled inputs and the bypass select
+     - lane receiver with the bypass select
    * - dll_div8
      - in rstb out vdd vss
      - TSPC divide-by-8 for the logic clock
@@ -182,7 +171,7 @@ period after t0 and with it, at 800 MHz at each corner at -40 and 125 C.
 
 The lanes bench runs ``dll_top`` at 800 MHz with the pump off and vctrl held by a source at the
 committed fit's lock level, in band 4 at tt and ss_hot, with the lanes at codes 8, 24, 40 and 56,
-each loaded as in the loop bench. After ten cycles it reads each lane over five more, whether
+each loaded as in the loop bench. After three cycles it reads each lane over five more, whether
 it rises once in every cycle and its duty, under 50 fixed mismatch seeds at each corner.
 
 The interp bench trims the line to one period in band 4 at 800 MHz and in band 1 at 400 MHz,

@@ -157,14 +157,16 @@ the RTL, kept as patches in `tests/slips`, are each caught by the bench. The res
 unknown output.
 
 `make mismatch` ran the loop at tt and 800 MHz with its whole settling on transistors under five
-fixed mismatch seeds, outside CI, on this tree (schematic, `doc/mismatch_loop.txt`). Every sample
+fixed mismatch seeds, outside CI, on b1492b6 with the first lane buffer (schematic,
+`doc/mismatch_loop.txt`), and was not repeated on this tree. Every sample
 settled, in 44 to 60 cycles. The static phase error at the taps read −65.4 to 46.1 ps, outside
 the ±60 ps limit in one sample, while the detector inputs read −24.4 to 9.3 ps, so the c0 and c4
 receivers carry most of it. In-loop spacing errors reached −19.8 ps and lane phase errors 0.87 to
 3.92 LSB. `signoff/pending` lists these under d2s_matching and lane_phase.
 
 `make crossings` ran the dline, interp, loop (800 MHz), pump, railmon and harmonic benches at the
-crossings of the ranges on this tree, outside CI (schematic, `doc/crossings.txt`). At ss and
+crossings of the ranges on b1492b6 with the first lane buffer, outside CI (schematic,
+`doc/crossings.txt`), and was not repeated on this tree. At ss and
 −40 °C the pump's currents at VC_LO differ by 5.3 % in band 0, and the loop, which found its
 operating point there and settled in 46 cycles, gave a lane duty of 46.6 to 48.6 % and a lane
 phase error of 1.22 LSB, with the harmonic sampler reading lock. At tt with the passives high the
@@ -178,7 +180,8 @@ from the harmonic row that no corner meets. `signoff/pending` lists these under 
 
 `make sampler_crossings` ran the sampler bench at the twelve ends of the supply, temperature and
 process ranges and at four corners with the passives at the other end, at 400 and 800 MHz,
-outside CI, on this tree (schematic, `doc/sampler_crossings.txt`). The harmonic sampler's
+outside CI, on b1492b6, whose sampler bench and the circuits in it this tree keeps (schematic,
+`doc/sampler_crossings.txt`). The harmonic sampler's
 instant lay 205 to 410 ps after t0 at 800 MHz and 214 to 429 ps at 400 MHz, at least 205 ps
 from an edge of c2 in true lock and with the line at two periods, and s_harm read lock and a
 harmonic where it should at all 32 points.
@@ -195,7 +198,7 @@ Each bench run prints its whole CPU time (`cpu_s`), and `make test` lists every 
 CPU time against its allocation in `benches/bench_allocation.csv`, marking a run over its
 allocation or over 600 s, and fails on a run that gives none. The allocations are written by
 `python3 benches/bench_times.py --allocate` from each run's whole `cpu_s` in the clean-clone run
-below, and those of the lanes bench from its signoff sim runs on this tree at tt and ss_hot, each cut by one share (0.577) so that all runs fit 6,000 s.
+below, and those of the lanes bench from its signoff sim runs on this tree at tt and ss_hot, each cut by one share (0.655) so that all runs fit 6,000 s.
 
 The clean-clone run of b1492b6, whose circuits and benches this tree keeps, took 24 minutes on
 all eight cores with an empty HOME and nothing else running: 318 tests in 1 minute, the spec
