@@ -44,8 +44,7 @@ standard cells in the blocks are simulated from netlists that `make kit` extract
 kit's own cell layouts, and nothing of the project's own is drawn yet. A figure outside its
 limit is listed in `signoff/pending` with its reason.
 
-The figures below come from a whole clean-clone `.ci/run` of b1492b6, whose circuits and benches
-this tree keeps, on all eight cores with an empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
+The figures below come from a whole clean-clone `.ci/run` of bc92a4a on all eight cores with an empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
 and 800 MHz (schematic). At the other corners and rates it runs the specification's two runs:
 settle_cycles and the start error come from the model with the corner's committed fit (model),
 and every other loop figure comes from transistor cycles started in lock (schematic), each of
@@ -80,6 +79,13 @@ the loop, agree and interp benches each lane flip-flop is modelled by what its c
 | Interpolator DNL at 800 / 400 MHz, LSB | ±0.6 | 0.42 / 0.54 | 0.90 / 0.37 | 0.36 / 0.84 | interp |
 | Lane duty cycle over the 64 codes at 800 / 400 MHz, % | 47 to 53 at 800 MHz | 48.9 to 50.0 / 49.2 to 49.9 | 49.3 to 50.5 / 49.5 to 50.2 | 49.1 to 50.2 / 49.4 to 50.0 | interp |
 | Interpolator monotonic at 800 and 400 MHz | 1 | 1 | 1 | 1 | interp |
+| Lane duty at 800 MHz under 50 fixed mismatch seeds, vctrl held, % | 47 to 53 in every sample | 31.1 to 60.0, 41 samples outside | 24.6 to 63.2, 46 samples outside | not run | lanes |
+| Samples in which every lane rises once in every cycle | 50 of 50 | 50 of 50 | 50 of 50 | not run | lanes |
+
+The lanes bench runs `dll_top` at 800 MHz with the pump off and vctrl held at the committed
+fit's lock level in band 4, under 50 fixed mismatch seeds at tt and ss_hot, and reads each lane
+over five cycles after three (schematic). Five lane buffers tried against its duty row are
+recorded in `doc/failures.rst` (Lane buffer under mismatch), and none was kept.
 
 The lane phase errors are those of lanes at codes 8, 24, 40 and 56 with the lanes' common latency
 taken out. The interp bench trims band 4 at 800 MHz and band 1 at 400 MHz, not the band that the
@@ -157,16 +163,16 @@ the RTL, kept as patches in `tests/slips`, are each caught by the bench. The res
 unknown output.
 
 `make mismatch` ran the loop at tt and 800 MHz with its whole settling on transistors under five
-fixed mismatch seeds, outside CI, on b1492b6 with the first lane buffer (schematic,
-`doc/mismatch_loop.txt`), and was not repeated on this tree. Every sample
+fixed mismatch seeds, outside CI, on b1492b6, whose circuits this tree keeps (schematic,
+`doc/mismatch_loop.txt`). Every sample
 settled, in 44 to 60 cycles. The static phase error at the taps read −65.4 to 46.1 ps, outside
 the ±60 ps limit in one sample, while the detector inputs read −24.4 to 9.3 ps, so the c0 and c4
 receivers carry most of it. In-loop spacing errors reached −19.8 ps and lane phase errors 0.87 to
 3.92 LSB. `signoff/pending` lists these under d2s_matching and lane_phase.
 
 `make crossings` ran the dline, interp, loop (800 MHz), pump, railmon and harmonic benches at the
-crossings of the ranges on b1492b6 with the first lane buffer, outside CI (schematic,
-`doc/crossings.txt`), and was not repeated on this tree. At ss and
+crossings of the ranges on b1492b6, whose circuits this tree keeps, outside CI (schematic,
+`doc/crossings.txt`). At ss and
 −40 °C the pump's currents at VC_LO differ by 5.3 % in band 0, and the loop, which found its
 operating point there and settled in 46 cycles, gave a lane duty of 46.6 to 48.6 % and a lane
 phase error of 1.22 LSB, with the harmonic sampler reading lock. At tt with the passives high the
@@ -186,7 +192,8 @@ instant lay 205 to 410 ps after t0 at 800 MHz and 214 to 429 ps at 400 MHz, at l
 from an edge of c2 in true lock and with the line at two periods, and s_harm read lock and a
 harmonic where it should at all 32 points.
 
-The plots in `doc/plots` are drawn from the clean-clone run of b1492b6: `tuning_curves.png`
+The plots in `doc/plots` are drawn from the clean-clone run of b1492b6, whose circuits and the
+benches behind the plots this tree keeps: `tuning_curves.png`
 (`make plots`) is the line_fit bench's curves at tt with the dline bench's held levels marked on
 them (schematic), `lock_transient.png` (`make plots`) the loop bench's whole settling at tt and
 800 MHz (schematic), and `jitter_by_source.png` (`python3 -m model.plot_jitter` on the model
@@ -198,31 +205,31 @@ Each bench run prints its whole CPU time (`cpu_s`), and `make test` lists every 
 CPU time against its allocation in `benches/bench_allocation.csv`, marking a run over its
 allocation or over 600 s, and fails on a run that gives none. The allocations are written by
 `python3 benches/bench_times.py --allocate` from each run's whole `cpu_s` in the clean-clone run
-below, and those of the lanes bench from its signoff sim runs on this tree at tt and ss_hot, each cut by one share (0.655) so that all runs fit 6,000 s.
+below, each cut by one share (0.676) so that all runs fit 6,000 s.
 
-The clean-clone run of b1492b6, whose circuits and benches this tree keeps, took 24 minutes on
-all eight cores with an empty HOME and nothing else running: 318 tests in 1 minute, the spec
-check in 18 minutes (34 of 47 items passed, every failing item on `signoff/pending`) and the
-faults, 3 of 3 caught, in 5 minutes. It ended SIGNOFF OPEN. The bench runs' `cpu_s` summed to
-7,036 s, over the 6,000 s that lets CI fit two cores of the slower machines, and
-`signoff/pending` lists it under ci_time. The reference run, the loop at tt and 800 MHz with its
-whole settling on transistors, took 237 s. No run was over 600 s. Three clean-clone runs of the
-tree before, with the kit's plain cell netlists and two delay buffers in the fixed delay, summed
-to 8,480 to 9,388 s, and no run of both trees on one machine was made, so the lower sum is not
-put down to either change. No two-core run of this tree was made.
+The clean-clone run of bc92a4a took 28 minutes on all eight cores with an empty HOME and nothing
+else running: 328 tests in 1 minute, the spec check in 22 minutes (35 of 49 items passed, every
+failing item on `signoff/pending`) and the faults, 3 of 3 caught, in 5 minutes. It ended
+SIGNOFF OPEN. The bench runs' `cpu_s` summed to 8,866 s, over the 6,000 s that lets CI fit two
+cores of the slower machines, and `signoff/pending` lists it under ci_time. The lanes bench's
+100 runs took 1,609 s of it. The other benches summed to 7,257 s, against 7,036 s in the run of
+b1492b6, whose circuits and those benches this tree keeps. The reference run, the loop at tt and
+800 MHz with its whole settling on transistors, took 255 s. No run was over 600 s, the largest
+being the loop at ff_cold and 400 MHz at 422 s. No two-core run of this tree was made.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz | 237 s (whole settling) | 82 s | 149 s |
-| loop, 400 MHz | 119 s | 82 s | 393 s (two starts) |
-| interp, 800 / 400 MHz | 311 / 304 s | 272 / 284 s | 305 / 324 s |
-| dline, ten ngspice runs | 764 s | 683 s | 1059 s |
-| line_fit | 145 s | 129 s | 183 s |
-| model | 108 s | 117 s | 172 s |
-| agree | 98 s | 100 s | 166 s |
-| harmonic | 26 s | 21 s | 61 s |
-| sampler, −40 / 125 °C | 14 / 14 s | 13 / 12 s | 15 / 12 s |
-| pump, railmon | 85, 7 s | 78, 6 s | 82, 7 s |
+| loop, 800 MHz | 255 s (whole settling) | 108 s | 172 s |
+| loop, 400 MHz | 148 s | 104 s | 422 s (two starts) |
+| interp, 800 / 400 MHz | 328 / 302 s | 291 / 313 s | 340 / 318 s |
+| dline, ten ngspice runs | 772 s | 736 s | 1097 s |
+| line_fit | 142 s | 115 s | 172 s |
+| model | 117 s | 118 s | 159 s |
+| agree | 90 s | 95 s | 119 s |
+| harmonic | 23 s | 24 s | 58 s |
+| sampler, −40 / 125 °C | 12 / 12 s | 12 / 11 s | 15 / 12 s |
+| pump, railmon | 80, 6 s | 72, 6 s | 76, 6 s |
+| lanes, 50 samples | 819 s | 790 s | not run |
 
 Against the clean-clone run of the first two-section tree (10,033 s) the interp trials start
 from the operating point, the dline deck loads its receiver outputs and lanes and takes one time
