@@ -85,7 +85,7 @@ the loop, agree and interp benches each lane flip-flop is modelled by what its c
 The lanes bench runs `dll_top` at 800 MHz with the pump off and vctrl held at the committed
 fit's lock level in band 4, under 50 fixed mismatch seeds at tt and ss_hot, and reads each lane
 over five cycles after three (schematic). Five lane buffers tried against its duty row are
-recorded in `doc/failures.rst` (Lane buffer under mismatch), and none was kept.
+recorded in Design failures, Lane buffer under mismatch, and none was kept.
 
 The lane phase errors are those of lanes at codes 8, 24, 40 and 56 with the lanes' common latency
 taken out. The interp bench trims band 4 at 800 MHz and band 1 at 400 MHz, not the band that the
