@@ -392,17 +392,19 @@ Lane buffer under mismatch
       started, reading 55.1 % at tt, and one lane stopped at ss_hot. It was not kept.
       With every pair's body on its own source the whole IP found no operating point at tt in
       the loop bench, gmin and source stepping both failing, and ngspice's transient operating
-      point ran on. With the bodies on vdd source stepping finds it in 13 s, against 6 s with
-      the first lane buffer, and the lanes read 50.2, 51.0 and 50.1 % nominal and 47.8 to
+      point ran on. With the bodies on vdd, source stepping found it in 13 s in a scratch
+      operating point of the loop deck at tt, against 6 s by gmin stepping with the first lane
+      buffer, and the lanes read 50.2, 51.0 and 50.1 % nominal and 47.8 to
       53.1 % over the first 16 samples at tt, one outside.
 
    The loop bench of a clean-clone run with the fifth attempt then ran far slower. Its probe
    deck at ss_hot and 800 MHz took 715 s of CPU, against 82 s for that whole run with the first
    lane buffer, and the probe decks at 400 MHz at the three corners and the settling run at tt
-   had each run 8 to 14 CPU minutes when the run was stopped, against 82 to 393 s and 237 s. A
-   50 kOhm leak from each input to its coupled node made the operating point at tt fail outright.
-   The coupled inputs sit exactly at one bias at DC, so the chain behind them rests at its
-   balanced point, which is the likely cause of the slow operating points and was not shown. The
+   had each run 8 to 14 CPU minutes when the run was stopped, against 82 to 393 s and 237 s for
+   those whole runs. The probe deck at ss_hot found its operating point by gmin stepping, so most
+   of its time went into the transient, for a reason not found. In the scratch operating point
+   at tt, a leak of about 500 kOhm from each input to its coupled node, meant to unbalance the
+   chain at DC, made source stepping fail where it had found the operating point without it. The
    attempts were not kept, and the buffer in ``ip/`` is the first one. Every lane toggled in
    every sample of every attempt. ``signoff/pending`` lists lane_duty_mismatch.
 
