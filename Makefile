@@ -3,7 +3,7 @@ CONFIG := signoff/dll.toml
 WORK := build/work
 KIT_CELLS := $(sort $(shell grep -ho 'sky130_fd_sc_hd__[a-z0-9_]*' ip/*.sp))
 
-.PHONY: loop test pytest signoff plots fits mismatch crossings sampler_crossings kit
+.PHONY: loop test pytest signoff plots fits mismatch crossings sampler_crossings range_crossings kit
 
 # The kit's cells in the IP are simulated from their own layouts, extracted with their
 # junctions and wiring, because the kit's plain netlists carry neither.
@@ -46,6 +46,11 @@ crossings: kit
 # the harmonic sampler's instant at every end of the ranges, recorded in doc/sampler_crossings.txt
 sampler_crossings: kit
 	$(PYTHON) benches/sampler_crossings.py $(WORK)/sampler_crossings doc/sampler_crossings.txt
+
+# the lowest and highest rate that the search locks at every end of the ranges, recorded in
+# doc/range_crossings.txt
+range_crossings: kit
+	$(PYTHON) benches/range_crossings.py $(WORK)/range_crossings doc/range_crossings.txt
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py build/signoff/dll/spec

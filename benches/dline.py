@@ -13,7 +13,7 @@ import measure
 import settling
 
 FRACTION_LOW = 0.44
-FRACTION_SEARCH = 0.50
+FRACTION_SEARCH = 0.45
 FRACTION_PRESET = 0.66
 FRACTION_HIGH = 0.70
 BANDS = range(5)

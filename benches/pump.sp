@@ -34,11 +34,11 @@ xs5 vctrl 0 s5p s5n vctrl vbp b3 b4 b5 b6 vdd 0 dll_stage
 
 * vctrl held at VC_LO, VC_SRCH, mid-window, VC_PRE and VC_HI, then at mid-window with en low
 vhold vhold 0 pwl(0 {0.44*vdd}
-+ {1*step} {0.44*vdd} {1*step+1n} {0.50*vdd}
-+ {2*step} {0.50*vdd} {2*step+1n} {0.58*vdd}
-+ {3*step} {0.58*vdd} {3*step+1n} {0.66*vdd}
++ {1*step} {0.44*vdd} {1*step+1n} {0.45*vdd}
++ {2*step} {0.45*vdd} {2*step+1n} {0.555*vdd}
++ {3*step} {0.555*vdd} {3*step+1n} {0.66*vdd}
 + {4*step} {0.66*vdd} {4*step+1n} {0.70*vdd}
-+ {5*step} {0.70*vdd} {5*step+1n} {0.58*vdd})
++ {5*step} {0.70*vdd} {5*step+1n} {0.555*vdd})
 vsense vhold vctrl 0
 cwire_vctrl vctrl 0 15f
 

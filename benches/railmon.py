@@ -16,8 +16,8 @@ DELAY_LIMIT = 50e-9
 
 # flag, threshold as a fraction of vdd, and whether the flag is high below the threshold
 FLAGS = (
-    ("vlo", 0.412222, True),
-    ("vsrch", 0.5, True),
+    ("vlo", 0.372222, True),
+    ("vsrch", 0.45, True),
     ("vhi", 0.727778, False),
 )
 

@@ -7,11 +7,11 @@ amaryl-taps rail monitor trip points and delays
 .param ramp = 4u
 .param hold = 200n
 .param overdrive = 20m
-.param fraction_low = 0.412222
-.param fraction_search = 0.5
+.param fraction_low = 0.372222
+.param fraction_search = 0.45
 .param fraction_high = 0.727778
 .param top = {0.80*vdd}
-.param bottom = {0.36*vdd}
+.param bottom = {0.32*vdd}
 .param steps = {2*settle + 2*ramp + settle}
 .param edge = 50p
 

@@ -10,8 +10,11 @@ import measure
 LONGEST_BAND = 0
 SHORTEST_BAND = 4
 # Each pass drives band 0 at the period that the pass before read, so the second pass runs
-# within a few percent of the rate at which the band locks at VC_SRCH.
+# within a few percent of the rate at which the band locks at VC_SRCH. A run whose line carried
+# no edge is not a pass, and the next runs twice as slowly. At 1.71 V and -40 C band 0 carried
+# no edge at VC_SRCH at 400 or 200 MHz.
 PASSES = 2
+MOST_RUNS = 5
 HOLD_CYCLES = 8
 
 
@@ -29,6 +32,25 @@ def next_period(period, delay):
     if delay is None:
         return 2 * period
     return dline.held_period(delay)
+
+
+def lock_rate_delay(run, period):
+    """Period and delay of the last of PASSES runs in which the line carried an edge, each
+    driven at the delay of the one before, and the number of runs. run(period, index) gives the
+    delay read, or None."""
+    passes, delay = [], None
+    for index in range(MOST_RUNS):
+        if index:
+            period = next_period(period, delay)
+        delay = run(period, index)
+        if delay is not None:
+            passes.append((period, delay))
+            if len(passes) == PASSES:
+                break
+    if not passes:
+        raise measure.MeasureError(f"no edge crossed the line in {MOST_RUNS} runs, the last driven at "
+                                   f"{period * 1e12:.1f} ps")
+    return passes[-1] + (index + 1,)
 
 
 def held_level(name, volts, period):
@@ -62,17 +84,15 @@ def main():
     preset = dline.FRACTION_PRESET * vdd
 
     # band 0 at VC_SRCH, at the rate at which it locks there
-    period, delay = start_period(fit, search), None
-    for index in range(PASSES):
-        if index:
-            period = next_period(period, delay)
+    def run_search(period, index):
         delay = run_level(os.path.join(run_folder, f"search_{index}"), f"search_{index}", LONGEST_BAND,
                           search, period, vdd)
-        if delay is not None:
-            print(f"search_range: band 0 at VC_SRCH, pass {index}, driven at {period * 1e12:.1f} ps, "
-                  f"delay {delay * 1e12:.1f} ps", flush=True)
-    if delay is None:
-        raise measure.MeasureError(f"no edge crossed band 0 at VC_SRCH driven at {period * 1e12:.1f} ps")
+        found = "no edge" if delay is None else f"delay {delay * 1e12:.1f} ps"
+        print(f"search_range: band 0 at VC_SRCH, run {index}, driven at {period * 1e12:.1f} ps, {found}", flush=True)
+        return delay
+
+    period, delay, runs = lock_rate_delay(run_search, start_period(fit, search))
+    measure.emit("search_runs", runs)
     measure.emit("d_b0_search_ps", delay * 1e12)
     measure.emit("period_b0_search_ps", period * 1e12)
     measure.emit("rate_error_pct", 100 * (delay - period) / period)
@@ -86,7 +106,7 @@ def main():
     measure.emit("d_b4_preset_ps", delay * 1e12)
     measure.emit("f_max_mhz", 1e-6 / delay)
 
-    folders = [f"search_{index}" for index in range(PASSES)] + ["preset"]
+    folders = [f"search_{index}" for index in range(runs)] + ["preset"]
     measure.emit("cpu_s", sum(measure.analysis_seconds(os.path.join(run_folder, name)) for name in folders))
 
 

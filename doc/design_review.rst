@@ -239,8 +239,11 @@ committed fits.
    * - DR-27
      - With a line that follows C/gm, band 0 at VC_SRCH at ff_cold falls short of 2.5 ns.
      - Blocks range_low and lock at 400 MHz at ff_cold
-     - VC_SRCH near 0.46 vdd and VC_LO lowered, with search_margin held.
-     - Not built. railmon bench, row search_margin, and the dline bench's chained reach.
+     - VC_SRCH at 0.45 vdd and the vlo trip at 0.372 vdd, with search_margin held. VC_LO
+       stays at 0.44 vdd.
+     - search_range bench, rows range_low_search and range_high_preset at the three corners
+       and at ff, 1.89 V and 125 C, ``make range_crossings``, and the railmon row
+       search_margin.
    * - DR-28
      - K_DL at VC_SRCH is zero at ss_hot, so no count of pump units gives 0.04 ≤ g.
      - Blocks loop_bandwidth margin and lock settling

@@ -318,6 +318,25 @@ Rail monitor slow
    Long mirrors and 20 mV of hysteresis gave 5 to 20 ns of delay. Shorter devices, twice the
    bias and 4 to 5 mV of hysteresis give 1 to 5 ns.
 
+Band 0 short of 400 MHz at VC_SRCH
+   The search gives up a band that settles below VC_SRCH. With VC_SRCH at 0.50 vdd, band 0
+   held there and driven at the rate at which it locks there read 1791 ps at ff_cold and
+   2047 ps at ff, 1.89 V and 125 C (search_range bench), so the search locked no lower than 558
+   and 489 MHz. The range_low row had passed, because it reads band 0 at VC_LO, where the search
+   accepts no lock. VC_SRCH now sits at 0.45 vdd, where band 0 reads 2801 and 2716 ps, and the
+   vlo trip at 0.372 vdd keeps the search margin and 66 mV from a lock accepted at VC_SRCH at
+   1.71 V to the trip at 1.89 V. The tuning curves of the model fits ended at 0.435 vdd, above
+   the new trip, and now reach 0.40 vdd.
+
+   VC_LO, the bottom of the matched range, was lowered with them and put back. At 0.40 vdd the
+   pump bench read 55 % mismatch in band 0 at ss_hot, where the currents of about 2.5 uA had
+   not settled within the 300 ns hold, and band 0 at ss_hot carried no edge at VC_LO in the
+   dline bench, driven half as long again as the fit's delay there. At 0.42 vdd the pump read
+   0.11 % at ss_hot, but at ss, 1.71 V and -40 C it read a held current of the wrong sign in
+   band 1. VC_LO stays at 0.44 vdd, so the pump bench does not read the pump between the trip
+   and VC_LO. At 0.40 vdd its up and down currents agreed within 0.4 % in every band at tt and
+   ff_cold.
+
 Receivers, lanes, samplers and fixed delay
 ------------------------------------------
 

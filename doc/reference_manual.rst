@@ -92,7 +92,7 @@ Blocks
      - kit-resistor ladder for VC_PRE, VC_SRCH and the rail thresholds
    * - dll_railmon
      - vctrl vlo_ref vsrch_ref vhi_ref vlo vsrch vhi vdd vss
-     - three comparators, vlo and vhi 50 mV outside the range, vsrch below VC_SRCH
+     - three comparators, vlo below the range, vhi above it, vsrch below VC_SRCH
    * - dll_tdelay
      - in out vdd vss
      - four kit inverters that set the harmonic sampler's instant
@@ -120,12 +120,15 @@ Control range
 -------------
 
 The matched range of vctrl is 0.44 vdd to 0.70 vdd, VC_PRE is 0.66 vdd and the search
-threshold VC_SRCH is 0.50 vdd. The rail monitor trips 50 mV outside the range at 1.8 V, and its
-third comparator raises vsrch while vctrl is below VC_SRCH. All of these are taps of
-``dll_ladder`` on vdd, so they move with the supply. The railmon bench measures the trips at
-each corner, and VC_SRCH sits 149 to 166 mV above the vlo trip (railmon bench in the README's
-clean-clone run, schematic), so a lock that the search
-accepts stays clear of vlo through a supply step within 5 %.
+threshold VC_SRCH is 0.45 vdd. vhi trips 50 mV above the range at 1.8 V and vlo at 0.372 vdd,
+122 mV below it, and the third comparator raises vsrch while vctrl is below VC_SRCH. All of
+these are taps of ``dll_ladder`` on vdd, so they move with the supply, while a replica-biased
+lock point does not. VC_SRCH is low enough that band 0 still reaches one period of 400 MHz
+there at ff and 1.89 V. The vlo trip is low enough that a lock accepted at VC_SRCH at 1.71 V
+keeps 66 mV to it when the supply rises to 1.89 V, nominally and before the comparators'
+offsets. The railmon bench measures the trips at each corner, and VC_SRCH sits SEARCHMARGIN mV
+above the vlo trip (railmon bench in the README's clean-clone run, schematic), so a lock that
+the search accepts stays clear of vlo through a supply step within 5 %.
 
 Operation
 ---------
@@ -199,6 +202,16 @@ Band 4 then steps down by 20 mV at a time until c4, c2 or c0 stops, which gives 
 reach. Codes 4 to 7 each run once under the same drive, held at VC_HI and at 0.55 vdd, for the
 clamp row, and band 0 starts once from a supply ramp of 200 ns with the input clock still. The
 time step is a 30th of the shortest period of a run.
+
+The search_range bench reads the ends of the range that the search accepts, in the dline
+bench's deck. Band 0 is held at VC_SRCH for eight cycles, first at the period at which the
+committed fit says it locks there, or at 400 MHz where the corner has no fit, and again at
+the delay that the first run read. One over the second delay is the lowest rate that the
+search locks, since it gives up a band that settles below VC_SRCH. Band 4 is held at VC_PRE
+at 800 MHz, and one over its delay is the highest rate, since every search starts from a
+release in band 4 at VC_PRE with the line short. The bench runs at the three corners and at
+ff, 1.89 V and 125 C, and ``make range_crossings`` runs it at every end of the supply,
+temperature and process ranges.
 
 Model
 -----

@@ -66,3 +66,10 @@ def search_edge_lock(fit, vdd=None, above=0.001, low=400.0, high=800.0):
         if rule.outcome == "LOCK" and rule.band == band and abs(rule.level - level) < above / 2:
             return band, fin_mhz
     return None
+
+
+def search_edge_lock_or_slower(fit, vdd=None, above=0.001, slowest=200.0):
+    """As search_edge_lock from 400 to 800 MHz, or from slowest to 400 MHz where no rate of the
+    range locks there. At ss_hot, and at tt at 1.71 V, every lock at VC_SRCH lies below 400 MHz."""
+    return (search_edge_lock(fit, vdd, above)
+            or search_edge_lock(fit, vdd, above, low=slowest, high=400.0))

@@ -31,8 +31,8 @@ STEP_MARGIN = 50e-12
 HYSTERESIS = 0.1
 GENERATOR = "python3 -m model.fit RUN_FOLDER, from the block decks of benches/loop_model.py"
 SAMPLER_FIN_MHZ = 800.0
-DEFAULT_TRIPS = {"vlo": 0.44, "vsrch": 0.50, "vhi": 0.70}
-TRIP_OFFSETS_V = {"vlo": -0.05, "vsrch": 0.0, "vhi": 0.05}
+# the ladder's taps as fractions of vdd
+DEFAULT_TRIPS = {"vlo": 0.372222, "vsrch": 0.45, "vhi": 0.727778}
 
 # tolerances of a fresh fit against the committed one
 TOLERANCE = {
@@ -136,7 +136,7 @@ def trip_fractions(run_folder, vdd):
                                   ("vhi", rising, "rise")):
         column = f"v({name})"
         if column not in data:
-            trips[name] = DEFAULT_TRIPS[name] + TRIP_OFFSETS_V[name] / vdd
+            trips[name] = DEFAULT_TRIPS[name]
             continue
         # the sweep runs down in the falling file, so its flags rise along the file
         position = np.arange(data[column].size, dtype=float)

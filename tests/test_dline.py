@@ -10,13 +10,13 @@ PERIOD = 1.25e-9
 
 class LineFit:
     """A fitted line whose delay falls by 1 ns a volt from 2 ns at 0.8 V in band 4, each longer
-    band 1.25 times the one above, with the vlo trip at 0.74 V and the vhi trip at 1.31 V."""
+    band 1.25 times the one above, with the vlo trip at 0.67 V and the vhi trip at 1.31 V."""
 
     def delay(self, band, vctrl):
         return (2e-9 - (vctrl - 0.8) * 1e-9) * 1.25 ** (4 - band)
 
     def trip(self, name):
-        return {"vlo": 0.74, "vhi": 1.31}[name]
+        return {"vlo": 0.67, "vhi": 1.31}[name]
 
 
 def test_held_period_is_no_shorter_than_at_800_mhz():
@@ -27,10 +27,10 @@ def test_held_period_is_no_shorter_than_at_800_mhz():
 
 def test_lowest_lock_point_is_at_the_trip_or_the_lowest_rate():
     fit = LineFit()
-    # band 4 at the trip is 2.06 ns, so it locks there at 2.04 ns with the line 20 ps long
+    # band 4 at the trip is 2.13 ns, so it locks there at 2.11 ns with the line 20 ps long
     volts, period = dline.lock_low(fit, 4)
-    assert period == pytest.approx(2.04e-9, abs=1e-13)
-    assert volts == pytest.approx(0.74, abs=2e-3)
+    assert period == pytest.approx(2.11e-9, abs=1e-13)
+    assert volts == pytest.approx(0.67, abs=2e-3)
     # band 2 at the trip is 3.2 ns, past 400 MHz, so it locks at 2.5 ns where D is 2.52 ns
     volts, period = dline.lock_low(fit, 2)
     assert period == pytest.approx(2.5e-9)
@@ -47,14 +47,14 @@ def test_band_schedule_rates_and_extra_levels():
     assert [level.name for level in band4[5:]] == [f"reach{index}" for index in range(1, dline.REACH_LEVELS + 1)]
     by_name = {level.name: level for level in band4}
     assert by_name["preset"].period == pytest.approx(1.25e-9)
-    assert by_name["low"].period == pytest.approx(fit.delay(4, 0.44 * VDD))
+    assert by_name["low"].period == pytest.approx(fit.delay(4, dline.FRACTION_LOW * VDD))
     # band 2 at VC_LO is past 400 MHz in the fit, so it is driven half as long again
     assert {level.name: level for level in band2}["low"].period == \
-        pytest.approx(1.5 * fit.delay(2, 0.44 * VDD))
+        pytest.approx(1.5 * fit.delay(2, dline.FRACTION_LOW * VDD))
     # below band 4 VC_PRE runs at the hand-over rate from the next shorter band
     band3 = {level.name: level for level in dline.band_schedule(fit, 3, VDD)}
-    assert band3["preset"].period == pytest.approx(fit.delay(4, 0.5 * VDD))
-    assert band3["search"].period == pytest.approx(fit.delay(3, 0.5 * VDD))
+    assert band3["preset"].period == pytest.approx(fit.delay(4, dline.FRACTION_SEARCH * VDD))
+    assert band3["search"].period == pytest.approx(fit.delay(3, dline.FRACTION_SEARCH * VDD))
     assert [band3[name].step_v for name in ("high", "preset", "search", "low", "lock_low")] == \
         [-0.02, -0.02, 0.02, 0.0, 0.02]
     assert band3["low"].after == 0
@@ -63,7 +63,7 @@ def test_band_schedule_rates_and_extra_levels():
     # each hold after the first grows with the move that opens it
     assert band4[0].hold == dline.FIRST_HOLD
     move = by_name["search"].volts - (by_name["preset"].volts - 0.02)
-    assert by_name["search"].hold == dline.hold_cycles(move) == 12
+    assert by_name["search"].hold == dline.hold_cycles(move) == 13
     reach = [level.volts for level in band4[4:]]
     assert np.diff(reach) == pytest.approx([-0.02] * dline.REACH_LEVELS)
 

@@ -82,7 +82,7 @@ def test_a_band_that_cannot_reach_one_period_starts_at_its_longest():
     # band 4 reaches 2.5 ns nowhere and is longest at the bottom of the trim range, and band 0
     # is longer than 1.25 ns everywhere
     level, _ = interp.trim_start(fit, 4, 400.0)
-    assert level == pytest.approx(0.44 * VDD)
+    assert level == pytest.approx(interp.TRIM_LOW * VDD)
     level, _ = interp.trim_start(fit, 0, 800.0)
     assert level == pytest.approx(0.70 * VDD)
 

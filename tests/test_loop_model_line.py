@@ -63,8 +63,8 @@ def test_each_level_is_read_after_its_settling_time():
             assert (periods - 2) * period < settle
     # band 4 at 800 MHz: 6.5 ns below the knee is six periods, and the read edge a seventh
     fractions = len(loop_model.LINE_FRACTIONS)
-    assert [cycles for _, _, cycles in loop_model.line_steps(4, [1.25e-9] * fractions)] == [4, 4, 4, 7, 7, 7, 7, 7]
-    assert [cycles for _, _, cycles in loop_model.line_steps(0, [2.5e-9] * fractions)] == [4, 4, 4, 5, 5, 5, 5, 5]
+    assert [cycles for _, _, cycles in loop_model.line_steps(4, [1.25e-9] * fractions)] == [4, 4, 4, 7, 7, 7, 7, 7, 7]
+    assert [cycles for _, _, cycles in loop_model.line_steps(0, [2.5e-9] * fractions)] == [4, 4, 4, 5, 5, 5, 5, 5, 5]
 
 
 def test_line_periods_follow_the_fit_within_the_input_rates():

@@ -6,7 +6,7 @@ import railmon
 
 VDD = 1.8
 TOP = 0.80 * VDD
-BOTTOM = 0.36 * VDD
+BOTTOM = 0.32 * VDD
 OVERDRIVE = 0.02
 STEP = 1e-9
 FRACTIONS = {name: fraction for name, fraction, _ in railmon.FLAGS}
@@ -85,12 +85,12 @@ def run_main(tmp_path, monkeypatch, capsys, data):
 def test_trips_delays_and_margin(tmp_path, monkeypatch, capsys):
     result = run_main(tmp_path, monkeypatch, capsys, railmon_data())
     rate = (TOP - BOTTOM) / railmon.RAMP
-    assert result["vlo_trip_v"] == pytest.approx(0.412222 * VDD - rate * 2e-9, abs=3e-4)
-    assert result["vsrch_trip_fraction"] == pytest.approx(0.5, abs=3e-4)
+    assert result["vlo_trip_v"] == pytest.approx(0.372222 * VDD - rate * 2e-9, abs=3e-4)
+    assert result["vsrch_trip_fraction"] == pytest.approx(0.45, abs=3e-4)
     assert result["vhi_trip_v"] == pytest.approx(0.727778 * VDD + rate * 2e-9, abs=3e-4)
     assert result["vlo_hysteresis_mv"] == pytest.approx(5.0 + 2 * rate * 2e-9 * 1e3, abs=0.3)
     assert result["vhi_delay_ns"] == pytest.approx(2.0, abs=0.3)
-    assert result["search_margin_mv"] == pytest.approx((0.5 - 0.412222) * VDD * 1e3, abs=0.5)
+    assert result["search_margin_mv"] == pytest.approx((0.45 - 0.372222) * VDD * 1e3, abs=0.5)
     assert result["flag_errors"] == 0
     assert result["cpu_s"] == pytest.approx(2.5)
 
@@ -105,7 +105,7 @@ def test_delay_is_the_worse_step_in_both_orders(tmp_path, monkeypatch, capsys):
 def test_flag_of_the_wrong_sense_is_counted(tmp_path, monkeypatch, capsys):
     result = run_main(tmp_path, monkeypatch, capsys, railmon_data(swap_search=True))
     assert result["flag_errors"] == 11
-    assert result["vsrch_trip_fraction"] == pytest.approx(0.5, abs=3e-4)
+    assert result["vsrch_trip_fraction"] == pytest.approx(0.45, abs=3e-4)
 
 
 def test_flag_that_never_trips_fails(tmp_path, monkeypatch, capsys):

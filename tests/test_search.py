@@ -163,8 +163,8 @@ def test_monitor_counts_flagged_cycles():
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_lock_at_the_search_edge_survives_the_supply_drift(corner):
     fit = load_fit(corner)
-    edge = cases.search_edge_lock(fit, vdd=LOW_SUPPLY, above=0.001)
-    assert edge is not None, f"no band locks 1 mV above VC_SRCH at {LOW_SUPPLY} V from 400 to 800 MHz"
+    edge = cases.search_edge_lock_or_slower(fit, vdd=LOW_SUPPLY, above=0.001)
+    assert edge is not None, f"no band locks 1 mV above VC_SRCH at {LOW_SUPPLY} V from 200 to 800 MHz"
     band, fin_mhz = edge
     analog = AnalogSide(fit, fin_mhz=fin_mhz, vdd=LOW_SUPPLY)
     result = search.run_search(fit, fin_mhz, analog=analog)
@@ -182,3 +182,14 @@ def test_search_edge_lock_is_found_and_refused():
     assert band == 4
     assert fin_mhz == pytest.approx(1e6 / linear_delay(4, SEARCH_LEVEL + 0.001), rel=1e-6)
     assert cases.search_edge_lock(fit, above=0.001, low=900.0, high=950.0) is None
+
+
+def test_search_edge_lock_below_the_range_only_where_the_range_has_none():
+    fit = linear_fit()
+    assert cases.search_edge_lock_or_slower(fit, above=0.001) == cases.search_edge_lock(fit, above=0.001)
+    # every band twice as long puts each lock at VC_SRCH at half its rate
+    slow = fit_of([[2 * linear_delay(band, level) for level in GRID] for band in range(5)])
+    band, fin_mhz = cases.search_edge_lock_or_slower(slow, above=0.001, slowest=100.0)
+    assert fin_mhz < 400.0
+    assert fin_mhz == pytest.approx(1e6 / (2 * linear_delay(band, SEARCH_LEVEL + 0.001)), rel=1e-6)
+    assert cases.search_edge_lock_or_slower(slow, above=0.001, slowest=399.0) is None

@@ -48,3 +48,38 @@ def test_read_delay_missing_or_garbled_fails(tmp_path):
     (tmp_path / "dline").write_text("time t0 t1 t2 t3 t4\n0 0 0 0 0\n1e-9 0 0 x 0 0\n")
     with pytest.raises(measure.MeasureError):
         search_range.read_delay(tmp_path, levels, times)
+
+
+def settling_line(period, index, runs):
+    """A line whose delay at VC_SRCH is 2.6 ns + 0.3 (T - 2.6 ns), which carries no edge driven
+    faster than 1/1.3 of its delay."""
+    runs.append(period)
+    delay = 2.6e-9 + 0.3 * (period - 2.6e-9)
+    return None if delay > 1.3 * period else delay
+
+
+def test_each_pass_runs_at_the_delay_read_before():
+    runs = []
+    period, delay, count = search_range.lock_rate_delay(lambda t, k: settling_line(t, k, runs), 2.0e-9)
+    # 2.0 ns reads 2.42 ns, and 2.42 ns reads 2.546 ns
+    assert runs == pytest.approx([2.0e-9, 2.42e-9])
+    assert period == pytest.approx(2.42e-9)
+    assert delay == pytest.approx(2.546e-9)
+    assert count == 2
+
+
+def test_a_run_without_an_edge_is_followed_by_one_twice_as_slow():
+    runs = []
+    period, delay, count = search_range.lock_rate_delay(lambda t, k: settling_line(t, k, runs), 1.0e-9)
+    # 1.0 ns carries no edge, 2.0 ns reads 2.42 ns, 2.42 ns reads 2.546 ns
+    assert runs == pytest.approx([1.0e-9, 2.0e-9, 2.42e-9])
+    assert count == 3
+    assert delay == pytest.approx(2.546e-9)
+
+
+def test_a_line_that_never_carries_an_edge_fails():
+    runs = []
+    with pytest.raises(measure.MeasureError):
+        search_range.lock_rate_delay(lambda t, k: runs.append(t), 1.0e-9)
+    assert len(runs) == search_range.MOST_RUNS
+    assert runs[-1] == pytest.approx(16e-9)

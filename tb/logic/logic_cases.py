@@ -35,6 +35,12 @@ NEVER_STAYS_MHZ = 598.0
 NEVER_STAYS_CYCLES = 3000
 STOP_S = 200e-9
 LOW_SUPPLY, HIGH_SUPPLY = 1.71, 1.89
+# The cases that need a lower band or a lock at VC_SRCH take a slower input where no rate of the
+# range sets them up. At ss_hot band 4 locks the whole range above VC_SRCH, and at tt every lock
+# at VC_SRCH at 1.71 V lies below 400 MHz, while these cases test the logic at any rate.
+WORKING_RATES_MHZ = (800.0, 700.0, 600.0, 500.0, 400.0)
+SLOWER_RATES_MHZ = (350.0, 300.0, 250.0, 200.0)
+SLOWEST_MHZ = 200.0
 
 
 class Bench:
@@ -226,11 +232,11 @@ def fin_for_delay(delay_s):
     return 1e-6 / delay_s
 
 
-def working_fin(fit, highest_band=4):
-    """Highest of 800 to 400 MHz at which the search rule locks in highest_band or a longer
-    band, released at least 50 ps short of T, for the cases that need a lock and not a
-    particular frequency."""
-    for fin_mhz in (800.0, 700.0, 600.0, 500.0, 400.0):
+def working_fin(fit, highest_band=4, rates=WORKING_RATES_MHZ):
+    """Highest of the rates at which the search rule locks in highest_band or a longer band,
+    released at least 50 ps short of T, for the cases that need a lock and not a particular
+    frequency."""
+    for fin_mhz in rates:
         rule = search_rule(fit, fin_mhz)
         if (rule.outcome == "LOCK" and rule.band <= highest_band
                 and fit.delay(rule.band, preset_level(fit)) <= 1e-6 / fin_mhz - 50e-12):
@@ -496,17 +502,18 @@ async def case_supply_step(dut, fit):
 
 async def case_supply_step_at_search_edge(dut, fit):
     # DR-17: a lock 15 mV above VC_SRCH at the corner's supply, then a step of +5 %.
-    edge = cases.search_edge_lock(fit, above=0.015)
+    edge = cases.search_edge_lock_or_slower(fit, above=0.015, slowest=SLOWEST_MHZ)
     if edge is None:
-        return not_run(dut, fit, "no band locks 15 mV above VC_SRCH from 400 to 800 MHz")
+        return not_run(dut, fit, f"no band locks 15 mV above VC_SRCH from {SLOWEST_MHZ:.0f} to 800 MHz")
     return await supply_moved(dut, fit, edge[1], None, 1.05 * fit.vdd)
 
 
 async def case_supply_drift(dut, fit):
     # DR-37: a lock 1 mV above VC_SRCH at 1.71 V, then the supply moved to 1.89 V.
-    edge = cases.search_edge_lock(fit, vdd=LOW_SUPPLY, above=0.001)
+    edge = cases.search_edge_lock_or_slower(fit, vdd=LOW_SUPPLY, above=0.001, slowest=SLOWEST_MHZ)
     if edge is None:
-        return not_run(dut, fit, f"no band locks 1 mV above VC_SRCH at {LOW_SUPPLY} V from 400 to 800 MHz")
+        return not_run(dut, fit, f"no band locks 1 mV above VC_SRCH at {LOW_SUPPLY} V from {SLOWEST_MHZ:.0f} "
+                       "to 800 MHz")
     return await supply_moved(dut, fit, edge[1], LOW_SUPPLY, HIGH_SUPPLY)
 
 
@@ -533,9 +540,11 @@ async def case_hold_and_bypass(dut, fit):
 
 async def case_hold_in_lower_band(dut, fit):
     # DR-34: hold entered while band 3 or 2 settles.
-    fin_mhz = working_fin(fit, highest_band=2) or working_fin(fit, highest_band=3)
+    fin_mhz = (working_fin(fit, highest_band=2) or working_fin(fit, highest_band=3)
+               or working_fin(fit, highest_band=2, rates=SLOWER_RATES_MHZ)
+               or working_fin(fit, highest_band=3, rates=SLOWER_RATES_MHZ))
     if fin_mhz is None:
-        return not_run(dut, fit, "no rate from 400 to 800 MHz locks in band 3 or lower")
+        return not_run(dut, fit, f"no rate from {SLOWEST_MHZ:.0f} to 800 MHz locks in band 3 or lower")
     bench = Bench(dut, fit, fin_mhz)
     await bench.reset()
     held_band = await hold_where(bench, lambda: bench.value("pump_en") == 1 and bench.value("band") in (2, 3))
@@ -635,9 +644,9 @@ async def case_register_writes_searching(dut, fit):
 
 async def case_register_writes_lower_band(dut, fit):
     # DR-34: BAND and CTRL written while the search settles in band 3 or lower.
-    fin_mhz = working_fin(fit, highest_band=3)
+    fin_mhz = working_fin(fit, highest_band=3) or working_fin(fit, highest_band=3, rates=SLOWER_RATES_MHZ)
     if fin_mhz is None:
-        return not_run(dut, fit, "no rate from 400 to 800 MHz locks in band 3 or lower")
+        return not_run(dut, fit, f"no rate from {SLOWEST_MHZ:.0f} to 800 MHz locks in band 3 or lower")
     bench = Bench(dut, fit, fin_mhz)
     await bench.reset()
     await bench.until(lambda: bench.value("band") <= 3 and bench.value("pump_en") == 1, SEARCH_LIMIT_CYCLES)
@@ -725,15 +734,16 @@ async def case_lock_below_search(dut, fit):
     # tolerance, or band k would hold a lock as good above VC_SRCH, as a flat curve does.
     window = np.linspace(fit.trip("vsrch"), preset_level(fit), 50)
     chosen = None
-    for band in range(4, 0, -1):
-        for below in (0.010, 0.020, 0.030):
-            period = fit.delay(band, fit.trip("vsrch") - below)
-            if (chosen is None and 400.0 <= fin_for_delay(period) <= 800.0
-                    and period > max(fit.delay(band, level) for level in window) + 2e-12 * SETTLED_PS
-                    and fit.delay(band - 1, preset_level(fit)) < period < fit.delay(band - 1, fit.trip("vsrch"))):
-                chosen = band, below, period
+    for low, high in ((400.0, 800.0), (SLOWEST_MHZ, 400.0)):
+        for band in range(4, 0, -1):
+            for below in (0.010, 0.020, 0.030):
+                period = fit.delay(band, fit.trip("vsrch") - below)
+                if (chosen is None and low <= fin_for_delay(period) <= high
+                        and period > max(fit.delay(band, level) for level in window) + 2e-12 * SETTLED_PS
+                        and fit.delay(band - 1, preset_level(fit)) < period < fit.delay(band - 1, fit.trip("vsrch"))):
+                    chosen = band, below, period
     if chosen is None:
-        return not_run(dut, fit, "no band from 400 to 800 MHz has a lock point just below VC_SRCH")
+        return not_run(dut, fit, f"no band from {SLOWEST_MHZ:.0f} to 800 MHz has a lock point just below VC_SRCH")
     band, below, period = chosen
     bench = Bench(dut, fit, fin_for_delay(period))
     bench.analog.set_leakage(2e-8)

@@ -246,6 +246,7 @@ time on the two-section line).
 | `make mismatch` | runs the loop at tt and 800 MHz under five fixed mismatch seeds, into `doc/mismatch_loop.txt` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, into `doc/crossings.txt` |
 | `make sampler_crossings` | runs the sampler bench at every end of the ranges at 400 and 800 MHz, into `doc/sampler_crossings.txt` |
+| `make range_crossings` | runs the search_range bench at every end of the ranges, into `doc/range_crossings.txt` |
 | `make kit` | extracts the kit's cells that the blocks use from their layouts into `build/extracted`, which every simulation target does first |
 | `make plots` | redraws the plots in `doc/plots` from the last whole run |
 
