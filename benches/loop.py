@@ -237,10 +237,17 @@ def lock_times(period):
     return enable, stop
 
 
-def lock_deck(band, period, vdd, v_start, probe=False, hold=False):
+def flag_levels(fit, v_start, vdd):
+    """The levels of vlo, vsrch and vhi with vctrl at v_start."""
+    return {"vlo": vdd if v_start < fit.trip("vlo") else 0.0,
+            "vsrch": vdd if v_start < fit.trip("vsrch") else 0.0,
+            "vhi": vdd if v_start > fit.trip("vhi") else 0.0}
+
+
+def lock_deck(band, period, vdd, v_start, probe=False, hold=False, flags=None):
     """The IP from one fixed state with no preset, vctrl at v_start, and the pump held off
     until the line has filled. The probe run stops at the end of the fill, with the pump never
-    enabled."""
+    enabled. flags, from flag_levels, seed the operating point."""
     enable, t_stop = lock_times(period)
     if probe:
         enable, t_stop = 2 * t_stop, enable + 1.5 * period
@@ -257,6 +264,11 @@ def lock_deck(band, period, vdd, v_start, probe=False, hold=False):
                     ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12"]
     else:
         sources.append(f".ic v(vctrl)={v_start:.6f}")
+    # The rail monitor's flags are given their levels as a first guess. Without it, in band 0 at
+    # tt and 400 MHz, gmin and source stepping failed and ngspice's transient operating point
+    # left vctrl at 0.21 V with the line stuck, and with vctrl held it did not end in 37 minutes.
+    if flags:
+        sources.append(".nodeset " + " ".join(f"v({name})={level:g}" for name, level in flags.items()))
     title = "amaryl-taps loop on transistors, line filled at a fixed vctrl" if probe else \
         "amaryl-taps closed loop on transistors, started in lock"
     return loop_deck(title, period, sources, t_stop)
@@ -573,7 +585,8 @@ def two_runs(run_folder, corner, band, fin_mhz, vdd):
     # line and receivers at the fit's lock level
     v_fit = lock_level(fit, band, period)
     wave, (probe_error, skew, v_probe) = started_run(
-        run_folder, "probe", lambda hold: lock_deck(band, period, vdd, v_fit, probe=True, hold=hold),
+        run_folder, "probe", lambda hold: lock_deck(band, period, vdd, v_fit, probe=True, hold=hold,
+                                                    flags=flag_levels(fit, v_fit, vdd)),
         lambda wave: probe_errors(wave, vdd, period), f"the line started at {v_fit:.4f} V in band {band}")
     measure.emit("band", band)
     measure.emit("probe_v", v_probe)
@@ -600,7 +613,8 @@ def two_runs(run_folder, corner, band, fin_mhz, vdd):
               f"vctrl at {v_start:.4f} V where the detector should see the line {-LOCK_OFFSET * 1e12:.1f} ps short")
     enable, _ = lock_times(period)
     wave, (starts, delays, taps, c0, c4) = started_run(
-        run_folder, "loop", lambda hold: lock_deck(band, period, vdd, v_fit + v_start - v_probe, hold=hold),
+        run_folder, "loop", lambda hold: lock_deck(band, period, vdd, v_fit + v_start - v_probe, hold=hold,
+                                                   flags=flag_levels(fit, v_fit + v_start - v_probe, vdd)),
         lambda wave: tap_errors(wave, vdd, period, enable), f"the line started at {v_start:.4f} V in band {band}")
     measure.emit("lock_start_v", v_start)
     start_detector = detector_delays(starts[:1], starts[:1] + delays[:1], c0, c4, period)[0] - period

@@ -211,6 +211,7 @@ def test_lock_deck_starts_in_a_fixed_state(monkeypatch, tmp_path):
     assert ".ic v(vctrl)=0.945000" in text
     assert "vcode2 code2 0 0" in text
     assert ".param t_stop = 6.450000e-08" in text
+    assert ".nodeset" not in text
     enable, stop = loop.lock_times(1.25e-9)
     assert enable == pytest.approx(2e-9 + 9.5 * 1.25e-9)
     assert stop - enable == pytest.approx((loop.LOCK_RUN_CYCLES + 2.5) * 1.25e-9)
@@ -396,3 +397,25 @@ def test_started_run_does_not_run_again_a_deck_that_ngspice_fails(monkeypatch):
     with pytest.raises(SimulationError):
         loop.started_run("folder", "loop", lambda hold: "held" if hold else "ic", lambda wave: wave, "the line")
     assert decks == ["ic"]
+
+
+class TripFit:
+    """vlo trips at 0.67 V, vsrch at 0.81 V and vhi at 1.31 V."""
+
+    def trip(self, name):
+        return {"vlo": 0.67, "vsrch": 0.81, "vhi": 1.31}[name]
+
+
+def test_flags_seed_the_operating_point(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    fit = TripFit()
+    assert loop.flag_levels(fit, 0.93, 1.8) == {"vlo": 0.0, "vsrch": 0.0, "vhi": 0.0}
+    assert loop.flag_levels(fit, 0.75, 1.8) == {"vlo": 0.0, "vsrch": 1.8, "vhi": 0.0}
+    assert loop.flag_levels(fit, 0.60, 1.8) == {"vlo": 1.8, "vsrch": 1.8, "vhi": 0.0}
+    assert loop.flag_levels(fit, 1.40, 1.8) == {"vlo": 0.0, "vsrch": 0.0, "vhi": 1.8}
+    text = loop.lock_deck(0, 2.5e-9, 1.8, 0.75, flags=loop.flag_levels(fit, 0.75, 1.8))
+    assert ".nodeset v(vlo)=0 v(vsrch)=1.8 v(vhi)=0" in text
+    held = loop.lock_deck(0, 2.5e-9, 1.8, 0.75, hold=True, flags=loop.flag_levels(fit, 0.75, 1.8))
+    assert ".nodeset v(vlo)=0 v(vsrch)=1.8 v(vhi)=0" in held
+

@@ -28,7 +28,7 @@ def tuning_curves(line_folder, dline_folder, vdd, title):
         held = [(float(row["vctrl_v"]), float(row["delay_ps"])) for row in rows if int(row["code"]) == code]
         axes.plot([p[0] for p in held], [p[1] / 1000 for p in held], linestyle="none", marker="o",
                   markersize=3, color=color)
-    for fraction in (0.44, 0.50, 0.66, 0.70):
+    for fraction in (0.44, 0.45, 0.66, 0.70):
         axes.axvline(fraction * vdd, color="grey", linewidth=0.6, linestyle=":")
     for period, label in ((1.25, "800 MHz"), (2.5, "400 MHz")):
         axes.axhline(period, color="black", linewidth=0.6, linestyle="--")
