@@ -328,8 +328,8 @@ committed fits.
      - Field loss of lock
      - VC_LO near 0.42 vdd and the vlo trip at most 0.395 vdd.
      - logic bench case supply_drift and ``tests/test_search.py``, lock 1 mV above VC_SRCH at
-       1.71 V then 1.89 V. Both pass with today's levels, with 73 to 77 mV to the trip. The
-       levels themselves move with the two-section stage.
+       1.71 V then 1.89 V. Both pass, with 64 to 67 mV to the trip at 0.372 vdd. At tt and
+       ss_hot that lock lies below 400 MHz, at 378 and 327 MHz, and the case runs there.
    * - DR-38
      - The g ceiling of 0.25 ignores the line's lag, and a kick fitted at one end of the
        window lets agree pass while the model is wrong at the other.

@@ -32,9 +32,9 @@ tail grows with the band as the replica's load does. The leg that biases the fol
 with the band too, so that the fold sources carry about the tail's current and the amplifier's
 mirror only a small remainder, since the mirror's current sets the amplifier's offset. The
 cascodes are lvt to keep the fold sources, which share their gate, in saturation. vbp comes
-within 2 % of a 20 mV step of vctrl in 1.32 to 2.54 input cycles at the three corners (dline
-bench in the README's clean-clone run, schematic). The amplifier is stable only with the line's
-tails on vbp, so every bench of the bias loads vbp with the six stages.
+within 2 % of a 20 mV step of vctrl at VC_PRE and VC_SRCH in 1.02 to 2.63 input cycles at the
+three corners (dline bench in the README's clean-clone run, schematic). The amplifier is stable
+only with the line's tails on vbp, so every bench of the bias loads vbp with the six stages.
 
 The loop is first order. The detector ``dll_pfd`` compares c0 with c4, the receiver outputs of
 t0 and t4, and the pump ``dll_cp`` mirrors a quarter of a section's tail current onto the MIM
@@ -126,7 +126,7 @@ these are taps of ``dll_ladder`` on vdd, so they move with the supply, while a r
 lock point does not. VC_SRCH is low enough that band 0 still reaches one period of 400 MHz
 there at ff and 1.89 V. The vlo trip is low enough that a lock accepted at VC_SRCH at 1.71 V
 keeps 66 mV to it when the supply rises to 1.89 V, nominally and before the comparators'
-offsets. The railmon bench measures the trips at each corner, and VC_SRCH sits SEARCHMARGIN mV
+offsets. The railmon bench measures the trips at each corner, and VC_SRCH sits 132 to 147 mV
 above the vlo trip (railmon bench in the README's clean-clone run, schematic), so a lock that
 the search accepts stays clear of vlo through a supply step within 5 %.
 

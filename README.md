@@ -44,7 +44,7 @@ standard cells in the blocks are simulated from netlists that `make kit` extract
 kit's own cell layouts, and nothing of the project's own is drawn yet. A figure outside its
 limit is listed in `signoff/pending` with its reason.
 
-The figures below come from a whole clean-clone `.ci/run` of bc92a4a on all eight cores with an empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
+The figures below come from a whole clean-clone `.ci/run` of 4fe7062 on all eight cores with an empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
 and 800 MHz (schematic). At the other corners and rates it runs the specification's two runs:
 settle_cycles and the start error come from the model with the corner's committed fit (model),
 and every other loop figure comes from transistor cycles started in lock (schematic), each of
@@ -61,18 +61,20 @@ the loop, agree and interp benches each lane flip-flop is modelled by what its c
 | Start error at 400 MHz, line short, ps | at least 150 | 1171 (model) | 461 (model) | 1552 (model) | loop |
 | Band selected at 800 / 400 MHz | | 4 / 0 | 4 / 0 | 3 / 0 | loop |
 | Static phase error at 800 MHz (taps), ps | ±60 | 5.8 | −11.4 | 11.1 | loop |
-| Static phase error at 400 MHz (taps), ps | | −5.4 | −14.7 | 10.2 | loop |
+| Static phase error at 400 MHz (taps), ps | | −5.3 | −14.7 | 11.7 | loop |
 | Phase error at the detector inputs, 800 MHz, ps | | 9.9 | −8.4 | 14.1 | loop |
 | Worst in-loop spacing error at 800 MHz, ps | | 2.3 | −4.3 | 3.8 | loop |
 | Lane duty cycle at 800 MHz, % | 47 to 53 | 48.9 to 49.9 | 49.1 to 50.3 | 49.2 to 50.2 | loop |
-| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.62 / 0.41 | 1.02 / 0.39 | 0.45 / 0.29 | loop |
+| Worst lane phase error against code × T/64 at 800 / 400 MHz, LSB | ±0.5 (aim) | 0.62 / 0.42 | 1.02 / 0.39 | 0.45 / 0.23 | loop |
 | Least tap swing in lock at 800 / 400 MHz, of 2·vctrl | | 0.94 / 0.91 | 0.87 / 0.83 | 0.98 / 0.96 | loop |
 | Supply power at 800 MHz, four lanes, mW | at most 20 | 12.3 | 13.9 | 12.6 | loop |
-| Divider ratio at 800 / 400 MHz | 7.99 to 8.01 | 8.000 / 8.000 | 8.000 / 8.001 | 8.000 / 7.998 | loop |
+| Divider ratio at 800 / 400 MHz | 7.99 to 8.01 | 8.000 / 8.000 | 8.000 / 8.001 | 8.000 / 8.001 | loop |
 | Harmonic sampler reading lock, last 16 cycles, 800 and 400 MHz | 1 | 1 | 1 | 1 | loop |
 | vctrl in lock at 800 / 400 MHz, V | | 0.919 / 0.930 | 1.045 / 1.028 | 0.884 / 0.870 | loop |
-| Lowest input frequency of band 0, MHz | at most 400 | 185 | 128 | 293 | dline |
-| Highest input frequency of band 4, MHz | at least 800 | 1493 | 1003 | 2167 | dline |
+| Lowest rate the search locks, band 0 at VC_SRCH, MHz | at most 400 | 219 | 132 | 357 | search_range |
+| Highest rate the search locks, band 4 at VC_PRE, MHz | at least 800 | 1351 | 915 | 1961 | search_range |
+| Rate of band 0 at VC_LO (row range_low), MHz | at most 400 | 185 | 128 | 293 | dline |
+| Rate of band 4 at VC_HI (row range_high), MHz | at least 800 | 1493 | 1003 | 2167 | dline |
 | Least overlap of adjacent bands, % | at least 10 | 93.8 | 92.9 | 90.9 | dline |
 | Invalid codes against code 4, ps | at most 2 | 0.290 | 0.044 | 0.094 | dline |
 | D(band 4, VC_PRE), ps | target 1100 | 740 | 1093 | 510 | dline |
@@ -81,6 +83,11 @@ the loop, agree and interp benches each lane flip-flop is modelled by what its c
 | Interpolator monotonic at 800 and 400 MHz | 1 | 1 | 1 | 1 | interp |
 | Lane duty at 800 MHz under 50 fixed mismatch seeds, vctrl held, % | 47 to 53 in every sample | 31.1 to 60.0, 41 samples outside | 24.6 to 63.2, 46 samples outside | not run | lanes |
 | Samples in which every lane rises once in every cycle | 50 of 50 | 50 of 50 | 50 of 50 | not run | lanes |
+
+The search_range bench holds band 0 at VC_SRCH, driven at the rate at which it locks there,
+and band 4 at VC_PRE at 800 MHz, so its two rows give the range that the search accepts. At ff,
+1.89 V and 125 °C it reads 368 and 1375 MHz. The dline bench's rows range_low and range_high read
+band 0 at VC_LO and band 4 at VC_HI, outside the levels at which the search accepts a lock.
 
 The lanes bench runs `dll_top` at 800 MHz with the pump off and vctrl held at the committed
 fit's lock level in band 4, under 50 fixed mismatch seeds at tt and ss_hot, and reads each lane
@@ -108,16 +115,16 @@ after band 0 starts from a supply ramp of 200 ns.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| vbp settling after a 20 mV step, worst, cycles | at most 4 | 2.24 | 2.33 | 2.54 | dline |
-| vbp overshoot, worst over every step, % | at most 10 | 0.07 | 0.81 | 0.03 | dline |
+| vbp settling after a 20 mV step, worst, cycles | at most 4 | 2.24 | 2.63 | 2.08 | dline |
+| vbp overshoot, worst over every step, % | at most 10 | 0.08 | 0.82 | 0.02 | dline |
 | Steps after which vbp rings | 0 | 0 | 0 | 0 | dline |
 | Replica high level against vctrl, worst, mV | at most 5 | 1.69 | 3.36 | 2.64 | dline |
 | Tail margin above saturation at VC_HI, least, V | at least 0.1 | 0.025 | 0.066 | −0.027 | dline |
 | Tail margin above saturation at the vhi trip, least, V | | −0.071 | −0.013 | −0.152 | dline |
-| Hand-over margin, least over the four hand-overs, ps | at least 0 | 499 | 819 | 302 | dline |
+| Hand-over margin, least over the four hand-overs, ps | at least 0 | 1148 | 1799 | 693 | dline |
 | Tap swing at the lowest lock points, least, of 2·vctrl | at least 0.8 | 0.900 | 0.823 | 0.944 | dline |
-| Reach in band 4, D/T | at least 1.1 | 1.29 | 1.53 | 1.50 | dline |
-| Tap swing after a supply ramp in band 0, least, of 2·vctrl | at least 0.8 | 0.980 | 0.931 | 0.999 | dline |
+| Reach in band 4, D/T | at least 1.1 | 1.16 | 1.53 | 1.43 | dline |
+| Tap swing after a supply ramp in band 0, least, of 2·vctrl | at least 0.8 | 1.015 | 0.956 | 1.035 | dline |
 | Gate capacitance on vbp in band 4, pF | | 3.90 | 3.57 | 4.18 | dline |
 | Replica bias supply at VC_PRE in band 4, 800 MHz, mW | budget 1.5 (est.) | 1.50 | 1.00 | 2.24 | dline |
 | Line supply at VC_PRE in band 4, 800 MHz, mW | | 19.7 | 11.2 | 33.8 | dline |
@@ -137,14 +144,14 @@ the committed fit of the corner.
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Pump mismatch, worst over every band and the matched range, % | at most 3 | 0.44 | 0.18 | 1.08 | pump |
-| vlo / vsrch / vhi trip, fraction of vdd | | 0.4119 / 0.4995 / 0.7310 | 0.4128 / 0.4999 / 0.7315 | 0.4116 / 0.4994 / 0.7307 | railmon |
-| vsrch trip above the vlo trip, mV | at least 80 | 157.6 | 149.0 | 165.9 | railmon |
+| vlo / vsrch / vhi trip, fraction of vdd | | 0.3720 / 0.4496 / 0.7310 | 0.3728 / 0.4501 / 0.7316 | 0.3716 / 0.4495 / 0.7308 | railmon |
+| vsrch trip above the vlo trip, mV | at least 80 | 139.8 | 132.1 | 147.2 | railmon |
 | Flag readings against vctrl, errors | 0 | 0 | 0 | 0 | railmon |
-| Lock time, worst from 400 to 800 MHz, µs | at most 10 | 1.86 (at 400 MHz) | 1.57 (at 414 MHz) | search fails below about 550 MHz | model |
-| Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.025 | 0.020 | 0.029 | model |
-| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.104 to 0.143 | 0.081 to 0.117 | 0.115 to 0.168 | model |
-| Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 2.39 | 4.12 | 1.16 | model |
-| Step response, model against transistors, % | at most 20 | 29.3 | 29.6 | 52.4 | agree |
+| Lock time, worst from 400 to 800 MHz, µs | at most 10 | 1.54 (at 400 MHz) | 1.12 (at 400 MHz) | 1.86 (at 400 MHz) | model |
+| Closed-loop bandwidth over f_in, worst | at most 0.05 | 0.034 | 0.020 | 0.040 | model |
+| Loop gain g over the lock points the search selects | 0.04 to 0.25 (target) | 0.104 to 0.190 | 0.081 to 0.118 | 0.147 to 0.220 | model |
+| Random jitter added, 100 kHz to 100 MHz, ps rms (estimate) | at most 5 | 2.39 | 3.99 | 2.29 | model |
+| Step response, model against transistors, % | at most 20 | 29.2 | 29.6 | 61.1 | agree |
 | s_sign reads 0 with the line short of T | 1 | 1 | 1 | 1 | harmonic |
 | s_harm reads 1 with the line at 2T | 1 | 0 | 0 | 0 | harmonic |
 | Harmonic sampler's instant after t0 at 800 MHz, −40 / 125 °C, ps | | 263 to 293 / 244 to 273 | 361 to 410 / 341 to 371 | 205 to 234 / 224 to 234 | sampler |
@@ -153,17 +160,20 @@ the committed fit of the corner.
 
 The sampler bench reads the harmonic sampler's instant at each corner's process and supply at
 −40 and 125 °C, as t2's rising and falling crossings see it (reference manual, Operation).
-At ff_cold band 0 reaches only 1.83 ns at VC_SRCH, 0.50 of vdd, so the model's search reports
-FAIL_LOW below about 550 MHz. The agree bench's worst edge is the first after the kick at every
-corner, where the transistor line moved 26.1, 19.4 and 19.1 ps against the model's 37.8, 31.3
-and 40.0 ps, because the model's line follows vctrl at once. The logic bench runs the RTL in Icarus against the committed
-model fits of the three corners: 81 cases, 3 of them listed misses that follow from that short
-band 0 at ff_cold, and an input below every band reports FAIL_LOW at every corner. Three slips of
+The agree bench's worst edge is the first after the kick at every corner, where the transistor
+line moved 26.1, 19.4 and 15.6 ps against the model's 37.8, 31.3 and 40.0 ps, because the model's
+line follows vctrl at once. The logic bench runs the RTL in Icarus against the committed model
+fits of the three corners: 81 cases, 2 of them listed misses that come from the fits and not
+from the RTL, and an input below every band reports FAIL_LOW at every corner. At ss_hot band 4
+locks every rate from 400 to 800 MHz, and at tt a lock at VC_SRCH at 1.71 V lies below 400 MHz,
+so the cases that need a lower band or such a lock run there with a slower input, from 250 to
+378 MHz. Three slips of
 the RTL, kept as patches in `tests/slips`, are each caught by the bench. The reset bench finds no
 unknown output.
 
 `make mismatch` ran the loop at tt and 800 MHz with its whole settling on transistors under five
-fixed mismatch seeds, outside CI, on b1492b6, whose circuits this tree keeps (schematic,
+fixed mismatch seeds, outside CI, on b1492b6, whose circuits this tree keeps apart from the
+ladder's vlo and vsrch taps, whose flags no logic reads in those runs (schematic,
 `doc/mismatch_loop.txt`). Every sample
 settled, in 44 to 60 cycles. The static phase error at the taps read −65.4 to 46.1 ps, outside
 the ±60 ps limit in one sample, while the detector inputs read −24.4 to 9.3 ps, so the c0 and c4
@@ -171,8 +181,8 @@ receivers carry most of it. In-loop spacing errors reached −19.8 ps and lane p
 3.92 LSB. `signoff/pending` lists these under d2s_matching and lane_phase.
 
 `make crossings` ran the dline, interp, loop (800 MHz), pump, railmon and harmonic benches at the
-crossings of the ranges on b1492b6, whose circuits this tree keeps, outside CI (schematic,
-`doc/crossings.txt`). At ss and
+crossings of the ranges on b1492b6, whose circuits this tree keeps apart from the ladder's vlo
+and vsrch taps, outside CI (schematic, `doc/crossings.txt`). At ss and
 −40 °C the pump's currents at VC_LO differ by 5.3 % in band 0, and the loop, which found its
 operating point there and settled in 46 cycles, gave a lane duty of 46.6 to 48.6 % and a lane
 phase error of 1.22 LSB, with the harmonic sampler reading lock. At tt with the passives high the
@@ -192,8 +202,15 @@ instant lay 205 to 410 ps after t0 at 800 MHz and 214 to 429 ps at 400 MHz, at l
 from an edge of c2 in true lock and with the line at two periods, and s_harm read lock and a
 harmonic where it should at all 32 points.
 
-The plots in `doc/plots` are drawn from the clean-clone run of b1492b6, whose circuits and the
-benches behind the plots this tree keeps: `tuning_curves.png`
+`make range_crossings` ran the search_range bench at the same sixteen corners, outside CI, on a
+tree whose search_range bench and circuits are those of 4fe7062 (schematic,
+`doc/range_crossings.txt`). The lowest rate that the search locks lay between 66.6
+and 370.4 MHz, highest at ff, 1.89 V and 125 °C, and the highest between 914.8 and 1964.8 MHz,
+lowest at ss, 1.71 V and 125 °C, so the search locks from 400 to 800 MHz at every one. At 1.71 V
+and −40 °C band 0 carried no edge at VC_SRCH at 400 or 200 MHz, and was read driven at 8.8 ns
+with tt transistors and 15.3 ns with ss.
+
+The plots in `doc/plots` are drawn from the clean-clone run of 4fe7062: `tuning_curves.png`
 (`make plots`) is the line_fit bench's curves at tt with the dline bench's held levels marked on
 them (schematic), `lock_transient.png` (`make plots`) the loop bench's whole settling at tt and
 800 MHz (schematic), and `jitter_by_source.png` (`python3 -m model.plot_jitter` on the model
@@ -205,36 +222,37 @@ Each bench run prints its whole CPU time (`cpu_s`), and `make test` lists every 
 CPU time against its allocation in `benches/bench_allocation.csv`, marking a run over its
 allocation or over 600 s, and fails on a run that gives none. The allocations are written by
 `python3 benches/bench_times.py --allocate` from each run's whole `cpu_s` in the clean-clone run
-below, each cut by one share (0.676) so that all runs fit 6,000 s.
+below, each cut by one share (0.292) so that all runs fit 6,000 s.
 
-The clean-clone run of bc92a4a took 28 minutes on all eight cores with an empty HOME and nothing
-else running: 328 tests in 1 minute, the spec check in 22 minutes (35 of 49 items passed, every
-failing item on `signoff/pending`) and the faults, 3 of 3 caught, in 5 minutes. It ended
-SIGNOFF OPEN. The bench runs' `cpu_s` summed to 8,866 s, over the 6,000 s that lets CI fit two
-cores of the slower machines, and `signoff/pending` lists it under ci_time. The lanes bench's
-100 runs took 1,609 s of it. The other benches summed to 7,257 s, against 7,036 s in the run of
-b1492b6, whose circuits and those benches this tree keeps. The reference run, the loop at tt and
-800 MHz with its whole settling on transistors, took 255 s. No run was over 600 s, the largest
-being the loop at ff_cold and 400 MHz at 422 s. No two-core run of this tree was made.
+The clean-clone run of 4fe7062 took 65 minutes on all eight cores with an empty HOME and nothing
+else running: 340 tests in 1 minute, the spec check in 51 minutes (40 of 53 items passed, every
+failing item on `signoff/pending`) and the faults, 3 of 3 caught, in 12 minutes. It ended
+SIGNOFF OPEN. The bench runs' `cpu_s` summed to 20,480 s, over the 6,000 s that lets CI fit two
+cores of the slower machines, and `signoff/pending` lists it under ci_time. The sum cannot be set
+against the 8,866 s of the run of bc92a4a. Benches whose decks and circuits did not change took
+more CPU in this run as well, the harmonic bench 267 s against 104 s and the lanes bench 3,392 s
+against 1,609 s, while the loop runs at ss_hot took 107 and 132 s against 104 and 107 s, so the
+machine gave each run less speed while many ran at once. The search_range bench's runs took
+730 s, and 429 s in signoff sim runs of this tree with few runs beside them. Four runs were over
+600 s: interp at ff_cold at 800 MHz (847 s) and 400 MHz (624 s), the loop at ff_cold and 400 MHz
+(795 s) and line_fit at ff_cold (598 s, over its allocation). The reference run, the loop at tt
+and 800 MHz with its whole settling on transistors, took 493 s. No two-core run of this tree was
+made.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz | 255 s (whole settling) | 108 s | 172 s |
-| loop, 400 MHz | 148 s | 104 s | 422 s (two starts) |
-| interp, 800 / 400 MHz | 328 / 302 s | 291 / 313 s | 340 / 318 s |
-| dline, ten ngspice runs | 772 s | 736 s | 1097 s |
-| line_fit | 142 s | 115 s | 172 s |
-| model | 117 s | 118 s | 159 s |
-| agree | 90 s | 95 s | 119 s |
-| harmonic | 23 s | 24 s | 58 s |
-| sampler, −40 / 125 °C | 12 / 12 s | 12 / 11 s | 15 / 12 s |
-| pump, railmon | 80, 6 s | 72, 6 s | 76, 6 s |
-| lanes, 50 samples | 819 s | 790 s | not run |
-
-Against the clean-clone run of the first two-section tree (10,033 s) the interp trials start
-from the operating point, the dline deck loads its receiver outputs and lanes and takes one time
-step at every corner, and the agree, settling and line decks are shorter (Design failures, Bench
-time on the two-section line).
+| loop, 800 MHz | 493 s (whole settling) | 132 s | 385 s |
+| loop, 400 MHz | 153 s | 107 s | 795 s (two starts) |
+| interp, 800 / 400 MHz | 571 / 562 s | 478 / 554 s | 847 / 624 s |
+| dline, ten ngspice runs | 1,842 s | 1,713 s | 2,726 s |
+| search_range | 133 s | 203 s (three runs of band 0) | 269 s, and 125 s at 125 °C |
+| line_fit | 472 s | 433 s | 598 s |
+| model | 320 s | 384 s | 479 s |
+| agree | 220 s | 213 s | 310 s |
+| harmonic | 66 s | 56 s | 145 s |
+| sampler, −40 / 125 °C | 17 / 17 s | 16 / 15 s | 18 / 18 s |
+| pump, railmon | 215, 7 s | 197, 8 s | 210, 8 s |
+| lanes, 50 samples | 1,779 s | 1,613 s | not run |
 
 ## Commands
 
