@@ -505,6 +505,17 @@ Loop held at its start by an .ic
    therefore starts from the ``.ic``, and runs a deck again with the source only where its line
    does not run.
 
+Flags left to the operating point
+   With VC_SRCH at 0.45 vdd and the vlo trip at 0.372 vdd, the run started in lock in band 0 at
+   tt and 400 MHz failed gmin and source stepping from its ``.ic`` at 0.929 V, and ngspice's
+   transient operating point ended with vctrl at 0.21 V and the line stuck. The rerun with the
+   source holding vctrl had not found its operating point after 37 CPU minutes when the
+   clean-clone run was stopped. The lock decks now give vlo, vsrch and vhi a ``.nodeset`` at the
+   levels that the start level gives them, and true gmin stepping then completes. The loop bench
+   then ran at every corner and rate. At 400 MHz the static phase error moved by up to 1.5 ps
+   and the lane phase error by up to 0.06 LSB, and band 0 at ff_cold and 400 MHz still starts
+   again with the source.
+
 Corner trial
 ------------
 
