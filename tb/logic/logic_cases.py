@@ -40,7 +40,7 @@ LOW_SUPPLY, HIGH_SUPPLY = 1.71, 1.89
 # at VC_SRCH at 1.71 V lies below 400 MHz, while these cases test the logic at any rate.
 WORKING_RATES_MHZ = (800.0, 700.0, 600.0, 500.0, 400.0)
 SLOWER_RATES_MHZ = (350.0, 300.0, 250.0, 200.0)
-SLOWEST_MHZ = 200.0
+SLOWEST_MHZ = SLOWER_RATES_MHZ[-1]
 
 
 class Bench:

@@ -56,7 +56,7 @@ the loop, agree and interp benches each lane flip-flop is modelled by what its c
 | Figure | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Settling after release at 800 MHz, cycles | at most 200 | 53 (schematic) | 48 (model) | 36 (model) | loop |
-| Settling after release at 400 MHz, cycles | at most 200 | 49 (model) | 57 (model) | 37 (model) | loop |
+| Settling after release at 400 MHz, cycles | at most 200 | 49 (model) | 57 (model) | 36 (model) | loop |
 | Start error at 800 MHz, line short, ps | at least 150 | 512.4 (schematic) | 143.9 (model) | 668.7 (model) | loop |
 | Start error at 400 MHz, line short, ps | at least 150 | 1171 (model) | 461 (model) | 1552 (model) | loop |
 | Band selected at 800 / 400 MHz | | 4 / 0 | 4 / 0 | 3 / 0 | loop |
