@@ -17,7 +17,7 @@ CODES = 64
 DUTY_PERIODS = 2.25
 DECK = os.path.join(ROOT, "benches", "interp.sp")
 # Band 4 at 800 MHz and band 1 at 400 MHz, until the bench reads the band table (DR-13). Band 0,
-# which the search selects at 400 MHz at tt, was tried and is recorded in doc/failures.rst.
+# which the loop deck runs at 400 MHz, was tried and is recorded in doc/failures.rst.
 BAND_HIGH = 4
 BAND_LOW = 1
 TRIM_LOW = 0.44

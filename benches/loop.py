@@ -61,8 +61,8 @@ def environment(name):
 
 
 def deck_band(fin_mhz, vdd):
-    """Band that the search settles on at each corner, from the dline bench. The fast corner
-    is told by its supply."""
+    """Band of the loop deck, by rate and supply. It is not always the band that the search
+    selects (README, Results). The fast corner is told by its supply."""
     if fin_mhz > 600:
         return 3 if vdd > 1.85 else 4
     return 0

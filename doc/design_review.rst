@@ -119,7 +119,7 @@ changed.
        0.011 and needs about 210 cycles.
      - Blocks lock at ff_cold, lock_time and loop_bandwidth
      - VC_SRCH near 0.50 vdd with a third comparator, and pump units switched by band.
-     - railmon bench, rows railmon_flags and search_margin, and the logic bench's search. Band-switched pump units were tried and dropped. lock_time is in ``signoff/pending``.
+     - railmon bench, rows railmon_flags and search_margin, and the logic bench's search. VC_SRCH is now 0.45 vdd, as DR-27 gives. Band-switched pump units were tried and dropped.
    * - DR-13
      - The interpolator bench trimmed the line in a band that cannot reach one period at 400 MHz
        and never read its trim error.
@@ -175,13 +175,13 @@ changed.
      - Blocks lock at 400 MHz at ff_cold and lock_time
      - 50 ps between bands for the preset error and copy spread, and 150 ps only for the bands
        selected at 400 and 800 MHz.
-     - Confirmed on the schematic by the corner trial. lock_time is in ``signoff/pending``.
+     - Confirmed on the schematic by the corner trial. The model bench holds lock_time at the three corners.
    * - DR-21
      - At ff_cold a 400 MHz input settles in band 0 between the vlo trip and VC_SRCH, where the
        search neither locks nor reports failure, while f_min read at VC_LO calls it in range.
      - Blocks lock at 400 MHz and search_failure_reported
      - In band 0 vsrch or vlo reports FAIL_LOW, and f_min is read at VC_SRCH.
-     - logic bench, case band_0_between_trips, and row search_failure_reported. The dline bench still reads f_min at VC_LO, not at VC_SRCH, and the model's FAIL_LOW at ff_cold is listed under lock_time.
+     - logic bench, case band_0_between_trips, and row search_failure_reported. The search_range bench reads f_min at VC_SRCH in row range_low_search. The case misses at ss_hot, where the committed fit holds band 0 flat below 0.47 vdd, listed under logic_failures.
    * - DR-22
      - Bypass gates copied onto every tap and resistor sections shorted in series add 20 to
        100 ps and four pass gates to band 4's path at ss_hot.
@@ -248,7 +248,7 @@ committed fits.
      - K_DL at VC_SRCH is zero at ss_hot, so no count of pump units gives 0.04 ≤ g.
      - Blocks loop_bandwidth margin and lock settling
      - One pump ratio from the tail current, no band units.
-     - Not built, listed under pump_band_units. The model bench prints g_min and g_max.
+     - Built in ``dll_cp``, which mirrors a quarter of a section's tail current in every band. The model bench prints g_min and g_max.
    * - DR-29
      - The replica tail has too little headroom at VC_HI at ss_hot and reads 26 mV short.
      - Minor

@@ -791,7 +791,7 @@ Interpolator trim inside the sweep
    transient was paused. A run cost about what the old sweep alone did. At tt and 800 MHz and at
    ff_cold the DNL moved by at most 0.004 LSB. At tt and 400 MHz in band 1 the line, trimmed
    within 3 ps, moved by up to 165 ps for about 30 cycles once the codes started, and the lane
-   was no longer monotonic (1.06 LSB). Run in band 0, the band the search selects at 400 MHz,
+   was no longer monotonic (1.06 LSB). Run in band 0, the band the loop deck runs at 400 MHz,
    the 400 MHz points were monotonic at all three corners, but at ss_hot and 800 MHz the lane
    gave no edge in code 0's slot, where the old deck is monotonic. Not kept, so the interp runs
    still take 700 to 955 s. Steps of a fiftieth of a period cut the tt run at 800 MHz by half
@@ -820,7 +820,7 @@ Interpolator trim from the committed fit
    Three starts were tried first. A stop at 0.3 ps took all five trials at tt and 400 MHz and
    ended 0.5 ps off. Started from the bottom of the range, where the fit's band 1 ends short of
    2.5 ns at tt, the trials walked between 0.79 and 0.815 V, where the line's delay jumps by
-   150 ps, and ended 50 ps off. Band 0, which the search selects at tt and 400 MHz, trimmed to
+   150 ps, and ended 50 ps off. Band 0, which the loop deck runs at 400 MHz, trimmed to
    0.855 V, 57 mV below the fit's lock level, because the interp deck's line there was 92 ps
    shorter than the fit's, and the lane read a worst DNL of 2.46 LSB, was not monotonic and its
    duty fell to 32 %. Two-cycle slots at 400 MHz in band 0 read 0.77 LSB and left the duty window

@@ -133,6 +133,12 @@ the search accepts stays clear of vlo through a supply step within 5 %.
 Operation
 ---------
 
+The forwarded clock drives ckp and ckn, the inputs of the receiver RX and of S0. Every bench
+that drives them, or the line's input, drives it differentially, each side from a source that
+swings from 0.4 V to 0.8 V with 50 ps edges through 100 Ω, and the results hold for that input.
+Only these levels were run, and no run of the project covers another common mode or swing, such
+as that of an LVDS clock.
+
 While preset is high, ``dll_lf`` holds vctrl at VC_PRE and the pump is disabled. The band is
 chosen so that the line is short of one period at VC_PRE. Releasing preset and raising the pump
 enable starts the loop. The detector's enable is retimed on ref, so the first feedback edge it

@@ -44,6 +44,11 @@ standard cells in the blocks are simulated from netlists that `make kit` extract
 kit's own cell layouts, and nothing of the project's own is drawn yet. A figure outside its
 limit is listed in `signoff/pending` with its reason.
 
+The figures hold for the input clock as the benches drive it. Every bench that drives ckp and
+ckn, or the line's input, drives them differentially, each side from a source that swings from
+0.4 V to 0.8 V with 50 ps edges through 100 Ω. Only these levels were run. No run of the project
+covers another common mode or swing, such as that of an LVDS clock.
+
 The figures below come from a whole clean-clone `.ci/run` of 4fe7062 on all eight cores with an empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
 and 800 MHz (schematic). At the other corners and rates it runs the specification's two runs:
 settle_cycles and the start error come from the model with the corner's committed fit (model),
@@ -59,7 +64,7 @@ the loop, agree and interp benches each lane flip-flop is modelled by what its c
 | Settling after release at 400 MHz, cycles | at most 200 | 49 (model) | 57 (model) | 36 (model) | loop |
 | Start error at 800 MHz, line short, ps | at least 150 | 512.4 (schematic) | 143.9 (model) | 668.7 (model) | loop |
 | Start error at 400 MHz, line short, ps | at least 150 | 1171 (model) | 461 (model) | 1552 (model) | loop |
-| Band selected at 800 / 400 MHz | | 4 / 0 | 4 / 0 | 3 / 0 | loop |
+| Band set in the loop deck at 800 / 400 MHz | | 4 / 0 | 4 / 0 | 3 / 0 | loop |
 | Static phase error at 800 MHz (taps), ps | ±60 | 5.8 | −11.4 | 11.1 | loop |
 | Static phase error at 400 MHz (taps), ps | | −5.3 | −14.7 | 11.7 | loop |
 | Phase error at the detector inputs, 800 MHz, ps | | 9.9 | −8.4 | 14.1 | loop |
@@ -83,6 +88,12 @@ the loop, agree and interp benches each lane flip-flop is modelled by what its c
 | Interpolator monotonic at 800 and 400 MHz | 1 | 1 | 1 | 1 | interp |
 | Lane duty at 800 MHz under 50 fixed mismatch seeds, vctrl held, % | 47 to 53 in every sample | 31.1 to 60.0, 41 samples outside | 24.6 to 63.2, 46 samples outside | not run | lanes |
 | Samples in which every lane rises once in every cycle | 50 of 50 | 50 of 50 | 50 of 50 | not run | lanes |
+
+The loop deck sets its band by rate and supply alone. The search's rule,
+`model.search.search_rule` run on the committed fits of this tree (model), selects band 4 at
+800 MHz at every corner, and at 400 MHz band 2 at tt, band 4 at ss_hot and band 0 at ff_cold,
+so the loop figures at 400 MHz at tt and ss_hot and at 800 MHz at ff_cold come from a band that
+the search does not select there.
 
 The search_range bench holds band 0 at VC_SRCH, driven at the rate at which it locks there,
 and band 4 at VC_PRE at 800 MHz, so its two rows give the range that the search accepts. At ff,

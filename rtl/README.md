@@ -103,8 +103,8 @@ and is retried every 1024 clocks, and it stays set until a lock is confirmed.
 | | | 2 bypass | 0 | rw | drives byp |
 | | | 3 restart | 0 | w | writing 1 restarts the search, reads 0 |
 | | | 4 manual | 0 | rw | searches the BAND register's band alone. A change restarts the search |
-| 0x1 | BAND | 2:0 band | 4 | r | band in use |
-| | | 6:4 manual band | 4 | rw | codes above 4 are stored as 4. A write in manual mode restarts the search |
+| 0x1 | BAND | 2:0 band | 4 | r, w | reads the band in use. A write's bits 2:0 set the manual band, storing codes above 4 as 4, and in manual mode restart the search |
+| | | 6:4 manual band | 4 | r | the manual band as last written |
 | 0x2 | STATUS | 0 lock | 0 | r | locked |
 | | | 1 searching | 0 | r | presetting or waiting for lock |
 | | | 2 FAIL_LOW | 0 | r | input below band 0, or below a manual band, in two passes |
