@@ -49,7 +49,7 @@ ckn, or the line's input, drives them differentially, each side from a source th
 0.4 V to 0.8 V with 50 ps edges through 100 Ω. Only these levels were run. No run of the project
 covers another common mode or swing, such as that of an LVDS clock.
 
-The figures below come from a whole clean-clone `.ci/run` of 4fe7062 on all eight cores with an empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
+The figures below come from a whole clean-clone `.ci/run` of d5ef7e3 on all eight cores with an empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
 and 800 MHz (schematic). At the other corners and rates it runs the specification's two runs:
 settle_cycles and the start error come from the model with the corner's committed fit (model),
 and every other loop figure comes from transistor cycles started in lock (schematic), each of
@@ -221,9 +221,9 @@ lowest at ss, 1.71 V and 125 °C, so the search locks from 400 to 800 MHz at eve
 and −40 °C band 0 carried no edge at VC_SRCH at 400 or 200 MHz, and was read driven at 8.8 ns
 with tt transistors and 15.3 ns with ss.
 
-The plots in `doc/plots` are drawn from the clean-clone run of 4fe7062: `tuning_curves.png`
-(`make plots`) is the line_fit bench's curves at tt with the dline bench's held levels marked on
-them (schematic), `lock_transient.png` (`make plots`) the loop bench's whole settling at tt and
+The plots in `doc/plots` are drawn from the clean-clone run of 4fe7062, whose figures the run of
+d5ef7e3 repeats. `tuning_curves.png` (`make plots`) is the line_fit bench's curves at tt with
+the dline bench's held levels marked on them (schematic), `lock_transient.png` (`make plots`) the loop bench's whole settling at tt and
 800 MHz (schematic), and `jitter_by_source.png` (`python3 -m model.plot_jitter` on the model
 bench's run at tt) the model's estimate of random jitter by source.
 
@@ -233,37 +233,37 @@ Each bench run prints its whole CPU time (`cpu_s`), and `make test` lists every 
 CPU time against its allocation in `benches/bench_allocation.csv`, marking a run over its
 allocation or over 600 s, and fails on a run that gives none. The allocations are written by
 `python3 benches/bench_times.py --allocate` from each run's whole `cpu_s` in the clean-clone run
-below, each cut by one share (0.292) so that all runs fit 6,000 s.
+of 4fe7062, each cut by one share (0.292) so that all runs fit 6,000 s.
 
-The clean-clone run of 4fe7062 took 65 minutes on all eight cores with an empty HOME and nothing
-else running: 340 tests in 1 minute, the spec check in 51 minutes (40 of 53 items passed, every
+The clean-clone run of d5ef7e3 took 64 minutes on all eight cores with an empty HOME and nothing
+else running: 341 tests in 1 minute, the spec check in 50 minutes (40 of 53 items passed, every
 failing item on `signoff/pending`) and the faults, 3 of 3 caught, in 12 minutes. It ended
-SIGNOFF OPEN. The bench runs' `cpu_s` summed to 20,480 s, over the 6,000 s that lets CI fit two
-cores of the slower machines, and `signoff/pending` lists it under ci_time. The sum cannot be set
-against the 8,866 s of the run of bc92a4a. Benches whose decks and circuits did not change took
-more CPU in this run as well, the harmonic bench 267 s against 104 s and the lanes bench 3,392 s
-against 1,609 s, while the loop runs at ss_hot took 107 and 132 s against 104 and 107 s, so the
-machine gave each run less speed while many ran at once. The search_range bench's runs took
-730 s, and 429 s in signoff sim runs of this tree with few runs beside them. Four runs were over
-600 s: interp at ff_cold at 800 MHz (847 s) and 400 MHz (624 s), the loop at ff_cold and 400 MHz
-(795 s) and line_fit at ff_cold (598 s, over its allocation). The reference run, the loop at tt
-and 800 MHz with its whole settling on transistors, took 493 s. No two-core run of this tree was
-made.
+SIGNOFF OPEN. Every figure its benches printed, apart from `cpu_s`, equals that of the run of
+4fe7062 in all 145 runs. The bench runs' `cpu_s` summed to 20,789 s (20,480 s in the run of
+4fe7062), over the 6,000 s that lets CI fit two cores of the slower machines, and
+`signoff/pending` lists it under ci_time. The sum cannot be set against the 8,866 s of the run of
+bc92a4a. Benches whose decks and circuits did not change took more CPU in this run as well, the
+harmonic bench 262 s against 104 s and the lanes bench 3,133 s against 1,609 s, while the loop
+runs at ss_hot took 180 and 129 s against 104 and 107 s, so the machine gave each run less speed
+while many ran at once. The search_range bench's runs took 608 s, and 429 s in signoff sim runs
+with few runs beside them. Seven runs were over 600 s: the six interp runs (748 to 866 s) and
+the loop at ff_cold and 400 MHz (693 s). The reference run, the loop at tt and 800 MHz with its
+whole settling on transistors, took 493 s. No two-core run of this tree was made.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz | 493 s (whole settling) | 132 s | 385 s |
-| loop, 400 MHz | 153 s | 107 s | 795 s (two starts) |
-| interp, 800 / 400 MHz | 571 / 562 s | 478 / 554 s | 847 / 624 s |
-| dline, ten ngspice runs | 1,842 s | 1,713 s | 2,726 s |
-| search_range | 133 s | 203 s (three runs of band 0) | 269 s, and 125 s at 125 °C |
-| line_fit | 472 s | 433 s | 598 s |
-| model | 320 s | 384 s | 479 s |
-| agree | 220 s | 213 s | 310 s |
-| harmonic | 66 s | 56 s | 145 s |
-| sampler, −40 / 125 °C | 17 / 17 s | 16 / 15 s | 18 / 18 s |
-| pump, railmon | 215, 7 s | 197, 8 s | 210, 8 s |
-| lanes, 50 samples | 1,779 s | 1,613 s | not run |
+| loop, 800 MHz | 493 s (whole settling) | 180 s | 341 s |
+| loop, 400 MHz | 196 s | 129 s | 693 s (two starts) |
+| interp, 800 / 400 MHz | 838 / 806 s | 748 / 787 s | 821 / 866 s |
+| dline, ten ngspice runs | 1,886 s | 1,834 s | 2,767 s |
+| search_range | 103 s | 176 s (three runs of band 0) | 230 s, and 100 s at 125 °C |
+| line_fit | 413 s | 372 s | 511 s |
+| model | 246 s | 275 s | 371 s |
+| agree | 181 s | 164 s | 247 s |
+| harmonic | 58 s | 58 s | 146 s |
+| sampler, −40 / 125 °C | 16 / 16 s | 14 / 15 s | 20 / 17 s |
+| pump, railmon | 155, 8 s | 168, 8 s | 176, 8 s |
+| lanes, 50 samples | 1,669 s | 1,464 s | not run |
 
 ## Commands
 
