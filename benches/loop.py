@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import measure
 from loop_model import committed_fit, cpu_seconds, header, lock_level, run_spice
-from model.loop import PRESET_FRACTION, AnalogSide
+from model.loop import PRESET_FRACTION, AnalogSide, rail_flags
 
 LOCK_CYCLES = 16
 HOLD_CYCLES = 32
@@ -239,9 +239,7 @@ def lock_times(period):
 
 def flag_levels(fit, v_start, vdd):
     """The levels of vlo, vsrch and vhi with vctrl at v_start."""
-    return {"vlo": vdd if v_start < fit.trip("vlo") else 0.0,
-            "vsrch": vdd if v_start < fit.trip("vsrch") else 0.0,
-            "vhi": vdd if v_start > fit.trip("vhi") else 0.0}
+    return {name: vdd * flag for name, flag in rail_flags(fit, v_start).items()}
 
 
 def lock_deck(band, period, vdd, v_start, probe=False, hold=False, flags=None):

@@ -100,6 +100,13 @@ class Fit:
         return self.trips[name] * (self.vdd if vdd is None else vdd)
 
 
+def rail_flags(fit, vctrl, vdd=None):
+    """The rail monitor's flags, 1 or 0, with vctrl at a level."""
+    return {"vlo": int(vctrl < fit.trip("vlo", vdd)),
+            "vsrch": int(vctrl < fit.trip("vsrch", vdd)),
+            "vhi": int(vctrl > fit.trip("vhi", vdd))}
+
+
 def load_fit(corner_or_path):
     """Fit of a corner (tt, ss_hot, ff_cold) from model/fits, or of a fit file by path."""
     path = corner_or_path
@@ -211,9 +218,7 @@ class AnalogSide:
         return {
             "s_sign": int(self.s_sign),
             "s_harm": int(self.s_harm),
-            "vlo": int(self.vctrl < self.fit.trip("vlo", self.vdd)),
-            "vsrch": int(self.vctrl < self.fit.trip("vsrch", self.vdd)),
-            "vhi": int(self.vctrl > self.fit.trip("vhi", self.vdd)),
+            **rail_flags(self.fit, self.vctrl, self.vdd),
         }
 
     # time

@@ -402,7 +402,7 @@ def test_started_run_does_not_run_again_a_deck_that_ngspice_fails(monkeypatch):
 class TripFit:
     """vlo trips at 0.67 V, vsrch at 0.81 V and vhi at 1.31 V."""
 
-    def trip(self, name):
+    def trip(self, name, vdd=None):
         return {"vlo": 0.67, "vsrch": 0.81, "vhi": 1.31}[name]
 
 
