@@ -49,7 +49,7 @@ ckn, or the line's input, drives them differentially, each side from a source th
 0.4 V to 0.8 V with 50 ps edges through 100 Ω. Only these levels were run. No run of the project
 covers another common mode or swing, such as that of an LVDS clock.
 
-The figures below come from a whole clean-clone `.ci/run` of d5ef7e3 on all eight cores with an empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
+The figures below come from a whole clean-clone `.ci/run` of 96e16fd on all eight cores with an empty HOME and nothing else running. The loop bench runs its whole settling on transistors at tt
 and 800 MHz (schematic). At the other corners and rates it runs the specification's two runs:
 settle_cycles and the start error come from the model with the corner's committed fit (model),
 and every other loop figure comes from transistor cycles started in lock (schematic), each of
@@ -222,7 +222,7 @@ and −40 °C band 0 carried no edge at VC_SRCH at 400 or 200 MHz, and was read 
 with tt transistors and 15.3 ns with ss.
 
 The plots in `doc/plots` are drawn from the clean-clone run of 4fe7062, whose figures the run of
-d5ef7e3 repeats. `tuning_curves.png` (`make plots`) is the line_fit bench's curves at tt with
+96e16fd repeats. `tuning_curves.png` (`make plots`) is the line_fit bench's curves at tt with
 the dline bench's held levels marked on them (schematic), `lock_transient.png` (`make plots`) the loop bench's whole settling at tt and
 800 MHz (schematic), and `jitter_by_source.png` (`python3 -m model.plot_jitter` on the model
 bench's run at tt) the model's estimate of random jitter by source.
@@ -235,35 +235,36 @@ allocation or over 600 s, and fails on a run that gives none. The allocations ar
 `python3 benches/bench_times.py --allocate` from each run's whole `cpu_s` in the clean-clone run
 of 4fe7062, each cut by one share (0.292) so that all runs fit 6,000 s.
 
-The clean-clone run of d5ef7e3 took 64 minutes on all eight cores with an empty HOME and nothing
-else running: 341 tests in 1 minute, the spec check in 50 minutes (40 of 53 items passed, every
+The clean-clone run of 96e16fd took 73 minutes on all eight cores with an empty HOME and nothing
+else running: 341 tests in 1 minute, the spec check in 59 minutes (40 of 53 items passed, every
 failing item on `signoff/pending`) and the faults, 3 of 3 caught, in 12 minutes. It ended
-SIGNOFF OPEN. Every figure its benches printed, apart from `cpu_s`, equals that of the run of
-4fe7062 in all 145 runs. The bench runs' `cpu_s` summed to 20,789 s (20,480 s in the run of
-4fe7062), over the 6,000 s that lets CI fit two cores of the slower machines, and
-`signoff/pending` lists it under ci_time. The sum cannot be set against the 8,866 s of the run of
-bc92a4a. Benches whose decks and circuits did not change took more CPU in this run as well, the
-harmonic bench 262 s against 104 s and the lanes bench 3,133 s against 1,609 s, while the loop
-runs at ss_hot took 180 and 129 s against 104 and 107 s, so the machine gave each run less speed
-while many ran at once. The search_range bench's runs took 608 s, and 429 s in signoff sim runs
-with few runs beside them. Seven runs were over 600 s: the six interp runs (748 to 866 s) and
-the loop at ff_cold and 400 MHz (693 s). The reference run, the loop at tt and 800 MHz with its
-whole settling on transistors, took 493 s. No two-core run of this tree was made.
+SIGNOFF OPEN. Every figure its benches printed, apart from `cpu_s`, equals that of the runs of
+d5ef7e3 and 4fe7062 in all 145 runs. The bench runs' `cpu_s` summed to 23,691 s (20,789 s in the
+run of d5ef7e3 and 20,480 s in that of 4fe7062 on the same benches), over the 6,000 s that lets
+CI fit two cores of the slower machines, and `signoff/pending` lists it under ci_time. The sum
+cannot be set against the 8,866 s of the run of bc92a4a. Benches whose decks and circuits did not
+change took more CPU in this run as well, the harmonic bench 341 s against 104 s and the lanes
+bench 3,875 s against 1,609 s, so the machine gave each run less speed while many ran at once.
+The search_range bench's runs took 798 s, and 429 s in signoff sim runs with few runs beside
+them. Nine runs were over 600 s: the six interp runs (714 to 959 s), the loop at ff_cold and
+400 MHz (764 s), line_fit at ff_cold (669 s) and the dline bench's band 4 at ff_cold (604 s). The
+reference run, the loop at tt and 800 MHz with its whole settling on transistors, took 550 s. No
+two-core run of this tree was made.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop, 800 MHz | 493 s (whole settling) | 180 s | 341 s |
-| loop, 400 MHz | 196 s | 129 s | 693 s (two starts) |
-| interp, 800 / 400 MHz | 838 / 806 s | 748 / 787 s | 821 / 866 s |
-| dline, ten ngspice runs | 1,886 s | 1,834 s | 2,767 s |
-| search_range | 103 s | 176 s (three runs of band 0) | 230 s, and 100 s at 125 °C |
-| line_fit | 413 s | 372 s | 511 s |
-| model | 246 s | 275 s | 371 s |
-| agree | 181 s | 164 s | 247 s |
-| harmonic | 58 s | 58 s | 146 s |
-| sampler, −40 / 125 °C | 16 / 16 s | 14 / 15 s | 20 / 17 s |
-| pump, railmon | 155, 8 s | 168, 8 s | 176, 8 s |
-| lanes, 50 samples | 1,669 s | 1,464 s | not run |
+| loop, 800 MHz | 550 s (whole settling) | 196 s | 388 s |
+| loop, 400 MHz | 220 s | 146 s | 764 s (two starts) |
+| interp, 800 / 400 MHz | 789 / 794 s | 714 / 785 s | 959 / 844 s |
+| dline, ten ngspice runs | 2,094 s | 1,929 s | 3,126 s |
+| search_range | 133 s | 233 s (three runs of band 0) | 286 s, and 146 s at 125 °C |
+| line_fit | 536 s | 482 s | 669 s |
+| model | 266 s | 311 s | 396 s |
+| agree | 182 s | 181 s | 295 s |
+| harmonic | 77 s | 69 s | 196 s |
+| sampler, −40 / 125 °C | 19 / 21 s | 22 / 21 s | 33 / 25 s |
+| pump, railmon | 285, 8 s | 295, 8 s | 316, 8 s |
+| lanes, 50 samples | 2,097 s | 1,779 s | not run |
 
 ## Commands
 
